@@ -1,0 +1,42 @@
+# handset-lna build
+
+CELLS := lna_stage1 lna_stage2 lna_coupling lna_bias lna_reference
+BENCHES := sparam stages noise stability tone startup mismatch twotone
+VENV := .venv
+PYTHON := $(VENV)/bin/python
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+export PATH := $(abspath $(VENV))/bin:$(PATH)
+
+.PHONY: all setup netlist sim test signoff clean $(addprefix sim-,$(BENCHES))
+
+all: sim
+
+# Python environment
+setup: $(VENV)/.done
+$(VENV)/.done: requirements.txt
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install -q -r requirements.txt
+	touch $@
+
+# Leaf cells, netlisted from xschem
+netlist: $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
+build/netlist/%.spice: cells/%.sch
+	@mkdir -p build/netlist $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o build/netlist $<
+	@test -s $@
+
+# Every bench at the typical corner
+sim: setup netlist $(addprefix sim-,$(BENCHES))
+$(addprefix sim-,$(BENCHES)): sim-%: setup netlist
+	signoff sim signoff/lna.toml $* --corner tt
+
+# Tests of the measurement code and the coil models
+test: setup netlist
+	$(PYTHON) -m pytest -q tests
+
+# Whole sign-off
+signoff: setup netlist
+	signoff run signoff/lna.toml
+
+clean:
+	rm -rf build

@@ -1,0 +1,29 @@
+* LNA noise figure, 2.4 to 2.5 GHz
+
+.include ../spice/lna.spice
+.include supply.spice
+
+* differential source of 2 x 50 ohm at 290 K, the outputs loaded by the mixer
+vin src_p src_n dc 0 ac 1
+rsrc_p src_p inp 50 temp=16.85
+rsrc_n src_n inn 50 temp=16.85
+rfloat src_n 0 1e12
+xlna inp inn outp outn en vdd 0 lna
+cmixer_p outp 0 30f
+cmixer_n outn 0 30f
+rmixer_p outp 0 100
+rmixer_n outn 0 100
+
+.control
+* fail on a missing operating point rather than take the transient fallback
+optran 1 1 1 0 0 0
+op
+let idd_op_ma = -i(vsup) * 1000
+print idd_op_ma
+noise v(outp, outn) vin lin 11 2.4e9 2.5e9
+setplot noise1
+set wr_singlescale
+set wr_vecnames
+wrdata noise.txt inoise_spectrum
+.endc
+.end

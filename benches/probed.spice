@@ -1,0 +1,26 @@
+* LNA between probed terminations
+
+* Each side is terminated by its real source or load. A zero-volt probe on each pin reads the pin
+* current, and the sources vsp, vsn, vlp, vln excite the input or the output when altered.
+* The supply is fed without the bond wire here, so that vdd is an AC ground and each stage is a true
+* two-port in common mode too. The bond wire's effect is judged on the whole LNA.
+vprobe_sp src_rp xinp 0
+vprobe_sn src_rn xinn 0
+rsrc_p src_p src_rp 50
+rsrc_n src_n src_rn 50
+vsp src_p 0 dc 0 ac 0
+vsn src_n 0 dc 0 ac 0
+
+xprobed xinp xinn xoutp xoutn xen xvdd 0 lna
+vxsup xvdd 0 {vdd}
+vxen xenable 0 {vdd}
+rxen xenable xen 1k
+
+vprobe_lp xoutp xload_p 0
+vprobe_ln xoutn xload_n 0
+cload_p xload_p 0 30f
+cload_n xload_n 0 30f
+rload_p xload_p xdrive_p 100
+rload_n xload_n xdrive_n 100
+vlp xdrive_p 0 dc 0 ac 0
+vln xdrive_n 0 dc 0 ac 0

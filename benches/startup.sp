@@ -1,0 +1,89 @@
+* LNA start-up: vdd ramp, enable after vdd, enable toggled
+
+.include ../spice/lna.spice
+
+* one copy of the LNA for each sequence, and one held on for the operating point
+.param tramp = 10u
+.param tfast = 1u
+.param ten2 = 3u
+.param toff3 = 2u
+.param ton3 = 8u
+.param tedge = 2n
+
+* sequence 1: slow vdd ramp, enable tied to vdd
+vsup1 supply1 0 pwl(0 0 {tramp} {vdd})
+rsup1 supply1 bond1 0.1
+lsup1 bond1 vdd1 1n
+ren1 vdd1 en1 1k
+xlna1 inp1 inn1 outp1 outn1 en1 vdd1 0 lna
+
+* sequence 2: vdd up first, enable rises later
+vsup2 supply2 0 pwl(0 0 {tfast} {vdd})
+rsup2 supply2 bond2 0.1
+lsup2 bond2 vdd2 1n
+ven2 enable2 0 pwl(0 0 {ten2} 0 {ten2 + tedge} {vdd})
+ren2 enable2 en2 1k
+xlna2 inp2 inn2 outp2 outn2 en2 vdd2 0 lna
+
+* sequence 3: on from the operating point, enable low and high again
+vsup3 supply3 0 {vdd}
+rsup3 supply3 bond3 0.1
+lsup3 bond3 vdd3 1n
+ven3 enable3 0 pwl(0 {vdd} {toff3} {vdd} {toff3 + tedge} 0 {ton3} 0 {ton3 + tedge} {vdd})
+ren3 enable3 en3 1k
+xlna3 inp3 inn3 outp3 outn3 en3 vdd3 0 lna
+
+* held on: the operating point that the sequences must reach
+vsup4 supply4 0 {vdd}
+rsup4 supply4 bond4 0.1
+lsup4 bond4 vdd4 1n
+ven4 enable4 0 {vdd}
+ren4 enable4 en4 1k
+xlna4 inp4 inn4 outp4 outn4 en4 vdd4 0 lna
+
+* inputs from 50 ohm, outputs into the mixer's 100 ohm to vss
+rin1p inp1 0 50
+rin1n inn1 0 50
+rin2p inp2 0 50
+rin2n inn2 0 50
+rin3p inp3 0 50
+rin3n inn3 0 50
+rin4p inp4 0 50
+rin4n inn4 0 50
+rout1p outp1 0 100
+rout1n outn1 0 100
+rout2p outp2 0 100
+rout2n outn2 0 100
+rout3p outp3 0 100
+rout3n outn3 0 100
+rout4p outp4 0 100
+rout4n outn4 0 100
+
+.control
+* fail on a missing operating point rather than take the transient fallback
+optran 1 1 1 0 0 0
+op
+let idd_op_ma = -i(vsup4) * 1000
+print idd_op_ma
+
+* the tanks ring at 2.45 GHz with no drive, so a 2 ns step resolves the bias loops only
+tran 2n 25u 0 2n
+linearize
+let idd1 = -i(vsup1)
+let idd2 = -i(vsup2)
+let idd3 = -i(vsup3)
+let vdd_final = v(supply4)
+let en1 = v(en1)
+let en2 = v(en2)
+let en3 = v(en3)
+let id1_1 = -i(v.xlna1.xl1p.v1)
+let id1_2 = -i(v.xlna2.xl1p.v1)
+let id1_3 = -i(v.xlna3.xl1p.v1)
+let id2_1 = -i(v.xlna1.xl2p.v1)
+let id2_2 = -i(v.xlna2.xl2p.v1)
+let id2_3 = -i(v.xlna3.xl2p.v1)
+set wr_singlescale
+set wr_vecnames
+wrdata startup.txt idd1 idd2 idd3 vdd_final en1 en2 en3 id1_1 id1_2 id1_3 id2_1 id2_2 id2_3
+.endc
+.end

@@ -1,0 +1,33 @@
+* LNA tone gain, -40 dBm at 2.45 GHz
+
+.include ../spice/lna.spice
+.include supply.spice
+
+* -40 dBm available from the 2 x 50 ohm source, 1 ns to full amplitude
+.param pin_dbm = -40
+.param vdiff = {sqrt(8 * 100 * 1e-3 * 10**(pin_dbm / 10))}
+bsrc_p src_p 0 v = {vdiff / 2} * min(time / 1n, 1) * sin(6.283185307179586 * 2.45e9 * time)
+bsrc_n src_n 0 v = {-vdiff / 2} * min(time / 1n, 1) * sin(6.283185307179586 * 2.45e9 * time)
+rsrc_p src_p inp 50
+rsrc_n src_n inn 50
+xlna inp inn outp outn en vdd 0 lna
+cmixer_p outp 0 30f
+cmixer_n outn 0 30f
+rmixer_p outp 0 100
+rmixer_n outn 0 100
+
+.control
+* fail on a missing operating point rather than take the transient fallback
+optran 1 1 1 0 0 0
+op
+let idd_op_ma = -i(vsup) * 1000
+print idd_op_ma
+tran 2p 30n 0 2p
+linearize
+let vout = v(outp) - v(outn)
+let vsource = v(src_p) - v(src_n)
+set wr_singlescale
+set wr_vecnames
+wrdata tone.txt vout vsource
+.endc
+.end

@@ -1,0 +1,147 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {LNA stage 2, transformer-feedback common source} -200 -300 0 0 0.5 0.5 {}
+T {Gate and source coils, tanks and the output DC blocks are outside this cell.} -200 -250 0 0 0.25 0.25 {}
+C {devices/iopin.sym} -160 -180 0 0 {name=p1 lab=gp}
+C {devices/iopin.sym} -160 -160 0 0 {name=p2 lab=gn}
+C {devices/iopin.sym} -160 -140 0 0 {name=p3 lab=sp}
+C {devices/iopin.sym} -160 -120 0 0 {name=p4 lab=sn}
+C {devices/iopin.sym} -160 -100 0 0 {name=p5 lab=dp}
+C {devices/iopin.sym} -160 -80 0 0 {name=p6 lab=dn}
+C {devices/iopin.sym} -160 -60 0 0 {name=p7 lab=vdd}
+C {devices/iopin.sym} -160 -40 0 0 {name=p8 lab=vss}
+
+T {row-end dummy, one 4 um finger} -60 60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M3
+W=4
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} -20 0 0 0 {name=l1 lab=vss}
+C {devices/lab_pin.sym} 20 -30 0 0 {name=l2 lab=vss}
+C {devices/lab_pin.sym} 20 0 0 0 {name=l3 lab=vss}
+C {devices/lab_pin.sym} 20 30 0 0 {name=l4 lab=vss}
+
+T {RF device, 16 um in 4 um fingers at 2.25 mA: three times the current density of stage 1 for IIP3, and a low gain so stage 1 carries the noise} 80 60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 140 0 0 0 {name=M1
+W=16
+L=0.15
+nf=4
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 120 0 0 0 {name=l5 lab=gp}
+C {devices/lab_pin.sym} 160 -30 0 0 {name=l6 lab=dp}
+C {devices/lab_pin.sym} 160 0 0 0 {name=l7 lab=vss}
+C {devices/lab_pin.sym} 160 30 0 0 {name=l8 lab=sp}
+
+T {RF device, mirror of M1} 300 60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 360 0 0 0 {name=M2
+W=16
+L=0.15
+nf=4
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 340 0 0 0 {name=l9 lab=gn}
+C {devices/lab_pin.sym} 380 -30 0 0 {name=l10 lab=dn}
+C {devices/lab_pin.sym} 380 0 0 0 {name=l11 lab=vss}
+C {devices/lab_pin.sym} 380 30 0 0 {name=l12 lab=sn}
+
+T {row-end dummy} 440 60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 500 0 0 0 {name=M4
+W=4
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 480 0 0 0 {name=l13 lab=vss}
+C {devices/lab_pin.sym} 520 -30 0 0 {name=l14 lab=vss}
+C {devices/lab_pin.sym} 520 0 0 0 {name=l15 lab=vss}
+C {devices/lab_pin.sym} 520 30 0 0 {name=l16 lab=vss}
+
+T {gate-source MIM: sets the interstage match with the gate coil; bottom plate on the source} 0 200 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 300 0 0 {name=C1 model=cap_mim_m3_1 W=8.2 L=8.2 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 0 270 0 0 {name=l17 lab=gp}
+C {devices/lab_pin.sym} 0 330 0 0 {name=l18 lab=sp}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 80 300 0 0 {name=C2 model=cap_mim_m3_1 W=8.2 L=8.2 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 80 270 0 0 {name=l19 lab=gn}
+C {devices/lab_pin.sym} 80 330 0 0 {name=l20 lab=sn}
+
+T {drain tuning MIM to vss on each side, so both modes are tuned alike; sets tank 2 at 2.45 GHz with the output DC block and the mixer load} 200 200 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 300 0 0 {name=C3 model=cap_mim_m3_1 W=9.8 L=9.8 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 200 270 0 0 {name=l21 lab=dp}
+C {devices/lab_pin.sym} 200 330 0 0 {name=l22 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 280 300 0 0 {name=C4 model=cap_mim_m3_1 W=9.8 L=9.8 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 280 270 0 0 {name=l23 lab=dn}
+C {devices/lab_pin.sym} 280 330 0 0 {name=l24 lab=vss}
+
+T {drain shunt to vdd, about 5 kohm: lowers the tank Q for stability and leaves the 100 ohm mixer load dominant} 400 200 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 400 300 0 0 {name=R1 W=0.69 L=10 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 400 270 0 0 {name=l25 lab=vdd}
+C {devices/lab_pin.sym} 400 330 0 0 {name=l26 lab=dp}
+C {devices/lab_pin.sym} 380 300 0 0 {name=l27 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 480 300 0 0 {name=R2 W=0.69 L=10 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 480 270 0 0 {name=l28 lab=vdd}
+C {devices/lab_pin.sym} 480 330 0 0 {name=l29 lab=dn}
+C {devices/lab_pin.sym} 460 300 0 0 {name=l30 lab=vss}
+
+T {local supply decoupling for the tank returns, 5 pF} 600 200 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 300 0 0 {name=C5 model=cap_mim_m3_1 W=100 L=100 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 600 270 0 0 {name=l31 lab=vdd}
+C {devices/lab_pin.sym} 600 330 0 0 {name=l32 lab=vss}
+
+T {estimated wire loads and MIM bottom plates} 0 420 0 0 0.2 0.2 {}
+C {devices/capa.sym} 0 500 0 0 {name=C6 m=1 value=5f}
+C {devices/lab_pin.sym} 0 470 0 0 {name=l33 lab=gp}
+C {devices/lab_pin.sym} 0 530 0 0 {name=l34 lab=vss}
+C {devices/capa.sym} 60 500 0 0 {name=C7 m=1 value=5f}
+C {devices/lab_pin.sym} 60 470 0 0 {name=l35 lab=gn}
+C {devices/lab_pin.sym} 60 530 0 0 {name=l36 lab=vss}
+C {devices/capa.sym} 120 500 0 0 {name=C8 m=1 value=9f}
+C {devices/lab_pin.sym} 120 470 0 0 {name=l37 lab=sp}
+C {devices/lab_pin.sym} 120 530 0 0 {name=l38 lab=vss}
+C {devices/capa.sym} 180 500 0 0 {name=C9 m=1 value=9f}
+C {devices/lab_pin.sym} 180 470 0 0 {name=l39 lab=sn}
+C {devices/lab_pin.sym} 180 530 0 0 {name=l40 lab=vss}
+C {devices/capa.sym} 240 500 0 0 {name=C10 m=1 value=6f}
+C {devices/lab_pin.sym} 240 470 0 0 {name=l41 lab=dp}
+C {devices/lab_pin.sym} 240 530 0 0 {name=l42 lab=vss}
+C {devices/capa.sym} 300 500 0 0 {name=C11 m=1 value=6f}
+C {devices/lab_pin.sym} 300 470 0 0 {name=l43 lab=dn}
+C {devices/lab_pin.sym} 300 530 0 0 {name=l44 lab=vss}

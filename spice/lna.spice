@@ -1,0 +1,42 @@
+* 2.45 GHz transformer-feedback LNA
+
+.include lna_core.spice
+.include lna_coils.spice
+
+.subckt lna inp inn outp outn en vdd vss
+.param lg1 = 6.5n ls1 = 0.46n lt1 = 7.2n
+.param lg2 = 1.5n ls2 = 2n lt2 = 7.8n
+.param k = 0.7
+
+xcore inp inn in1p in1n g1p g1n s1p s1n d1p d1n in2p in2n g2p g2n s2p s2n d2p d2n outp outn en vdd vss lna_core
+
+* stage 1 transformers and tanks
+xt1p in1p g1p s1p vss lna_transformer lg={lg1} ls={ls1} k={k}
+xt1n in1n g1n s1n vss lna_transformer lg={lg1} ls={ls1} k={k}
+xl1p d1p vdd lna_coil l={lt1}
+xl1n d1n vdd lna_coil l={lt1}
+
+* stage 2 transformers and tanks
+xt2p in2p g2p s2p vss lna_transformer lg={lg2} ls={ls2} k={k}
+xt2n in2n g2n s2n vss lna_transformer lg={lg2} ls={ls2} k={k}
+xl2p d2p vdd lna_coil l={lt2}
+xl2n d2n vdd lna_coil l={lt2}
+
+* wire loads of the core pins that meet a coil
+cw1 in1p vss 30f
+cw2 in1n vss 30f
+cw3 g1p vss 30f
+cw4 g1n vss 30f
+cw5 s1p vss 30f
+cw6 s1n vss 30f
+cw7 d1p vss 30f
+cw8 d1n vss 30f
+cw9 in2p vss 30f
+cw10 in2n vss 30f
+cw11 g2p vss 30f
+cw12 g2n vss 30f
+cw13 s2p vss 30f
+cw14 s2n vss 30f
+cw15 d2p vss 30f
+cw16 d2n vss 30f
+.ends lna
