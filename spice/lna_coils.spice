@@ -5,12 +5,18 @@
 * a Q of 20 at 2.45 GHz and the parallel resistor is solved so that the winding's Q is 10 there.
 * A zero-volt source at each winding's first terminal reads its whole current for the stage benches.
 
+* Loss of a winding, and what a coupled loop reflects into it
+.func coil_rp(l, rs, cp, rr, xr) {1/(((15.393804e9*l - xr)/((rs + rr)**2 + (15.393804e9*l - xr)**2) - 15.393804e9*cp)/10 - (rs + rr)/((rs + rr)**2 + (15.393804e9*l - xr)**2))}
+.func loop_r(rs, cp, rp) {rs + (1/rp)/((1/rp)**2 + (15.393804e9*cp)**2)}
+.func loop_x(l, cp, rp) {15.393804e9*l - (15.393804e9*cp)/((1/rp)**2 + (15.393804e9*cp)**2)}
+.func refl_r(m, r, x) {(15.393804e9*m)**2*r/(r**2 + x**2)}
+.func refl_x(m, r, x) {(15.393804e9*m)**2*x/(r**2 + x**2)}
+
 * Single winding, tank inductor or choke
 .subckt lna_coil a b l=1n
-.param w0 = {6.283185307179586*2.45e9}
-.param rs = {w0*l/20}
+.param rs = {15.393804e9*l/20}
 .param cp = {1/((6.283185307179586*15e9)**2*l)}
-.param rp = {1/((w0*l/(rs**2 + (w0*l)**2) - w0*cp)/10 - rs/(rs**2 + (w0*l)**2))}
+.param rp = {coil_rp(l, rs, cp, 0, 0)}
 v1 a ai 0
 l1 ai m {l}
 r1 m b {rs}
@@ -19,14 +25,22 @@ c1 ai b {cp}
 .ends lna_coil
 
 * Gate and source windings coupled with k; the dots are on g1 and s1
+* Each winding's parallel resistor is solved with the other winding open, whose loop loads it
+* through the coupling. A few damped fixed-point steps bring both windings to Q = 10.
 .subckt lna_transformer g1 g2 s1 s2 lg=5n ls=0.5n k=0.7
-.param w0 = {6.283185307179586*2.45e9}
-.param rsg = {w0*lg/20}
+.param m = {k*sqrt(lg*ls)}
+.param rsg = {15.393804e9*lg/20}
 .param cpg = {1/((6.283185307179586*15e9)**2*lg)}
-.param rpg = {1/((w0*lg/(rsg**2 + (w0*lg)**2) - w0*cpg)/10 - rsg/(rsg**2 + (w0*lg)**2))}
-.param rss = {w0*ls/20}
+.param rss = {15.393804e9*ls/20}
 .param cps = {1/((6.283185307179586*15e9)**2*ls)}
-.param rps = {1/((w0*ls/(rss**2 + (w0*ls)**2) - w0*cps)/10 - rss/(rss**2 + (w0*ls)**2))}
+.param rpg0 = {coil_rp(lg, rsg, cpg, 0, 0)}
+.param rps0 = {coil_rp(ls, rss, cps, 0, 0)}
+.param rpg1 = {(rpg0 + coil_rp(lg, rsg, cpg, refl_r(m, loop_r(rss, cps, rps0), loop_x(ls, cps, rps0)), refl_x(m, loop_r(rss, cps, rps0), loop_x(ls, cps, rps0))))/2}
+.param rps1 = {(rps0 + coil_rp(ls, rss, cps, refl_r(m, loop_r(rsg, cpg, rpg0), loop_x(lg, cpg, rpg0)), refl_x(m, loop_r(rsg, cpg, rpg0), loop_x(lg, cpg, rpg0))))/2}
+.param rpg2 = {(rpg1 + coil_rp(lg, rsg, cpg, refl_r(m, loop_r(rss, cps, rps1), loop_x(ls, cps, rps1)), refl_x(m, loop_r(rss, cps, rps1), loop_x(ls, cps, rps1))))/2}
+.param rps2 = {(rps1 + coil_rp(ls, rss, cps, refl_r(m, loop_r(rsg, cpg, rpg1), loop_x(lg, cpg, rpg1)), refl_x(m, loop_r(rsg, cpg, rpg1), loop_x(lg, cpg, rpg1))))/2}
+.param rpg = {(rpg2 + coil_rp(lg, rsg, cpg, refl_r(m, loop_r(rss, cps, rps2), loop_x(ls, cps, rps2)), refl_x(m, loop_r(rss, cps, rps2), loop_x(ls, cps, rps2))))/2}
+.param rps = {(rps2 + coil_rp(ls, rss, cps, refl_r(m, loop_r(rsg, cpg, rpg2), loop_x(lg, cpg, rpg2)), refl_x(m, loop_r(rsg, cpg, rpg2), loop_x(lg, cpg, rpg2))))/2}
 
 * gate winding
 v1 g1 gi 0
