@@ -7,7 +7,7 @@ PYTHON := $(VENV)/bin/python
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all setup netlist sim test signoff clean $(addprefix sim-,$(BENCHES))
+.PHONY: all setup netlist schematics sim test signoff turn-ratio clean $(addprefix sim-,$(BENCHES))
 
 all: sim
 
@@ -17,6 +17,10 @@ $(VENV)/.done: requirements.txt
 	python3 -m venv $(VENV)
 	$(PYTHON) -m pip install -q -r requirements.txt
 	touch $@
+
+# Bias cells, drawn from their device lists
+schematics:
+	python3 tools/schematic/bias_cells.py cells
 
 # Leaf cells, netlisted from xschem
 netlist: $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
@@ -33,6 +37,11 @@ $(addprefix sim-,$(BENCHES)): sim-%: setup netlist
 # Tests of the measurement code and the coil models
 test: setup netlist
 	$(PYTHON) -m pytest -q tests
+
+# Stage-1 turn-ratio sweep on transistors, both places of the drain tuning MIMs
+turn-ratio: setup netlist
+	$(PYTHON) tools/turn_ratio.py
+	$(PYTHON) tools/turn_ratio.py --drain-source
 
 # Whole sign-off
 signoff: setup netlist

@@ -15,9 +15,9 @@ C {devices/iopin.sym} -160 -80 0 0 {name=p6 lab=dn}
 C {devices/iopin.sym} -160 -60 0 0 {name=p7 lab=vdd}
 C {devices/iopin.sym} -160 -40 0 0 {name=p8 lab=vss}
 
-T {row-end dummy, one 4 um finger} -60 60 0 0 0.2 0.2 {}
+T {row-end dummy, one 2 um finger} -60 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M3
-W=4
+W=2
 L=0.15
 nf=1
 mult=1
@@ -35,11 +35,11 @@ C {devices/lab_pin.sym} 20 -30 0 0 {name=l2 lab=vss}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l3 lab=vss}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l4 lab=vss}
 
-T {RF device, 16 um in 4 um fingers at 2.25 mA: three times the current density of stage 1 for IIP3, and a low gain so stage 1 carries the noise} 80 60 0 0 0.2 0.2 {}
+T {RF device, 16 um in 2 um fingers at 2.25 mA: three times the current density of stage 1 for IIP3, and a low gain so stage 1 carries the noise} 80 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 140 0 0 0 {name=M1
 W=16
 L=0.15
-nf=4
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -59,7 +59,7 @@ T {RF device, mirror of M1} 300 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 360 0 0 0 {name=M2
 W=16
 L=0.15
-nf=4
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -77,7 +77,7 @@ C {devices/lab_pin.sym} 380 30 0 0 {name=l12 lab=sn}
 
 T {row-end dummy} 440 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 500 0 0 0 {name=M4
-W=4
+W=2
 L=0.15
 nf=1
 mult=1
