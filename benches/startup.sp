@@ -82,6 +82,14 @@ let id1_3 = -i(v.xlna3.xl1p.v1)
 let id2_1 = -i(v.xlna1.xl2p.v1)
 let id2_2 = -i(v.xlna2.xl2p.v1)
 let id2_3 = -i(v.xlna3.xl2p.v1)
+* replica drain currents at the end of each sequence
+let replica1_1 = @m.xlna1.xcore.xbias.xm11.msky130_fd_pr__nfet_01v8[id]
+let replica1_2 = @m.xlna2.xcore.xbias.xm11.msky130_fd_pr__nfet_01v8[id]
+let replica1_3 = @m.xlna3.xcore.xbias.xm11.msky130_fd_pr__nfet_01v8[id]
+let replica2_1 = @m.xlna1.xcore.xbias.xm21.msky130_fd_pr__nfet_01v8[id]
+let replica2_2 = @m.xlna2.xcore.xbias.xm21.msky130_fd_pr__nfet_01v8[id]
+let replica2_3 = @m.xlna3.xcore.xbias.xm21.msky130_fd_pr__nfet_01v8[id]
+print replica1_1 replica1_2 replica1_3 replica2_1 replica2_2 replica2_3
 set wr_singlescale
 set wr_vecnames
 wrdata startup.txt idd1 idd2 idd3 vdd_final en1 en2 en3 id1_1 id1_2 id1_3 id2_1 id2_2 id2_3

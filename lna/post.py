@@ -13,6 +13,7 @@ BAND = (2.4e9, 2.5e9)
 PORT_Z0 = [50, 50, 100, 100]
 POSITIVE, NEGATIVE = [0, 2], [1, 3]
 SETTLE_BAND = 0.05
+MIRROR_RATIO = {1: 16, 2: 8}
 
 
 def emit(name, value):
@@ -195,11 +196,12 @@ def _disabled_current(time, current, enable):
     return float(np.mean(current[window]))
 
 
-def _operating_point(folder):
+def _printed(folder, name):
+    """The last value that the deck printed under this name in run.log."""
     text = (folder / "run.log").read_text(errors="replace")
-    found = re.findall(r"(?m)^idd_op_ma\s*=\s*(\S+)", text)
+    found = re.findall(rf"(?m)^{name}\s*=\s*(\S+)", text)
     if not found:
-        raise ValueError(f"{folder / 'run.log'}: no idd_op_ma line")
+        raise ValueError(f"{folder / 'run.log'}: no {name} line")
     return float(found[-1])
 
 
@@ -207,15 +209,19 @@ def startup(folder, sequences=3):
     vectors = measure.read_wrdata(folder / "startup.txt")
     time = vectors["time"].real
     supply = float(vectors["vdd_final"].real[-1])
-    operating = _operating_point(folder)
-    finals, times, stage1, stage2 = [], [], [], []
+    operating = _printed(folder, "idd_op_ma")
+    finals, times, errors = [], [], {1: [], 2: []}
+    drains = {1: [], 2: []}
     for number in range(1, sequences + 1):
         current = vectors[f"idd{number}"].real
         final, settle = _settle(time, current, _rising_edge(time, vectors[f"en{number}"].real))
         finals.append(final)
         times.append(settle)
-        stage1.append(float(vectors[f"id1_{number}"].real[-1]))
-        stage2.append(float(vectors[f"id2_{number}"].real[-1]))
+        for stage in (1, 2):
+            drain = float(vectors[f"id{stage}_{number}"].real[-1])
+            design = MIRROR_RATIO[stage] * _printed(folder, f"replica{stage}_{number}")
+            drains[stage].append(drain)
+            errors[stage].append(abs(drain / design - 1) * 100)
         emit(f"settle{number}_us", settle * 1e6)
         emit(f"idd{number}_ma", final * 1e3)
     emit("settle_us", max(times) * 1e6)
@@ -223,9 +229,9 @@ def startup(folder, sequences=3):
     emit("power_mw", max(finals) * supply * 1e3)
     emit("idd_off_ma", _disabled_current(time, vectors["idd3"].real, vectors["en3"].real) * 1e3)
     emit("op_mismatch_pct", max(abs(final * 1e3 - operating) / operating * 100 for final in finals))
-    emit("stage1_id_ma", min(stage1) * 1e3)
-    emit("stage2_id_ma", min(stage2) * 1e3)
-    return stage1, stage2
+    for stage in (1, 2):
+        emit(f"stage{stage}_id_ma", min(drains[stage]) * 1e3)
+        emit(f"stage{stage}_id_error_pct", max(errors[stage]))
 
 
 BENCHES = {"sparam": sparam, "stages": stages, "stability": stability, "noise": noise, "tone": tone,

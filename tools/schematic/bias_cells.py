@@ -74,7 +74,7 @@ def bias(v):
                 "Width scaled to its current against M3 so the two Vsg cancel"),
             mos(lvt, f"M{k}3", f, f, t, "vdd", 4, 0.5, 1,
                 "Matches M2, so the replica drain sits at top"),
-            res(f"R{k}1", "vdd", t, 0.35, v["R0"],
+            res(f"R{k}1", "vdd", t, 0.35, v[f"R0{k}"],
                 "Sets the replica drain about 0.1 V below vdd at tt, a twelfth of vdd - Vsg. Any lower and the iref source leaves saturation"),
             res(f"R{k}2", f, tail, 0.35, v["Rc"],
                 "About 11x R1 (126 kohm), sets about 8 uA through M3"),
@@ -101,7 +101,7 @@ def bias(v):
           sys.argv[1] + "/lna_bias.sch", columns=5)
 
 
-values = dict(wf1=4, wf2=9, R1=42.5, n1=24, n2=71, R0=11.0, Rc=134.6, wb=1, lb=0.5, Rg=41.3)
+values = dict(wf1=4, wf2=9, R1=42.5, n1=24, n2=71, R01=11.0, R02=30.0, Rc=134.6, wb=1, lb=0.5, Rg=41.3)
 for item in sys.argv[2:]:
     key, value = item.split("=")
     values[key] = float(value) if "." in value else int(value)
