@@ -35,7 +35,7 @@ $(addprefix sim-,$(BENCHES)): sim-%: setup netlist
 	signoff sim signoff/lna.toml $* --corner tt
 
 # Tests of the measurement code and the coil models
-test: setup netlist
+test: setup
 	$(PYTHON) -m pytest -q tests
 
 # Stage-1 turn-ratio sweep on transistors, both places of the drain tuning MIMs

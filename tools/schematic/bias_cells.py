@@ -75,9 +75,10 @@ def bias(v):
             mos(lvt, f"M{k}3", f, f, t, "vdd", 4, 0.5, 1,
                 "Matches M2, so the replica drain sits at top"),
             res(f"R{k}1", "vdd", t, 0.35, v[f"R0{k}"],
-                "Sets the replica drain about 0.1 V below vdd at tt, a twelfth of vdd - Vsg. Any lower and the iref source leaves saturation"),
+                "Sets the replica drain about 0.1 V below vdd at tt. The iref source runs in triode there, "
+                "so this drop sets the replica current, and stage 2 takes a longer resistor for its larger current"),
             res(f"R{k}2", f, tail, 0.35, v["Rc"],
-                "About 11x R1 (126 kohm), sets about 8 uA through M3"),
+                f"{v['Rc'] / v[f'R0{k}']:.1f}x R{k}1 (126 kohm), sets about 8 uA through M{k}3"),
             mos("nfet_01v8", f"M{k}4", tail, "en", "vss", "vss", 2, 0.15, 1,
                 "Opens the divider when disabled"),
             mos("nfet_01v8", f"M{k}5", b, b, "vss", "vss", v["wb"], v["lb"], 1,
