@@ -62,13 +62,13 @@ def bias(v):
     lvt = "pfet_01v8_lvt"
     devices = []
     loads = []
-    for k, fingers, width, current in ((1, 16, 4, "1.75 mA"), (2, 8, 2, "2.25 mA")):
+    for k, fingers, width, current, coil, shift in ((1, 16, 4, "1.75 mA", 0.35, 0.6), (2, 8, 2, "2.25 mA", 1.54, 2.8)):
         b, f, t, tail = f"bias{k}", f"follow{k}", f"top{k}", f"tail{k}"
         devices += [
             mos("nfet_01v8", f"M{k}1", f"iref{k}", b, "vss", "vss", width, 0.15, 1,
                 f"Replica: one {width}/0.15 finger of the {fingers}-finger RF device ({current}). "
-                f"No source resistor: 0.3 ohm x {fingers} = {0.3 * fingers:.1f} ohm is far below a res_high_po head (59 ohm at W = 5.73), "
-                f"and the coil drop it would match lowers RF current by under 1%"),
+                f"No source resistor: {coil} ohm of coil x {fingers} = {coil * fingers:.1f} ohm is far below a res_high_po head (59 ohm at W = 5.73), "
+                f"and the coil drop it would match lowers the RF current by about {shift}%"),
             mos(lvt, f"M{k}2", f"iref{k}", f, b, "vdd", v[f"wf{k}"], 0.5, 1,
                 "Follower: holds the replica drain one Vsg above follow, so near top. "
                 "Width scaled to its current against M3 so the two Vsg cancel"),
