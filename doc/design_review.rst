@@ -38,7 +38,7 @@ Findings of the architecture review
      - serious
      - Each replica is one finger of its RF device. A pfet follower loop holds its drain about
        0.1 V below vdd, close to the RF drain voltage.
-     - Project rows stage1_current and stage2_current (2.7 % and 0.5 % at tt, 7.9 % and 5.9 %
+     - Project rows stage1_current and stage2_current (2.7 % and 0.5 % at tt, 7.2 % and 4.6 %
        at ss_cold).
    * - DR4
      - gm follows 1/R of res_high_po, and with a stage 1 not set by a resistor the S21 span over
