@@ -24,8 +24,12 @@ Attempts
    1.7 dB less gain at tt. Not kept, since the spread stays and the noise figure rises.
 2. Reference law (2026-12-22). A beta multiplier from one 4 µm RF finger with K = 4 and K = 2, with an
    ideal mirror, scaled to the RF device at each corner. The RF gm moved by −15 to −28 % and +50 to
-   +62 % against tt, because the short-channel device does not hold gm·R constant across temperature.
-   Not built.
+   +62 % against tt. The core's own gm·R moved from 0.70 to 0.88 over the corners, and at ff_cold the
+   RF device at its full drain voltage has 31 % more gm than the diode-connected core at the same
+   current density. Not built.
+3. Resistive degeneration of stage 2 (2026-12-22). About 130 Ω of res_high_po in each stage-2 source,
+   with a scaled resistor under the replica. The gain fell by 5 dB at every corner and the span stayed
+   at 6.3 dB, because stage 1 and the interstage carry most of the spread. Not kept.
 
 The next attempt changes the bias and needs a review of the architecture. The replica needs a
 current source with headroom, for example a filtered RF supply a few hundred millivolts below vdd for
