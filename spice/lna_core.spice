@@ -6,4 +6,8 @@ xstage1 g1p g1n s1p s1n d1p d1n vdd vss lna_stage1
 xstage2 g2p g2n s2p s2n d2p d2n vdd vss lna_stage2
 xbias iref1 iref2 g1p g1n g2p g2n en vdd vss lna_bias
 xreference en iref1 iref2 vdd vss lna_reference
+
+* estimated wire loads of the nets between the bias and the reference
+cw1 iref1 vss 10f
+cw2 iref2 vss 10f
 .ends lna_core
