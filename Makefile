@@ -34,7 +34,7 @@ sim: setup netlist $(addprefix sim-,$(BENCHES))
 $(addprefix sim-,$(BENCHES)): sim-%: setup netlist
 	signoff sim signoff/lna.toml $* --corner tt
 
-# Tests of the measurement code and the coil models
+# Tests of the measurement code, the bench figures and the coil models
 test: setup
 	$(PYTHON) -m pytest -q tests
 
