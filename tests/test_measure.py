@@ -56,8 +56,8 @@ def test_read_wrdata_complex_sparameters():
     assert vectors["s_1_1"][0] == pytest.approx(-1.97077933e-07 + 0j, abs=1e-18)
 
 
-def test_read_wrdata_brief_example_row(tmp_path):
-    # Write the example header and row of the measurement brief
+def test_read_wrdata_complex_sparameter_row(tmp_path):
+    # Write a header and row as ngspice prints them after an .sp analysis
     path = tmp_path / "example.txt"
     path.write_text(
         " frequency       S_1_1           S_1_1           S_2_1           S_2_1  \n"
