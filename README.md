@@ -30,7 +30,8 @@ holds the four RF transistors, every MIM, the bias mirrors with their gate resis
 ## Results
 
 Every figure below is from the schematic (leaf cells netlisted from xschem, with junction areas and
-estimated wire loads), run with `signoff sim signoff/lna.toml BENCH --corner C` on 2026-12-22. The
+estimated wire loads), from the run `signoff run signoff/lna.toml` of CI on 2026-12-22, whose last
+line was `SIGNOFF OPEN`. The run leaves the same figures in `build/signoff/lna/spec/table.md`. The
 worst corner is the one of the four sign-off corners (tt, ss_cold, ss_hot, ff_cold) that is furthest
 toward the limit.
 
@@ -45,11 +46,11 @@ toward the limit.
 | Noise figure (noise) | 5 dB or lower (3.5 dB stretch) | 3.54 dB | 5.42 dB at ss_hot | met at tt, open at ss_hot |
 | IIP3 of the transistors, 2 × −30 dBm (twotone) | −12 dBm or higher | +0.69 dBm | tt only | met |
 | Power (startup) | 18 mW or lower at tt | 14.7 mW | | met |
-| Supply current with en low (startup) | 0.01 mA or lower | 2 nA | | met |
+| Supply current with en low (startup) | 0.01 mA or lower | 2 nA | 19 nA at ss_hot | met |
 | Start-up time, worst of three sequences (startup) | 10 µs or lower | 4.74 µs | 4.84 µs at ss_cold | met |
 | Stage current against its replica (startup) | ±10 % | 2.7 % and 0.5 % | 7.2 % at ss_cold | met |
 | Rollett K and mu, differential, 0.1 to 10 GHz (stability) | 1 or higher | 30.4 and 1.0001 | 18.2 and 1.0001 at ff_cold; each stage 2.73 and 1.00004 | met |
-| Rollett K and mu, common mode (stability) | 1 or higher | 3.62 and 1.0001 | 2.67 at ff_cold | met |
+| Rollett K and mu, common mode (stability) | 1 or higher | 3.62 and 1.0001 | 2.66 and 1.0001 at ff_cold | met |
 | Gain and phase imbalance, 30 mismatch samples (mismatch) | 0.5 dB and 5° | 0.12 dB and 0.31° | tt only | met |
 
 The IIP3 of the specification comes from the model, which is not built yet. The gain spread over the
