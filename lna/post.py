@@ -51,7 +51,7 @@ def _mode(vectors, name, mode):
 
 
 def stage_networks(folder, mode):
-    """Per stage: (frequency, Z, source impedance, load impedance), from an input and an output excitation."""
+    """The frequencies, and for each stage its Z with the impedances of its source and load neighbours."""
     forward = measure.read_wrdata(folder / f"probed_{mode}_in.txt")
     reverse = measure.read_wrdata(folder / f"probed_{mode}_out.txt")
     frequency = forward["frequency"].real
