@@ -11,6 +11,7 @@
 .func loop_x(l, cp, rp) {15.393804e9*l - (15.393804e9*cp)/((1/rp)**2 + (15.393804e9*cp)**2)}
 .func refl_r(m, r, x) {(15.393804e9*m)**2*r/(r**2 + x**2)}
 .func refl_x(m, r, x) {(15.393804e9*m)**2*x/(r**2 + x**2)}
+.func damped_rp(l, rs, cp, rp, m, lo, rso, cpo, rpo) {(rp + coil_rp(l, rs, cp, refl_r(m, loop_r(rso, cpo, rpo), loop_x(lo, cpo, rpo)), refl_x(m, loop_r(rso, cpo, rpo), loop_x(lo, cpo, rpo))))/2}
 
 * Single winding, tank inductor or choke
 .subckt lna_coil a b l=1n
@@ -35,12 +36,12 @@ c1 ai b {cp}
 .param cps = {1/((6.283185307179586*15e9)**2*ls)}
 .param rpg0 = {coil_rp(lg, rsg, cpg, 0, 0)}
 .param rps0 = {coil_rp(ls, rss, cps, 0, 0)}
-.param rpg1 = {(rpg0 + coil_rp(lg, rsg, cpg, refl_r(m, loop_r(rss, cps, rps0), loop_x(ls, cps, rps0)), refl_x(m, loop_r(rss, cps, rps0), loop_x(ls, cps, rps0))))/2}
-.param rps1 = {(rps0 + coil_rp(ls, rss, cps, refl_r(m, loop_r(rsg, cpg, rpg0), loop_x(lg, cpg, rpg0)), refl_x(m, loop_r(rsg, cpg, rpg0), loop_x(lg, cpg, rpg0))))/2}
-.param rpg2 = {(rpg1 + coil_rp(lg, rsg, cpg, refl_r(m, loop_r(rss, cps, rps1), loop_x(ls, cps, rps1)), refl_x(m, loop_r(rss, cps, rps1), loop_x(ls, cps, rps1))))/2}
-.param rps2 = {(rps1 + coil_rp(ls, rss, cps, refl_r(m, loop_r(rsg, cpg, rpg1), loop_x(lg, cpg, rpg1)), refl_x(m, loop_r(rsg, cpg, rpg1), loop_x(lg, cpg, rpg1))))/2}
-.param rpg = {(rpg2 + coil_rp(lg, rsg, cpg, refl_r(m, loop_r(rss, cps, rps2), loop_x(ls, cps, rps2)), refl_x(m, loop_r(rss, cps, rps2), loop_x(ls, cps, rps2))))/2}
-.param rps = {(rps2 + coil_rp(ls, rss, cps, refl_r(m, loop_r(rsg, cpg, rpg2), loop_x(lg, cpg, rpg2)), refl_x(m, loop_r(rsg, cpg, rpg2), loop_x(lg, cpg, rpg2))))/2}
+.param rpg1 = {damped_rp(lg, rsg, cpg, rpg0, m, ls, rss, cps, rps0)}
+.param rps1 = {damped_rp(ls, rss, cps, rps0, m, lg, rsg, cpg, rpg0)}
+.param rpg2 = {damped_rp(lg, rsg, cpg, rpg1, m, ls, rss, cps, rps1)}
+.param rps2 = {damped_rp(ls, rss, cps, rps1, m, lg, rsg, cpg, rpg1)}
+.param rpg = {damped_rp(lg, rsg, cpg, rpg2, m, ls, rss, cps, rps2)}
+.param rps = {damped_rp(ls, rss, cps, rps2, m, lg, rsg, cpg, rpg2)}
 
 * gate winding
 v1 g1 gi 0
