@@ -8,19 +8,19 @@
 .param lg2 = 1.5n ls2 = 2n lt2 = 7.8n
 .param k = 0.7
 
-xcore inp inn in1p in1n g1p g1n s1p s1n d1p d1n in2p in2n g2p g2n s2p s2n d2p d2n outp outn en vdd vss lna_core
+xcore inp inn in1p in1n g1p g1n s1p s1n d1p d1n in2p in2n g2p g2n s2p s2n d2p d2n outp outn en vdd rail vss lna_core
 
 * stage 1 transformers and tanks
 xt1p in1p g1p s1p vss lna_transformer lg={lg1} ls={ls1} k={k}
 xt1n in1n g1n s1n vss lna_transformer lg={lg1} ls={ls1} k={k}
-xl1p d1p vdd lna_coil l={lt1}
-xl1n d1n vdd lna_coil l={lt1}
+xl1p d1p rail lna_coil l={lt1}
+xl1n d1n rail lna_coil l={lt1}
 
 * stage 2 transformers and tanks
 xt2p in2p g2p s2p vss lna_transformer lg={lg2} ls={ls2} k={k}
 xt2n in2n g2n s2n vss lna_transformer lg={lg2} ls={ls2} k={k}
-xl2p d2p vdd lna_coil l={lt2}
-xl2n d2n vdd lna_coil l={lt2}
+xl2p d2p rail lna_coil l={lt2}
+xl2n d2n rail lna_coil l={lt2}
 
 * wire loads of the core pins that meet a coil
 cw1 in1p vss 30f
