@@ -7,7 +7,7 @@ PYTHON := $(VENV)/bin/python
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all setup netlist schematics sim test signoff turn-ratio clean $(addprefix sim-,$(BENCHES))
+.PHONY: all setup netlist sim test signoff turn-ratio sensitivity crossings clean $(addprefix sim-,$(BENCHES))
 
 all: sim
 
@@ -17,10 +17,6 @@ $(VENV)/.done: requirements.txt
 	python3 -m venv $(VENV)
 	$(PYTHON) -m pip install -q -r requirements.txt
 	touch $@
-
-# Bias cells, drawn from their device lists
-schematics:
-	python3 tools/schematic/bias_cells.py cells
 
 # Leaf cells, netlisted from xschem
 netlist: $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
@@ -38,10 +34,18 @@ $(addprefix sim-,$(BENCHES)): sim-%: setup netlist
 test: setup
 	$(PYTHON) -m pytest -q tests
 
-# Stage-1 turn-ratio sweep on transistors, both places of the drain tuning MIMs
+# Turn-ratio sweep of each stage on transistors at tt
 turn-ratio: setup netlist
-	$(PYTHON) tools/turn_ratio.py
-	$(PYTHON) tools/turn_ratio.py --drain-source
+	$(PYTHON) tools/turn_ratio.py --stage 1
+	$(PYTHON) tools/turn_ratio.py --stage 2
+
+# S21 and NF against each corner quantity alone, at tt
+sensitivity: setup netlist
+	$(PYTHON) tools/corners.py sensitivity
+
+# The corner crossings outside the sign-off corners, run once
+crossings: setup netlist
+	$(PYTHON) tools/corners.py crossings
 
 # Whole sign-off
 signoff: setup netlist

@@ -9,12 +9,23 @@ and ``noise`` on the schematic at each corner.
 Cause
 -----
 
-The stage currents follow the reference. Against tt, stage 1 runs 22 % low at ss_hot, 52 % low at
-ss_cold and 27 % high at ff_cold. A constant gm of the RF device at 18 mS needs about 30 % more
-current at ss_hot, 6 % less at ss_cold and 43 % less at ff_cold (transistor sweeps of the 64 µm device
-at each corner). The reference runs near weak inversion with a res_high_po that is high at the ss
-corners, and its iref sources work in triode, so it moves the current the wrong way at ss_hot and
-ff_cold.
+The stage currents followed the supply and the reference's own errors, not the RF device's gm. The
+operating points of the first build's sparam deck at tt, at 1.62 V and at 1.98 V (schematic) show
+three measured causes:
+
+- The reference's output pfets (M5, M6) and the replicas' iref sources ran in triode. |Vds| was
+  0.12 and 0.10 V against a Vdsat of 0.12 V at 1.8 V, and 0.08 V at 1.62 V. The drop across them
+  followed vdd, so the replica currents moved from 88 to 120 µA (stage 1) and from 216 to 312 µA
+  (stage 2) between 1.62 and 1.98 V, and the supply current from 6.7 to 9.5 mA.
+- The reference's pfet mirror ran its two sides at unequal drain voltages, 1.14 V on M3 against
+  0.50 V on the diode M4 at 1.8 V (0.97 V against 0.50 V at 1.62 V). Its own current moved from
+  6.9 to 7.8 µA over the supply range.
+- Against tt, stage 1 ran 22 % low at ss_hot, 52 % low at ss_cold and 27 % high at ff_cold. A
+  constant gm of the RF device needs about 36 % more current at ss_hot and 38 % less at ff_cold, and
+  a gm that follows 1/R of res_high_po needs 2 % and 17 % less (transistor sweeps of one 4 µm RF
+  finger at Vds = vdd − 0.45 V at each corner).
+
+The sensitivity table of the first build is in the corner budget note.
 
 Attempts
 --------
