@@ -1,7 +1,7 @@
 # handset-lna build
 
 CELLS := lna_stage1 lna_stage2 lna_coupling lna_bias lna_reference
-BENCHES := sparam stages noise stability tone startup mismatch twotone
+BENCHES := sparam stages noise stability tone startup mismatch twotone null supply
 VENV := .venv
 PYTHON := $(VENV)/bin/python
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc

@@ -2,8 +2,9 @@
 
 * Each side is terminated by its real source or load. A zero-volt probe on each pin reads the pin
 * current, and the sources vsp, vsn, vlp, vln excite the input or the output when altered.
-* The supply is fed without the bond wire here, so that vdd is an AC ground and each stage is a true
-* two-port in common mode too. The bond wire's effect is judged on the whole LNA.
+* The supply is fed without the bond wire here, and the tank rail inside the LNA is held at AC
+* ground by a large capacitor, so that each stage is a true two-port in common mode too. The bond
+* wire's and the rail's effects are judged on the whole LNA.
 vprobe_sp src_rp xinp 0
 vprobe_sn src_rn xinn 0
 rsrc_p src_p src_rp 50
@@ -13,6 +14,7 @@ vsn src_n 0 dc 0 ac 0
 
 xprobed xinp xinn xoutp xoutn xen xvdd 0 lna
 vxsup xvdd 0 {vdd}
+cxrail xprobed.rail 0 1
 vxen xenable 0 {vdd}
 rxen xenable xen 1k
 

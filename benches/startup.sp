@@ -66,22 +66,77 @@ op
 let idd_op_ma = -i(vsup4) * 1000
 print idd_op_ma
 
-* the tanks ring at 2.45 GHz with no drive, so a 2 ns step resolves the bias loops only
+* headroom of the bias devices
+let margin_reference_m2 = abs(@m.xlna4.xcore.xreference.xm2.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xlna4.xcore.xreference.xm2.msky130_fd_pr__nfet_01v8[vdsat])
+let margin_reference_m3 = abs(@m.xlna4.xcore.xreference.xm3.msky130_fd_pr__nfet_03v3_nvt[vds]) - abs(@m.xlna4.xcore.xreference.xm3.msky130_fd_pr__nfet_03v3_nvt[vdsat])
+let margin_reference_m4 = abs(@m.xlna4.xcore.xreference.xm4.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xlna4.xcore.xreference.xm4.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let margin_reference_m6 = abs(@m.xlna4.xcore.xreference.xm6.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xlna4.xcore.xreference.xm6.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let margin_reference_m7 = abs(@m.xlna4.xcore.xreference.xm7.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xlna4.xcore.xreference.xm7.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let margin_reference_m8 = abs(@m.xlna4.xcore.xreference.xm8.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xlna4.xcore.xreference.xm8.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let margin_reference_m9 = abs(@m.xlna4.xcore.xreference.xm9.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xlna4.xcore.xreference.xm9.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let margin_reference_m10 = abs(@m.xlna4.xcore.xreference.xm10.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xlna4.xcore.xreference.xm10.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let margin_bias_m2 = abs(@m.xlna4.xcore.xbias.xm2.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xlna4.xcore.xbias.xm2.msky130_fd_pr__nfet_01v8[vdsat])
+let margin_bias_m4 = abs(@m.xlna4.xcore.xbias.xm4.msky130_fd_pr__nfet_03v3_nvt[vds]) - abs(@m.xlna4.xcore.xbias.xm4.msky130_fd_pr__nfet_03v3_nvt[vdsat])
+let margin_bias_m11 = abs(@m.xlna4.xcore.xbias.xm11.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xlna4.xcore.xbias.xm11.msky130_fd_pr__nfet_01v8[vdsat])
+let margin_bias_m12 = abs(@m.xlna4.xcore.xbias.xm12.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xlna4.xcore.xbias.xm12.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let margin_bias_m14 = abs(@m.xlna4.xcore.xbias.xm14.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xlna4.xcore.xbias.xm14.msky130_fd_pr__nfet_01v8[vdsat])
+let margin_bias_m15 = abs(@m.xlna4.xcore.xbias.xm15.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xlna4.xcore.xbias.xm15.msky130_fd_pr__nfet_01v8[vdsat])
+let margin_bias_m17 = abs(@m.xlna4.xcore.xbias.xm17.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xlna4.xcore.xbias.xm17.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let margin_bias_m21 = abs(@m.xlna4.xcore.xbias.xm21.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xlna4.xcore.xbias.xm21.msky130_fd_pr__nfet_01v8[vdsat])
+let margin_bias_m22 = abs(@m.xlna4.xcore.xbias.xm22.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xlna4.xcore.xbias.xm22.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let margin_bias_m24 = abs(@m.xlna4.xcore.xbias.xm24.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xlna4.xcore.xbias.xm24.msky130_fd_pr__nfet_01v8[vdsat])
+let margin_bias_m25 = abs(@m.xlna4.xcore.xbias.xm25.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xlna4.xcore.xbias.xm25.msky130_fd_pr__nfet_01v8[vdsat])
+let margin_bias_m27 = abs(@m.xlna4.xcore.xbias.xm27.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xlna4.xcore.xbias.xm27.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+print margin_reference_m2
+print margin_reference_m3
+print margin_reference_m4
+print margin_reference_m6
+print margin_reference_m7
+print margin_reference_m8
+print margin_reference_m9
+print margin_reference_m10
+print margin_bias_m2
+print margin_bias_m4
+print margin_bias_m11
+print margin_bias_m12
+print margin_bias_m14
+print margin_bias_m15
+print margin_bias_m17
+print margin_bias_m21
+print margin_bias_m22
+print margin_bias_m24
+print margin_bias_m25
+print margin_bias_m27
+
+* Keep the solver's own time points, which are fine where the bond wire rings against the decoupling
+* (about 0.8 GHz) after each edge. Interpolating onto a 2 ns grid would alias that ring. A maximum step
+* of 0.1 ns moves the settle times by less than 2 ns, at 17 times the CPU time.
 tran 2n 25u 0 2n
-linearize
 let idd1 = -i(vsup1)
 let idd2 = -i(vsup2)
 let idd3 = -i(vsup3)
 let vdd_final = v(supply4)
+let vdd1 = v(vdd1)
+let vdd2 = v(vdd2)
+let vdd3 = v(vdd3)
 let en1 = v(en1)
 let en2 = v(en2)
 let en3 = v(en3)
-let id1_1 = -i(v.xlna1.xl1p.v1)
-let id1_2 = -i(v.xlna2.xl1p.v1)
-let id1_3 = -i(v.xlna3.xl1p.v1)
-let id2_1 = -i(v.xlna1.xl2p.v1)
-let id2_2 = -i(v.xlna2.xl2p.v1)
-let id2_3 = -i(v.xlna3.xl2p.v1)
+
+* drain current of each side of each stage, read at its tank coil
+let id1p_1 = -i(v.xlna1.xl1p.v1)
+let id1n_1 = -i(v.xlna1.xl1n.v1)
+let id2p_1 = -i(v.xlna1.xl2p.v1)
+let id2n_1 = -i(v.xlna1.xl2n.v1)
+let id1p_2 = -i(v.xlna2.xl1p.v1)
+let id1n_2 = -i(v.xlna2.xl1n.v1)
+let id2p_2 = -i(v.xlna2.xl2p.v1)
+let id2n_2 = -i(v.xlna2.xl2n.v1)
+let id1p_3 = -i(v.xlna3.xl1p.v1)
+let id1n_3 = -i(v.xlna3.xl1n.v1)
+let id2p_3 = -i(v.xlna3.xl2p.v1)
+let id2n_3 = -i(v.xlna3.xl2n.v1)
+
 * replica drain currents at the end of each sequence
 let replica1_1 = @m.xlna1.xcore.xbias.xm11.msky130_fd_pr__nfet_01v8[id]
 let replica1_2 = @m.xlna2.xcore.xbias.xm11.msky130_fd_pr__nfet_01v8[id]
@@ -92,6 +147,6 @@ let replica2_3 = @m.xlna3.xcore.xbias.xm21.msky130_fd_pr__nfet_01v8[id]
 print replica1_1 replica1_2 replica1_3 replica2_1 replica2_2 replica2_3
 set wr_singlescale
 set wr_vecnames
-wrdata startup.txt idd1 idd2 idd3 vdd_final en1 en2 en3 id1_1 id1_2 id1_3 id2_1 id2_2 id2_3
+wrdata startup.txt idd1 idd2 idd3 vdd_final vdd1 vdd2 vdd3 en1 en2 en3 id1p_1 id1n_1 id2p_1 id2n_1 id1p_2 id1n_2 id2p_2 id2n_2 id1p_3 id1n_3 id2p_3 id2n_3
 .endc
 .end

@@ -27,19 +27,19 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 80 150 0 0 {name=C2 model=cap_mim_m3_1 W=54.6 
 C {devices/lab_pin.sym} 80 120 0 0 {name=l3 lab=in1n}
 C {devices/lab_pin.sym} 80 180 0 0 {name=l4 lab=inn}
 
-T {interstage MIMs, 0.65 pF: match tank 1 into the stage-2 gate coil} 240 60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 240 150 0 0 {name=C3 model=cap_mim_m3_1 W=17.9 L=17.9 MF=1 spiceprefix=X}
+T {interstage MIMs, 0.5 pF: couple tank 1 into the stage-2 gate coil, a divider with the stage-2 input that sets part of the gain} 240 60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 240 150 0 0 {name=C3 model=cap_mim_m3_1 W=15.66 L=15.66 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 240 120 0 0 {name=l5 lab=in2p}
 C {devices/lab_pin.sym} 240 180 0 0 {name=l6 lab=d1p}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 320 150 0 0 {name=C4 model=cap_mim_m3_1 W=17.9 L=17.9 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 320 150 0 0 {name=C4 model=cap_mim_m3_1 W=15.66 L=15.66 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 320 120 0 0 {name=l7 lab=in2n}
 C {devices/lab_pin.sym} 320 180 0 0 {name=l8 lab=d1n}
 
-T {output DC blocks, 0.48 pF: keep the mixer's 100 ohm off the tank's DC path and tune into tank 2} 480 60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 480 150 0 0 {name=C5 model=cap_mim_m3_1 W=15.4 L=15.4 MF=1 spiceprefix=X}
+T {output DC blocks, 2 pF: keep the mixer's 100 ohm off the tank's DC path, and present it to the stage-2 drain nearly as it is (about 130 ohm), so the stage-2 gain goes with gm} 480 60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 480 150 0 0 {name=C5 model=cap_mim_m3_1 W=31.47 L=31.47 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 480 120 0 0 {name=l9 lab=outp}
 C {devices/lab_pin.sym} 480 180 0 0 {name=l10 lab=d2p}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 560 150 0 0 {name=C6 model=cap_mim_m3_1 W=15.4 L=15.4 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 560 150 0 0 {name=C6 model=cap_mim_m3_1 W=31.47 L=31.47 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 560 120 0 0 {name=l11 lab=outn}
 C {devices/lab_pin.sym} 560 180 0 0 {name=l12 lab=d2n}
 
@@ -50,15 +50,15 @@ C {devices/lab_pin.sym} 0 370 0 0 {name=l14 lab=vss}
 C {devices/capa.sym} 60 340 0 0 {name=C8 m=1 value=60f}
 C {devices/lab_pin.sym} 60 310 0 0 {name=l15 lab=inn}
 C {devices/lab_pin.sym} 60 370 0 0 {name=l16 lab=vss}
-C {devices/capa.sym} 120 340 0 0 {name=C9 m=1 value=7f}
+C {devices/capa.sym} 120 340 0 0 {name=C9 m=1 value=5f}
 C {devices/lab_pin.sym} 120 310 0 0 {name=l17 lab=d1p}
 C {devices/lab_pin.sym} 120 370 0 0 {name=l18 lab=vss}
-C {devices/capa.sym} 180 340 0 0 {name=C10 m=1 value=7f}
+C {devices/capa.sym} 180 340 0 0 {name=C10 m=1 value=5f}
 C {devices/lab_pin.sym} 180 310 0 0 {name=l19 lab=d1n}
 C {devices/lab_pin.sym} 180 370 0 0 {name=l20 lab=vss}
-C {devices/capa.sym} 240 340 0 0 {name=C11 m=1 value=5f}
+C {devices/capa.sym} 240 340 0 0 {name=C11 m=1 value=20f}
 C {devices/lab_pin.sym} 240 310 0 0 {name=l21 lab=d2p}
 C {devices/lab_pin.sym} 240 370 0 0 {name=l22 lab=vss}
-C {devices/capa.sym} 300 340 0 0 {name=C12 m=1 value=5f}
+C {devices/capa.sym} 300 340 0 0 {name=C12 m=1 value=20f}
 C {devices/lab_pin.sym} 300 310 0 0 {name=l23 lab=d2n}
 C {devices/lab_pin.sym} 300 370 0 0 {name=l24 lab=vss}

@@ -35,7 +35,7 @@ C {devices/lab_pin.sym} 20 -30 0 0 {name=l2 lab=vss}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l3 lab=vss}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l4 lab=vss}
 
-T {RF device, 64 um in 4 um fingers: gm 17.8 mS at 1.75 mA, fgd near 180 GHz so Cgd/gm leaves -35 dB} 80 60 0 0 0.2 0.2 {}
+T {RF device, 64 um in 16 fingers of 4 um (replica ratio 16) at 1.75 mA: gm 18.9 mS; fgd near 180 GHz leaves Cgd/gm at -37 dB} 80 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 140 0 0 0 {name=M1
 W=64
 L=0.15
@@ -95,36 +95,60 @@ C {devices/lab_pin.sym} 520 -30 0 0 {name=l14 lab=vss}
 C {devices/lab_pin.sym} 520 0 0 0 {name=l15 lab=vss}
 C {devices/lab_pin.sym} 520 30 0 0 {name=l16 lab=vss}
 
-T {gate-source MIM: brings the input capacitance near 0.5 pF for the 50 ohm match; bottom plate on the source} 0 200 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 300 0 0 {name=C1 model=cap_mim_m3_1 W=14.2 L=14.2 MF=1 spiceprefix=X}
+T {gate-source MIM, 0.2 pF: small, so the 50 ohm match needs only 0.58 nH of Ls + M, which the Z12 null also asks for; bottom plate on the source} 0 200 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 300 0 0 {name=C1 model=cap_mim_m3_1 W=9.85 L=9.85 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 270 0 0 {name=l17 lab=gp}
 C {devices/lab_pin.sym} 0 330 0 0 {name=l18 lab=sp}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 80 300 0 0 {name=C2 model=cap_mim_m3_1 W=14.2 L=14.2 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 80 300 0 0 {name=C2 model=cap_mim_m3_1 W=9.85 L=9.85 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 80 270 0 0 {name=l19 lab=gn}
 C {devices/lab_pin.sym} 80 330 0 0 {name=l20 lab=sn}
 
-T {drain tuning MIM to vss on each side, so both modes are tuned alike; sets tank 1 at 2.45 GHz with its load} 200 200 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 300 0 0 {name=C3 model=cap_mim_m3_1 W=5.6 L=5.6 MF=1 spiceprefix=X}
+T {drain-source MIM, 0.3 pF: makes Z12 of the device capacitive so that the source winding nulls it at n = 17 (-46.0 dB against -37.4 dB without); it also tunes tank 1; bottom plate on the source} 0 -440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -340 0 0 {name=C12 model=cap_mim_m3_1 W=12.1 L=12.1 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 0 -370 0 0 {name=l45 lab=dp}
+C {devices/lab_pin.sym} 0 -310 0 0 {name=l46 lab=sp}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 80 -340 0 0 {name=C13 model=cap_mim_m3_1 W=12.1 L=12.1 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 80 -370 0 0 {name=l47 lab=dn}
+C {devices/lab_pin.sym} 80 -310 0 0 {name=l48 lab=sn}
+
+T {drain tuning trim, 40 fF to vss on each side, so both modes are tuned alike: centres tank 1 with Cds and the stage-2 input} 200 200 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 300 0 0 {name=C3 model=cap_mim_m3_1 W=4.32 L=4.32 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 200 270 0 0 {name=l21 lab=dp}
 C {devices/lab_pin.sym} 200 330 0 0 {name=l22 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 280 300 0 0 {name=C4 model=cap_mim_m3_1 W=5.6 L=5.6 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 280 300 0 0 {name=C4 model=cap_mim_m3_1 W=4.32 L=4.32 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 280 270 0 0 {name=l23 lab=dn}
 C {devices/lab_pin.sym} 280 330 0 0 {name=l24 lab=vss}
 
-T {drain shunt to vdd, about 1.2 kohm: sets the stage-1 gain near 10 dB with the tank loss, and its gain rises with R while stage 2 falls} 400 200 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 400 300 0 0 {name=R1 W=1.41 L=4 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 400 270 0 0 {name=l25 lab=vdd}
-C {devices/lab_pin.sym} 400 330 0 0 {name=l26 lab=dp}
-C {devices/lab_pin.sym} 380 300 0 0 {name=l27 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 480 300 0 0 {name=R2 W=1.41 L=4 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 480 270 0 0 {name=l28 lab=vdd}
-C {devices/lab_pin.sym} 480 330 0 0 {name=l29 lab=dn}
-C {devices/lab_pin.sym} 460 300 0 0 {name=l30 lab=vss}
+T {drain shunt to the rail, three unit segments in parallel (about 330 ohm a side): dominates the stage-1 load over the tank loss (about 1.1 kohm) and the stage-2 input, so the stage-1 gain rises with R} 400 200 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 400 300 0 0 {name=R1 W=1.41 L=3.5 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 400 270 0 0 {name=l100 lab=vdd}
+C {devices/lab_pin.sym} 400 330 0 0 {name=l101 lab=dp}
+C {devices/lab_pin.sym} 380 300 0 0 {name=l102 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 440 300 0 0 {name=R2 W=1.41 L=3.5 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 440 270 0 0 {name=l103 lab=vdd}
+C {devices/lab_pin.sym} 440 330 0 0 {name=l104 lab=dp}
+C {devices/lab_pin.sym} 420 300 0 0 {name=l105 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 480 300 0 0 {name=R3 W=1.41 L=3.5 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 480 270 0 0 {name=l106 lab=vdd}
+C {devices/lab_pin.sym} 480 330 0 0 {name=l107 lab=dp}
+C {devices/lab_pin.sym} 460 300 0 0 {name=l108 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 540 300 0 0 {name=R4 W=1.41 L=3.5 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 540 270 0 0 {name=l109 lab=vdd}
+C {devices/lab_pin.sym} 540 330 0 0 {name=l110 lab=dn}
+C {devices/lab_pin.sym} 520 300 0 0 {name=l111 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 580 300 0 0 {name=R5 W=1.41 L=3.5 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 580 270 0 0 {name=l112 lab=vdd}
+C {devices/lab_pin.sym} 580 330 0 0 {name=l113 lab=dn}
+C {devices/lab_pin.sym} 560 300 0 0 {name=l114 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 620 300 0 0 {name=R6 W=1.41 L=3.5 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 620 270 0 0 {name=l115 lab=vdd}
+C {devices/lab_pin.sym} 620 330 0 0 {name=l116 lab=dn}
+C {devices/lab_pin.sym} 600 300 0 0 {name=l117 lab=vss}
 
-T {local supply decoupling for the tank returns, 5 pF} 600 200 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 600 300 0 0 {name=C5 model=cap_mim_m3_1 W=100 L=100 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 600 270 0 0 {name=l31 lab=vdd}
-C {devices/lab_pin.sym} 600 330 0 0 {name=l32 lab=vss}
+T {local decoupling of the rail for the tank returns, 20 pF} 700 200 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 700 300 0 0 {name=C5 model=cap_mim_m3_1 W=100 L=100 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 700 270 0 0 {name=l31 lab=vdd}
+C {devices/lab_pin.sym} 700 330 0 0 {name=l32 lab=vss}
 
 T {estimated wire loads and MIM bottom plates} 0 420 0 0 0.2 0.2 {}
 C {devices/capa.sym} 0 500 0 0 {name=C6 m=1 value=5f}
@@ -133,10 +157,10 @@ C {devices/lab_pin.sym} 0 530 0 0 {name=l34 lab=vss}
 C {devices/capa.sym} 60 500 0 0 {name=C7 m=1 value=5f}
 C {devices/lab_pin.sym} 60 470 0 0 {name=l35 lab=gn}
 C {devices/lab_pin.sym} 60 530 0 0 {name=l36 lab=vss}
-C {devices/capa.sym} 120 500 0 0 {name=C8 m=1 value=9f}
+C {devices/capa.sym} 120 500 0 0 {name=C8 m=1 value=10f}
 C {devices/lab_pin.sym} 120 470 0 0 {name=l37 lab=sp}
 C {devices/lab_pin.sym} 120 530 0 0 {name=l38 lab=vss}
-C {devices/capa.sym} 180 500 0 0 {name=C9 m=1 value=9f}
+C {devices/capa.sym} 180 500 0 0 {name=C9 m=1 value=10f}
 C {devices/lab_pin.sym} 180 470 0 0 {name=l39 lab=sn}
 C {devices/lab_pin.sym} 180 530 0 0 {name=l40 lab=vss}
 C {devices/capa.sym} 240 500 0 0 {name=C10 m=1 value=6f}

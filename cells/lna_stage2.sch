@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {LNA stage 2, transformer-feedback common source} -200 -300 0 0 0.5 0.5 {}
-T {Gate and source coils, tanks and the output DC blocks are outside this cell.} -200 -250 0 0 0.25 0.25 {}
+T {Gate and source coils, tanks and the output DC blocks are outside this cell. No gate-source MIM: any added Cgs shrinks the capacitive part of Z12 that the null needs.} -200 -250 0 0 0.25 0.25 {}
 C {devices/iopin.sym} -160 -180 0 0 {name=p1 lab=gp}
 C {devices/iopin.sym} -160 -160 0 0 {name=p2 lab=gn}
 C {devices/iopin.sym} -160 -140 0 0 {name=p3 lab=sp}
@@ -35,11 +35,11 @@ C {devices/lab_pin.sym} 20 -30 0 0 {name=l2 lab=vss}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l3 lab=vss}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l4 lab=vss}
 
-T {RF device, 16 um in 2 um fingers at 2.25 mA: three times the current density of stage 1 for IIP3, and a low gain so stage 1 carries the noise} 80 60 0 0 0.2 0.2 {}
+T {RF device, 12 um in 6 fingers of 2 um (replica ratio 6) at 1.6 mA: about 4.9 times the current density of stage 1 for IIP3; gm 5.9 mS keeps the stage-2 gain low} 80 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 140 0 0 0 {name=M1
-W=16
+W=12
 L=0.15
-nf=8
+nf=6
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -57,9 +57,9 @@ C {devices/lab_pin.sym} 160 30 0 0 {name=l8 lab=sp}
 
 T {RF device, mirror of M1} 300 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 360 0 0 0 {name=M2
-W=16
+W=12
 L=0.15
-nf=8
+nf=6
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -95,36 +95,110 @@ C {devices/lab_pin.sym} 520 -30 0 0 {name=l14 lab=vss}
 C {devices/lab_pin.sym} 520 0 0 0 {name=l15 lab=vss}
 C {devices/lab_pin.sym} 520 30 0 0 {name=l16 lab=vss}
 
-T {gate-source MIM: sets the interstage match with the gate coil; bottom plate on the source} 0 200 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 300 0 0 {name=C1 model=cap_mim_m3_1 W=8.2 L=8.2 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 0 270 0 0 {name=l17 lab=gp}
-C {devices/lab_pin.sym} 0 330 0 0 {name=l18 lab=sp}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 80 300 0 0 {name=C2 model=cap_mim_m3_1 W=8.2 L=8.2 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 80 270 0 0 {name=l19 lab=gn}
-C {devices/lab_pin.sym} 80 330 0 0 {name=l20 lab=sn}
+T {drain-source MIM, 0.2 pF, with its damping resistor: makes Z12 of the device capacitive so that the source winding nulls it at n = 2.5; it is also the whole tuning capacitance of tank 2; bottom plate on the resistor} 0 200 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 300 0 0 {name=C12 model=cap_mim_m3_1 W=9.85 L=9.85 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 0 270 0 0 {name=l17 lab=dp}
+C {devices/lab_pin.sym} 0 330 0 0 {name=l18 lab=dampp}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 80 300 0 0 {name=C13 model=cap_mim_m3_1 W=9.85 L=9.85 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 80 270 0 0 {name=l19 lab=dn}
+C {devices/lab_pin.sym} 80 330 0 0 {name=l20 lab=dampn}
 
-T {drain tuning MIM to vss on each side, so both modes are tuned alike; sets tank 2 at 2.45 GHz with the output DC block and the mixer load} 200 200 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 300 0 0 {name=C3 model=cap_mim_m3_1 W=9.8 L=9.8 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 200 270 0 0 {name=l21 lab=dp}
-C {devices/lab_pin.sym} 200 330 0 0 {name=l22 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 280 300 0 0 {name=C4 model=cap_mim_m3_1 W=9.8 L=9.8 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 280 270 0 0 {name=l23 lab=dn}
-C {devices/lab_pin.sym} 280 330 0 0 {name=l24 lab=vss}
+T {Cds damping, six unit segments in parallel (about 170 ohm a side): without it the drain feeds the gate through Cds and the source winding, and stage-2 K falls to 0.26 near 7 GHz} 0 -440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 0 -340 0 0 {name=R11 W=1.41 L=3.5 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 0 -370 0 0 {name=l200 lab=dampp}
+C {devices/lab_pin.sym} 0 -310 0 0 {name=l201 lab=sp}
+C {devices/lab_pin.sym} -20 -340 0 0 {name=l202 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 30 -340 0 0 {name=R12 W=1.41 L=3.5 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 30 -370 0 0 {name=l203 lab=dampp}
+C {devices/lab_pin.sym} 30 -310 0 0 {name=l204 lab=sp}
+C {devices/lab_pin.sym} 10 -340 0 0 {name=l205 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 60 -340 0 0 {name=R13 W=1.41 L=3.5 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 60 -370 0 0 {name=l206 lab=dampp}
+C {devices/lab_pin.sym} 60 -310 0 0 {name=l207 lab=sp}
+C {devices/lab_pin.sym} 40 -340 0 0 {name=l208 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 90 -340 0 0 {name=R14 W=1.41 L=3.5 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 90 -370 0 0 {name=l209 lab=dampp}
+C {devices/lab_pin.sym} 90 -310 0 0 {name=l210 lab=sp}
+C {devices/lab_pin.sym} 70 -340 0 0 {name=l211 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 120 -340 0 0 {name=R15 W=1.41 L=3.5 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 120 -370 0 0 {name=l212 lab=dampp}
+C {devices/lab_pin.sym} 120 -310 0 0 {name=l213 lab=sp}
+C {devices/lab_pin.sym} 100 -340 0 0 {name=l214 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 150 -340 0 0 {name=R16 W=1.41 L=3.5 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 150 -370 0 0 {name=l215 lab=dampp}
+C {devices/lab_pin.sym} 150 -310 0 0 {name=l216 lab=sp}
+C {devices/lab_pin.sym} 130 -340 0 0 {name=l217 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 180 -340 0 0 {name=R17 W=1.41 L=3.5 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 180 -370 0 0 {name=l218 lab=dampn}
+C {devices/lab_pin.sym} 180 -310 0 0 {name=l219 lab=sn}
+C {devices/lab_pin.sym} 160 -340 0 0 {name=l220 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 210 -340 0 0 {name=R18 W=1.41 L=3.5 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 210 -370 0 0 {name=l221 lab=dampn}
+C {devices/lab_pin.sym} 210 -310 0 0 {name=l222 lab=sn}
+C {devices/lab_pin.sym} 190 -340 0 0 {name=l223 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 240 -340 0 0 {name=R19 W=1.41 L=3.5 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 240 -370 0 0 {name=l224 lab=dampn}
+C {devices/lab_pin.sym} 240 -310 0 0 {name=l225 lab=sn}
+C {devices/lab_pin.sym} 220 -340 0 0 {name=l226 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 270 -340 0 0 {name=R20 W=1.41 L=3.5 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 270 -370 0 0 {name=l227 lab=dampn}
+C {devices/lab_pin.sym} 270 -310 0 0 {name=l228 lab=sn}
+C {devices/lab_pin.sym} 250 -340 0 0 {name=l229 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 300 -340 0 0 {name=R21 W=1.41 L=3.5 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 300 -370 0 0 {name=l230 lab=dampn}
+C {devices/lab_pin.sym} 300 -310 0 0 {name=l231 lab=sn}
+C {devices/lab_pin.sym} 280 -340 0 0 {name=l232 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 330 -340 0 0 {name=R22 W=1.41 L=3.5 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 330 -370 0 0 {name=l233 lab=dampn}
+C {devices/lab_pin.sym} 330 -310 0 0 {name=l234 lab=sn}
+C {devices/lab_pin.sym} 310 -340 0 0 {name=l235 lab=vss}
 
-T {drain shunt to vdd, about 5 kohm: lowers the tank Q for stability and leaves the 100 ohm mixer load dominant} 400 200 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 400 300 0 0 {name=R1 W=0.69 L=10 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 400 270 0 0 {name=l25 lab=vdd}
-C {devices/lab_pin.sym} 400 330 0 0 {name=l26 lab=dp}
-C {devices/lab_pin.sym} 380 300 0 0 {name=l27 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 480 300 0 0 {name=R2 W=0.69 L=10 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 480 270 0 0 {name=l28 lab=vdd}
-C {devices/lab_pin.sym} 480 330 0 0 {name=l29 lab=dn}
-C {devices/lab_pin.sym} 460 300 0 0 {name=l30 lab=vss}
+T {drain shunt to the rail, five unit segments in series (about 5 kohm a side): light damping of tank 2, whose load is the mixer input} 400 200 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 400 300 0 0 {name=R1 W=1.41 L=3.5 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 400 270 0 0 {name=l100 lab=vdd}
+C {devices/lab_pin.sym} 400 330 0 0 {name=l101 lab=shuntp1}
+C {devices/lab_pin.sym} 380 300 0 0 {name=l102 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 430 300 0 0 {name=R2 W=1.41 L=3.5 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 430 270 0 0 {name=l103 lab=shuntp1}
+C {devices/lab_pin.sym} 430 330 0 0 {name=l104 lab=shuntp2}
+C {devices/lab_pin.sym} 410 300 0 0 {name=l105 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 460 300 0 0 {name=R3 W=1.41 L=3.5 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 460 270 0 0 {name=l106 lab=shuntp2}
+C {devices/lab_pin.sym} 460 330 0 0 {name=l107 lab=shuntp3}
+C {devices/lab_pin.sym} 440 300 0 0 {name=l108 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 490 300 0 0 {name=R4 W=1.41 L=3.5 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 490 270 0 0 {name=l109 lab=shuntp3}
+C {devices/lab_pin.sym} 490 330 0 0 {name=l110 lab=shuntp4}
+C {devices/lab_pin.sym} 470 300 0 0 {name=l111 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 520 300 0 0 {name=R5 W=1.41 L=3.5 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 520 270 0 0 {name=l112 lab=shuntp4}
+C {devices/lab_pin.sym} 520 330 0 0 {name=l113 lab=dp}
+C {devices/lab_pin.sym} 500 300 0 0 {name=l114 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 560 300 0 0 {name=R6 W=1.41 L=3.5 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 560 270 0 0 {name=l115 lab=vdd}
+C {devices/lab_pin.sym} 560 330 0 0 {name=l116 lab=shuntn1}
+C {devices/lab_pin.sym} 540 300 0 0 {name=l117 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 590 300 0 0 {name=R7 W=1.41 L=3.5 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 590 270 0 0 {name=l118 lab=shuntn1}
+C {devices/lab_pin.sym} 590 330 0 0 {name=l119 lab=shuntn2}
+C {devices/lab_pin.sym} 570 300 0 0 {name=l120 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 620 300 0 0 {name=R8 W=1.41 L=3.5 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 620 270 0 0 {name=l121 lab=shuntn2}
+C {devices/lab_pin.sym} 620 330 0 0 {name=l122 lab=shuntn3}
+C {devices/lab_pin.sym} 600 300 0 0 {name=l123 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 650 300 0 0 {name=R9 W=1.41 L=3.5 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 650 270 0 0 {name=l124 lab=shuntn3}
+C {devices/lab_pin.sym} 650 330 0 0 {name=l125 lab=shuntn4}
+C {devices/lab_pin.sym} 630 300 0 0 {name=l126 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 680 300 0 0 {name=R10 W=1.41 L=3.5 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 680 270 0 0 {name=l127 lab=shuntn4}
+C {devices/lab_pin.sym} 680 330 0 0 {name=l128 lab=dn}
+C {devices/lab_pin.sym} 660 300 0 0 {name=l129 lab=vss}
 
-T {local supply decoupling for the tank returns, 5 pF} 600 200 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 600 300 0 0 {name=C5 model=cap_mim_m3_1 W=100 L=100 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 600 270 0 0 {name=l31 lab=vdd}
-C {devices/lab_pin.sym} 600 330 0 0 {name=l32 lab=vss}
+T {local decoupling of the rail for the tank returns, 20 pF} 800 200 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 300 0 0 {name=C5 model=cap_mim_m3_1 W=100 L=100 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 800 270 0 0 {name=l31 lab=vdd}
+C {devices/lab_pin.sym} 800 330 0 0 {name=l32 lab=vss}
 
 T {estimated wire loads and MIM bottom plates} 0 420 0 0 0.2 0.2 {}
 C {devices/capa.sym} 0 500 0 0 {name=C6 m=1 value=5f}

@@ -12,8 +12,11 @@ from . import measure
 BAND = (2.4e9, 2.5e9)
 PORT_Z0 = [50, 50, 100, 100]
 POSITIVE, NEGATIVE = [0, 2], [1, 3]
+UPPER_DECADE = (1e9, 10e9)
 SETTLE_BAND = 0.05
-MIRROR_RATIO = {1: 16, 2: 8}
+READY_LEVEL = 0.98
+FINAL_WINDOW = 1e-6
+MIRROR_RATIO = {1: 8, 2: 6}
 
 
 def emit(name, value):
@@ -89,23 +92,36 @@ def stages(folder):
 
 # Stability from 0.1 to 10 GHz
 
+def _lowest(name, frequency, values):
+    """Emit the least value, the frequency where it occurs, and the least value from 1 to 10 GHz."""
+    values = np.asarray(values, dtype=float)
+    if values.shape != frequency.shape or not np.all(np.isfinite(values)):
+        raise ValueError(f"{name}: non-finite or misshaped values over frequency")
+    index = int(np.argmin(values))
+    emit(name, values[index])
+    emit(name + "_ghz", frequency[index] / 1e9)
+    emit(name + "_1g", measure.band_worst(frequency, values, *UPPER_DECADE, "min"))
+
+
 def stability(folder):
     network = measure.network_from_wrdata(folder / "stability.txt", PORT_Z0)
     sdd, scc = measure.mixed_mode(network, POSITIVE, NEGATIVE)
-    emit("k_min", float(np.min(measure.rollett_k(sdd))))
-    emit("mu_min", float(np.min(measure.mu_min(sdd))))
-    emit("cm_k_min", float(np.min(measure.rollett_k(scc))))
-    emit("cm_mu_min", float(np.min(measure.mu_min(scc))))
+    _lowest("k_min", network.f, measure.rollett_k(sdd))
+    _lowest("mu_min", network.f, measure.mu_min(sdd))
+    _lowest("cm_k_min", network.f, measure.rollett_k(scc))
+    _lowest("cm_mu_min", network.f, measure.mu_min(scc))
+
+    # Take each stage between the mode's reference impedances, the lower of both stages at each frequency
     for mode, prefix in (("d", "stage_"), ("c", "stage_cm_")):
         reference = 100.0 if mode == "d" else 25.0
-        _, networks = stage_networks(folder, mode)
-        worst_k, worst_mu = np.inf, np.inf
+        frequency, networks = stage_networks(folder, mode)
+        k, mu = np.inf, np.inf
         for impedance, _, _ in networks:
             s = measure.power_wave_s(impedance, [reference, reference])
-            worst_k = min(worst_k, float(np.min(measure.rollett_k(s))))
-            worst_mu = min(worst_mu, float(np.min(measure.mu_min(s))))
-        emit(prefix + "k_min", worst_k)
-        emit(prefix + "mu_min", worst_mu)
+            k = np.minimum(k, measure.rollett_k(s))
+            mu = np.minimum(mu, measure.mu_min(s))
+        _lowest(prefix + "k_min", frequency, k)
+        _lowest(prefix + "mu_min", frequency, mu)
 
 
 # Noise figure from .noise
@@ -171,6 +187,46 @@ def mismatch(folder):
 
 # Start-up sequences
 
+def _vector(vectors, name, path):
+    if name not in vectors:
+        raise ValueError(f"{path}: no vector {name}")
+    return vectors[name].real
+
+
+def _mean(time, values, start, stop):
+    """Time-weighted mean over start <= time <= stop, since the solver's steps are uneven."""
+    window = (time >= start) & (time <= stop)
+    if window.sum() < 2:
+        raise ValueError(f"fewer than two points from {start:g} to {stop:g} s")
+    return float(np.trapezoid(values[window], time[window]) / (time[window][-1] - time[window][0]))
+
+
+def _ready(time, values, name):
+    """The time after which the values stay at or above 98 % of their final value."""
+    final = float(values[-1])
+    if not final > 0:
+        raise ValueError(f"{name} ends at {final:g}, not above zero")
+    level = READY_LEVEL * final
+    below = np.nonzero(values < level)[0]
+    if not below.size:
+        return float(time[0])
+
+    # Interpolate the last upward crossing
+    index = below[-1]
+    fraction = (level - values[index]) / (values[index + 1] - values[index])
+    return float(time[index] + fraction * (time[index + 1] - time[index]))
+
+
+def _settle(time, current, ready):
+    """Final current over the last microsecond, and the time from ready until it stays within 5 % of it."""
+    final = _mean(time, current, time[-1] - FINAL_WINDOW, time[-1])
+    outside = np.nonzero(np.abs(current - final) > SETTLE_BAND * abs(final))[0]
+    if outside.size and outside[-1] + 1 >= time.size:
+        raise ValueError("the current is outside its settling band at the end of the record")
+    last = float(time[outside[-1] + 1]) if outside.size else float(time[0])
+    return final, max(0.0, last - ready)
+
+
 def _rising_edge(time, values):
     level = values[-1] / 2
     above = values >= level
@@ -180,58 +236,98 @@ def _rising_edge(time, values):
     return float(time[edges[-1] + 1])
 
 
-def _settle(time, current, enable_time):
-    final = float(np.mean(current[time >= time[-1] - 1e-6]))
-    outside = np.nonzero(np.abs(current - final) > SETTLE_BAND * abs(final))[0]
-    last = float(time[outside[-1] + 1]) if outside.size and outside[-1] + 1 < time.size else float(time[0])
-    return final, max(0.0, last - enable_time)
-
-
 def _disabled_current(time, current, enable):
     """Mean supply current over the last microsecond before the enable rises again."""
     rise = _rising_edge(time, enable)
     window = (time >= rise - 1e-6) & (time < rise - 0.1e-6)
     if not window.any() or enable[window].max() > 0.1 * enable[-1]:
         raise ValueError("no disabled window before the last enable edge")
-    return float(np.mean(current[window]))
+    return _mean(time, current, rise - 1e-6, rise - 0.1e-6)
+
+
+def _log(folder):
+    path = folder / "run.log"
+    if not path.exists():
+        raise FileNotFoundError(f"{path}: not found")
+    return path, path.read_text(errors="replace")
+
+
+def _number(word, path, name):
+    if not measure.NUMBER.fullmatch(word) or not np.isfinite(float(word)):
+        raise ValueError(f"{path}: {name} is not a number: {word!r}")
+    return float(word)
 
 
 def _printed(folder, name):
     """The last value that the deck printed under this name in run.log."""
-    text = (folder / "run.log").read_text(errors="replace")
+    path, text = _log(folder)
     found = re.findall(rf"(?m)^{name}\s*=\s*(\S+)", text)
     if not found:
-        raise ValueError(f"{folder / 'run.log'}: no {name} line")
-    return float(found[-1])
+        raise ValueError(f"{path}: no {name} line")
+    return _number(found[-1], path, name)
+
+
+def _margins(folder):
+    """Vds - Vdsat of each bias device that must be saturated, as printed by the deck (last value of each)."""
+    path, text = _log(folder)
+    margins = {}
+    for line in text.splitlines():
+        if not line.startswith("margin_"):
+            continue
+        match = re.fullmatch(r"margin_(\S+?)\s*=\s*(\S+)\s*", line)
+        if not match:
+            raise ValueError(f"{path}: unparsed margin line: {line!r}")
+        margins[match.group(1)] = _number(match.group(2), path, "margin_" + match.group(1))
+    if not margins:
+        raise ValueError(f"{path}: no margin_* line, so the headroom of the bias devices can't be judged")
+    return margins
 
 
 def startup(folder, sequences=3):
-    vectors = measure.read_wrdata(folder / "startup.txt")
-    time = vectors["time"].real
-    supply = float(vectors["vdd_final"].real[-1])
+    path = folder / "startup.txt"
+    vectors = measure.read_wrdata(path)
+    time = _vector(vectors, "time", path)
+    supply = float(_vector(vectors, "vdd_final", path)[-1])
     operating = _printed(folder, "idd_op_ma")
-    finals, times, errors = [], [], {1: [], 2: []}
-    drains = {1: [], 2: []}
+    end = (time[-1] - FINAL_WINDOW, time[-1])
+
+    # Time each sequence from the moment its supply pin and its enable are both at 98 %
+    finals, times = [], []
+    drains, errors = {1: [], 2: []}, {1: [], 2: []}
     for number in range(1, sequences + 1):
-        current = vectors[f"idd{number}"].real
-        final, settle = _settle(time, current, _rising_edge(time, vectors[f"en{number}"].real))
+        ready = max(_ready(time, _vector(vectors, f"vdd{number}", path), f"vdd{number}"),
+                    _ready(time, _vector(vectors, f"en{number}", path), f"en{number}"))
+        final, settle = _settle(time, _vector(vectors, f"idd{number}", path), ready)
         finals.append(final)
         times.append(settle)
-        for stage in (1, 2):
-            drain = float(vectors[f"id{stage}_{number}"].real[-1])
-            design = MIRROR_RATIO[stage] * _printed(folder, f"replica{stage}_{number}")
-            drains[stage].append(drain)
-            errors[stage].append(abs(drain / design - 1) * 100)
+        emit(f"ready{number}_us", ready * 1e6)
         emit(f"settle{number}_us", settle * 1e6)
         emit(f"idd{number}_ma", final * 1e3)
+
+        # Compare both sides of each stage with its replica
+        for stage in (1, 2):
+            design = MIRROR_RATIO[stage] * _printed(folder, f"replica{stage}_{number}")
+            if not design > 0:
+                raise ValueError(f"replica{stage}_{number} is {design:g}, not above zero")
+            for side in "pn":
+                drain = _mean(time, _vector(vectors, f"id{stage}{side}_{number}", path), *end)
+                drains[stage].append(drain)
+                errors[stage].append(abs(drain / design - 1) * 100)
+
     emit("settle_us", max(times) * 1e6)
     emit("idd_ma", min(finals) * 1e3)
     emit("power_mw", max(finals) * supply * 1e3)
-    emit("idd_off_ma", _disabled_current(time, vectors["idd3"].real, vectors["en3"].real) * 1e3)
+    emit("idd_off_ma", _disabled_current(time, _vector(vectors, "idd3", path), _vector(vectors, "en3", path)) * 1e3)
     emit("op_mismatch_pct", max(abs(final * 1e3 - operating) / operating * 100 for final in finals))
     for stage in (1, 2):
         emit(f"stage{stage}_id_ma", min(drains[stage]) * 1e3)
         emit(f"stage{stage}_id_error_pct", max(errors[stage]))
+
+    # Report the least headroom and the device that has it
+    margins = _margins(folder)
+    device = min(margins, key=margins.get)
+    emit("headroom_mv", margins[device] * 1e3)
+    print(f"least headroom: {device}", flush=True)
 
 
 BENCHES = {"sparam": sparam, "stages": stages, "stability": stability, "noise": noise, "tone": tone,

@@ -105,7 +105,7 @@ def test_missing_noise_record_fails(tmp_path):
 
 # Stage two-ports from two excitations
 
-def chain_record(path, first, second, source, load, frequency):
+def chain_record(path, first, second, source, load, frequency, mode="d"):
     # Solve the chain source, first, second, load for an input drive and an output drive
     def solve(drive_in, drive_out):
         ports = []
@@ -139,10 +139,14 @@ def chain_record(path, first, second, source, load, frequency):
         for number in range(3):
             voltage = np.array([point[0][number] for point in ports])
             current = np.array([point[1][number] for point in ports])
-            # Split a differential pair into its two sides
-            vectors[f"v{number + 1}p"], vectors[f"v{number + 1}n"] = voltage / 2, -voltage / 2
-            vectors[f"i{number + 1}p"], vectors[f"i{number + 1}n"] = current, -current
-        write_columns(path / f"probed_d_{side}.txt", "frequency", frequency, vectors)
+            # Split the mode's voltage and current into the two sides
+            if mode == "d":
+                vectors[f"v{number + 1}p"], vectors[f"v{number + 1}n"] = voltage / 2, -voltage / 2
+                vectors[f"i{number + 1}p"], vectors[f"i{number + 1}n"] = current, -current
+            else:
+                vectors[f"v{number + 1}p"], vectors[f"v{number + 1}n"] = voltage, voltage
+                vectors[f"i{number + 1}p"], vectors[f"i{number + 1}n"] = current / 2, current / 2
+        write_columns(path / f"probed_{mode}_{side}.txt", "frequency", frequency, vectors)
 
 
 def known_stages(frequency):
@@ -182,49 +186,321 @@ def test_stage_s12_is_the_reverse_power_wave(tmp_path, capsys):
     assert found["stage1_z12_z21_db"] == pytest.approx(20 * math.log10(abs(first[0, 0, 1] / first[0, 1, 0])), abs=1e-4)
 
 
+# S-parameters of the whole LNA
+
+def paths_record(path, frequency, first, second, cross):
+    # Two two-ports, inp to outp and inn to outn, and a forward coupling from each input to the other output
+    s = np.zeros((frequency.size, 4, 4), complex)
+    for (row, column), (inner_row, inner_column) in {(0, 0): (0, 0), (0, 2): (0, 1), (2, 0): (1, 0), (2, 2): (1, 1)}.items():
+        s[:, row, column] = first[:, inner_row, inner_column]
+        s[:, row + 1, column + 1] = second[:, inner_row, inner_column]
+    s[:, 2, 1] = s[:, 3, 0] = cross
+    vectors = {f"S_{row + 1}_{column + 1}": s[:, row, column] for row in range(4) for column in range(4)}
+    write_columns(path / "sparam.txt", "frequency", frequency, vectors)
+
+
+def two_port(s11, s12, s21, s22):
+    return np.stack([np.stack([s11, s12], -1), np.stack([s21, s22], -1)], -2).astype(complex)
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_sparam_of_two_known_paths(tmp_path, capsys, swap):
+    # Differential S21 is the complex mean of the paths' S21 less the coupling, common mode S21 adds it
+    frequency = np.array([2.0e9, 2.4e9, 2.45e9, 2.5e9, 3.0e9])
+    first = two_port(np.array([0.9, 0.2, 0.3, 0.2, 0.9]), np.full(5, 0.01), np.array([20, 3.5, 5, 4.5, 0.1]), np.full(5, 0.1))
+    second = two_port(np.array([0.9, 0.1, 0.1, 0.1, 0.9]), np.full(5, 0.03), np.array([20, 3.5, 4, 0.5 + 3j, 0.1]), np.full(5, 0.1))
+    if swap:
+        first, second = second, first
+    paths_record(tmp_path, frequency, first, second, 0.5)
+    post.sparam(tmp_path)
+    found = figures(capsys)
+    print("two paths:", found)
+
+    # Check the in-band worst, ignoring 2.0 and 3.0 GHz
+    assert found["s21_low_db"] == pytest.approx(20 * math.log10(2.5), abs=1e-4)
+    assert found["s21_high_db"] == pytest.approx(20 * math.log10(4.0), abs=1e-4)
+    assert found["s11_db"] == pytest.approx(20 * math.log10(0.2), abs=1e-4)
+    assert found["s12_db"] == pytest.approx(20 * math.log10(0.02), abs=1e-4)
+    assert found["s22_db"] == pytest.approx(20 * math.log10(0.1), abs=1e-4)
+
+
+def test_missing_sparam_record_fails(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        post.sparam(tmp_path)
+
+
+# Mismatch at 2.45 GHz
+
+def polar(magnitude, degrees):
+    return magnitude * np.exp(1j * np.deg2rad(degrees))
+
+
+@pytest.mark.parametrize("positive, negative", [
+    (polar(1.0, 10.0), polar(0.9, 186.0)),
+    (polar(0.9, 186.0), polar(1.0, 10.0)),
+    (polar(1.0, 10.0), polar(0.9, -166.0)),
+])
+def test_mismatch_of_a_known_imbalance_in_either_order(tmp_path, capsys, positive, negative):
+    write_columns(tmp_path / "mismatch.txt", "frequency", np.array([2.45e9]),
+                  {"voutp": np.array([positive]), "voutn": np.array([negative])})
+    post.mismatch(tmp_path)
+    found = figures(capsys)
+    print("imbalance:", found)
+    assert found["gain_imbalance_db"] == pytest.approx(20 * math.log10(1 / 0.9), abs=1e-5)
+    assert found["phase_imbalance_deg"] == pytest.approx(4.0, abs=1e-5)
+
+
+def test_mismatch_without_an_output_fails(tmp_path):
+    write_columns(tmp_path / "mismatch.txt", "frequency", np.array([2.45e9]), {"voutp": np.array([1 + 0j])})
+    with pytest.raises(KeyError):
+        post.mismatch(tmp_path)
+
+
+# Stability
+
+STABILITY_FREQUENCY = np.array([0.1e9, 1e9, 2.45e9, 10e9])
+
+# Symmetric two-ports with S11 = S22 = s and S12 S21 = p, by hand:
+#   s = 0.5, p = 0.6: K = 0.51875, mu = 0.75 / 1.275;  s = 0.5, p = 0.2: K = 1.25625, mu = 0.75 / 0.675
+#   s = 0.5, p = 0.3: K = 0.8375,  mu = 0.75 / 0.825;  s = 0,   p = 0.2: K = 2.6,     mu = 5
+UNSTABLE, STABLE, MARGINAL, STRONG = (0.5, 0.6), (0.5, 0.2), (0.5, 0.3), (0.0, 0.2)
+K = {UNSTABLE: 0.51875, STABLE: 1.25625, MARGINAL: 0.8375, STRONG: 2.6}
+MU = {UNSTABLE: 0.75 / 1.275, STABLE: 0.75 / 0.675, MARGINAL: 0.75 / 0.825, STRONG: 5.0}
+
+
+def symmetric(points):
+    # S21 = 2 and S12 = p / 2 at each frequency
+    s = np.array([point[0] for point in points], dtype=complex)
+    p = np.array([point[1] for point in points], dtype=complex)
+    return two_port(s, p / 2, np.full(s.size, 2.0), s)
+
+
+def z_from_s(s, reference):
+    identity = np.eye(2)
+    return reference * np.linalg.solve(identity - s, np.broadcast_to(identity + s, s.shape))
+
+
+def whole_lna_record(path, differential, common):
+    # Four-port without mode conversion: S = T' diag(Sdd, Scc) T with d = (p - n) / sqrt 2, c = (p + n) / sqrt 2
+    half = 1 / math.sqrt(2)
+    transform = np.array([[half, -half, 0, 0], [0, 0, half, -half], [half, half, 0, 0], [0, 0, half, half]])
+    mixed = np.zeros((differential.shape[0], 4, 4), complex)
+    mixed[:, :2, :2], mixed[:, 2:, 2:] = differential, common
+    s = transform.T @ mixed @ transform
+    vectors = {f"S_{row + 1}_{column + 1}": s[:, row, column] for row in range(4) for column in range(4)}
+    write_columns(path / "stability.txt", "frequency", STABILITY_FREQUENCY, vectors)
+
+
+def stability_record(path, unstable_stage):
+    whole_lna_record(path, symmetric([UNSTABLE, STABLE, MARGINAL, STRONG]), symmetric([STRONG, UNSTABLE, STABLE, MARGINAL]))
+
+    # Differential: one stage with K below 1, lowest at 0.1 GHz; common mode: both stable
+    weak = z_from_s(symmetric([UNSTABLE, STABLE, MARGINAL, STABLE]), 100.0)
+    sound = z_from_s(symmetric([STRONG] * 4), 100.0)
+    first, second = (weak, sound) if unstable_stage == 1 else (sound, weak)
+    chain_record(path, first, second, 100.0, 200.0, STABILITY_FREQUENCY, "d")
+    chain_record(path, z_from_s(symmetric([STRONG] * 4), 25.0), z_from_s(symmetric([STABLE] * 4), 25.0), 25.0, 50.0,
+                 STABILITY_FREQUENCY, "c")
+
+
+@pytest.mark.parametrize("unstable_stage", [1, 2])
+def test_stability_finds_the_unstable_stage_in_either_place(tmp_path, capsys, unstable_stage):
+    stability_record(tmp_path, unstable_stage)
+    post.stability(tmp_path)
+    found = figures(capsys)
+    print(f"stage {unstable_stage} unstable:", found)
+
+    # Whole LNA, differential: lowest at 0.1 GHz, and a higher least value from 1 to 10 GHz
+    assert found["k_min"] == pytest.approx(K[UNSTABLE], rel=1e-5)
+    assert found["k_min_ghz"] == pytest.approx(0.1, rel=1e-5)
+    assert found["k_min_1g"] == pytest.approx(K[MARGINAL], rel=1e-5)
+    assert found["mu_min"] == pytest.approx(MU[UNSTABLE], rel=1e-5)
+    assert found["mu_min_ghz"] == pytest.approx(0.1, rel=1e-5)
+    assert found["mu_min_1g"] == pytest.approx(MU[MARGINAL], rel=1e-5)
+
+    # Whole LNA, common mode: lowest at 1 GHz, the lower edge of the upper decade
+    assert found["cm_k_min"] == pytest.approx(K[UNSTABLE], rel=1e-5)
+    assert found["cm_k_min_ghz"] == pytest.approx(1.0, rel=1e-5)
+    assert found["cm_k_min_1g"] == pytest.approx(K[UNSTABLE], rel=1e-5)
+    assert found["cm_mu_min_1g"] == pytest.approx(MU[UNSTABLE], rel=1e-5)
+
+    # Stages, differential: the unstable one wherever it sits
+    assert found["stage_k_min"] == pytest.approx(K[UNSTABLE], rel=1e-5)
+    assert found["stage_k_min_ghz"] == pytest.approx(0.1, rel=1e-5)
+    assert found["stage_k_min_1g"] == pytest.approx(K[MARGINAL], rel=1e-5)
+    assert found["stage_mu_min"] == pytest.approx(MU[UNSTABLE], rel=1e-5)
+    assert found["stage_mu_min_1g"] == pytest.approx(MU[MARGINAL], rel=1e-5)
+
+    # Stages, common mode: the weaker of two stable stages
+    assert found["stage_cm_k_min"] == pytest.approx(K[STABLE], rel=1e-5)
+    assert found["stage_cm_k_min_1g"] == pytest.approx(K[STABLE], rel=1e-5)
+    assert found["stage_cm_mu_min"] == pytest.approx(MU[STABLE], rel=1e-5)
+
+
+def test_stability_without_common_mode_records_fails(tmp_path):
+    stability_record(tmp_path, 1)
+    (tmp_path / "probed_c_out.txt").unlink()
+    with pytest.raises(FileNotFoundError):
+        post.stability(tmp_path)
+
+
 # Start-up sequences
 
-def startup_record(path, finals, settles, supply=1.8):
-    # Each sequence: enable at 2 us, current steps to its final value at the enable plus its settle time
+SUPPLY = 1.8
+EDGE = 2e-9
+MARGINS = [("xm11", 0.12), ("xm21", 0.08), ("xm5", 0.15)]
+
+# One sequence each: final supply current, settle time, replica currents of both stages, drain errors (%) of both sides
+PROFILES = [
+    {"final": 8.0e-3, "settle": 1.0e-6, "replica": {1: 1.00e-4, 2: 2.50e-4}, "errors": {1: (1.0, -2.0), 2: (0.5, 0.5)}},
+    {"final": 7.0e-3, "settle": 0.5e-6, "replica": {1: 1.05e-4, 2: 2.60e-4}, "errors": {1: (3.0, 0.2), 2: (-1.0, -7.0)}},
+    {"final": 7.6e-3, "settle": 3.0e-6, "replica": {1: 0.95e-4, 2: 2.40e-4}, "errors": {1: (-0.4, -6.0), 2: (2.0, 0.0)}},
+]
+
+
+def ramp(time, start, duration, top):
+    # Rise linearly from 0 to top over duration from start
+    return top * np.clip((time - start) / duration, 0.0, 1.0)
+
+
+def startup_record(path, profiles, tramp=10e-6, enable_at=3e-6, margins=MARGINS):
+    # Sequence 1 ramps the supply with the enable tied to it, 2 enables after a 1 us ramp, 3 turns the enable off and on
     time = np.arange(0, 25e-6, 2e-9)
-    vectors = {"vdd_final": np.full(time.size, supply)}
-    for number, (final, settle) in enumerate(zip(finals, settles), start=1):
-        enable = np.where(time >= 2e-6, supply, 0.0)
-        current = np.where(time >= 2e-6 + settle, final, 0.2 * final)
-        if number == 3:
-            # Sequence 3 is off from 5 to 8 us and enabled again at 8 us
-            enable = np.where((time >= 5e-6) & (time < 8e-6), 0.0, supply)
-            current = np.where((time >= 5e-6) & (time < 8e-6 + settle), 1e-9, final)
-        vectors[f"idd{number}"] = current
+    vectors = {"vdd_final": np.full(time.size, SUPPLY)}
+    log = ["idd_op_ma = 7.2"]
+    for number, profile in enumerate(profiles, start=1):
+        final = profile["final"]
+        if number == 1:
+            supply = ramp(time, 0, tramp, SUPPLY)
+            enable = supply.copy()
+            ready = 0.98 * tramp
+            before = 0.5 * final * supply / SUPPLY
+        elif number == 2:
+            supply = ramp(time, 0, 1e-6, SUPPLY)
+            enable = ramp(time, enable_at, EDGE, SUPPLY)
+            ready = max(0.98e-6, enable_at + 0.98 * EDGE)
+            before = np.full(time.size, 0.2 * final)
+        else:
+            supply = np.full(time.size, SUPPLY)
+            enable = SUPPLY - ramp(time, 2e-6, EDGE, SUPPLY) + ramp(time, 8e-6, EDGE, SUPPLY)
+            ready = 8e-6 + 0.98 * EDGE
+            before = np.where(time < 2e-6, final, 1e-9)
+        vectors[f"idd{number}"] = np.where(time >= ready + profile["settle"], final, before)
+        vectors[f"vdd{number}"] = supply
         vectors[f"en{number}"] = enable
-        vectors[f"id1_{number}"] = np.full(time.size, 1.6e-3)
-        vectors[f"id2_{number}"] = np.full(time.size, 2.0e-3)
+
+        # Drains of both sides against the mirror ratio times the replica
+        for stage, ratio in post.MIRROR_RATIO.items():
+            log.append(f"replica{stage}_{number} = {profile['replica'][stage]}")
+            for side, error in zip("pn", profile["errors"][stage]):
+                vectors[f"id{stage}{side}_{number}"] = np.full(time.size, ratio * profile["replica"][stage] * (1 + error / 100))
+    log += [f"margin_{device} = {volts}" for device, volts in margins]
     write_columns(path / "startup.txt", "time", time, vectors)
-    log = ["idd_op_ma = 8.0"] + [f"replica{stage}_{number} = {1e-4 if stage == 1 else 2.5e-4}" for stage in (1, 2) for number in (1, 2, 3)]
     (path / "run.log").write_text("\n".join(log) + "\n")
 
 
-@pytest.mark.parametrize("order", [(0, 1, 2), (2, 1, 0)])
-def test_startup_takes_the_worst_sequence_in_either_order(tmp_path, capsys, order):
-    finals = [8.0e-3, 7.0e-3, 8.0e-3]
-    settles = [1e-6, 3e-6, 0.5e-6]
-    startup_record(tmp_path, [finals[index] for index in order], [settles[index] for index in order])
+def rotated(items, shift):
+    return items[shift:] + items[:shift]
+
+
+@pytest.mark.parametrize("shift", [0, 1, 2])
+def test_startup_takes_every_worst_in_three_orders(tmp_path, capsys, shift):
+    profiles = rotated(PROFILES, shift)
+    startup_record(tmp_path, profiles, margins=rotated(MARGINS, shift))
+    post.startup(tmp_path)
+    output = capsys.readouterr().out
+    found = {name: float(value) for name, value in re.findall(r"(?m)^(\w+) = (\S+)$", output)}
+    print(f"order {shift}:", found)
+
+    # Check each sequence's own figures
+    for number, profile in enumerate(profiles, start=1):
+        assert found[f"settle{number}_us"] == pytest.approx(profile["settle"] * 1e6, abs=0.005)
+        assert found[f"idd{number}_ma"] == pytest.approx(profile["final"] * 1e3, rel=1e-5)
+
+    # Check the worst of the sequences and of the sides
+    assert found["settle_us"] == pytest.approx(3.0, abs=0.005)
+    assert found["idd_ma"] == pytest.approx(7.0, rel=1e-5)
+    assert found["power_mw"] == pytest.approx(8.0 * 1.8, rel=1e-5)
+    assert found["op_mismatch_pct"] == pytest.approx(0.8 / 7.2 * 100, rel=1e-5)
+    assert found["idd_off_ma"] == pytest.approx(1e-6, rel=1e-5)
+    assert found["stage1_id_error_pct"] == pytest.approx(6.0, rel=1e-5)
+    assert found["stage2_id_error_pct"] == pytest.approx(7.0, rel=1e-5)
+    assert found["stage1_id_ma"] == pytest.approx(post.MIRROR_RATIO[1] * 0.095 * 0.94, rel=1e-5)
+    assert found["stage2_id_ma"] == pytest.approx(post.MIRROR_RATIO[2] * 0.24, rel=1e-5)
+    assert found["headroom_mv"] == pytest.approx(80.0, rel=1e-5)
+    assert "least headroom: xm21\n" in output
+
+
+def test_settle_time_does_not_follow_the_supply_ramp(tmp_path, capsys):
+    found = {}
+    for tramp in (10e-6, 20e-6):
+        folder = tmp_path / f"ramp_{tramp * 1e6:.0f}us"
+        folder.mkdir()
+        startup_record(folder, PROFILES, tramp=tramp)
+        post.startup(folder)
+        found[tramp] = figures(capsys)
+        print(f"ramp of {tramp * 1e6:.0f} us:", found[tramp]["ready1_us"], found[tramp]["settle1_us"])
+    assert found[10e-6]["ready1_us"] == pytest.approx(9.8, abs=0.005)
+    assert found[20e-6]["ready1_us"] == pytest.approx(19.6, abs=0.005)
+    assert found[10e-6]["settle1_us"] == pytest.approx(1.0, abs=0.005)
+    assert found[20e-6]["settle1_us"] == pytest.approx(1.0, abs=0.005)
+
+
+@pytest.mark.parametrize("enable_at, ready", [(3e-6, 3.00196), (0.5e-6, 0.98)])
+def test_startup_waits_for_the_later_of_supply_and_enable(tmp_path, capsys, enable_at, ready):
+    startup_record(tmp_path, PROFILES, enable_at=enable_at)
     post.startup(tmp_path)
     found = figures(capsys)
-    print("start-up figures:", found)
-    assert found["settle_us"] == pytest.approx(3.0, abs=0.01)
-    assert found["idd_ma"] == pytest.approx(7.0, abs=1e-6)
-    assert found["power_mw"] == pytest.approx(8.0 * 1.8, abs=1e-6)
-    assert found["op_mismatch_pct"] == pytest.approx(12.5, abs=1e-6)
-    assert found["idd_off_ma"] == pytest.approx(1e-6, rel=1e-3)
-    assert found["stage1_id_error_pct"] == pytest.approx(0.0, abs=1e-6)
-    assert found["stage2_id_error_pct"] == pytest.approx(0.0, abs=1e-6)
+    print(f"enable at {enable_at * 1e6} us:", found["ready2_us"], found["settle2_us"])
+    assert found["ready2_us"] == pytest.approx(ready, abs=1e-4)
+    assert found["settle2_us"] == pytest.approx(0.5, abs=0.005)
+
+
+def test_time_weighted_mean_of_uneven_steps():
+    # A thousand points at 0 over the first microsecond, two at 1 over the second
+    time = np.concatenate([np.linspace(0, 1e-6, 1000), [1e-6 + 1e-12, 2e-6]])
+    values = np.concatenate([np.zeros(1000), [1.0, 1.0]])
+    assert post._mean(time, values, 0, 2e-6) == pytest.approx(0.5, abs=1e-5)
 
 
 def test_startup_without_the_operating_point_fails(tmp_path):
-    startup_record(tmp_path, [8e-3] * 3, [1e-6] * 3)
+    startup_record(tmp_path, PROFILES)
     (tmp_path / "run.log").write_text("nothing here\n")
     with pytest.raises(ValueError, match="no idd_op_ma line"):
+        post.startup(tmp_path)
+
+
+def test_startup_without_headroom_fails(tmp_path):
+    startup_record(tmp_path, PROFILES, margins=[])
+    with pytest.raises(ValueError, match="no margin_"):
+        post.startup(tmp_path)
+
+
+@pytest.mark.parametrize("device, volts, message", [
+    ("xm21", "0.o8", "margin_xm21 is not a number"),
+    ("xm21", "nan", "margin_xm21 is not a number"),
+    ("xm21", "", "unparsed margin line"),
+])
+def test_startup_with_a_garbled_margin_fails(tmp_path, device, volts, message):
+    startup_record(tmp_path, PROFILES, margins=[("xm11", 0.12), (device, volts)])
+    with pytest.raises(ValueError, match=message):
+        post.startup(tmp_path)
+
+
+def test_startup_without_a_supply_record_fails(tmp_path):
+    startup_record(tmp_path, PROFILES)
+    vectors = measure.read_wrdata(tmp_path / "startup.txt")
+    del vectors["vdd2"]
+    write_columns(tmp_path / "startup.txt", "time", vectors.pop("time"), vectors)
+    with pytest.raises(ValueError, match="no vector vdd2"):
+        post.startup(tmp_path)
+
+
+def test_startup_still_moving_at_the_end_fails(tmp_path):
+    profiles = [dict(profile) for profile in PROFILES]
+    profiles[1]["settle"] = 21.5e-6
+    startup_record(tmp_path, profiles)
+    with pytest.raises(ValueError, match="outside its settling band"):
         post.startup(tmp_path)
 
 

@@ -1,10 +1,12 @@
-"""Stage-1 turn-ratio sweep on transistors."""
+"""Turn-ratio sweep of one LNA stage on transistors."""
 
 import argparse
 import concurrent.futures
+import datetime
 import math
 import os
 import re
+import shlex
 import subprocess
 import sys
 from pathlib import Path
@@ -16,116 +18,194 @@ sys.path.insert(0, str(ROOT))
 
 from lna import measure, post  # noqa: E402
 
+KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "combined"
 FREQUENCY = 2.45e9
 CELLS = ["lna_stage1", "lna_stage2", "lna_coupling", "lna_bias", "lna_reference"]
-
-
-def parameters(text):
-    return {name: value for name, value in re.findall(r"\b(lg1|ls1|k)\s*=\s*([\d.]+n?)", text)}
+STEP = {1: 1.0, 2: 0.5}
+CDS = re.compile(r"(?m)^X\S+ d[pn] (?!vss |vdd )\S+ sky130_fd_pr__cap_mim_m3_1 .*$")
 
 
 def henry(word):
-    return float(word[:-1]) * 1e-9 if word.endswith("n") else float(word)
+    scale = {"n": 1e-9, "p": 1e-12}.get(word[-1], 1.0)
+    return float(word.rstrip("np")) * scale
 
 
-def cells_text(drain_source):
+def design(stage):
+    """The stage's windings and coupling, from the defaults of the lna subcircuit."""
+    text = (ROOT / "spice" / "lna.spice").read_text()
+    line = re.search(r"(?m)^\.subckt lna .*$", text)
+    coupling = re.search(r"(?m)^\.param k = ([\d.]+)", text)
+    if not line or not coupling:
+        raise ValueError("spice/lna.spice: no .subckt lna line or no .param k")
+    values = dict(re.findall(r"\b(l[gs][12])=(\S+)", line[0]))
+    if f"lg{stage}" not in values or f"ls{stage}" not in values:
+        raise ValueError(f"spice/lna.spice: lg{stage} and ls{stage} are not parameters of the lna subcircuit")
+    return henry(values[f"lg{stage}"]), henry(values[f"ls{stage}"]), float(coupling[1])
+
+
+def header():
+    lines = ["* turn-ratio sweep at tt", ".param MC_MM_SWITCH=0", ".param MC_PR_SWITCH=0", ".param corner_factor=1",
+             ".param process_mc_factor=1", ".param mismatch_factor=1"]
+    continuous = KIT / "continuous"
+    lines += [f".include {continuous}/parameters_fet_tt.spice", f".include {continuous}/parameters_res_nom.spice",
+              f".include {continuous}/parameters_cap_nom.spice"]
+    lines += [f".include {continuous}/models_{kind}.spice" for kind in
+              ("global", "fet", "bjt", "diodes", "resistors", "capacitors")]
+    lines += [f".include {KIT}/corners/tt.spice", f".include {KIT}/corners/tt/specialized_cells.spice",
+              f".include {KIT}/rescap/res_typical__cap_typical.spice",
+              f".include {KIT}/rescap/res_typical__cap_typical__lin.spice",
+              ".option seed=1", ".temp 27", ".param vdd=1.8"]
+    return "\n".join(lines)
+
+
+def cells_text(stage, with_cds):
     parts = []
     for cell in CELLS:
-        text = (ROOT / "build" / "netlist" / f"{cell}.spice").read_text()
-        text = re.sub(r"(?m)^\*\*\.(subckt|ends)", r".\1", text)
+        path = ROOT / "build" / "netlist" / f"{cell}.spice"
+        if not path.exists():
+            raise FileNotFoundError(f"{path} is missing; run make netlist")
+        text = re.sub(r"(?m)^\*\*\.(subckt|ends)", r".\1", path.read_text())
         text = re.sub(r"(?m)^\.end\s*$", "", text)
-        if cell == "lna_stage1" and drain_source:
-            # Move the drain tuning MIMs from vss to the sources
-            text = re.sub(r"(?m)^(XC3 dp) vss ", r"\1 sp ", text)
-            text = re.sub(r"(?m)^(XC4 dn) vss ", r"\1 sn ", text)
+
+        # Open the drain-source MIMs for the reference sweep
+        if cell == f"lna_stage{stage}" and not with_cds:
+            text, count = CDS.subn("", text)
+            if count != 2:
+                raise ValueError(f"{path}: found {count} drain-source MIMs, expected 2")
         parts.append(text)
     return "\n".join(parts)
 
 
-def lna_text(lg, ls):
+def lna_text():
     text = (ROOT / "spice" / "lna.spice").read_text()
-    text = re.sub(r"\blg1 = \S+", f"lg1 = {lg * 1e9:.6g}n", text)
-    text = re.sub(r"\bls1 = \S+", f"ls1 = {ls * 1e9:.6g}n", text)
     for name in ("lna_core.spice", "lna_coils.spice"):
         text = text.replace(f".include {name}", (ROOT / "spice" / name).read_text())
     return text
 
 
-def run_point(folder, ratio, total, coupling, drain_source):
-    ls = total / (ratio**2 + 1 + 2 * coupling * ratio)
-    lg = ratio**2 * ls
+def windings(ratio, loop, coupling):
+    """Gate and source windings of turn ratio n with Lg + Ls + 2M held at loop."""
+    source = loop / (ratio**2 + 1 + 2 * coupling * ratio)
+    return ratio**2 * source, source
+
+
+def run_point(folder, stage, ratio, loop, coupling, with_cds):
+    gate, source = windings(ratio, loop, coupling)
     folder.mkdir(parents=True, exist_ok=True)
+    for name in ("probed_d_in.txt", "probed_d_out.txt"):
+        (folder / name).unlink(missing_ok=True)
     (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset num_threads=1\nset ng_nomodcheck\n")
+
+    # Give the probed LNA this point's windings
+    probed = (ROOT / "benches" / "probed.spice").read_text()
+    probed, count = re.subn(r"(?m)^(xprobed .* lna)\s*$", rf"\1 lg{stage}={gate:.6e} ls{stage}={source:.6e}", probed)
+    if count != 1:
+        raise ValueError("benches/probed.spice: no single xprobed instance of lna")
     control = re.search(r"(?ms)^\.control\b.*?^\.endc\b", (ROOT / "benches" / "stages.sp").read_text())[0]
-    deck = "\n".join([
-        f"* stage-1 turn ratio {ratio:.3f}",
-        f".lib {os.environ['PDK_ROOT']}/sky130A/libs.tech/combined/sky130.lib.spice tt",
-        ".temp 27",
-        ".param vdd=1.8",
-        cells_text(drain_source),
-        lna_text(lg, ls),
-        (ROOT / "benches" / "probed.spice").read_text(),
-        control,
-        ".end",
-    ])
+    deck = "\n".join([header(), cells_text(stage, with_cds), lna_text(), probed, control, ".end"])
     (folder / "deck.sp").write_text(deck)
+
+    # Simulate, and fail on any error
     done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, timeout=600)
-    (folder / "run.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0 or re.search(r"(?m)^\s*Error", done.stdout + done.stderr):
-        raise RuntimeError(f"ngspice failed at n = {ratio:.3f}; see {folder / 'run.log'}")
+    log = done.stdout + done.stderr
+    (folder / "run.log").write_text(log)
+    if done.returncode != 0 or re.search(r"(?mi)^\s*error", log):
+        raise RuntimeError(f"ngspice failed at n = {ratio:g}; see {folder / 'run.log'}")
+
+    # Read the stage between its real neighbours at 2.45 GHz
     frequency, networks = post.stage_networks(folder, "d")
     index = int(np.argmin(np.abs(frequency - FREQUENCY)))
-    impedance, source, load = (part[index] for part in networks[0])
-    s = measure.power_wave_s(impedance, [source, load])
-    entry = impedance[0, 0] - impedance[0, 1] * impedance[1, 0] / (impedance[1, 1] + load)
+    if abs(frequency[index] - FREQUENCY) > 1e6:
+        raise ValueError(f"{folder}: no frequency point at 2.45 GHz")
+    impedance, source_z, load_z = (part[index] for part in networks[stage - 1])
+    s = measure.power_wave_s(impedance, [source_z, load_z])
+    entry = impedance[0, 0] - impedance[0, 1] * impedance[1, 0] / (impedance[1, 1] + load_z)
     return {
-        "n": ratio, "lg_nh": lg * 1e9, "ls_nh": ls * 1e9,
+        "n": ratio, "lg_nh": gate * 1e9, "ls_nh": source * 1e9,
+        "ratio_db": 20 * math.log10(abs(impedance[0, 1] / impedance[1, 0])),
         "z12_re": impedance[0, 1].real, "z12_im": impedance[0, 1].imag,
-        "z12_z21_db": 20 * math.log10(abs(impedance[0, 1] / impedance[1, 0])),
         "s12_db": 20 * math.log10(abs(s[0, 1])), "s21_db": 20 * math.log10(abs(s[1, 0])),
-        "s11_db": 20 * math.log10(abs((entry - source) / (entry + source))),
+        "s11_db": 20 * math.log10(abs((entry - source_z) / (entry + source_z))),
     }
 
 
-def null(rows):
-    """Turn ratio where the imaginary part of Z12 crosses zero, by linear interpolation."""
-    for first, second in zip(rows, rows[1:]):
-        if first["z12_im"] == 0 or first["z12_im"] * second["z12_im"] < 0:
-            share = first["z12_im"] / (first["z12_im"] - second["z12_im"])
-            return first["n"] + share * (second["n"] - first["n"])
-    return None
+def table(rows, reference, design_ratio):
+    """The sweep as an RST table, with the ratio without Cds beside it."""
+    columns = ["n", "Lg (nH)", "Ls (nH)", "|Y12/Y21| (dB)", "without Cds (dB)", "Re Z12", "Im Z12",
+               "S12 (dB)", "S21 (dB)", "S11 (dB)"]
+    lines = []
+    for row, plain in zip(rows, reference):
+        mark = " *" if math.isclose(row["n"], design_ratio) else ""
+        lines.append([f"{row['n']:.2f}{mark}", f"{row['lg_nh']:.4g}", f"{row['ls_nh']:.4g}", f"{row['ratio_db']:.2f}",
+                      f"{plain['ratio_db']:.2f}", f"{row['z12_re']:.2f}", f"{row['z12_im']:.2f}",
+                      f"{row['s12_db']:.2f}", f"{row['s21_db']:.2f}", f"{row['s11_db']:.2f}"])
+    widths = [max(len(column), *(len(line[i]) for line in lines)) for i, column in enumerate(columns)]
+    rule = "  ".join("=" * width for width in widths)
+    text = [rule, "  ".join(column.ljust(width) for column, width in zip(columns, widths)), rule]
+    text += ["  ".join(cell.ljust(width) for cell, width in zip(line, widths)) for line in lines]
+    return "\n".join(text + [rule]) + "\n"
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--ratios", default="1.5,2,2.5,3,3.5,4,4.5,5,6,7")
-    parser.add_argument("--drain-source", action="store_true", help="tuning MIMs of stage 1 from drain to source")
-    parser.add_argument("--jobs", type=int, default=4)
+    parser.add_argument("--stage", type=int, choices=[1, 2], required=True)
+    parser.add_argument("--step", type=float, help="grid step in n; 1 for stage 1 and 0.5 for stage 2 by default")
+    parser.add_argument("--points", type=int, default=5, help="grid points on each side of the design n")
+    parser.add_argument("--jobs", type=int, default=3)
     parser.add_argument("--out", default="build/turn_ratio")
     args = parser.parse_args()
+    command = "python tools/turn_ratio.py " + " ".join(shlex.quote(word) for word in sys.argv[1:])
 
-    # Hold the input loop's inductance at the design value
-    found = parameters((ROOT / "spice" / "lna.spice").read_text())
-    lg, ls, coupling = henry(found["lg1"]), henry(found["ls1"]), float(found["k"])
-    total = lg + ls + 2 * coupling * math.sqrt(lg * ls)
-    ratios = [float(word) for word in args.ratios.split(",")]
-    print(f"sweeping n over {ratios} with Lg + Ls + 2M = {total * 1e9:.3f} nH, k = {coupling}", flush=True)
+    # Hold the gate loop Lg + Ls + 2M at its design value
+    gate, source, coupling = design(args.stage)
+    loop = gate + source + 2 * coupling * math.sqrt(gate * source)
+    design_ratio = math.sqrt(gate / source)
+    step = args.step or STEP[args.stage]
+    ratios = [design_ratio + step * index for index in range(-args.points, args.points + 1)]
+    ratios = [ratio for ratio in ratios if ratio > 0.05]
+    print(f"stage {args.stage}: design n = {design_ratio:.3f}, Lg + Ls + 2M = {loop * 1e9:.3f} nH, k = {coupling}, "
+          f"step {step:g}, {len(ratios)} points with and without Cds", flush=True)
 
-    # Simulate every point, one ngspice thread each
-    variant = "drain_source" if args.drain_source else "drain_vss"
-    out = ROOT / args.out / variant
+    # Simulate every point with and without Cds, one ngspice thread each
+    out = ROOT / args.out / f"stage{args.stage}"
     with concurrent.futures.ThreadPoolExecutor(args.jobs) as pool:
-        futures = [pool.submit(run_point, out / f"n{ratio:g}", ratio, total, coupling, args.drain_source) for ratio in ratios]
-        rows = [future.result() for future in futures]
+        jobs = {(ratio, with_cds): pool.submit(run_point, out / ("cds" if with_cds else "no_cds") / f"n{ratio:.2f}",
+                                               args.stage, ratio, loop, coupling, with_cds)
+                for with_cds in (True, False) for ratio in ratios}
+        results = {}
+        for key, job in jobs.items():
+            results[key] = job.result()
+            print(f"n = {key[0]:.2f} {'with' if key[1] else 'without'} Cds: |Y12/Y21| = {results[key]['ratio_db']:.2f} dB",
+                  flush=True)
+    rows = [results[ratio, True] for ratio in ratios]
+    reference = [results[ratio, False] for ratio in ratios]
 
-    # Report the sweep and the null
-    columns = ["n", "lg_nh", "ls_nh", "z12_re", "z12_im", "z12_z21_db", "s12_db", "s21_db", "s11_db"]
-    lines = [",".join(columns)] + [",".join(f"{row[name]:.4g}" for name in columns) for row in rows]
-    (out / "sweep.csv").write_text("\n".join(lines) + "\n")
-    print("\n".join(lines))
-    ratio = null(rows)
-    print(f"imaginary part of Z12 nulled at n = {ratio:.3f}" if ratio else "imaginary part of Z12 does not cross zero in the sweep")
-    print(f"design point: n = {math.sqrt(lg / ls):.3f}")
+    # Find the null and compare it with the design n
+    best = min(rows, key=lambda row: row["ratio_db"])
+    centre = ratios.index(min(ratios, key=lambda ratio: abs(ratio - design_ratio)))
+    at_design = rows[centre]["ratio_db"]
+    neighbours = [rows[index]["ratio_db"] for index in (centre - 1, centre + 1) if 0 <= index < len(rows)]
+    margin = min(neighbours) - at_design
+    depth = reference[centre]["ratio_db"] - at_design
+    summary = [
+        f"Command: {command}",
+        f"Date: {datetime.date.today().isoformat()}",
+        f"Stage {args.stage}, tt, 2.45 GHz, Lg + Ls + 2M held at {loop * 1e9:.3f} nH, k = {coupling}, step {step:g} in n",
+        f"Minimum of |Y12/Y21|: {best['ratio_db']:.2f} dB at n = {best['n']:.2f}",
+        f"Design n = {design_ratio:.3f}: {at_design:.2f} dB, margin to the neighbouring points {margin:+.2f} dB",
+        f"Without Cds at the design n: {reference[centre]['ratio_db']:.2f} dB, so the null is {depth:.2f} dB deeper",
+    ]
+    text = table(rows, reference, design_ratio)
+    (out / "table.rst").write_text(text)
+    (out / "summary.txt").write_text("\n".join(summary) + "\n")
+    columns = list(rows[0])
+    csv = [",".join(columns + ["ratio_no_cds_db"])]
+    csv += [",".join(f"{row[name]:.5g}" for name in columns) + f",{plain['ratio_db']:.5g}" for row, plain in zip(rows, reference)]
+    (out / "sweep.csv").write_text("\n".join(csv) + "\n")
+    print(text + "\n".join(summary), flush=True)
+    if margin < 0:
+        print(f"the design n is not at the minimum within one step of {step:g}", flush=True)
+        return 1
     return 0
 
 

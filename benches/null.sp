@@ -1,0 +1,88 @@
+* LNA Z12 null of each stage at its design turn ratio and one grid step either side
+
+.include ../spice/lna.spice
+.include probed.spice
+
+.control
+* fail on a missing operating point rather than take the transient fallback
+optran 1 1 1 0 0 0
+set wr_singlescale
+set wr_vecnames
+
+* design turn ratios and grid steps, with Lg + Ls + 2M held at its design value
+let k = 0.7
+let n1 = 17
+let step1 = 1
+let loop1 = 13.996e-9
+let n2 = 2.5
+let step2 = 0.5
+let loop2 = 4.0006e-9
+print n1 step1 loop1 n2 step2 loop2
+set point = design
+
+* The design point runs on the windings of the lna subcircuit, the Cds-open point then opens
+* every drain-source MIM, and the grid points move both stages by one step with alterparam.
+foreach step 0 1 2 3
+  if $step = 1
+    alter @c.xprobed.xcore.xstage1.xc12.c1[capacitance] = 1e-21
+    alter @c.xprobed.xcore.xstage1.xc13.c1[capacitance] = 1e-21
+    alter @c.xprobed.xcore.xstage2.xc12.c1[capacitance] = 1e-21
+    alter @c.xprobed.xcore.xstage2.xc13.c1[capacitance] = 1e-21
+    set point = open
+  end
+  if $step = 2
+    let ratio1 = n1 - step1
+    let ratio2 = n2 - step2
+    set point = below
+  end
+  if $step = 3
+    let ratio1 = n1 + step1
+    let ratio2 = n2 + step2
+    set point = above
+  end
+  if $step >= 2
+    let source1 = loop1 / (ratio1 * ratio1 + 1 + 2 * k * ratio1)
+    let gate1 = ratio1 * ratio1 * source1
+    let source2 = loop2 / (ratio2 * ratio2 + 1 + 2 * k * ratio2)
+    let gate2 = ratio2 * ratio2 * source2
+    alterparam lna lg1 = $&gate1
+    alterparam lna ls1 = $&source1
+    alterparam lna lg2 = $&gate2
+    alterparam lna ls2 = $&source2
+    reset
+  end
+  op
+
+  * drive the input differentially, then the output
+  foreach input 1 0
+    if $input > 0
+      set side = in
+      alter vsp ac = 0.5
+      alter vsn ac = -0.5
+      alter vlp ac = 0
+      alter vln ac = 0
+    else
+      set side = out
+      alter vsp ac = 0
+      alter vsn ac = 0
+      alter vlp ac = 0.5
+      alter vln ac = -0.5
+    end
+    ac lin 1 2.45e9 2.45e9
+    let v1p = v(xinp)
+    let v1n = v(xinn)
+    let i1p = i(vprobe_sp)
+    let i1n = i(vprobe_sn)
+    let v2p = v(xprobed.in2p)
+    let v2n = v(xprobed.in2n)
+    let i2p = i(v.xprobed.xt2p.v1)
+    let i2n = i(v.xprobed.xt2n.v1)
+    let v3p = v(xoutp)
+    let v3n = v(xoutn)
+    let i3p = i(vprobe_lp)
+    let i3n = i(vprobe_ln)
+    wrdata null_{$point}_{$side}.txt v1p v1n i1p i1n v2p v2n i2p i2n v3p v3n i3p i3n
+  end
+end
+.endc
+.end

@@ -1,0 +1,93 @@
+"""Z12 null figures of the LNA stages."""
+
+import math
+import os
+import re
+import shutil
+import sys
+import tempfile
+from pathlib import Path
+
+import numpy as np
+
+from . import post
+
+ROOT = Path(__file__).resolve().parent.parent
+POINTS = ("design", "open", "below", "above")
+TOLERANCE = 1e-3
+
+
+def ratios(folder):
+    """|Y12/Y21| in dB of each stage at each point, from the probed records of the bench."""
+    result = {}
+    for point in POINTS:
+        with tempfile.TemporaryDirectory() as scratch:
+            # Give each point's records the names that stage_networks reads
+            for side in ("in", "out"):
+                record = folder / f"null_{point}_{side}.txt"
+                if not record.exists():
+                    raise FileNotFoundError(f"{record} is missing")
+                shutil.copy(record, Path(scratch) / f"probed_d_{side}.txt")
+            _, networks = post.stage_networks(Path(scratch), "d")
+        for stage, (impedance, _, _) in enumerate(networks, start=1):
+            value = impedance[-1]
+            result[stage, point] = 20 * math.log10(abs(value[0, 1] / value[1, 0]))
+    return result
+
+
+def margin(below, design, above):
+    """How far the neighbouring grid points sit above the design point, in dB."""
+    return min(below, above) - design
+
+
+def design_windings(text):
+    """Turn ratio and gate loop of each stage from the defaults of the lna subcircuit."""
+    line = re.search(r"(?m)^\.subckt lna .*$", text)
+    coupling = re.search(r"(?m)^\.param k = ([\d.]+)", text)
+    if not line or not coupling:
+        raise ValueError("lna.spice: no .subckt lna line or no .param k")
+    values = {name: float(number) * 1e-9 for name, number in re.findall(r"\b(l[gs][12])=([\d.]+)n\b", line[0])}
+    if len(values) != 4:
+        raise ValueError("lna.spice: lg1, ls1, lg2 and ls2 must be instance parameters in nH")
+    k = float(coupling[1])
+    found = {}
+    for stage in (1, 2):
+        gate, source = values[f"lg{stage}"], values[f"ls{stage}"]
+        found[f"n{stage}"] = math.sqrt(gate / source)
+        found[f"loop{stage}"] = gate + source + 2 * k * math.sqrt(gate * source)
+    return found
+
+
+def check_design(folder, text):
+    """Fail when the bench's grid is not centred on the windings of the lna subcircuit."""
+    log = (folder / "run.log").read_text(errors="replace")
+    expected = design_windings(text)
+    for name, value in expected.items():
+        found = re.findall(rf"(?m)^{name}\s*=\s*(\S+)", log)
+        if not found:
+            raise ValueError(f"{folder / 'run.log'}: no {name} line")
+        if not math.isclose(float(found[-1]), value, rel_tol=TOLERANCE):
+            raise ValueError(f"the bench's {name} = {float(found[-1]):.6g} differs from lna.spice's {value:.6g}")
+
+
+def figures(folder):
+    found = ratios(folder)
+    for stage in (1, 2):
+        design = found[stage, "design"]
+        post.emit(f"null{stage}_db", design)
+        post.emit(f"null{stage}_margin_db", margin(found[stage, "below"], design, found[stage, "above"]))
+        post.emit(f"null{stage}_depth_db", found[stage, "open"] - design)
+
+
+def main(argv):
+    if len(argv) > 2:
+        print("usage: python -m lna.null [FOLDER]", file=sys.stderr)
+        return 2
+    folder = Path(argv[1] if len(argv) == 2 else os.environ.get("SIGNOFF_DIR", "."))
+    check_design(folder, (ROOT / "spice" / "lna.spice").read_text())
+    figures(folder)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
