@@ -35,11 +35,11 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 320 150 0 0 {name=C4 model=cap_mim_m3_1 W=15.6
 C {devices/lab_pin.sym} 320 120 0 0 {name=l7 lab=in2n}
 C {devices/lab_pin.sym} 320 180 0 0 {name=l8 lab=d1n}
 
-T {output DC blocks, 2 pF: keep the mixer's 100 ohm off the tank's DC path, and present it to the stage-2 drain nearly as it is (about 130 ohm), so the stage-2 gain goes with gm} 480 60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 480 150 0 0 {name=C5 model=cap_mim_m3_1 W=31.47 L=31.47 MF=1 spiceprefix=X}
+T {output DC blocks, 0.45 pF: about 145 ohm in series with the mixer input, so the power that reaches the mixer rises with the MIM value and offsets the tank detuning of the cap corner (S21 at cap high +0.22/-0.23 dB at 2.4/2.5 GHz, against -0.34/-0.63 dB with 2 pF); they also keep the mixer's 100 ohm off the tank's DC path} 480 60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 480 150 0 0 {name=C5 model=cap_mim_m3_1 W=14.8 L=14.8 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 480 120 0 0 {name=l9 lab=outp}
 C {devices/lab_pin.sym} 480 180 0 0 {name=l10 lab=d2p}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 560 150 0 0 {name=C6 model=cap_mim_m3_1 W=31.47 L=31.47 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 560 150 0 0 {name=C6 model=cap_mim_m3_1 W=14.8 L=14.8 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 560 120 0 0 {name=l11 lab=outn}
 C {devices/lab_pin.sym} 560 180 0 0 {name=l12 lab=d2n}
 
@@ -56,9 +56,9 @@ C {devices/lab_pin.sym} 120 370 0 0 {name=l18 lab=vss}
 C {devices/capa.sym} 180 340 0 0 {name=C10 m=1 value=5f}
 C {devices/lab_pin.sym} 180 310 0 0 {name=l19 lab=d1n}
 C {devices/lab_pin.sym} 180 370 0 0 {name=l20 lab=vss}
-C {devices/capa.sym} 240 340 0 0 {name=C11 m=1 value=20f}
+C {devices/capa.sym} 240 340 0 0 {name=C11 m=1 value=4f}
 C {devices/lab_pin.sym} 240 310 0 0 {name=l21 lab=d2p}
 C {devices/lab_pin.sym} 240 370 0 0 {name=l22 lab=vss}
-C {devices/capa.sym} 300 340 0 0 {name=C12 m=1 value=20f}
+C {devices/capa.sym} 300 340 0 0 {name=C12 m=1 value=4f}
 C {devices/lab_pin.sym} 300 310 0 0 {name=l23 lab=d2n}
 C {devices/lab_pin.sym} 300 370 0 0 {name=l24 lab=vss}

@@ -6,7 +6,7 @@
 * The windings are instance parameters, so that a testbench can move a turn ratio; the defaults
 * hold each stage at its Z12 null, n = 17 for stage 1 and n = 2.5 for stage 2.
 .subckt lna inp inn outp outn en vdd vss lg1=12.89n ls1=0.0446n lg2=2.326n ls2=0.3721n
-.param lt1 = 7.2n lt2 = 7.8n
+.param lt1 = 7.35n lt2 = 7.8n
 .param k = 0.7
 
 xcore inp inn in1p in1n g1p g1n s1p s1n d1p d1n in2p in2n g2p g2n s2p s2n d2p d2n outp outn en vdd rail vss lna_core
