@@ -11,3 +11,11 @@ The probed fixture of the stages and stability benches now feeds vdd straight fr
 makes vdd an AC ground and each stage a true two-port in both modes. The differential and common-mode
 stage K then agree (3.29 at tt). The bond wire's effect is judged on the whole LNA, whose benches keep
 the full supply path.
+
+The tanks and the stages' decoupling MIMs later moved from vdd to the tank rail, which the bias holds
+a fixed drop below vdd through a native follower. The stage two-ports in common mode then gave K of
+−247 and mu of −1.02 at 0.1 GHz at tt again, while the whole LNA stayed stable (common-mode K 4.45).
+The rail is the same third path as before, now inside the LNA. The probed fixture holds the rail at
+AC ground by a 1 F capacitor on the node xprobed.rail, which brought the stage K back to 1.65 in both
+modes (``signoff sim signoff/lna.toml stability --corner tt``). The whole-LNA benches keep the real
+rail.
