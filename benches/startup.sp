@@ -75,6 +75,8 @@ let margin_reference_m7 = abs(@m.xlna4.xcore.xreference.xm7.msky130_fd_pr__pfet_
 let margin_reference_m8 = abs(@m.xlna4.xcore.xreference.xm8.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xlna4.xcore.xreference.xm8.msky130_fd_pr__pfet_01v8_lvt[vdsat])
 let margin_reference_m9 = abs(@m.xlna4.xcore.xreference.xm9.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xlna4.xcore.xreference.xm9.msky130_fd_pr__pfet_01v8_lvt[vdsat])
 let margin_reference_m10 = abs(@m.xlna4.xcore.xreference.xm10.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xlna4.xcore.xreference.xm10.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let margin_reference_m19 = abs(@m.xlna4.xcore.xreference.xm19.msky130_fd_pr__nfet_03v3_nvt[vds]) - abs(@m.xlna4.xcore.xreference.xm19.msky130_fd_pr__nfet_03v3_nvt[vdsat])
+let margin_reference_m20 = abs(@m.xlna4.xcore.xreference.xm20.msky130_fd_pr__nfet_03v3_nvt[vds]) - abs(@m.xlna4.xcore.xreference.xm20.msky130_fd_pr__nfet_03v3_nvt[vdsat])
 let margin_bias_m2 = abs(@m.xlna4.xcore.xbias.xm2.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xlna4.xcore.xbias.xm2.msky130_fd_pr__nfet_01v8[vdsat])
 let margin_bias_m4 = abs(@m.xlna4.xcore.xbias.xm4.msky130_fd_pr__nfet_03v3_nvt[vds]) - abs(@m.xlna4.xcore.xbias.xm4.msky130_fd_pr__nfet_03v3_nvt[vdsat])
 let margin_bias_m11 = abs(@m.xlna4.xcore.xbias.xm11.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xlna4.xcore.xbias.xm11.msky130_fd_pr__nfet_01v8[vdsat])
@@ -95,6 +97,8 @@ print margin_reference_m7
 print margin_reference_m8
 print margin_reference_m9
 print margin_reference_m10
+print margin_reference_m19
+print margin_reference_m20
 print margin_bias_m2
 print margin_bias_m4
 print margin_bias_m11

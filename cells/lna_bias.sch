@@ -475,8 +475,8 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 300 1300 0 0 {name=C21 model=cap_mim_m3_1 W=60
 C {devices/lab_pin.sym} 300 1330 0 0 {name=l52 lab=vss}
 T {7.2 pF, the loop's dominant pole} 320 1340 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 1250 0 0 {name=M27
-W=5
-L=0.5
+W=2
+L=1
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"

@@ -59,9 +59,9 @@ N 180 -170 220 -170 {lab=pgate}
 
 T {Outputs, fingers of 5/2 at the mirror's density} 380 -350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -200 0 0 {name=M6
-W=465
+W=920
 L=2
-nf=93
+nf=184
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -74,11 +74,11 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 420 -230 0 0 {name=l5 lab=vdd}
 C {devices/lab_pin.sym} 420 -200 0 1 {name=l6 lab=vdd}
-T {Stage-1 replica and its loop, 228 uA at tt; its drain sits at the rail} 440 -320 0 0 0.15 0.15 {}
+T {Stage-1 replica, its loop and M19, 454 uA at tt; its drain sits at the rail} 440 -320 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -200 0 0 {name=M7
-W=595
+W=950
 L=2
-nf=119
+nf=190
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -91,7 +91,7 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 620 -230 0 0 {name=l7 lab=vdd}
 C {devices/lab_pin.sym} 620 -200 0 1 {name=l8 lab=vdd}
-T {Stage-2 replica and its loop, 290 uA at tt} 640 -300 0 0 0.15 0.15 {}
+T {Stage-2 replica, its loop and M20, 469 uA at tt} 640 -300 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 -200 0 0 {name=M8
 W=40
 L=2
@@ -247,6 +247,68 @@ N 220 500 220 530 {lab=r34}
 N 220 590 220 620 {lab=r45}
 N 220 680 220 710 {lab=r56}
 N 220 770 220 800 {lab=r67}
+
+T {Temperature slope} 600 60 0 0 0.2 0.2 {}
+T {Each follower takes about one M1 Vgs over three units from its output, a current that falls with temperature, so the replicas get a PTAT current less a CTAT part. The stage currents then rise 18 % from tt to ss_hot and fall 15 % to ff_cold, where the gain needs it} 600 90 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 700 200 0 0 {name=M19
+W=20
+L=0.5
+nf=4
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_03v3_nvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 720 170 0 1 {name=l66 lab=iref1}
+C {devices/lab_pin.sym} 680 200 0 0 {name=l67 lab=nbias}
+C {devices/lab_pin.sym} 720 200 0 1 {name=l68 lab=vss}
+T {Native follower, 179 uA at tt, 148 uA at ss_hot and 220 uA at ff_cold; sink1 stays within 0.11 V of nbias at every corner} 740 180 0 0 0.15 0.15 {}
+N 720 230 720 260 {lab=sink1}
+C {devices/lab_pin.sym} 720 245 0 1 {name=l69 lab=sink1}
+C {sky130_fd_pr/res_high_po.sym} 720 290 0 0 {name=R8 W=1.41 L=3.5 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 700 290 0 0 {name=l70 lab=vss}
+N 720 320 720 350 {lab=sink1a}
+C {sky130_fd_pr/res_high_po.sym} 720 380 0 0 {name=R9 W=1.41 L=3.5 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 700 380 0 0 {name=l71 lab=vss}
+N 720 410 720 440 {lab=sink1b}
+C {sky130_fd_pr/res_high_po.sym} 720 470 0 0 {name=R10 W=1.41 L=3.5 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 700 470 0 0 {name=l72 lab=vss}
+C {devices/lab_pin.sym} 720 500 0 0 {name=l73 lab=vss}
+T {Three units, 3 kohm at tt} 740 380 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 1000 200 0 0 {name=M20
+W=20
+L=0.5
+nf=4
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_03v3_nvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1020 170 0 1 {name=l74 lab=iref2}
+C {devices/lab_pin.sym} 980 200 0 0 {name=l75 lab=nbias}
+C {devices/lab_pin.sym} 1020 200 0 1 {name=l76 lab=vss}
+T {The same for stage 2} 1040 180 0 0 0.15 0.15 {}
+N 1020 230 1020 260 {lab=sink2}
+C {devices/lab_pin.sym} 1020 245 0 1 {name=l77 lab=sink2}
+C {sky130_fd_pr/res_high_po.sym} 1020 290 0 0 {name=R11 W=1.41 L=3.5 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1000 290 0 0 {name=l78 lab=vss}
+N 1020 320 1020 350 {lab=sink2a}
+C {sky130_fd_pr/res_high_po.sym} 1020 380 0 0 {name=R12 W=1.41 L=3.5 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1000 380 0 0 {name=l79 lab=vss}
+N 1020 410 1020 440 {lab=sink2b}
+C {sky130_fd_pr/res_high_po.sym} 1020 470 0 0 {name=R13 W=1.41 L=3.5 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1000 470 0 0 {name=l80 lab=vss}
+C {devices/lab_pin.sym} 1020 500 0 0 {name=l81 lab=vss}
 
 T {Start-up} 1400 -300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1600 -200 0 0 {name=M11
@@ -427,3 +489,9 @@ C {devices/lab_pin.sym} 1700 830 0 0 {name=l60 lab=vss}
 C {devices/capa.sym} 1800 800 0 0 {name=C5 m=1 value=3f footprint=1206 device="wire load"}
 C {devices/lab_pin.sym} 1800 770 0 0 {name=l61 lab=en_b}
 C {devices/lab_pin.sym} 1800 830 0 0 {name=l62 lab=vss}
+C {devices/capa.sym} 1900 800 0 0 {name=C6 m=1 value=5f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 1900 770 0 0 {name=l82 lab=sink1}
+C {devices/lab_pin.sym} 1900 830 0 0 {name=l83 lab=vss}
+C {devices/capa.sym} 2000 800 0 0 {name=C7 m=1 value=5f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 2000 770 0 0 {name=l84 lab=sink2}
+C {devices/lab_pin.sym} 2000 830 0 0 {name=l85 lab=vss}
