@@ -490,7 +490,7 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 620 1280 0 0 {name=l53 lab=vss}
 C {devices/lab_pin.sym} 620 1250 0 1 {name=l54 lab=bias2}
-T {Follower, fed by M10 of the reference} 640 1270 0 0 0.15 0.15 {}
+T {Follower, fed by M10 of the reference. At 2/1 its Vsg sets z2 low enough that M22 keeps 0.41 V over Vdsat at ss_hot, against 0.10 V at 5/0.5, while M25 keeps 0.11 V at ss_cold} 640 1270 0 0 0.15 0.15 {}
 N -20 1200 -60 1200 {lab=bias2}
 N -60 1200 -60 1400 {lab=bias2}
 N -60 1400 700 1400 {lab=bias2}

@@ -249,7 +249,7 @@ N 220 680 220 710 {lab=r56}
 N 220 770 220 800 {lab=r67}
 
 T {Temperature slope} 600 60 0 0 0.2 0.2 {}
-T {Each follower takes about one M1 Vgs over three units from its output, a current that falls with temperature, so the replicas get a PTAT current less a CTAT part. The stage currents then rise 18 % from tt to ss_hot and fall 15 % to ff_cold, where the gain needs it} 600 90 0 0 0.15 0.15 {}
+T {Each follower takes about one M1 Vgs over three units from its output. That current stays near 180 uA from -40 to 105 C at tt while the outputs are PTAT, so the replicas get a steeper slope: the stage currents rise 18 % from tt to ss_hot and fall 15 % to ff_cold} 600 90 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_03v3_nvt.sym} 700 200 0 0 {name=M19
 W=20
 L=0.5
