@@ -11,7 +11,7 @@ set wr_vecnames
 
 * design turn ratios and grid steps, with Lg + Ls + 2M held at its design value
 let k = 0.7
-let n1 = 17
+let n1 = 18
 let step1 = 1
 let loop1 = 13.996e-9
 let n2 = 2.5

@@ -87,7 +87,7 @@ C {devices/lab_pin.sym} 20 -140 0 0 {name=l7 lab=vss}
 C {devices/lab_pin.sym} 20 -170 0 1 {name=l8 lab=vss}
 T {Sinks the drop current and M3's, 44 uA at tt} -240 -120 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_03v3_nvt.sym} 200 -290 0 0 {name=M3
-W=1
+W=1.5
 L=0.5
 nf=1
 mult=1
@@ -101,7 +101,7 @@ model=nfet_03v3_nvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 220 -290 0 1 {name=l9 lab=vss}
-T {Replica of the follower, 1/400 of its width at the same density; ix sits one native Vgs above tap} 240 -280 0 0 0.15 0.15 {}
+T {Replica of the follower, 1.5 um against 400 um, at about 70 % of its density: ix sits one native Vgs above tap, low enough that the ix source keeps 87 mV at ff, 105 C and 1.62 V (32 mV at 1 um)} 240 -280 0 0 0.15 0.15 {}
 N 180 -290 180 -320 {lab=ix}
 N 180 -320 220 -320 {lab=ix}
 N 220 -320 220 -350 {lab=ix}
