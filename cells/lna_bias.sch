@@ -55,7 +55,7 @@ C {devices/lab_pin.sym} 20 -600 0 1 {name=l99 lab=vdd}
 C {devices/lab_pin.sym} -20 -600 0 0 {name=l100 lab=en_b}
 T {Opens the drop chain when disabled, since M3 conducts at zero Vgs (20 uA)} 40 -620 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 20 -500 0 1 {name=l2 lab=vdd}
-T {Drop of 0.56 V at tt and 0.51 to 0.71 V over the corners. The diode's Vsg grows in the cold, as the follower's Vgs does, which keeps M8 of the reference saturated} -260 -620 0 0 0.15 0.15 {}
+T {Drop to tap of 0.66 V at tt and 0.63 to 0.80 V over the corners; the rail sits 0.60 to 0.76 V below vdd. The diode's Vsg grows in the cold, as the follower's Vgs does, which keeps M8 of the reference saturated} -260 -620 0 0 0.15 0.15 {}
 N -20 -500 -20 -470 {lab=drop}
 N -20 -470 20 -470 {lab=drop}
 N 20 -470 20 -440 {lab=drop}
@@ -85,7 +85,7 @@ spiceprefix=X
 C {devices/lab_pin.sym} -20 -170 0 0 {name=l6 lab=nbias}
 C {devices/lab_pin.sym} 20 -140 0 0 {name=l7 lab=vss}
 C {devices/lab_pin.sym} 20 -170 0 1 {name=l8 lab=vss}
-T {Sinks the drop current and M3's, 44 uA at tt} -240 -120 0 0 0.15 0.15 {}
+T {Sinks the drop current and M3's, 45 uA at tt} -240 -120 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_03v3_nvt.sym} 200 -290 0 0 {name=M3
 W=1.5
 L=0.5
@@ -130,7 +130,7 @@ T {Turns the rail off when disabled} 340 -190 0 0 0.15 0.15 {}
 N 320 -200 320 -350 {lab=ix}
 N 320 -350 220 -350 {lab=ix}
 
-T {Rail follower, 4 x 100/0.5 native, about 7 mA at tt} 380 -640 0 0 0.2 0.2 {}
+T {Rail follower, 4 x 100/0.5 native, 7.7 mA at tt} 380 -640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_03v3_nvt.sym} 400 -450 0 0 {name=M4
 W=100
 L=0.5
@@ -381,7 +381,7 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 20 1230 0 0 {name=l40 lab=vss}
 C {devices/lab_pin.sym} 20 1200 0 1 {name=l41 lab=vss}
-T {Replica: one 2 um finger of the six-finger stage-2 RF device. The kit bins it apart from the RF device, yet at this bias the RF device stays within 2.3 % of six times it at every corner} -260 1260 0 0 0.15 0.15 {}
+T {Replica: one 2 um finger of the six-finger stage-2 RF device. The kit bins it apart from the RF device, yet at this bias the RF device stays within 5.1 % of six times it at every corner (ff_cold the worst)} -260 1260 0 0 0.15 0.15 {}
 N 20 1170 20 1000 {lab=iref2}
 N 20 1000 20 950 {lab=iref2}
 N 20 1000 220 1000 {lab=iref2}

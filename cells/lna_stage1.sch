@@ -35,7 +35,7 @@ C {devices/lab_pin.sym} 20 -30 0 0 {name=l2 lab=vss}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l3 lab=vss}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l4 lab=vss}
 
-T {RF device, 64 um in 16 fingers of 4 um (replica ratio 16) at 1.75 mA: gm 18.9 mS; fgd near 180 GHz leaves Cgd/gm at -37 dB} 80 60 0 0 0.2 0.2 {}
+T {RF device, 64 um in 16 fingers of 4 um, eight times its two-finger replica: 2.15 mA and gm 20.0 mS at tt; fgd near 180 GHz leaves Cgd/gm at -37 dB} 80 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 140 0 0 0 {name=M1
 W=64
 L=0.15
@@ -95,7 +95,7 @@ C {devices/lab_pin.sym} 520 -30 0 0 {name=l14 lab=vss}
 C {devices/lab_pin.sym} 520 0 0 0 {name=l15 lab=vss}
 C {devices/lab_pin.sym} 520 30 0 0 {name=l16 lab=vss}
 
-T {gate-source MIM, 0.2 pF: small, so the 50 ohm match needs only 0.58 nH of Ls + M, which the Z12 null also asks for; bottom plate on the source} 0 200 0 0 0.2 0.2 {}
+T {gate-source MIM, 0.2 pF: small, so the 50 ohm match needs only 0.54 nH of Ls + M, which the Z12 null also asks for; bottom plate on the source} 0 200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 300 0 0 {name=C1 model=cap_mim_m3_1 W=9.85 L=9.85 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 270 0 0 {name=l17 lab=gp}
 C {devices/lab_pin.sym} 0 330 0 0 {name=l18 lab=sp}

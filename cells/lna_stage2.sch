@@ -35,7 +35,7 @@ C {devices/lab_pin.sym} 20 -30 0 0 {name=l2 lab=vss}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l3 lab=vss}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l4 lab=vss}
 
-T {RF device, 12 um in 6 fingers of 2 um (replica ratio 6) at 1.6 mA: about 4.9 times the current density of stage 1 for IIP3; gm 5.9 mS keeps the stage-2 gain low} 80 60 0 0 0.2 0.2 {}
+T {RF device, 12 um in 6 fingers of 2 um, six times its replica: 1.70 mA and gm 5.6 mS at tt, about 4.2 times the current density of stage 1 for IIP3, and a small gm that keeps the stage-2 gain low} 80 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 140 0 0 0 {name=M1
 W=12
 L=0.15

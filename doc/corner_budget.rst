@@ -94,35 +94,176 @@ Budget
 ------
 
 The window is 4 dB wide. Centred near 12 dB at tt, each extreme corner may move S21 by at most about
-1.5 dB, which leaves 0.5 dB to the limit. The lines of that budget, and the part of the design that
-holds each:
+1.5 dB, which leaves 0.5 dB to the limit. The lines of that budget, what the first build and the
+design give at 2.5 GHz (the worse band edge at both corners), and the part of the design that holds
+each:
 
 .. list-table::
    :header-rows: 1
 
    * - Line
      - First build, ss_hot / ff_cold
+     - Design, ss_hot / ff_cold
      - Budget
      - Held by
    * - Supply
-     - −0.75 / +0.55 dB
-     - ±0.1 dB
+     - −0.74 / +0.55 dB
+     - −0.34 / +0.32 dB
+     - ±0.3 dB
      - Saturated current sources and replica drains on a rail a fixed drop below vdd, so each
-       stage current moves less than 5 % over the supply
-   * - Process and temperature
-     - −1.70 / +1.87 dB
-     - ±1.0 dB
-     - A reference whose current rises where the RF gm falls (a beta multiplier in weak inversion,
-       I ∝ T/R), closer to gm ∝ 1/R than to a constant current
+       stage current moves 0.16 % over the supply (row supply_spread). What is left is the RF
+       devices' own Vds, which follows the rail.
+   * - Process
+     - −0.95 / +1.30 dB
+     - −0.23 / +0.46 dB
+     - ±0.6 dB
+     - A reference whose outputs rise where the RF gm falls: a weak-inversion beta multiplier
+       (I ∝ T/R) less a native Vgs/R current that falls at ss and rises at ff
+   * - Temperature
+     - −0.69 / +0.52 dB
+     - −0.38 / +0.23 dB
+     - ±0.5 dB
+     - The same reference: the PTAT outputs less a nearly constant part give stage 1 +30 % of
+       current at 105 C and −25 % at −40 C
    * - Resistor corner
-     - −0.17 / +0.13 dB
-     - ±0.3 dB
-     - The stage-1 shunt dominates its load, so stage 1 rises with R while stage 2 falls with gm
+     - −0.14 / +0.09 dB
+     - +0.43 / −0.67 dB
+     - opposing the process line
+     - Both drain loads are set by res_high_po (one unit segment on stage 1, five in parallel on
+       stage 2), so the gain rises with R while the current falls with 1/R. The sign-off corners
+       pair ss with R high and ff with R low, so this line works against the process line there.
    * - MIM corner
-     - −0.37 / +0.12 dB at 2.5 GHz
-     - ±0.3 dB
-     - Loaded Q and MIM share of tank 1 and tank 2
+     - −0.37 / +0.12 dB
+     - −0.34 / +0.01 dB
+     - ±0.4 dB
+     - 0.45 pF output DC blocks in series with the mixer, whose gain rises with the MIM value
+       and offsets the detuning of the input and the tanks
    * - Sum
-     - −2.89 / +2.58 dB at 2.5 GHz
-     - ±1.7 dB
+     - −2.89 / +2.58 dB
+     - −0.86 / +0.35 dB
+     - ±1.5 dB
      -
+
+Sensitivity of the design
+-------------------------
+
+Figures from ``make sensitivity`` on the design's schematic (2026-12-22). Against tt: S21 12.20 dB at
+2.4 GHz and 12.30 dB at 2.5 GHz, NF 2.71 dB, supply current 8.72 mA.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity alone
+     - Supply current (mA)
+     - S21 at 2.4 GHz (dB)
+     - S21 at 2.5 GHz (dB)
+     - NF (dB)
+   * - process ss
+     - 9.12
+     - −0.33
+     - −0.23
+     - +0.05
+   * - process ff
+     - 8.32
+     - +0.55
+     - +0.46
+     - −0.08
+   * - res high
+     - 7.57
+     - +0.35
+     - +0.43
+     - +0.01
+   * - res low
+     - 10.37
+     - −0.60
+     - −0.67
+     - +0.01
+   * - cap high
+     - 8.72
+     - +0.09
+     - −0.34
+     - +0.19
+   * - cap low
+     - 8.72
+     - −0.48
+     - +0.01
+     - −0.09
+   * - vdd 1.62 V
+     - 8.71
+     - −0.33
+     - −0.34
+     - +0.03
+   * - vdd 1.98 V
+     - 8.72
+     - +0.30
+     - +0.32
+     - −0.03
+   * - temp −40 C
+     - 6.66
+     - +0.22
+     - +0.23
+     - −0.45
+   * - temp 105 C
+     - 11.17
+     - −0.39
+     - −0.38
+     - +0.48
+
+Added up, the slopes give 11.44 dB at ss_hot (11.47 dB measured by ``signoff run`` as the lowest in
+band) and 12.65 dB at ff_cold (13.25 dB measured as the highest in band). At ff_cold the lines
+interact: the fast, cold devices at the low resistor corner gain 0.6 dB more than their sum. The noise
+figure adds up to 3.49 dB at ss_hot (3.55 dB measured).
+
+Corner crossings
+----------------
+
+``make crossings`` runs the sparam, noise and startup benches once at the crossings that the
+sign-off corners leave out: fast transistors at 105 C and 1.62 V with passives low, typical
+transistors with passives high and with passives low, and slow transistors at −40 C and 1.98 V with
+passives high. Figures from ``make crossings`` on the design's schematic (2026-12-22). Every limit of
+the specification and every project row holds there:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - S21 (dB)
+     - S11 (dB)
+     - NF (dB)
+     - Least headroom (mV)
+     - Start-up (µs)
+     - Supply power (mW)
+   * - ff, 1.62 V, 105 C, passives low
+     - 10.54 to 10.93
+     - −9.85
+     - 3.11
+     - 86.6
+     - 1.49
+     - 20.6
+   * - tt, 1.8 V, 27 C, passives high
+     - 12.38 to 12.68
+     - −10.35
+     - 2.92
+     - 214
+     - 1.66
+     - 13.6
+   * - tt, 1.8 V, 27 C, passives low
+     - 11.15 to 11.63
+     - −10.25
+     - 2.63
+     - 218
+     - 1.40
+     - 18.7
+   * - ss, 1.98 V, −40 C, passives high
+     - 12.74 to 12.97
+     - −10.89
+     - 2.47
+     - 82.5
+     - 1.50
+     - 12.1
+
+The first run of the crossings on this bias found the ix current source of the rail follower's
+replica at 32.5 mV over Vdsat fast and hot at 1.62 V, against the 50 mV rule. The replica was widened
+from 1 to 1.5 µm, which lowers its gate by a few tens of millivolts, and that case now keeps 86.6 mV.
+The power row holds at typical only. At typical transistors with the resistors low the supply power
+is 18.7 mW, because the reference current follows 1/R; at fast, hot and 1.62 V it is 20.6 mW.
