@@ -1,10 +1,10 @@
 Design review
 =============
 
-The findings below were raised against the architecture before any design work, and against the
-plan a second time by reading it. Each row names the failing case, its severity, the fix in this
-design, and the run or test that covers it now. Figures are from ``signoff sim signoff/lna.toml
-BENCH --corner C`` on the schematic (2026-12-22), unless a row says otherwise.
+The findings below were raised against the architecture before any design work, against the plan a
+second time by reading it, and a third time against the first build. Each row names the failing case,
+its severity, the fix in this design, and the run or test that covers it now. Figures are from
+``signoff run signoff/lna.toml`` on the schematic (2026-12-22), unless a row says otherwise.
 
 Findings of the architecture review
 -----------------------------------
@@ -22,70 +22,74 @@ Findings of the architecture review
      - Lossless gate and source coils only add a reactance to Z12, so the isolation of a stage rests
        on ωCgd/gm of its device; a 500 µm device at 8 dB of gain gave −16 dB of stage S12.
      - serious
-     - Compact RF devices with a high gm/Cgd: stage 1 is 64 µm at 1.75 mA, stage 2 is 16 µm at
-       2.25 mA. A gate-source MIM gives the input capacitance. Z12/Z21 of stage 1 is −34.8 dB at tt.
-     - Rows s12_stage1 and s12_stage2 (−30.4 and −32.3 dB at tt, met at every corner).
-       ``make turn-ratio`` records Z12 and Z21 against n (see the turn-ratio note).
+     - Compact RF devices with a high gm/Cgd: stage 1 is 64 µm at 2.15 mA, stage 2 is 12 µm at
+       1.70 mA. A drain-source MIM in each stage makes Z12 capacitive, so the turn ratio nulls its
+       imaginary part (DR10). |Y12/Y21| of stage 1 is −45.3 dB at tt.
+     - Rows s12_stage1 and s12_stage2 (−42.0 and −44.4 dB at tt, −40.0 dB worst at ff_cold).
+       ``make turn-ratio`` records |Y12/Y21| against n for both stages (see the turn-ratio note).
    * - DR2
      - Stage-2 drains at vdd drove the mixer's 100 Ω to vss directly and drew about 34 mA, with en
        low too.
      - serious
      - Output DC blocks in lna_coupling. Every bench loads the outputs with 100 Ω ‖ 30 fF to vss.
-     - Rows power (14.7 mW at tt), startup_current and the project row disabled_current
-       (2 nA with en low at tt).
+     - Rows power (15.7 mW at tt), startup_current and the project row disabled_current
+       (0.27 µA with en low at tt).
    * - DR3
      - A diode-connected replica at Vds = Vgs under-predicts RF current by 27 to 42 %.
      - serious
-     - Each replica is one finger of its RF device. A pfet follower loop holds its drain about
-       0.1 V below vdd, close to the RF drain voltage.
-     - Project rows stage1_current and stage2_current (2.7 % and 0.5 % at tt, 7.2 % and 4.6 %
-       at ss_cold).
+     - The tanks return to a rail held a fixed drop below vdd, and each replica's drain is held at
+       that rail by a pfet common-gate loop, so replica and RF device see the same Vds. The stage-1
+       replica is two fingers of its RF device (one bin), the stage-2 replica one finger.
+     - Project rows stage1_current and stage2_current, both sides of each stage (0.3 % and 2.7 % at
+       tt, 5.0 % worst at ff_cold).
    * - DR4
      - gm follows 1/R of res_high_po, and with a stage 1 not set by a resistor the S21 span over
        the corners reaches 5.3 dB against the 4 dB window.
      - serious
-     - Stage 1 carries a res_high_po drain shunt of about 1.2 kΩ. The span is still 5.8 dB
-       (9.70 dB at ss_hot to 15.46 dB at ff_cold), because the reference current falls at ss_hot
-       and rises at ff_cold where a constant RF gm needs the opposite.
-     - Rows s21_low, s21_high and function print at all four corners. They are open and listed,
-       with two recorded attempts in the gain-spread note.
+     - Both drain loads are set by res_high_po, the reference's outputs fall at ss and rise at ff
+       less than 1/R would, and the output DC blocks offset the MIM corner. S21 spans 11.47 dB
+       (ss_hot) to 13.25 dB (ff_cold). See DR12.
+     - Rows s21_low, s21_high and function at all four corners; the corner budget note and the
+       crossings run.
    * - DR5
      - The beta multiplier has a zero-current state where Newton starts, and ngspice's transient
        fallback hides a failed operating point.
      - serious
      - The reference's start-up acts at DC. Every small-signal bench turns the fallback off
-       (``optran 1 1 1 0 0 0``) and prints idd_op_ma. The startup bench runs three sequences.
-     - Rows startup_time (4.74 µs at tt), startup_current, and the project row startup_state.
+       (``optran 1 1 1 0 0 0``) and prints idd_op_ma. The startup bench runs three sequences and
+       times each from the moment both its vdd and its enable reach 98 % of their final values.
+     - Rows startup_time (1.53 µs at tt, 1.66 µs worst at ss_hot), startup_current, and the project
+       row startup_state.
    * - DR6
      - signoff does not check the sign of a dB figure against a lone max, so a signed imbalance
        or model error passes when negative.
      - serious
      - Imbalance and error figures are absolute values.
-     - Rows imbalance_gain and imbalance_phase; the lna.measure tests feed each pair in both
-       orders.
+     - Rows imbalance_gain and imbalance_phase; the lna.measure and lna.post tests feed each pair in
+       both orders.
    * - DR7
      - A series-only coil model has the wrong Q away from the band and drops too much DC on the
        source coil.
      - minor
      - Coil models with series and parallel loss and a self-resonance at 15 GHz. The transformer
-       solves each winding's loss with the other winding open. The replica source resistor
-       (5.6 Ω and 12.3 Ω) is left out, because a res_high_po head alone is 59 Ω. The coil drop it
-       would match lowers the RF current by about 0.6 % and 2.8 %, inside the measured errors of
-       stage1_current and stage2_current.
+       solves each winding's loss with the other winding open. No replica carries a source
+       resistor: the source windings drop under 1 mV of DC (0.03 Ω and 0.3 Ω of series loss),
+       inside the measured errors of stage1_current and stage2_current.
      - tests/test_coils.py holds every winding to Q = 10 ± 0.5 and checks the Q peak and the
        self-resonance. Rows stability_k and stability_mu.
    * - DR8
      - A tone gain read as a voltage ratio is S21 + 3 dB with 50 Ω in and 100 Ω out.
      - minor
      - Every gain is a transducer gain, from the fitted tone amplitudes of source and load.
-     - Row function_tt (12.66 dB at tt, against S21 of 12.45 to 12.79 dB).
+     - Row function_tt (12.33 dB at tt, against S21 of 12.20 to 12.34 dB).
    * - DR9
      - The whole LNA's S12 is not the product of the stage figures, and a picosecond start-up
        step would take millions of steps.
      - minor
-     - S12 comes from the four-port of the whole LNA. The startup deck steps at 2 ns and the
-       two-tone bench runs at tt only.
-     - Row s12 (−58.5 dB at tt). The layout part of this finding waits for the drawn core.
+     - S12 comes from the four-port of the whole LNA. The startup deck keeps the solver's own
+       points (about 0.2 ns over the supply ring) and the two-tone bench runs at tt only.
+     - Row s12 (−76.1 dB at tt, −75.4 dB worst). The layout part of this finding waits for the
+       drawn core.
 
 Cases of the second review
 --------------------------
@@ -103,13 +107,10 @@ Cases of the second review
      - The coils leave Z12 almost unchanged. A drain-source capacitor would make Z12 mostly
        reactive, so that the source coil could null it.
      - serious
-     - Still open, and listed. In this design Z12 of stage 1 is −3.6 + j11.0 Ω at the design
-       ratio, so its real part is already small, but the imaginary part does not cross zero for
-       any n from 1.5 to 7 with the coupling sign that gives the match. Moving the 67 fF tuning
-       MIMs from drain-to-vss to drain-to-source gains 1.8 dB of Z12/Z21 and 2.4 dB of stage S12,
-       and costs 6.9 dB of stage S11. A 0.32 pF drain-source MIM collapsed the gain to 6 dB
-       without a retune. The tuning MIMs stay to vss.
-     - ``make turn-ratio`` (both placements); the model item in signoff/pending.
+     - Fixed, as DR10. Each stage carries a drain-source MIM, and |Y12/Y21| has its minimum at the
+       design n: −45.3 dB at n = 18 for stage 1 (7.6 dB deeper than without the MIM) and −43.5 dB
+       at n = 2.5 for stage 2 (2.7 dB deeper).
+     - ``make turn-ratio``; project rows null1_margin and null2_margin.
    * - 2
      - A start-up that settles in a wrong low-current state passes every row.
      - serious
@@ -121,8 +122,74 @@ Cases of the second review
      - Common-mode K and mu are computed but no row judges them, and tuning MIMs between the drains
        would leave the common mode undamped.
      - serious
-     - Fixed. The drain tuning MIMs and shunts sit on each side to vss and vdd. A common-mode
-       instability of the whole LNA through the supply bond wire was found this way and fixed with
-       20 pF of decoupling in each stage.
+     - Fixed. The drain MIMs and shunts sit on each side. A common-mode instability through the
+       supply bond wire was fixed with 20 pF of decoupling in each stage, now on the tank rail, and
+       the vdd pin has its own 20 pF. The probed fixture holds the rail at AC ground so that each
+       stage is a true two-port, as it already held vdd.
      - Project rows cm_stability_k, cm_stability_mu, stage_cm_stability_k and
-       stage_cm_stability_mu (K of 3.6 and 3.3 at tt).
+       stage_cm_stability_mu (K of 4.25 and 1.34 at tt, 3.89 and 1.19 at ff_cold).
+
+Findings of the review of the first build
+-----------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR10
+     - Gate and source coils add jω(Ls + M) to Z12 and Z21, so n moves only Im Z12, and the first
+       build's plain device kept Im Z12 positive for n from 1.5 to 7: there was no null.
+     - serious
+     - A drain-source MIM in each stage (0.3 pF on stage 1; 0.2 pF with about 170 Ω of damping on
+       stage 2, which without it fell to K = 0.26 near 7 GHz) and a 0.2 pF gate-source MIM on
+       stage 1, so the match needs only 0.54 nH of Ls + M. Stage 1: n = 18 with 14.0 nH of gate
+       loop; stage 2: n = 2.5 with 4.0 nH.
+     - ``make turn-ratio`` on transistors at tt for both stages, recorded in the turn-ratio note;
+       the project rows null1_margin and null2_margin (0.054 and 0.005 dB at tt, both at least 0)
+       from the null bench, which also prints the depth against the stage without its MIM. The
+       model's prediction of the null waits for the model.
+   * - DR11
+     - A stage's Im Z12 with its tank and loads in place never crosses zero, so the sweep and the
+       model would disagree on what the null is.
+     - serious
+     - The null is the minimum over n of |Y12/Y21| at 2.45 GHz, which shunt loads at the ports leave
+       unchanged, taken with the stage's real neighbours in place. The sweep and the null bench use
+       this one definition and one grid (1 in n for stage 1, 0.5 for stage 2).
+     - ``make turn-ratio``; the null bench (lna.null fails when its grid is not centred on the
+       windings of the lna subcircuit).
+   * - DR12
+     - Neither gain lever of the first revision exists, and at ss_hot and 2.5 GHz S21 comes to
+       about 9 dB.
+     - serious
+     - A sensitivity table and line-by-line budget came first (the corner budget note). Then: the
+       stage-2 load set by res_high_po so that its gain holds as gm falls with 1/R; a reference
+       whose outputs rise with temperature faster than PTAT and fall at ss less than 1/R would;
+       0.45 pF output DC blocks that offset the MIM corner. The first try of this design reached
+       9.32 dB at ss_hot; the design reaches 11.47 dB (ss_hot) to 13.25 dB (ff_cold).
+     - Rows s21_low, s21_high, function at every corner; ``make sensitivity``; ``make crossings``
+       (10.54 to 12.97 dB over the four crossings).
+   * - DR13
+     - The first build's bias followed vdd through triode output pfets, its reference mirror ran its
+       sides at 1.14 and 0.50 V, and a rail made by I·R would leave the current sources in triode
+       at ff_cold.
+     - serious
+     - Long-L pfet outputs that stay saturated; a native cascode that holds the reference pair's
+       drains near each other; a tank rail set by a pfet diode and two unit segments from the
+       reference current, followed by a native pair at one current density, so its drop does not
+       depend on the RF current (0.62 V at tt, 0.60 to 0.76 V over the corners).
+     - Project rows bias_headroom (least Vds − Vdsat 77.5 mV, at ss_cold; 86.6 mV at the worst
+       crossing) and supply_spread (0.16 % from 1.62 to 1.98 V at tt).
+   * - DR14
+     - Drains or a rail that follow the RF current sit at vdd while that current is zero, so the
+       stage stays off whatever the reference's start-up does.
+     - serious
+     - The rail's drop comes from the reference's current: the follower's gate sits one native Vgs
+       above the tap that the reference pulls below vdd, so the rail is below vdd before any RF
+       current flows, and the follower then carries the RF current at the density of its replica.
+       The startup bench runs from vdd = 0 and from en low with the rail included.
+     - Rows startup_state, startup_current and startup_time at every corner and at the crossings.
