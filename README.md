@@ -1,21 +1,26 @@
 # handset-lna
 
 A 2.45 GHz differential low-noise amplifier for a low-power radio, hard IP on SKY130. It reaches a
-reverse isolation better than −30 dB without a cascode. Each of its two common-source stages has its
-gate and source coils wound as one transformer (k = 0.7), so the voltage-voltage transformer feedback
-sets the input match, and the compact RF devices keep Z12/Z21 near −35 dB.
+reverse isolation better than −70 dB without a cascode. Each of its two common-source stages has its
+gate and source coils wound as one transformer (k = 0.7), and a drain-source MIM makes the device's
+Z12 capacitive, so that the source winding's reactance nulls it at the design turn ratio. This
+voltage-voltage transformer feedback sets the input match and keeps |Z12/Z21| of each stage near
+−45 dB.
 
 ```
-            Lg1:Ls1 (k = 0.7)      tank 1             Lg2:Ls2 (k = 0.7)      tank 2
+            Lg1:Ls1 (k = 0.7, n = 18)   tank 1 to rail    Lg2:Ls2 (k = 0.7, n = 2.5)   tank 2 to rail
  inp,inn ─┤C_in├─ Lg1 ─┬─ M1 gate   M1 drain ─┤C_mid├─ Lg2 ─┬─ M2 gate   M2 drain ─┤C_out├─ outp,outn
                        │  M1 source ─ Ls1 ─ vss              │  M2 source ─ Ls2 ─ vss     mixer 100 Ω ‖ 30 fF
+                       │  Cds1 drain to source               │  Cds2 + R drain to source
                   20 kΩ res_high_po                    20 kΩ res_high_po
                        │                                     │
-                lna_bias (replica mirrors) ◄── iref1, iref2 ── lna_reference (beta multiplier, start-up, en)
+          lna_bias (tank rail, replica loops) ◄── iref1, iref2, ix ── lna_reference (beta multiplier, start-up, en)
 ```
 
 The coils are lumped models (Q = 10 at 2.45 GHz, self-resonance at 15 GHz) outside the core. The core
-holds the four RF transistors, every MIM, the bias mirrors with their gate resistors and the reference.
+holds the four RF transistors, every MIM, the bias with its rail follower and gate resistors, and the
+reference. The tanks return to a rail that the bias holds 0.60 to 0.76 V below vdd, where each
+replica's drain is held too, so that the replicas set the RF currents at the RF drain voltage.
 
 ## Ports
 
@@ -30,32 +35,43 @@ holds the four RF transistors, every MIM, the bias mirrors with their gate resis
 ## Results
 
 Every figure below is from the schematic (leaf cells netlisted from xschem, with junction areas and
-estimated wire loads), from the run `signoff run signoff/lna.toml` of CI on 2026-12-22, whose last
+estimated wire loads), from `signoff run signoff/lna.toml` on commit fa57439 (2026-12-22), whose last
 line was `SIGNOFF OPEN`. The run leaves the same figures in `build/signoff/lna/spec/table.md`. The
 worst corner is the one of the four sign-off corners (tt, ss_cold, ss_hot, ff_cold) that is furthest
 toward the limit.
 
 | Figure | Limit | tt | Worst corner | Status |
 |---|---|---|---|---|
-| S21, 2.4 to 2.5 GHz (sparam) | 10 to 14 dB | 12.45 to 12.79 dB | 9.70 dB at ss_hot, 15.46 dB at ff_cold | met at tt, open at two corners |
-| Tone gain, −40 dBm (tone) | 10 to 14 dB | 12.66 dB | 9.84 dB at ss_hot, 15.22 dB at ff_cold | met at tt, open at two corners |
-| S11 (sparam) | −8 dB or lower | −19.8 dB | −9.1 dB at ff_cold | met |
-| S12 of the whole LNA (sparam) | −30 dB or lower (−40 dB stretch) | −58.5 dB | −57.5 dB at ff_cold | met |
-| S12 of stage 1 between its neighbours (stages) | −22 dB or lower | −30.4 dB | −30.4 dB at tt | met |
-| S12 of stage 2 between its neighbours (stages) | −22 dB or lower | −32.3 dB | −31.6 dB at ff_cold | met |
-| Noise figure (noise) | 5 dB or lower (3.5 dB stretch) | 3.54 dB | 5.42 dB at ss_hot | met at tt, open at ss_hot |
-| IIP3 of the transistors, 2 × −30 dBm (twotone) | −12 dBm or higher | +0.69 dBm | tt only | met |
-| Power (startup) | 18 mW or lower at tt | 14.7 mW | | met |
-| Supply current with en low (startup) | 0.01 mA or lower | 2 nA | 19 nA at ss_hot | met |
-| Start-up time, worst of three sequences (startup) | 10 µs or lower | 4.74 µs | 4.84 µs at ss_cold | met |
-| Stage current against its replica (startup) | ±10 % | 2.7 % and 0.5 % | 7.2 % at ss_cold | met |
-| Rollett K and mu, differential, 0.1 to 10 GHz (stability) | 1 or higher | 30.4 and 1.0001 | 18.2 and 1.0001 at ff_cold; each stage 2.73 and 1.00004 | met |
-| Rollett K and mu, common mode (stability) | 1 or higher | 3.62 and 1.0001 | 2.66 and 1.0001 at ff_cold | met |
-| Gain and phase imbalance, 30 mismatch samples (mismatch) | 0.5 dB and 5° | 0.12 dB and 0.31° | tt only | met |
+| S21, 2.4 to 2.5 GHz (sparam) | 10 to 14 dB | 12.20 to 12.34 dB | 11.47 dB at ss_hot, 13.25 dB at ff_cold | met |
+| Tone gain, −40 dBm (tone) | 10 to 14 dB | 12.33 dB | 11.67 dB at ss_hot, 13.12 dB at ff_cold | met |
+| S11 (sparam) | −8 dB or lower | −14.5 dB | −10.6 dB at ss_cold and ff_cold | met |
+| S12 of the whole LNA (sparam) | −30 dB or lower (−40 dB stretch at tt) | −76.1 dB | −75.4 dB at ss_hot | met, stretch met |
+| S12 of stage 1 between its neighbours (stages) | −22 dB or lower | −42.0 dB | −40.0 dB at ff_cold | met |
+| S12 of stage 2 between its neighbours (stages) | −22 dB or lower | −44.4 dB | −42.7 dB at ss_hot | met |
+| Noise figure (noise) | 5 dB or lower (3.5 dB stretch at tt) | 2.71 dB | 3.55 dB at ss_hot | met, stretch met |
+| IIP3 of the transistors, 2 × −30 dBm (twotone) | −12 dBm or higher | −9.4 dBm | tt only | met |
+| Power (startup) | 18 mW or lower at tt | 15.7 mW | | met |
+| Supply current with en low (startup) | 0.01 mA or lower | 0.27 µA | 0.43 µA at ss_hot | met |
+| Start-up time, worst of three sequences (startup) | 10 µs or lower | 1.53 µs | 1.66 µs at ss_hot | met |
+| Stage current against its replica, both sides (startup) | ±10 % | 0.3 % and 2.7 % | 5.0 % (stage 2) at ff_cold | met |
+| Least Vds − Vdsat of the bias (startup) | 50 mV or more | 216 mV | 77.5 mV at ss_cold | met |
+| Stage current from 1.62 to 1.98 V (supply) | ±5 % at tt | 0.16 % | tt only | met |
+| Design turn ratio at the null, each stage (null) | neighbours at least 0 dB above | +0.054 and +0.005 dB | tt only | met |
+| Rollett K and mu, differential, 0.1 to 10 GHz (stability) | 1 or higher | 347 and 1.0001 | 303 and 1.0001 at ff_cold; each stage 1.21 and 1.00004 | met |
+| Rollett K and mu, common mode (stability) | 1 or higher | 4.25 and 1.0005 | 3.89 and 1.0004 at ff_cold; each stage 1.19 and 1.00004 | met |
+| Gain and phase imbalance, 30 mismatch samples (mismatch) | 0.5 dB and 5° | 0.11 dB and 0.34° | tt only | met |
 
-The IIP3 of the specification comes from the model, which is not built yet. The gain spread over the
-corners and the noise figure at ss_hot are open, with their cause and attempts in
-[the gain-spread note](doc/notes/gain_spread.rst). Every open item is listed in `signoff/pending`.
+The noise bench holds its source resistors at exactly 290 K at every corner and makes the mixer's
+100 Ω loads noiseless, because their noise belongs to the mixer's own noise figure. The least mu of
+every network sits at 0.1 GHz (1.00004 to 1.0007), where the DC-blocking MIMs leave the ports nearly
+lossless, so |S11| and |S22| come close to 1 and mu approaches 1 from above. From 1 to 10 GHz the
+least mu is 1.016 for the whole LNA and 1.0045 for the stages (the stability bench prints both, with
+the frequency of each minimum).
+
+The IIP3 row of the specification comes from the model, which is not built yet; the transistor
+two-tone row stands in at tt. Every open item is listed in `signoff/pending`. The corner budget note
+gives the sensitivity table, the budget and the crossings run, and the gain-spread note records the
+attempts that closed the corners.
 
 ## Set-up
 
@@ -74,6 +90,11 @@ make test    # runs the tests of the measurement code, the bench figures and the
 `make sim-BENCH` runs one bench at tt, for example `make sim-sparam`. To run one bench at one corner,
 call `signoff sim signoff/lna.toml BENCH --corner ss_hot` with `.venv/bin` on your `PATH`.
 
+Three longer runs are make targets whose results are recorded in doc/: `make turn-ratio` sweeps the
+turn ratio of each stage on transistors, `make sensitivity` moves one corner quantity at a time from
+tt, and `make crossings` runs the sparam, noise and startup benches at the corner crossings that the
+sign-off corners leave out.
+
 ## Sign-off
 
 `signoff` is the project's sign-off command, and the project needs it. `make signoff` runs
@@ -90,13 +111,10 @@ run` on every configuration in `signoff/`, and prints `signoff/pending`.
 
 | Folder | Contents |
 |---|---|
-| `cells/` | the five leaf cells as xschem schematics (lna_stage1, lna_stage2, lna_coupling, lna_bias, lna_reference) |
+| `cells/` | the five leaf cells as xschem schematics (lna_stage1, lna_stage2, lna_coupling, lna_bias, lna_reference), drawn by hand |
 | `spice/` | `lna_core.spice`, `lna_coils.spice` and `lna.spice`, hand-written above the leaf cells |
 | `benches/` | one ngspice deck for each bench, and the shared supply and probe fixtures |
-| `lna/` | `lna.measure` (S-parameters, power waves, K, mu, NF, imbalance) and `lna.post`, which turns each bench's output into its figures |
+| `lna/` | `lna.measure` (S-parameters, power waves, K, mu, NF, imbalance), `lna.post`, which turns each bench's output into its figures, and `lna.null`, the figures of the null bench |
 | `tests/` | pytest tests, with their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
-| `tools/` | the turn-ratio sweep (`make turn-ratio`) and the generator of the two bias schematics (`make schematics`) |
-| `doc/` | the design review, the turn-ratio record and a note for each design failure |
-
-`lna_reference.sch` and `lna_bias.sch` are generated by `tools/schematic/bias_cells.py`. Edit the device
-lists there and run `make schematics`.
+| `tools/` | the turn-ratio sweep (`make turn-ratio`) and the sensitivity and crossing runs (`make sensitivity`, `make crossings`) |
+| `doc/` | the design review, the turn-ratio record, the corner budget and a note for each design failure |
