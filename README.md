@@ -65,7 +65,7 @@ The noise bench holds its source resistors at exactly 290 K at every corner and 
 100 Ω loads noiseless, because their noise belongs to the mixer's own noise figure. The least mu of
 every network sits at 0.1 GHz (1.00004 to 1.0007), where the DC-blocking MIMs leave the ports nearly
 lossless, so |S11| and |S22| come close to 1 and mu approaches 1 from above. From 1 to 10 GHz the
-least mu is 1.016 for the whole LNA and 1.0045 for the stages (the stability bench prints both, with
+least mu is 1.016 for the whole LNA and 1.004 for the stages (the stability bench prints both, with
 the frequency of each minimum).
 
 The IIP3 row of the specification comes from the model, which is not built yet; the transistor
