@@ -14,7 +14,7 @@ let k = 0.7
 let n1 = 18
 let step1 = 1
 let loop1 = 13.996e-9
-let n2 = 2.5
+let n2 = 2.75
 let step2 = 0.5
 let loop2 = 4.0006e-9
 print n1 step1 loop1 n2 step2 loop2

@@ -25,47 +25,48 @@ Stage 1
 -------
 
 Command: ``python tools/turn_ratio.py --stage 1``. Lg + Ls + 2M is held at 13.996 nH. The
-minimum is -45.17 dB at the design n = 17, 0.02 dB under its neighbours, and 8.25 dB deeper than the
-same stage without Cds (-36.93 dB).
+minimum is -45.21 dB at the design n = 18, 0.05 dB under its neighbours, and 7.58 dB deeper than the
+same stage without Cds (-37.63 dB).
 
 =======  =======  =======  ==============  ================  ======  ======  ========  ========  ========
 n        Lg (nH)  Ls (nH)  |Y12/Y21| (dB)  without Cds (dB)  Re Z12  Im Z12  S12 (dB)  S21 (dB)  S11 (dB)
 =======  =======  =======  ==============  ================  ======  ======  ========  ========  ========
-12.00    12.46    0.0865   -42.20          -36.65            -9.41   9.61    -40.80    1.40      -12.74
-13.00    12.57    0.07436  -43.25          -36.73            -7.18   9.60    -41.50    1.75      -14.55
-14.00    12.67    0.06461  -44.09          -36.80            -5.24   9.62    -42.05    2.04      -16.23
-15.00    12.75    0.05666  -44.68          -36.85            -3.53   9.66    -42.39    2.28      -17.35
-16.00    12.82    0.05009  -45.03          -36.89            -2.01   9.72    -42.54    2.49      -17.55
-17.00 *  12.89    0.0446   -45.17          -36.93            -0.65   9.77    -42.50    2.67      -16.90
-18.00    12.95    0.03996  -45.15          -36.95            0.57    9.84    -42.33    2.82      -15.83
-19.00    13       0.03602  -45.01          -36.98            1.68    9.90    -42.06    2.95      -14.68
-20.00    13.05    0.03262  -44.80          -37.00            2.68    9.97    -41.74    3.06      -13.61
-21.00    13.09    0.02969  -44.54          -37.01            3.59    10.03   -41.39    3.15      -12.65
-22.00    13.13    0.02713  -44.26          -37.03            4.43    10.09   -41.03    3.24      -11.81
+13.00    12.57    0.07437  -43.20          -37.33            -6.96   10.44   -41.29    1.91      -14.38
+14.00    12.66    0.06462  -43.99          -37.42            -5.10   10.34   -41.78    2.21      -16.18
+15.00    12.75    0.05666  -44.57          -37.49            -3.45   10.27   -42.12    2.46      -17.51
+16.00    12.82    0.05009  -44.96          -37.55            -1.99   10.23   -42.29    2.66      -17.88
+17.00    12.89    0.0446   -45.16          -37.59            -0.68   10.20   -42.32    2.84      -17.26
+18.00 *  12.95    0.03997  -45.21          -37.63            0.49    10.18   -42.22    2.99      -16.14
+19.00    13       0.03602  -45.15          -37.67            1.55    10.18   -42.04    3.12      -14.92
+20.00    13.05    0.03262  -45.02          -37.69            2.52    10.18   -41.79    3.23      -13.78
+21.00    13.09    0.02969  -44.84          -37.72            3.40    10.18   -41.52    3.32      -12.78
+22.00    13.13    0.02713  -44.63          -37.74            4.21    10.19   -41.23    3.40      -11.90
+23.00    13.17    0.0249   -44.40          -37.76            4.95    10.20   -40.93    3.47      -11.14
 =======  =======  =======  ==============  ================  ======  ======  ========  ========  ========
 
 Stage 2
 -------
 
-Command: ``python tools/turn_ratio.py --stage 2``. Lg + Ls + 2M is held at 4.001 nH. The minimum
-is -43.52 dB at the design n = 2.5, 0.01 dB under its neighbours, and 2.68 dB deeper than the same
-stage without Cds (-40.84 dB). The null is shallow because a resistor of about 170 Ω in series with
+Command: ``python tools/turn_ratio.py --stage 2``. Lg + Ls + 2M is held at 4.001 nH. The minimum is
+-43.48 dB at the design n = 2.75, 0.05 dB under its neighbours, and 2.67 dB deeper than the same
+stage without Cds (-40.81 dB). The null is shallow because a resistor of about 170 Ω in series with
 Cds damps the feedback path through the source winding, which otherwise drops the stage's K to 0.26
-near 7 GHz. At this n, ω(Ls + M) is 15.7 Ω.
+near 7 GHz. At this n, ω(Ls + M) is 14.5 Ω.
 
 ======  =======  =======  ==============  ================  ======  ======  ========  ========  ========
 n       Lg (nH)  Ls (nH)  |Y12/Y21| (dB)  without Cds (dB)  Re Z12  Im Z12  S12 (dB)  S21 (dB)  S11 (dB)
 ======  =======  =======  ==============  ================  ======  ======  ========  ========  ========
-0.50    0.5132   2.051    -41.18          -40.20            -1.76   12.04   -42.99    -1.81     -0.27
-1.00    1.177    1.176    -42.25          -40.51            -1.34   11.01   -43.77    -1.52     -0.28
-1.50    1.683    0.7476   -43.00          -40.68            -0.09   10.26   -44.37    -1.37     -0.26
-2.00    2.052    0.5128   -43.39          -40.78            1.14    9.78    -44.67    -1.28     -0.24
-2.50 *  2.326    0.3721   -43.52          -40.84            2.17    9.46    -44.74    -1.21     -0.22
-3.00    2.536    0.2817   -43.52          -40.88            3.03    9.23    -44.68    -1.17     -0.21
-3.50    2.7      0.2204   -43.44          -40.91            3.74    9.06    -44.57    -1.13     -0.19
-4.00    2.832    0.177    -43.33          -40.93            4.32    8.93    -44.44    -1.10     -0.18
-4.50    2.941    0.1452   -43.22          -40.94            4.82    8.83    -44.30    -1.08     -0.17
-5.00    3.031    0.1212   -43.10          -40.95            5.24    8.74    -44.16    -1.06     -0.16
+0.25    0.177    2.832    -40.68          -39.92            -0.76   12.35   -42.85    -2.17     -0.44
+0.75    0.8614   1.531    -41.67          -40.33            -1.79   11.53   -43.42    -1.75     -0.48
+1.25    1.449    0.9277   -42.62          -40.56            -0.74   10.61   -44.17    -1.55     -0.47
+1.75    1.881    0.6143   -43.18          -40.69            0.54    10.01   -44.61    -1.43     -0.46
+2.25    2.198    0.4343   -43.43          -40.76            1.68    9.62    -44.78    -1.36     -0.44
+2.75 *  2.437    0.3223   -43.48          -40.81            2.62    9.35    -44.79    -1.31     -0.42
+3.25    2.623    0.2483   -43.43          -40.85            3.40    9.15    -44.70    -1.27     -0.41
+3.75    2.77     0.197    -43.34          -40.87            4.04    9.00    -44.58    -1.24     -0.40
+4.25    2.889    0.1599   -43.23          -40.89            4.58    8.88    -44.44    -1.21     -0.39
+4.75    2.988    0.1324   -43.11          -40.90            5.03    8.79    -44.30    -1.19     -0.38
+5.25    3.07     0.1114   -42.99          -40.91            5.42    8.71    -44.17    -1.18     -0.37
 ======  =======  =======  ==============  ================  ======  ======  ========  ========  ========
 
 Null check at the corners

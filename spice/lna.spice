@@ -4,8 +4,8 @@
 .include lna_coils.spice
 
 * The windings are instance parameters, so that a testbench can move a turn ratio; the defaults
-* hold each stage at its Z12 null, n = 18 for stage 1 and n = 2.5 for stage 2.
-.subckt lna inp inn outp outn en vdd vss lg1=12.949n ls1=0.039966n lg2=2.326n ls2=0.3721n
+* hold each stage at its Z12 null, n = 18 for stage 1 and n = 2.75 for stage 2.
+.subckt lna inp inn outp outn en vdd vss lg1=12.949n ls1=0.039966n lg2=2.4374n ls2=0.32230n
 .param lt1 = 7.35n lt2 = 7.8n
 .param k = 0.7
 
