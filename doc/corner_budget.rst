@@ -108,47 +108,47 @@ each:
      - Held by
    * - Supply
      - −0.74 / +0.55 dB
-     - −0.34 / +0.32 dB
+     - −0.35 / +0.32 dB
      - ±0.3 dB
      - Saturated current sources and replica drains on a rail a fixed drop below vdd, so each
        stage current moves 0.16 % over the supply (row supply_spread). What is left is the RF
        devices' own Vds, which follows the rail.
    * - Process
      - −0.95 / +1.30 dB
-     - −0.23 / +0.46 dB
+     - −0.23 / +0.45 dB
      - ±0.6 dB
      - A reference whose outputs rise where the RF gm falls: a weak-inversion beta multiplier
        (I ∝ T/R) less a native Vgs/R current that falls at ss and rises at ff
    * - Temperature
      - −0.69 / +0.52 dB
-     - −0.38 / +0.23 dB
+     - −0.39 / +0.23 dB
      - ±0.5 dB
      - The same reference: the PTAT outputs less a nearly constant part give stage 1 +30 % of
        current at 105 C and −25 % at −40 C
    * - Resistor corner
      - −0.14 / +0.09 dB
-     - +0.43 / −0.67 dB
+     - +0.42 / −0.67 dB
      - opposing the process line
      - Both drain loads are set by res_high_po (one unit segment on stage 1, five in parallel on
        stage 2), so the gain rises with R while the current falls with 1/R. The sign-off corners
        pair ss with R high and ff with R low, so this line works against the process line there.
    * - MIM corner
      - −0.37 / +0.12 dB
-     - −0.34 / +0.01 dB
+     - −0.35 / +0.00 dB
      - ±0.4 dB
      - 0.45 pF output DC blocks in series with the mixer, whose gain rises with the MIM value
        and offsets the detuning of the input and the tanks
    * - Sum
      - −2.89 / +2.58 dB
-     - −0.86 / +0.35 dB
+     - −0.90 / +0.33 dB
      - ±1.5 dB
      -
 
 Sensitivity of the design
 -------------------------
 
-Figures from ``make sensitivity`` on the design's schematic (2026-12-22). Against tt: S21 12.20 dB at
-2.4 GHz and 12.30 dB at 2.5 GHz, NF 2.71 dB, supply current 8.72 mA.
+Figures from ``make sensitivity`` on the design's schematic (2026-12-22). Against tt: S21 12.22 dB at
+2.4 GHz and 12.33 dB at 2.5 GHz, NF 2.71 dB, supply current 8.72 mA.
 
 .. list-table::
    :header-rows: 1
@@ -166,12 +166,12 @@ Figures from ``make sensitivity`` on the design's schematic (2026-12-22). Agains
    * - process ff
      - 8.32
      - +0.55
-     - +0.46
+     - +0.45
      - −0.08
    * - res high
      - 7.57
-     - +0.35
-     - +0.43
+     - +0.36
+     - +0.42
      - +0.01
    * - res low
      - 10.37
@@ -180,37 +180,37 @@ Figures from ``make sensitivity`` on the design's schematic (2026-12-22). Agains
      - +0.01
    * - cap high
      - 8.72
-     - +0.09
-     - −0.34
+     - +0.10
+     - −0.35
      - +0.19
    * - cap low
      - 8.72
-     - −0.48
-     - +0.01
+     - −0.47
+     - +0.00
      - −0.09
    * - vdd 1.62 V
      - 8.71
      - −0.33
-     - −0.34
+     - −0.35
      - +0.03
    * - vdd 1.98 V
      - 8.72
-     - +0.30
+     - +0.31
      - +0.32
      - −0.03
    * - temp −40 C
      - 6.66
-     - +0.22
+     - +0.23
      - +0.23
      - −0.45
    * - temp 105 C
      - 11.17
      - −0.39
-     - −0.38
+     - −0.39
      - +0.48
 
-Added up, the slopes give 11.44 dB at ss_hot (11.47 dB measured by ``signoff run`` as the lowest in
-band) and 12.65 dB at ff_cold (13.25 dB measured as the highest in band). At ff_cold the lines
+Added up, the slopes give 11.43 dB at ss_hot (11.49 dB measured by ``signoff run`` as the lowest in
+band) and 12.66 dB at ff_cold (13.28 dB measured as the highest in band). At ff_cold the lines
 interact: the fast, cold devices at the low resistor corner gain 0.6 dB more than their sum. The noise
 figure adds up to 3.49 dB at ss_hot (3.55 dB measured).
 
@@ -234,28 +234,28 @@ the specification and every project row holds there:
      - Start-up (µs)
      - Supply power (mW)
    * - ff, 1.62 V, 105 C, passives low
-     - 10.54 to 10.93
+     - 10.56 to 10.96
      - −9.85
      - 3.11
      - 86.6
      - 1.49
      - 20.6
    * - tt, 1.8 V, 27 C, passives high
-     - 12.38 to 12.68
+     - 12.40 to 12.70
      - −10.35
      - 2.92
      - 214
      - 1.66
      - 13.6
    * - tt, 1.8 V, 27 C, passives low
-     - 11.15 to 11.63
+     - 11.17 to 11.66
      - −10.25
      - 2.63
      - 218
      - 1.40
      - 18.7
    * - ss, 1.98 V, −40 C, passives high
-     - 12.74 to 12.97
+     - 12.77 to 12.99
      - −10.89
      - 2.47
      - 82.5

@@ -24,8 +24,8 @@ Findings of the architecture review
      - serious
      - Compact RF devices with a high gm/Cgd: stage 1 is 64 µm at 2.15 mA, stage 2 is 12 µm at
        1.70 mA. A drain-source MIM in each stage makes Z12 capacitive, so the turn ratio nulls its
-       imaginary part (DR10). |Y12/Y21| of stage 1 is −45.3 dB at tt.
-     - Rows s12_stage1 and s12_stage2 (−42.0 and −44.4 dB at tt, −40.0 dB worst at ff_cold).
+       imaginary part (DR10). |Y12/Y21| of stage 1 is −45.2 dB at tt.
+     - Rows s12_stage1 and s12_stage2 (−42.1 and −44.4 dB at tt, −40.1 dB worst at ff_cold).
        ``make turn-ratio`` records |Y12/Y21| against n for both stages (see the turn-ratio note).
    * - DR2
      - Stage-2 drains at vdd drove the mixer's 100 Ω to vss directly and drew about 34 mA, with en
@@ -47,8 +47,8 @@ Findings of the architecture review
        the corners reaches 5.3 dB against the 4 dB window.
      - serious
      - Both drain loads are set by res_high_po, the reference's outputs fall at ss and rise at ff
-       less than 1/R would, and the output DC blocks offset the MIM corner. S21 spans 11.47 dB
-       (ss_hot) to 13.25 dB (ff_cold). See DR12.
+       less than 1/R would, and the output DC blocks offset the MIM corner. S21 spans 11.49 dB
+       (ss_hot) to 13.28 dB (ff_cold). See DR12.
      - Rows s21_low, s21_high and function at all four corners; the corner budget note and the
        crossings run.
    * - DR5
@@ -81,7 +81,7 @@ Findings of the architecture review
      - A tone gain read as a voltage ratio is S21 + 3 dB with 50 Ω in and 100 Ω out.
      - minor
      - Every gain is a transducer gain, from the fitted tone amplitudes of source and load.
-     - Row function_tt (12.33 dB at tt, against S21 of 12.20 to 12.34 dB).
+     - Row function_tt (12.35 dB at tt, against S21 of 12.22 to 12.36 dB).
    * - DR9
      - The whole LNA's S12 is not the product of the stage figures, and a picosecond start-up
        step would take millions of steps.
@@ -108,8 +108,8 @@ Cases of the second review
        reactive, so that the source coil could null it.
      - serious
      - Fixed, as DR10. Each stage carries a drain-source MIM, and |Y12/Y21| has its minimum at the
-       design n: −45.3 dB at n = 18 for stage 1 (7.6 dB deeper than without the MIM) and −43.5 dB
-       at n = 2.5 for stage 2 (2.7 dB deeper).
+       design n: −45.2 dB at n = 18 for stage 1 (7.6 dB deeper than without the MIM) and −43.5 dB
+       at n = 2.75 for stage 2 (2.7 dB deeper).
      - ``make turn-ratio``; project rows null1_margin and null2_margin.
    * - 2
      - A start-up that settles in a wrong low-current state passes every row.
@@ -148,9 +148,9 @@ Findings of the review of the first build
      - A drain-source MIM in each stage (0.3 pF on stage 1; 0.2 pF with about 170 Ω of damping on
        stage 2, which without it fell to K = 0.26 near 7 GHz) and a 0.2 pF gate-source MIM on
        stage 1, so the match needs only 0.54 nH of Ls + M. Stage 1: n = 18 with 14.0 nH of gate
-       loop; stage 2: n = 2.5 with 4.0 nH.
+       loop; stage 2: n = 2.75 with 4.0 nH.
      - ``make turn-ratio`` on transistors at tt for both stages, recorded in the turn-ratio note;
-       the project rows null1_margin and null2_margin (0.054 and 0.005 dB at tt, both at least 0)
+       the project rows null1_margin and null2_margin (0.054 and 0.047 dB at tt, both at least 0)
        from the null bench, which also prints the depth against the stage without its MIM. The
        model's prediction of the null waits for the model.
    * - DR11
@@ -170,9 +170,9 @@ Findings of the review of the first build
        stage-2 load set by res_high_po so that its gain holds as gm falls with 1/R; a reference
        whose outputs rise with temperature faster than PTAT and fall at ss less than 1/R would;
        0.45 pF output DC blocks that offset the MIM corner. The first try of this design reached
-       9.32 dB at ss_hot; the design reaches 11.47 dB (ss_hot) to 13.25 dB (ff_cold).
+       9.32 dB at ss_hot; the design reaches 11.49 dB (ss_hot) to 13.28 dB (ff_cold).
      - Rows s21_low, s21_high, function at every corner; ``make sensitivity``; ``make crossings``
-       (10.54 to 12.97 dB over the four crossings).
+       (10.56 to 12.99 dB over the four crossings).
    * - DR13
      - The first build's bias followed vdd through triode output pfets, its reference mirror ran its
        sides at 1.14 and 0.50 V, and a rail made by I·R would leave the current sources in triode

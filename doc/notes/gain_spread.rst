@@ -3,8 +3,8 @@ Gain spread over the corners
 
 The S21 of the first build spanned 9.70 dB (ss_hot) to 15.46 dB (ff_cold) against the window of 10
 to 14 dB, and its noise figure reached 5.42 dB at ss_hot against 5 dB. Figures were from ``signoff sim
-signoff/lna.toml sparam`` and ``noise`` on the schematic at each corner. The design now spans 11.47 to
-13.25 dB, with a noise figure of 3.55 dB at ss_hot (``signoff run signoff/lna.toml``, schematic), and
+signoff/lna.toml sparam`` and ``noise`` on the schematic at each corner. The design now spans 11.49 to
+13.28 dB, with a noise figure of 3.55 dB at ss_hot (``signoff run signoff/lna.toml``, schematic), and
 the rows s21_low, s21_high, function and nf are met at every corner.
 
 Cause

@@ -10,4 +10,4 @@ A larger gate-source MIM or a lower drain shunt did not help enough (K 0.46 and 
 A resistor in series with each Cds damps that path. Six unit segments of res_high_po in parallel
 (about 170 Ω) give a stage K of 1.63 and mu of 1.0001 at tt. The resistor also makes the residual
 Z12 more real, so the null is shallower (-43.9 dB, 2.7 dB deeper than without Cds) and moves to
-n = 2.5.
+n = 2.5 (the design later centred the stage on its null at n = 2.75).

@@ -8,7 +8,7 @@ voltage-voltage transformer feedback sets the input match and keeps |Z12/Z21| of
 −45 dB.
 
 ```
-            Lg1:Ls1 (k = 0.7, n = 18)   tank 1 to rail    Lg2:Ls2 (k = 0.7, n = 2.5)   tank 2 to rail
+            Lg1:Ls1 (k = 0.7, n = 18)   tank 1 to rail    Lg2:Ls2 (k = 0.7, n = 2.75)  tank 2 to rail
  inp,inn ─┤C_in├─ Lg1 ─┬─ M1 gate   M1 drain ─┤C_mid├─ Lg2 ─┬─ M2 gate   M2 drain ─┤C_out├─ outp,outn
                        │  M1 source ─ Ls1 ─ vss              │  M2 source ─ Ls2 ─ vss     mixer 100 Ω ‖ 30 fF
                        │  Cds1 drain to source               │  Cds2 + R drain to source
@@ -35,29 +35,29 @@ replica's drain is held too, so that the replicas set the RF currents at the RF 
 ## Results
 
 Every figure below is from the schematic (leaf cells netlisted from xschem, with junction areas and
-estimated wire loads), from `signoff run signoff/lna.toml` on commit fa57439 (2026-12-22), whose last
+estimated wire loads), from `signoff run signoff/lna.toml` on commit c4d27b4 (2026-12-22), whose last
 line was `SIGNOFF OPEN`. The run leaves the same figures in `build/signoff/lna/spec/table.md`. The
 worst corner is the one of the four sign-off corners (tt, ss_cold, ss_hot, ff_cold) that is furthest
 toward the limit.
 
 | Figure | Limit | tt | Worst corner | Status |
 |---|---|---|---|---|
-| S21, 2.4 to 2.5 GHz (sparam) | 10 to 14 dB | 12.20 to 12.34 dB | 11.47 dB at ss_hot, 13.25 dB at ff_cold | met |
-| Tone gain, −40 dBm (tone) | 10 to 14 dB | 12.33 dB | 11.67 dB at ss_hot, 13.12 dB at ff_cold | met |
+| S21, 2.4 to 2.5 GHz (sparam) | 10 to 14 dB | 12.22 to 12.36 dB | 11.49 dB at ss_hot, 13.28 dB at ff_cold | met |
+| Tone gain, −40 dBm (tone) | 10 to 14 dB | 12.35 dB | 11.69 dB at ss_hot, 13.14 dB at ff_cold | met |
 | S11 (sparam) | −8 dB or lower | −14.5 dB | −10.6 dB at ss_cold and ff_cold | met |
 | S12 of the whole LNA (sparam) | −30 dB or lower (−40 dB stretch at tt) | −76.1 dB | −75.4 dB at ss_hot | met, stretch met |
-| S12 of stage 1 between its neighbours (stages) | −22 dB or lower | −42.0 dB | −40.0 dB at ff_cold | met |
+| S12 of stage 1 between its neighbours (stages) | −22 dB or lower | −42.1 dB | −40.1 dB at ff_cold | met |
 | S12 of stage 2 between its neighbours (stages) | −22 dB or lower | −44.4 dB | −42.7 dB at ss_hot | met |
 | Noise figure (noise) | 5 dB or lower (3.5 dB stretch at tt) | 2.71 dB | 3.55 dB at ss_hot | met, stretch met |
-| IIP3 of the transistors, 2 × −30 dBm (twotone) | −12 dBm or higher | −9.4 dBm | tt only | met |
+| IIP3 of the transistors, 2 × −30 dBm (twotone) | −12 dBm or higher | −9.5 dBm | tt only | met |
 | Power (startup) | 18 mW or lower at tt | 15.7 mW | | met |
 | Supply current with en low (startup) | 0.01 mA or lower | 0.27 µA | 0.43 µA at ss_hot | met |
 | Start-up time, worst of three sequences (startup) | 10 µs or lower | 1.53 µs | 1.66 µs at ss_hot | met |
 | Stage current against its replica, both sides (startup) | ±10 % | 0.3 % and 2.7 % | 5.0 % (stage 2) at ff_cold | met |
 | Least Vds − Vdsat of the bias (startup) | 50 mV or more | 216 mV | 77.5 mV at ss_cold | met |
 | Stage current from 1.62 to 1.98 V (supply) | ±5 % at tt | 0.16 % | tt only | met |
-| Design turn ratio at the null, each stage (null) | neighbours at least 0 dB above | +0.054 and +0.005 dB | tt only | met |
-| Rollett K and mu, differential, 0.1 to 10 GHz (stability) | 1 or higher | 347 and 1.0001 | 303 and 1.0001 at ff_cold; each stage 1.21 and 1.00004 | met |
+| Design turn ratio at the null, each stage (null) | neighbours at least 0 dB above | +0.054 and +0.047 dB | tt only | met |
+| Rollett K and mu, differential, 0.1 to 10 GHz (stability) | 1 or higher | 335 and 1.0001 | 292 and 1.0001 at ff_cold; each stage 1.21 and 1.00004 | met |
 | Rollett K and mu, common mode (stability) | 1 or higher | 4.25 and 1.0005 | 3.89 and 1.0004 at ff_cold; each stage 1.19 and 1.00004 | met |
 | Gain and phase imbalance, 30 mismatch samples (mismatch) | 0.5 dB and 5° | 0.11 dB and 0.34° | tt only | met |
 
