@@ -42,3 +42,14 @@ Supply current with enable low
 With enable low, the drop chain still drew 21 µA at tt, through the native replica, which conducts at
 zero Vgs with its gate pulled to vss. A pfet switch at the top of the chain now opens it, and the
 disabled current is 1.4 nA at tt.
+
+Headroom of the ix source at a crossing
+---------------------------------------
+
+The crossings run (fast transistors, 105 C, 1.62 V, passives low) found the reference output that
+feeds ix at 32.5 mV over Vdsat, against the 50 mV rule, while every sign-off corner kept at least
+77 mV. There the drop to the tap is smallest and the native replica's Vgs largest, so ix comes
+closest to vdd. The replica was widened from 1 to 1.5 µm, so that it runs at about 70 % of the
+follower's current density and ix sits a few tens of millivolts lower. That case now keeps 86.6 mV,
+and the least margin over the sign-off corners is 77.5 mV, at ss_cold (``make crossings`` and
+``signoff run signoff/lna.toml``). The rail now sits 40 mV above the tap at tt.
