@@ -40,8 +40,8 @@ def margin(below, design, above):
     return min(below, above) - design
 
 
-def design_windings(text):
-    """Turn ratio and gate loop of each stage from the defaults of the lna subcircuit."""
+def lna_windings(text):
+    """The windings lg1, ls1, lg2, ls2 (H) and the coupling k, from the defaults of the lna subcircuit."""
     line = re.search(r"(?m)^\.subckt lna .*$", text)
     coupling = re.search(r"(?m)^\.param k = ([\d.]+)", text)
     if not line or not coupling:
@@ -49,7 +49,12 @@ def design_windings(text):
     values = {name: float(number) * 1e-9 for name, number in re.findall(r"\b(l[gs][12])=([\d.]+)n\b", line[0])}
     if len(values) != 4:
         raise ValueError("lna.spice: lg1, ls1, lg2 and ls2 must be instance parameters in nH")
-    k = float(coupling[1])
+    return values, float(coupling[1])
+
+
+def design_windings(text):
+    """Turn ratio and gate loop of each stage from the defaults of the lna subcircuit."""
+    values, k = lna_windings(text)
     found = {}
     for stage in (1, 2):
         gate, source = values[f"lg{stage}"], values[f"ls{stage}"]

@@ -4,7 +4,6 @@ import argparse
 import concurrent.futures
 import datetime
 import math
-import os
 import re
 import shlex
 import subprocess
@@ -16,46 +15,19 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from lna import measure, post  # noqa: E402
+from lna import measure, null, post  # noqa: E402
+from tools.corners import TYPICAL, header  # noqa: E402
 
-KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "combined"
 FREQUENCY = 2.45e9
 CELLS = ["lna_stage1", "lna_stage2", "lna_coupling", "lna_bias", "lna_reference"]
 STEP = {1: 1.0, 2: 0.5}
 CDS = re.compile(r"(?m)^X\S+ d[pn] (?!vss |vdd )\S+ sky130_fd_pr__cap_mim_m3_1 .*$")
 
 
-def henry(word):
-    scale = {"n": 1e-9, "p": 1e-12}.get(word[-1], 1.0)
-    return float(word.rstrip("np")) * scale
-
-
 def design(stage):
     """The stage's windings and coupling, from the defaults of the lna subcircuit."""
-    text = (ROOT / "spice" / "lna.spice").read_text()
-    line = re.search(r"(?m)^\.subckt lna .*$", text)
-    coupling = re.search(r"(?m)^\.param k = ([\d.]+)", text)
-    if not line or not coupling:
-        raise ValueError("spice/lna.spice: no .subckt lna line or no .param k")
-    values = dict(re.findall(r"\b(l[gs][12])=(\S+)", line[0]))
-    if f"lg{stage}" not in values or f"ls{stage}" not in values:
-        raise ValueError(f"spice/lna.spice: lg{stage} and ls{stage} are not parameters of the lna subcircuit")
-    return henry(values[f"lg{stage}"]), henry(values[f"ls{stage}"]), float(coupling[1])
-
-
-def header():
-    lines = ["* turn-ratio sweep at tt", ".param MC_MM_SWITCH=0", ".param MC_PR_SWITCH=0", ".param corner_factor=1",
-             ".param process_mc_factor=1", ".param mismatch_factor=1"]
-    continuous = KIT / "continuous"
-    lines += [f".include {continuous}/parameters_fet_tt.spice", f".include {continuous}/parameters_res_nom.spice",
-              f".include {continuous}/parameters_cap_nom.spice"]
-    lines += [f".include {continuous}/models_{kind}.spice" for kind in
-              ("global", "fet", "bjt", "diodes", "resistors", "capacitors")]
-    lines += [f".include {KIT}/corners/tt.spice", f".include {KIT}/corners/tt/specialized_cells.spice",
-              f".include {KIT}/rescap/res_typical__cap_typical.spice",
-              f".include {KIT}/rescap/res_typical__cap_typical__lin.spice",
-              ".option seed=1", ".temp 27", ".param vdd=1.8"]
-    return "\n".join(lines)
+    values, coupling = null.lna_windings((ROOT / "spice" / "lna.spice").read_text())
+    return values[f"lg{stage}"], values[f"ls{stage}"], coupling
 
 
 def cells_text(stage, with_cds):
@@ -102,7 +74,7 @@ def run_point(folder, stage, ratio, loop, coupling, with_cds):
     if count != 1:
         raise ValueError("benches/probed.spice: no single xprobed instance of lna")
     control = re.search(r"(?ms)^\.control\b.*?^\.endc\b", (ROOT / "benches" / "stages.sp").read_text())[0]
-    deck = "\n".join([header(), cells_text(stage, with_cds), lna_text(), probed, control, ".end"])
+    deck = "\n".join(["* turn-ratio sweep at tt", header(TYPICAL).rstrip("\n"), cells_text(stage, with_cds), lna_text(), probed, control, ".end"])
     (folder / "deck.sp").write_text(deck)
 
     # Simulate, and fail on any error
