@@ -25,6 +25,11 @@ build/netlist/%.spice: cells/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o build/netlist $<
 	@test -s $@
 
+# The core as one netlist, its leaf cells first
+netlist: build/netlist/lna_core.spice
+build/netlist/lna_core.spice: $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS))) spice/lna_core.spice
+	sed -E -e 's/^\*\*\.(subckt|ends)( |$$)/.\1\2/' -e 's/^\*\+/+/' -e '/^\.end\s*$$/d' $^ > $@
+
 # Every bench at the typical corner
 sim: setup netlist $(addprefix sim-,$(BENCHES))
 $(addprefix sim-,$(BENCHES)): sim-%: setup netlist

@@ -20,27 +20,20 @@ let loop2 = 4.0006e-9
 print n1 step1 loop1 n2 step2 loop2
 set point = design
 
-* The design point runs on the windings of the lna subcircuit, the Cds-open point then opens
-* every drain-source MIM, and the grid points move both stages by one step with alterparam.
-foreach step 0 1 2 3
+* The design point runs on the windings of the lna subcircuit, and the grid points move both
+* stages by one step with alterparam.
+foreach step 0 1 2
   if $step = 1
-    alter @c.xprobed.xcore.xstage1.xc12.c1[capacitance] = 1e-21
-    alter @c.xprobed.xcore.xstage1.xc13.c1[capacitance] = 1e-21
-    alter @c.xprobed.xcore.xstage2.xc12.c1[capacitance] = 1e-21
-    alter @c.xprobed.xcore.xstage2.xc13.c1[capacitance] = 1e-21
-    set point = open
-  end
-  if $step = 2
     let ratio1 = n1 - step1
     let ratio2 = n2 - step2
     set point = below
   end
-  if $step = 3
+  if $step = 2
     let ratio1 = n1 + step1
     let ratio2 = n2 + step2
     set point = above
   end
-  if $step >= 2
+  if $step >= 1
     let source1 = loop1 / (ratio1 * ratio1 + 1 + 2 * k * ratio1)
     let gate1 = ratio1 * ratio1 * source1
     let source2 = loop2 / (ratio2 * ratio2 + 1 + 2 * k * ratio2)
@@ -75,8 +68,8 @@ foreach step 0 1 2 3
     let i1n = i(vprobe_sn)
     let v2p = v(xprobed.in2p)
     let v2n = v(xprobed.in2n)
-    let i2p = i(v.xprobed.xt2p.v1)
-    let i2n = i(v.xprobed.xt2n.v1)
+    let i2p = i(v.xprobed.xwindings.xt2p.v1)
+    let i2n = i(v.xprobed.xwindings.xt2n.v1)
     let v3p = v(xoutp)
     let v3n = v(xoutn)
     let i3p = i(vprobe_lp)

@@ -56,8 +56,8 @@ foreach half -0.5 0.5
     let i1n = i(vprobe_sn)
     let v2p = v(xprobed.in2p)
     let v2n = v(xprobed.in2n)
-    let i2p = i(v.xprobed.xt2p.v1)
-    let i2n = i(v.xprobed.xt2n.v1)
+    let i2p = i(v.xprobed.xwindings.xt2p.v1)
+    let i2n = i(v.xprobed.xwindings.xt2n.v1)
     let v3p = v(xoutp)
     let v3n = v(xoutn)
     let i3p = i(vprobe_lp)

@@ -212,10 +212,10 @@ N 420 -360 620 -360 {lab=rail}
 N 620 -360 820 -360 {lab=rail}
 N 820 -360 1020 -360 {lab=rail}
 N 1020 -360 1100 -360 {lab=rail}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 -450 0 0 {name=C1 model=cap_mim_m3_1 W=100 L=100 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 -450 0 0 {name=C1 model=cap_mim_m3_1 W=25 L=25 MF=16 spiceprefix=X}
 C {devices/lab_pin.sym} 1300 -480 0 0 {name=l21 lab=vdd}
 C {devices/lab_pin.sym} 1300 -420 0 0 {name=l22 lab=vss}
-T {vdd decoupling, 20 pF; the stages' own MIMs now sit on the rail} 1340 -470 0 0 0.15 0.15 {}
+T {vdd decoupling, 20 pF in 16 units of 25 x 25 um; the stages' own MIMs now sit on the rail} 1340 -470 0 0 0.15 0.15 {}
 
 T {Stage-1 replica loop} -260 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=M11
@@ -324,9 +324,9 @@ C {devices/lab_pin.sym} 180 500 0 0 {name=l32 lab=nbias}
 C {devices/lab_pin.sym} 220 530 0 0 {name=l33 lab=vss}
 C {devices/lab_pin.sym} 220 500 0 1 {name=l34 lab=vss}
 T {Load of M12, 10 uA; the replica carries iref1 less this} 40 560 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 300 500 0 0 {name=C11 model=cap_mim_m3_1 W=60 L=60 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 500 0 0 {name=C11 model=cap_mim_m3_1 W=30 L=30 MF=4 spiceprefix=X}
 C {devices/lab_pin.sym} 300 530 0 0 {name=l35 lab=vss}
-T {7.2 pF, the loop's dominant pole} 320 540 0 0 0.15 0.15 {}
+T {7.2 pF in 4 units of 30 x 30 um, the loop's dominant pole} 320 540 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 450 0 0 {name=M17
 W=5
 L=0.5
@@ -471,9 +471,9 @@ C {devices/lab_pin.sym} 180 1300 0 0 {name=l49 lab=nbias}
 C {devices/lab_pin.sym} 220 1330 0 0 {name=l50 lab=vss}
 C {devices/lab_pin.sym} 220 1300 0 1 {name=l51 lab=vss}
 T {Load of M22, 10 uA} 40 1360 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 300 1300 0 0 {name=C21 model=cap_mim_m3_1 W=60 L=60 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 1300 0 0 {name=C21 model=cap_mim_m3_1 W=30 L=30 MF=4 spiceprefix=X}
 C {devices/lab_pin.sym} 300 1330 0 0 {name=l52 lab=vss}
-T {7.2 pF, the loop's dominant pole} 320 1340 0 0 0.15 0.15 {}
+T {7.2 pF in 4 units of 30 x 30 um, the loop's dominant pole} 320 1340 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 1250 0 0 {name=M27
 W=2
 L=1
@@ -626,32 +626,3 @@ N 1420 580 1420 600 {lab=en_b}
 N 1420 600 1420 620 {lab=en_b}
 N 1420 600 1500 600 {lab=en_b}
 C {devices/lab_pin.sym} 1500 600 0 1 {name=l78 lab=en_b}
-
-T {Wire loads, estimates} 1300 800 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1300 900 0 0 {name=C100 m=1 value=30f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 1300 870 0 0 {name=l79 lab=bias1}
-C {devices/lab_pin.sym} 1300 930 0 0 {name=l80 lab=vss}
-C {devices/capa.sym} 1400 900 0 0 {name=C101 m=1 value=30f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 1400 870 0 0 {name=l81 lab=bias2}
-C {devices/lab_pin.sym} 1400 930 0 0 {name=l82 lab=vss}
-C {devices/capa.sym} 1500 900 0 0 {name=C102 m=1 value=30f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 1500 870 0 0 {name=l83 lab=z1}
-C {devices/lab_pin.sym} 1500 930 0 0 {name=l84 lab=vss}
-C {devices/capa.sym} 1600 900 0 0 {name=C103 m=1 value=30f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 1600 870 0 0 {name=l85 lab=z2}
-C {devices/lab_pin.sym} 1600 930 0 0 {name=l86 lab=vss}
-C {devices/capa.sym} 1700 900 0 0 {name=C104 m=1 value=5f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 1700 870 0 0 {name=l87 lab=p1}
-C {devices/lab_pin.sym} 1700 930 0 0 {name=l88 lab=vss}
-C {devices/capa.sym} 1800 900 0 0 {name=C105 m=1 value=5f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 1800 870 0 0 {name=l89 lab=p2}
-C {devices/lab_pin.sym} 1800 930 0 0 {name=l90 lab=vss}
-C {devices/capa.sym} 1300 1050 0 0 {name=C106 m=1 value=20f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 1300 1020 0 0 {name=l91 lab=ix}
-C {devices/lab_pin.sym} 1300 1080 0 0 {name=l92 lab=vss}
-C {devices/capa.sym} 1400 1050 0 0 {name=C107 m=1 value=5f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 1400 1020 0 0 {name=l93 lab=tap}
-C {devices/lab_pin.sym} 1400 1080 0 0 {name=l94 lab=vss}
-C {devices/capa.sym} 1500 1050 0 0 {name=C108 m=1 value=3f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 1500 1020 0 0 {name=l95 lab=en_b}
-C {devices/lab_pin.sym} 1500 1080 0 0 {name=l96 lab=vss}

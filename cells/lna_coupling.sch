@@ -19,11 +19,11 @@ C {devices/iopin.sym} -160 -60 0 0 {name=p11 lab=outp}
 C {devices/iopin.sym} -160 -40 0 0 {name=p12 lab=outn}
 C {devices/iopin.sym} -160 -20 0 0 {name=p13 lab=vss}
 
-T {input DC blocks, 6 pF: 10 ohm of reactance in series with the 50 ohm source; top plate on the gate coil} 0 60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 150 0 0 {name=C1 model=cap_mim_m3_1 W=54.6 L=54.6 MF=1 spiceprefix=X}
+T {input DC blocks, 6 pF in 4 units of 27.3 x 27.3 um: 10 ohm of reactance in series with the 50 ohm source; top plate on the gate coil} 0 60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 150 0 0 {name=C1 model=cap_mim_m3_1 W=27.3 L=27.3 MF=4 spiceprefix=X}
 C {devices/lab_pin.sym} 0 120 0 0 {name=l1 lab=in1p}
 C {devices/lab_pin.sym} 0 180 0 0 {name=l2 lab=inp}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 80 150 0 0 {name=C2 model=cap_mim_m3_1 W=54.6 L=54.6 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 80 150 0 0 {name=C2 model=cap_mim_m3_1 W=27.3 L=27.3 MF=4 spiceprefix=X}
 C {devices/lab_pin.sym} 80 120 0 0 {name=l3 lab=in1n}
 C {devices/lab_pin.sym} 80 180 0 0 {name=l4 lab=inn}
 
@@ -42,23 +42,3 @@ C {devices/lab_pin.sym} 480 180 0 0 {name=l10 lab=d2p}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 560 150 0 0 {name=C6 model=cap_mim_m3_1 W=14.8 L=14.8 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 560 120 0 0 {name=l11 lab=outn}
 C {devices/lab_pin.sym} 560 180 0 0 {name=l12 lab=d2n}
-
-T {estimated MIM bottom plates (0.02 fF/um2) on the low-impedance side} 0 260 0 0 0.2 0.2 {}
-C {devices/capa.sym} 0 340 0 0 {name=C7 m=1 value=60f}
-C {devices/lab_pin.sym} 0 310 0 0 {name=l13 lab=inp}
-C {devices/lab_pin.sym} 0 370 0 0 {name=l14 lab=vss}
-C {devices/capa.sym} 60 340 0 0 {name=C8 m=1 value=60f}
-C {devices/lab_pin.sym} 60 310 0 0 {name=l15 lab=inn}
-C {devices/lab_pin.sym} 60 370 0 0 {name=l16 lab=vss}
-C {devices/capa.sym} 120 340 0 0 {name=C9 m=1 value=5f}
-C {devices/lab_pin.sym} 120 310 0 0 {name=l17 lab=d1p}
-C {devices/lab_pin.sym} 120 370 0 0 {name=l18 lab=vss}
-C {devices/capa.sym} 180 340 0 0 {name=C10 m=1 value=5f}
-C {devices/lab_pin.sym} 180 310 0 0 {name=l19 lab=d1n}
-C {devices/lab_pin.sym} 180 370 0 0 {name=l20 lab=vss}
-C {devices/capa.sym} 240 340 0 0 {name=C11 m=1 value=4f}
-C {devices/lab_pin.sym} 240 310 0 0 {name=l21 lab=d2p}
-C {devices/lab_pin.sym} 240 370 0 0 {name=l22 lab=vss}
-C {devices/capa.sym} 300 340 0 0 {name=C12 m=1 value=4f}
-C {devices/lab_pin.sym} 300 310 0 0 {name=l23 lab=d2n}
-C {devices/lab_pin.sym} 300 370 0 0 {name=l24 lab=vss}

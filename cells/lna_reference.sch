@@ -221,7 +221,9 @@ N 140 100 140 200 {lab=nbias}
 N 140 200 180 200 {lab=nbias}
 N 220 -170 220 40 {lab=pgate}
 N 220 40 220 70 {lab=pgate}
-N 220 130 220 170 {lab=cascode}
+N 220 130 220 150 {lab=cascode}
+N 220 150 220 170 {lab=cascode}
+C {devices/lab_pin.sym} 220 150 0 1 {name=l86 lab=cascode}
 N 220 230 220 260 {lab=degen}
 C {devices/lab_pin.sym} 220 260 0 1 {name=l63 lab=degen}
 
@@ -472,26 +474,3 @@ N 1620 490 1620 510 {lab=en_b}
 N 1620 510 1620 530 {lab=en_b}
 N 1620 510 1700 510 {lab=en_b}
 C {devices/lab_pin.sym} 1700 510 0 1 {name=l52 lab=en_b}
-
-T {Wire loads, estimates} 1400 700 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1400 800 0 0 {name=C1 m=1 value=5f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 1400 770 0 0 {name=l53 lab=nbias}
-C {devices/lab_pin.sym} 1400 830 0 0 {name=l54 lab=vss}
-C {devices/capa.sym} 1500 800 0 0 {name=C2 m=1 value=10f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 1500 770 0 0 {name=l55 lab=pgate}
-C {devices/lab_pin.sym} 1500 830 0 0 {name=l56 lab=vss}
-C {devices/capa.sym} 1600 800 0 0 {name=C3 m=1 value=5f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 1600 770 0 0 {name=l57 lab=degen}
-C {devices/lab_pin.sym} 1600 830 0 0 {name=l58 lab=vss}
-C {devices/capa.sym} 1700 800 0 0 {name=C4 m=1 value=5f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 1700 770 0 0 {name=l59 lab=kick}
-C {devices/lab_pin.sym} 1700 830 0 0 {name=l60 lab=vss}
-C {devices/capa.sym} 1800 800 0 0 {name=C5 m=1 value=3f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 1800 770 0 0 {name=l61 lab=en_b}
-C {devices/lab_pin.sym} 1800 830 0 0 {name=l62 lab=vss}
-C {devices/capa.sym} 1900 800 0 0 {name=C6 m=1 value=5f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 1900 770 0 0 {name=l82 lab=sink1}
-C {devices/lab_pin.sym} 1900 830 0 0 {name=l83 lab=vss}
-C {devices/capa.sym} 2000 800 0 0 {name=C7 m=1 value=5f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 2000 770 0 0 {name=l84 lab=sink2}
-C {devices/lab_pin.sym} 2000 830 0 0 {name=l85 lab=vss}

@@ -15,11 +15,11 @@ C {devices/iopin.sym} -160 -80 0 0 {name=p6 lab=dn}
 C {devices/iopin.sym} -160 -60 0 0 {name=p7 lab=vdd}
 C {devices/iopin.sym} -160 -40 0 0 {name=p8 lab=vss}
 
-T {row-end dummy, one 4 um finger} -60 60 0 0 0.2 0.2 {}
+T {row-end dummies of the p device, a 4 um finger grounded at each end of its diffusion, source on both sides} -60 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M3
-W=4
+W=8
 L=0.15
-nf=1
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -31,9 +31,9 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} -20 0 0 0 {name=l1 lab=vss}
-C {devices/lab_pin.sym} 20 -30 0 0 {name=l2 lab=vss}
+C {devices/lab_pin.sym} 20 -30 0 0 {name=l2 lab=sp}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l3 lab=vss}
-C {devices/lab_pin.sym} 20 30 0 0 {name=l4 lab=vss}
+C {devices/lab_pin.sym} 20 30 0 0 {name=l4 lab=sp}
 
 T {RF device, 64 um in 16 fingers of 4 um, eight times its two-finger replica: 2.15 mA and gm 20.0 mS at tt; fgd near 180 GHz leaves Cgd/gm at -37 dB} 80 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 140 0 0 0 {name=M1
@@ -75,11 +75,11 @@ C {devices/lab_pin.sym} 380 -30 0 0 {name=l10 lab=dn}
 C {devices/lab_pin.sym} 380 0 0 0 {name=l11 lab=vss}
 C {devices/lab_pin.sym} 380 30 0 0 {name=l12 lab=sn}
 
-T {row-end dummy} 440 60 0 0 0.2 0.2 {}
+T {row-end dummies of the n device} 440 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 500 0 0 0 {name=M4
-W=4
+W=8
 L=0.15
-nf=1
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -91,9 +91,9 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 480 0 0 0 {name=l13 lab=vss}
-C {devices/lab_pin.sym} 520 -30 0 0 {name=l14 lab=vss}
+C {devices/lab_pin.sym} 520 -30 0 0 {name=l14 lab=sn}
 C {devices/lab_pin.sym} 520 0 0 0 {name=l15 lab=vss}
-C {devices/lab_pin.sym} 520 30 0 0 {name=l16 lab=vss}
+C {devices/lab_pin.sym} 520 30 0 0 {name=l16 lab=sn}
 
 T {gate-source MIM, 0.2 pF: small, so the 50 ohm match needs only 0.54 nH of Ls + M, which the Z12 null also asks for; bottom plate on the source} 0 200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 300 0 0 {name=C1 model=cap_mim_m3_1 W=9.85 L=9.85 MF=1 spiceprefix=X}
@@ -129,27 +129,7 @@ C {devices/lab_pin.sym} 540 270 0 0 {name=l103 lab=vdd}
 C {devices/lab_pin.sym} 540 330 0 0 {name=l104 lab=dn}
 C {devices/lab_pin.sym} 520 300 0 0 {name=l105 lab=vss}
 
-T {local decoupling of the rail for the tank returns, 20 pF} 700 200 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 700 300 0 0 {name=C5 model=cap_mim_m3_1 W=100 L=100 MF=1 spiceprefix=X}
+T {local decoupling of the rail for the tank returns, 20 pF in 16 units of 25 x 25 um} 700 200 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 700 300 0 0 {name=C5 model=cap_mim_m3_1 W=25 L=25 MF=16 spiceprefix=X}
 C {devices/lab_pin.sym} 700 270 0 0 {name=l31 lab=vdd}
 C {devices/lab_pin.sym} 700 330 0 0 {name=l32 lab=vss}
-
-T {estimated wire loads and MIM bottom plates} 0 420 0 0 0.2 0.2 {}
-C {devices/capa.sym} 0 500 0 0 {name=C6 m=1 value=5f}
-C {devices/lab_pin.sym} 0 470 0 0 {name=l33 lab=gp}
-C {devices/lab_pin.sym} 0 530 0 0 {name=l34 lab=vss}
-C {devices/capa.sym} 60 500 0 0 {name=C7 m=1 value=5f}
-C {devices/lab_pin.sym} 60 470 0 0 {name=l35 lab=gn}
-C {devices/lab_pin.sym} 60 530 0 0 {name=l36 lab=vss}
-C {devices/capa.sym} 120 500 0 0 {name=C8 m=1 value=10f}
-C {devices/lab_pin.sym} 120 470 0 0 {name=l37 lab=sp}
-C {devices/lab_pin.sym} 120 530 0 0 {name=l38 lab=vss}
-C {devices/capa.sym} 180 500 0 0 {name=C9 m=1 value=10f}
-C {devices/lab_pin.sym} 180 470 0 0 {name=l39 lab=sn}
-C {devices/lab_pin.sym} 180 530 0 0 {name=l40 lab=vss}
-C {devices/capa.sym} 240 500 0 0 {name=C10 m=1 value=6f}
-C {devices/lab_pin.sym} 240 470 0 0 {name=l41 lab=dp}
-C {devices/lab_pin.sym} 240 530 0 0 {name=l42 lab=vss}
-C {devices/capa.sym} 300 500 0 0 {name=C11 m=1 value=6f}
-C {devices/lab_pin.sym} 300 470 0 0 {name=l43 lab=dn}
-C {devices/lab_pin.sym} 300 530 0 0 {name=l44 lab=vss}

@@ -13,7 +13,7 @@ import numpy as np
 from . import post
 
 ROOT = Path(__file__).resolve().parent.parent
-POINTS = ("design", "open", "below", "above")
+POINTS = ("design", "below", "above")
 TOLERANCE = 1e-3
 
 
@@ -42,14 +42,21 @@ def margin(below, design, above):
 
 def lna_windings(text):
     """The windings lg1, ls1, lg2, ls2 (H) and the coupling k, from the defaults of the lna subcircuit."""
-    line = re.search(r"(?m)^\.subckt lna .*$", text)
+    found = []
+    for name in ("lna", "lna_windings"):
+        line = re.search(rf"(?m)^\.subckt {name} .*(?:\n\+.*)*", text)
+        if not line:
+            raise ValueError(f"lna.spice: no .subckt {name} line")
+        values = {key: float(number) * 1e-9 for key, number in re.findall(r"\b(l[gs][12])=([\d.]+)n\b", line[0])}
+        if len(values) != 4:
+            raise ValueError(f"lna.spice: lg1, ls1, lg2 and ls2 must be instance parameters of {name} in nH")
+        found.append(values)
+    if found[0] != found[1]:
+        raise ValueError("lna.spice: the windings of lna and lna_windings differ")
     coupling = re.search(r"(?m)^\.param k = ([\d.]+)", text)
-    if not line or not coupling:
-        raise ValueError("lna.spice: no .subckt lna line or no .param k")
-    values = {name: float(number) * 1e-9 for name, number in re.findall(r"\b(l[gs][12])=([\d.]+)n\b", line[0])}
-    if len(values) != 4:
-        raise ValueError("lna.spice: lg1, ls1, lg2 and ls2 must be instance parameters in nH")
-    return values, float(coupling[1])
+    if not coupling:
+        raise ValueError("lna.spice: no .param k")
+    return found[0], float(coupling[1])
 
 
 def design_windings(text):
@@ -81,7 +88,6 @@ def figures(folder):
         design = found[stage, "design"]
         post.emit(f"null{stage}_db", design)
         post.emit(f"null{stage}_margin_db", margin(found[stage, "below"], design, found[stage, "above"]))
-        post.emit(f"null{stage}_depth_db", found[stage, "open"] - design)
 
 
 def main(argv):

@@ -6,10 +6,4 @@ xstage1 g1p g1n s1p s1n d1p d1n rail vss lna_stage1
 xstage2 g2p g2n s2p s2n d2p d2n rail vss lna_stage2
 xbias en vdd vss nbias ix rail iref1 bias1 g1p g1n iref2 bias2 g2p g2n lna_bias
 xreference en vdd vss nbias iref1 iref2 ix bias1 bias2 lna_reference
-
-* estimated wire loads of the nets between the bias and the reference
-cw1 iref1 vss 10f
-cw2 iref2 vss 10f
-cw3 ix vss 10f
-cw4 nbias vss 10f
 .ends lna_core

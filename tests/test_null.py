@@ -38,10 +38,10 @@ def write_record(path, first, second, currents):
 
 
 def write_bench(folder, design):
-    # Write the four points of the bench around a design ratio
-    ratios = {"design": design, "open": None, "below": design - 1, "above": design + 1}
+    # Write the three points of the bench around a design ratio
+    ratios = {"design": design, "below": design - 1, "above": design + 1}
     for point, ratio in ratios.items():
-        first = stage_one(design) + np.array([[0, 30], [0, 0]]) if ratio is None else stage_one(ratio)
+        first = stage_one(ratio)
         write_record(folder / f"null_{point}_in.txt", first, STAGE_TWO, (1e-3 + 0.2e-3j, 0.1e-3))
         write_record(folder / f"null_{point}_out.txt", first, STAGE_TWO, (0.05e-3, 1e-3 - 0.3e-3j))
 
@@ -67,7 +67,6 @@ def test_margin_at_the_null(tmp_path, capsys):
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     print(printed)
     assert float(printed["null1_margin_db"]) >= 0
-    assert float(printed["null1_depth_db"]) > 0
 
 
 def test_margin_one_step_off(tmp_path, capsys):
@@ -104,7 +103,8 @@ def test_garbled_record_fails(tmp_path):
 
 def test_design_check_against_the_bench(tmp_path):
     # Fail when the bench's grid is centred on other windings
-    text = ".subckt lna a b lg1=12.89n ls1=0.0446n lg2=2.326n ls2=0.3721n\n.param k = 0.7\n"
+    windings = "lg1=12.89n ls1=0.0446n lg2=2.326n ls2=0.3721n"
+    text = f".subckt lna a b {windings}\n.subckt lna_windings c d\n+ {windings}\n.param k = 0.7\n"
     found = null.design_windings(text)
     log = "".join(f"{name} = {value:.6e}\n" for name, value in found.items())
     (tmp_path / "run.log").write_text(log)
@@ -115,3 +115,14 @@ def test_design_check_against_the_bench(tmp_path):
     (tmp_path / "run.log").write_text("")
     with pytest.raises(ValueError):
         null.check_design(tmp_path, text)
+
+
+def test_windings_of_both_subcircuits_agree():
+    # Fail when the ring around the core holds other windings than the lna subcircuit
+    text = (".subckt lna a b lg1=12.89n ls1=0.0446n lg2=2.326n ls2=0.3721n\n"
+            ".subckt lna_windings c d\n+ lg1=12.89n ls1=0.0446n lg2=2.326n ls2=0.3722n\n.param k = 0.7\n")
+    with pytest.raises(ValueError):
+        null.lna_windings(text)
+    values, coupling = null.lna_windings(text.replace("0.3722n", "0.3721n"))
+    assert coupling == 0.7
+    assert values["ls2"] == pytest.approx(0.3721e-9)
