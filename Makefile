@@ -5,9 +5,10 @@ BENCHES := sparam stages noise stability tone startup mismatch twotone null supp
 VENV := .venv
 PYTHON := $(VENV)/bin/python
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all setup netlist sim test signoff turn-ratio sensitivity crossings clean $(addprefix sim-,$(BENCHES))
+.PHONY: all setup netlist layout layout-png sim test signoff turn-ratio sensitivity crossings clean $(addprefix sim-,$(BENCHES))
 
 all: sim
 
@@ -30,9 +31,21 @@ netlist: build/netlist/lna_core.spice
 build/netlist/lna_core.spice: $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS))) spice/lna_core.spice
 	sed -E -e 's/^\*\*\.(subckt|ends)( |$$)/.\1\2/' -e 's/^\*\+/+/' -e '/^\.end\s*$$/d' $^ > $@
 
+# The drawn core, written as GDS by Magic
+layout: build/layout/lna_core.gds
+build/layout/lna_core.gds: layout/lna_core.tcl
+	@mkdir -p build/layout
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null
+	@test -s $@
+
+# Picture of the drawn core for the documents
+layout-png: build/layout/lna_core.gds
+	$(PYTHON_EXE) tools/layout_png.py $< doc/layout.png
+
 # Every bench at the typical corner
-sim: setup netlist $(addprefix sim-,$(BENCHES))
-$(addprefix sim-,$(BENCHES)): sim-%: setup netlist
+sim: setup netlist layout $(addprefix sim-,$(BENCHES))
+$(addprefix sim-,$(BENCHES)): sim-%: setup netlist layout
 	signoff sim signoff/lna.toml $* --corner tt
 
 # Tests of the measurement code, the bench figures and the coil models
@@ -53,7 +66,8 @@ crossings: setup netlist
 	$(PYTHON) tools/corners.py crossings
 
 # Whole sign-off
-signoff: setup netlist
+signoff: setup netlist layout
+	signoff run signoff/lna_core.toml
 	signoff run signoff/lna.toml
 
 clean:

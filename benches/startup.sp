@@ -2,7 +2,7 @@
 
 .include ../spice/lna.spice
 
-* one copy of the LNA for each sequence, and one held on for the operating point
+* one copy of the LNA for each sequence; the third starts on, at the operating point that the others must reach
 .param tramp = 10u
 .param tfast = 1u
 .param ten2 = 3u
@@ -31,18 +31,10 @@ rsup3 supply3 bond3 0.1
 lsup3 bond3 vdd3 1n
 ven3 enable3 0 pwl(0 {vdd} {toff3} {vdd} {toff3 + tedge} 0 {ton3} 0 {ton3 + tedge} {vdd})
 ren3 enable3 en3 1k
-xlna3 inp3 inn3 outp3 outn3 en3 vdd3 0 lna
-
-* held on: the operating point that the sequences must reach
-vsup4 supply4 0 {vdd}
-rsup4 supply4 bond4 0.1
-lsup4 bond4 vdd4 1n
-ven4 enable4 0 {vdd}
-ren4 enable4 en4 1k
-* The held-on copy is the core and its windings placed here, not the lna subcircuit, so that its
+* The third copy is the core and its windings placed here, not the lna subcircuit, so that its
 * inner nets keep one name whether the core is the schematic or the extracted layout.
-xcore4 inp4 inn4 in1p4 in1n4 g1p4 g1n4 s1p4 s1n4 d1p4 d1n4 in2p4 in2n4 g2p4 g2n4 s2p4 s2n4 d2p4 d2n4 outp4 outn4 en4 vdd4 rail4 0 lna_core
-xwindings4 in1p4 in1n4 g1p4 g1n4 s1p4 s1n4 d1p4 d1n4 in2p4 in2n4 g2p4 g2n4 s2p4 s2n4 d2p4 d2n4 rail4 0 lna_windings
+xcore3 inp3 inn3 in1p3 in1n3 g1p3 g1n3 s1p3 s1n3 d1p3 d1n3 in2p3 in2n3 g2p3 g2n3 s2p3 s2n3 d2p3 d2n3 outp3 outn3 en3 vdd3 rail3 0 lna_core
+xwindings3 in1p3 in1n3 g1p3 g1n3 s1p3 s1n3 d1p3 d1n3 in2p3 in2n3 g2p3 g2n3 s2p3 s2n3 d2p3 d2n3 rail3 0 lna_windings
 
 * inputs from 50 ohm, outputs into the mixer's 100 ohm to vss
 rin1p inp1 0 50
@@ -51,86 +43,82 @@ rin2p inp2 0 50
 rin2n inn2 0 50
 rin3p inp3 0 50
 rin3n inn3 0 50
-rin4p inp4 0 50
-rin4n inn4 0 50
 rout1p outp1 0 100
 rout1n outn1 0 100
 rout2p outp2 0 100
 rout2n outn2 0 100
 rout3p outp3 0 100
 rout3n outn3 0 100
-rout4p outp4 0 100
-rout4n outn4 0 100
 
 * Monitor copies of the bias devices
 * Read each bias device through a copy whose terminals follow the core's nets through unity
 * controlled sources, because an extracted core keeps its nets but renumbers its devices. The
 * copy loads nothing, and its [vds], [vdsat] and [id] are those of the device in the core.
 
-* nets of the held-on copy
-eheld_vdd held_vdd 0 vdd4 0 1
-eheld_rail held_rail 0 rail4 0 1
-eheld_nbias held_nbias 0 xcore4.nbias 0 1
-eheld_iref1 held_iref1 0 xcore4.iref1 0 1
-eheld_iref2 held_iref2 0 xcore4.iref2 0 1
-eheld_ix held_ix 0 xcore4.ix 0 1
-eheld_bias1 held_bias1 0 xcore4.bias1 0 1
-eheld_bias2 held_bias2 0 xcore4.bias2 0 1
-eheld_pgate held_pgate 0 xcore4.xreference.pgate 0 1
-eheld_cascode held_cascode 0 xcore4.xreference.cascode 0 1
-eheld_degen held_degen 0 xcore4.xreference.degen 0 1
-eheld_sink1 held_sink1 0 xcore4.xreference.sink1 0 1
-eheld_sink2 held_sink2 0 xcore4.xreference.sink2 0 1
-eheld_tap held_tap 0 xcore4.xbias.tap 0 1
-eheld_z1 held_z1 0 xcore4.xbias.z1 0 1
-eheld_z2 held_z2 0 xcore4.xbias.z2 0 1
-eheld_p1 held_p1 0 xcore4.xbias.p1 0 1
-eheld_p2 held_p2 0 xcore4.xbias.p2 0 1
+* nets of the copy that starts on
+eon_vdd on_vdd 0 vdd3 0 1
+eon_rail on_rail 0 rail3 0 1
+eon_nbias on_nbias 0 xcore3.nbias 0 1
+eon_iref1 on_iref1 0 xcore3.iref1 0 1
+eon_iref2 on_iref2 0 xcore3.iref2 0 1
+eon_ix on_ix 0 xcore3.ix 0 1
+eon_bias1 on_bias1 0 xcore3.bias1 0 1
+eon_bias2 on_bias2 0 xcore3.bias2 0 1
+eon_pgate on_pgate 0 xcore3.xreference.pgate 0 1
+eon_cascode on_cascode 0 xcore3.xreference.cascode 0 1
+eon_degen on_degen 0 xcore3.xreference.degen 0 1
+eon_sink1 on_sink1 0 xcore3.xreference.sink1 0 1
+eon_sink2 on_sink2 0 xcore3.xreference.sink2 0 1
+eon_tap on_tap 0 xcore3.xbias.tap 0 1
+eon_z1 on_z1 0 xcore3.xbias.z1 0 1
+eon_z2 on_z2 0 xcore3.xbias.z2 0 1
+eon_p1 on_p1 0 xcore3.xbias.p1 0 1
+eon_p2 on_p2 0 xcore3.xbias.p2 0 1
 
-* devices of the held-on copy
-xheld_reference_m2 held_cascode held_nbias held_degen 0 sky130_fd_pr__nfet_01v8 L=1 W=320 nf=64 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
+* devices of the copy that starts on
+xon_reference_m2 on_cascode on_nbias on_degen 0 sky130_fd_pr__nfet_01v8 L=1 W=320 nf=64 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-xheld_reference_m3 held_pgate held_nbias held_cascode 0 sky130_fd_pr__nfet_03v3_nvt L=0.5 W=10 nf=2 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
+xon_reference_m3 on_pgate on_nbias on_cascode 0 sky130_fd_pr__nfet_03v3_nvt L=0.5 W=10 nf=2 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-xheld_reference_m4 held_nbias held_pgate held_vdd held_vdd sky130_fd_pr__pfet_01v8_lvt L=2 W=20 nf=4 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
+xon_reference_m4 on_nbias on_pgate on_vdd on_vdd sky130_fd_pr__pfet_01v8_lvt L=2 W=20 nf=4 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-xheld_reference_m6 held_iref1 held_pgate held_vdd held_vdd sky130_fd_pr__pfet_01v8_lvt L=2 W=920 nf=184 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
+xon_reference_m6 on_iref1 on_pgate on_vdd on_vdd sky130_fd_pr__pfet_01v8_lvt L=2 W=920 nf=184 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-xheld_reference_m7 held_iref2 held_pgate held_vdd held_vdd sky130_fd_pr__pfet_01v8_lvt L=2 W=950 nf=190 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
+xon_reference_m7 on_iref2 on_pgate on_vdd on_vdd sky130_fd_pr__pfet_01v8_lvt L=2 W=950 nf=190 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-xheld_reference_m8 held_ix held_pgate held_vdd held_vdd sky130_fd_pr__pfet_01v8_lvt L=2 W=40 nf=8 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
+xon_reference_m8 on_ix on_pgate on_vdd on_vdd sky130_fd_pr__pfet_01v8_lvt L=2 W=40 nf=8 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-xheld_reference_m9 held_bias1 held_pgate held_vdd held_vdd sky130_fd_pr__pfet_01v8_lvt L=2 W=20 nf=4 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
+xon_reference_m9 on_bias1 on_pgate on_vdd on_vdd sky130_fd_pr__pfet_01v8_lvt L=2 W=20 nf=4 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-xheld_reference_m10 held_bias2 held_pgate held_vdd held_vdd sky130_fd_pr__pfet_01v8_lvt L=2 W=20 nf=4 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
+xon_reference_m10 on_bias2 on_pgate on_vdd on_vdd sky130_fd_pr__pfet_01v8_lvt L=2 W=20 nf=4 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-xheld_reference_m19 held_iref1 held_nbias held_sink1 0 sky130_fd_pr__nfet_03v3_nvt L=0.5 W=20 nf=4 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
+xon_reference_m19 on_iref1 on_nbias on_sink1 0 sky130_fd_pr__nfet_03v3_nvt L=0.5 W=20 nf=4 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-xheld_reference_m20 held_iref2 held_nbias held_sink2 0 sky130_fd_pr__nfet_03v3_nvt L=0.5 W=20 nf=4 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
+xon_reference_m20 on_iref2 on_nbias on_sink2 0 sky130_fd_pr__nfet_03v3_nvt L=0.5 W=20 nf=4 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-xheld_bias_m2 held_tap held_nbias 0 0 sky130_fd_pr__nfet_01v8 L=1 W=165 nf=33 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
+xon_bias_m2 on_tap on_nbias 0 0 sky130_fd_pr__nfet_01v8 L=1 W=165 nf=33 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-xheld_bias_m4 held_vdd held_ix held_rail 0 sky130_fd_pr__nfet_03v3_nvt L=0.5 W=100 nf=20 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
+xon_bias_m4 on_vdd on_ix on_rail 0 sky130_fd_pr__nfet_03v3_nvt L=0.5 W=100 nf=20 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-xheld_bias_m11 held_iref1 held_bias1 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=8 nf=2 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
+xon_bias_m11 on_iref1 on_bias1 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=8 nf=2 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-xheld_bias_m12 held_z1 held_p1 held_iref1 held_iref1 sky130_fd_pr__pfet_01v8_lvt L=0.5 W=5 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
+xon_bias_m12 on_z1 on_p1 on_iref1 on_iref1 sky130_fd_pr__pfet_01v8_lvt L=0.5 W=5 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-xheld_bias_m14 held_p1 held_nbias 0 0 sky130_fd_pr__nfet_01v8 L=1 W=40 nf=8 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
+xon_bias_m14 on_p1 on_nbias 0 0 sky130_fd_pr__nfet_01v8 L=1 W=40 nf=8 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-xheld_bias_m15 held_z1 held_nbias 0 0 sky130_fd_pr__nfet_01v8 L=1 W=40 nf=8 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
+xon_bias_m15 on_z1 on_nbias 0 0 sky130_fd_pr__nfet_01v8 L=1 W=40 nf=8 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-xheld_bias_m17 0 held_z1 held_bias1 held_bias1 sky130_fd_pr__pfet_01v8_lvt L=0.5 W=5 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
+xon_bias_m17 0 on_z1 on_bias1 on_bias1 sky130_fd_pr__pfet_01v8_lvt L=0.5 W=5 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-xheld_bias_m21 held_iref2 held_bias2 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
+xon_bias_m21 on_iref2 on_bias2 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-xheld_bias_m22 held_z2 held_p2 held_iref2 held_iref2 sky130_fd_pr__pfet_01v8_lvt L=0.5 W=5 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
+xon_bias_m22 on_z2 on_p2 on_iref2 on_iref2 sky130_fd_pr__pfet_01v8_lvt L=0.5 W=5 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-xheld_bias_m24 held_p2 held_nbias 0 0 sky130_fd_pr__nfet_01v8 L=1 W=40 nf=8 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
+xon_bias_m24 on_p2 on_nbias 0 0 sky130_fd_pr__nfet_01v8 L=1 W=40 nf=8 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-xheld_bias_m25 held_z2 held_nbias 0 0 sky130_fd_pr__nfet_01v8 L=1 W=40 nf=8 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
+xon_bias_m25 on_z2 on_nbias 0 0 sky130_fd_pr__nfet_01v8 L=1 W=40 nf=8 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-xheld_bias_m27 0 held_z2 held_bias2 held_bias2 sky130_fd_pr__pfet_01v8_lvt L=1 W=2 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
+xon_bias_m27 0 on_z2 on_bias2 on_bias2 sky130_fd_pr__pfet_01v8_lvt L=1 W=2 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 
 * replica nets and devices of each sequence
@@ -142,10 +130,10 @@ eseq2_iref1 seq2_iref1 0 xlna2.xcore.iref1 0 1
 eseq2_bias1 seq2_bias1 0 xlna2.xcore.bias1 0 1
 eseq2_iref2 seq2_iref2 0 xlna2.xcore.iref2 0 1
 eseq2_bias2 seq2_bias2 0 xlna2.xcore.bias2 0 1
-eseq3_iref1 seq3_iref1 0 xlna3.xcore.iref1 0 1
-eseq3_bias1 seq3_bias1 0 xlna3.xcore.bias1 0 1
-eseq3_iref2 seq3_iref2 0 xlna3.xcore.iref2 0 1
-eseq3_bias2 seq3_bias2 0 xlna3.xcore.bias2 0 1
+eseq3_iref1 seq3_iref1 0 xcore3.iref1 0 1
+eseq3_bias1 seq3_bias1 0 xcore3.bias1 0 1
+eseq3_iref2 seq3_iref2 0 xcore3.iref2 0 1
+eseq3_bias2 seq3_bias2 0 xcore3.bias2 0 1
 xseq1_bias_m11 seq1_iref1 seq1_bias1 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=8 nf=2 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 xseq1_bias_m21 seq1_iref2 seq1_bias2 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
@@ -163,32 +151,32 @@ xseq3_bias_m21 seq3_iref2 seq3_bias2 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1
 * fail on a missing operating point rather than take the transient fallback
 optran 1 1 1 0 0 0
 op
-let idd_op_ma = -i(vsup4) * 1000
+let idd_op_ma = -i(vsup3) * 1000
 print idd_op_ma
 
 * headroom of the bias devices
-let margin_reference_m2 = abs(@m.xheld_reference_m2.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xheld_reference_m2.msky130_fd_pr__nfet_01v8[vdsat])
-let margin_reference_m3 = abs(@m.xheld_reference_m3.msky130_fd_pr__nfet_03v3_nvt[vds]) - abs(@m.xheld_reference_m3.msky130_fd_pr__nfet_03v3_nvt[vdsat])
-let margin_reference_m4 = abs(@m.xheld_reference_m4.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xheld_reference_m4.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let margin_reference_m6 = abs(@m.xheld_reference_m6.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xheld_reference_m6.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let margin_reference_m7 = abs(@m.xheld_reference_m7.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xheld_reference_m7.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let margin_reference_m8 = abs(@m.xheld_reference_m8.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xheld_reference_m8.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let margin_reference_m9 = abs(@m.xheld_reference_m9.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xheld_reference_m9.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let margin_reference_m10 = abs(@m.xheld_reference_m10.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xheld_reference_m10.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let margin_reference_m19 = abs(@m.xheld_reference_m19.msky130_fd_pr__nfet_03v3_nvt[vds]) - abs(@m.xheld_reference_m19.msky130_fd_pr__nfet_03v3_nvt[vdsat])
-let margin_reference_m20 = abs(@m.xheld_reference_m20.msky130_fd_pr__nfet_03v3_nvt[vds]) - abs(@m.xheld_reference_m20.msky130_fd_pr__nfet_03v3_nvt[vdsat])
-let margin_bias_m2 = abs(@m.xheld_bias_m2.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xheld_bias_m2.msky130_fd_pr__nfet_01v8[vdsat])
-let margin_bias_m4 = abs(@m.xheld_bias_m4.msky130_fd_pr__nfet_03v3_nvt[vds]) - abs(@m.xheld_bias_m4.msky130_fd_pr__nfet_03v3_nvt[vdsat])
-let margin_bias_m11 = abs(@m.xheld_bias_m11.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xheld_bias_m11.msky130_fd_pr__nfet_01v8[vdsat])
-let margin_bias_m12 = abs(@m.xheld_bias_m12.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xheld_bias_m12.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let margin_bias_m14 = abs(@m.xheld_bias_m14.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xheld_bias_m14.msky130_fd_pr__nfet_01v8[vdsat])
-let margin_bias_m15 = abs(@m.xheld_bias_m15.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xheld_bias_m15.msky130_fd_pr__nfet_01v8[vdsat])
-let margin_bias_m17 = abs(@m.xheld_bias_m17.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xheld_bias_m17.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let margin_bias_m21 = abs(@m.xheld_bias_m21.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xheld_bias_m21.msky130_fd_pr__nfet_01v8[vdsat])
-let margin_bias_m22 = abs(@m.xheld_bias_m22.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xheld_bias_m22.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let margin_bias_m24 = abs(@m.xheld_bias_m24.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xheld_bias_m24.msky130_fd_pr__nfet_01v8[vdsat])
-let margin_bias_m25 = abs(@m.xheld_bias_m25.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xheld_bias_m25.msky130_fd_pr__nfet_01v8[vdsat])
-let margin_bias_m27 = abs(@m.xheld_bias_m27.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xheld_bias_m27.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let margin_reference_m2 = abs(@m.xon_reference_m2.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xon_reference_m2.msky130_fd_pr__nfet_01v8[vdsat])
+let margin_reference_m3 = abs(@m.xon_reference_m3.msky130_fd_pr__nfet_03v3_nvt[vds]) - abs(@m.xon_reference_m3.msky130_fd_pr__nfet_03v3_nvt[vdsat])
+let margin_reference_m4 = abs(@m.xon_reference_m4.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xon_reference_m4.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let margin_reference_m6 = abs(@m.xon_reference_m6.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xon_reference_m6.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let margin_reference_m7 = abs(@m.xon_reference_m7.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xon_reference_m7.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let margin_reference_m8 = abs(@m.xon_reference_m8.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xon_reference_m8.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let margin_reference_m9 = abs(@m.xon_reference_m9.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xon_reference_m9.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let margin_reference_m10 = abs(@m.xon_reference_m10.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xon_reference_m10.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let margin_reference_m19 = abs(@m.xon_reference_m19.msky130_fd_pr__nfet_03v3_nvt[vds]) - abs(@m.xon_reference_m19.msky130_fd_pr__nfet_03v3_nvt[vdsat])
+let margin_reference_m20 = abs(@m.xon_reference_m20.msky130_fd_pr__nfet_03v3_nvt[vds]) - abs(@m.xon_reference_m20.msky130_fd_pr__nfet_03v3_nvt[vdsat])
+let margin_bias_m2 = abs(@m.xon_bias_m2.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xon_bias_m2.msky130_fd_pr__nfet_01v8[vdsat])
+let margin_bias_m4 = abs(@m.xon_bias_m4.msky130_fd_pr__nfet_03v3_nvt[vds]) - abs(@m.xon_bias_m4.msky130_fd_pr__nfet_03v3_nvt[vdsat])
+let margin_bias_m11 = abs(@m.xon_bias_m11.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xon_bias_m11.msky130_fd_pr__nfet_01v8[vdsat])
+let margin_bias_m12 = abs(@m.xon_bias_m12.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xon_bias_m12.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let margin_bias_m14 = abs(@m.xon_bias_m14.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xon_bias_m14.msky130_fd_pr__nfet_01v8[vdsat])
+let margin_bias_m15 = abs(@m.xon_bias_m15.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xon_bias_m15.msky130_fd_pr__nfet_01v8[vdsat])
+let margin_bias_m17 = abs(@m.xon_bias_m17.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xon_bias_m17.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let margin_bias_m21 = abs(@m.xon_bias_m21.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xon_bias_m21.msky130_fd_pr__nfet_01v8[vdsat])
+let margin_bias_m22 = abs(@m.xon_bias_m22.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xon_bias_m22.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let margin_bias_m24 = abs(@m.xon_bias_m24.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xon_bias_m24.msky130_fd_pr__nfet_01v8[vdsat])
+let margin_bias_m25 = abs(@m.xon_bias_m25.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xon_bias_m25.msky130_fd_pr__nfet_01v8[vdsat])
+let margin_bias_m27 = abs(@m.xon_bias_m27.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xon_bias_m27.msky130_fd_pr__pfet_01v8_lvt[vdsat])
 print margin_reference_m2
 print margin_reference_m3
 print margin_reference_m4
@@ -219,7 +207,7 @@ tran 2n 25u 0 2n
 let idd1 = -i(vsup1)
 let idd2 = -i(vsup2)
 let idd3 = -i(vsup3)
-let vdd_final = v(supply4)
+let vdd_final = v(supply3)
 let vdd1 = v(vdd1)
 let vdd2 = v(vdd2)
 let vdd3 = v(vdd3)
@@ -236,10 +224,10 @@ let id1p_2 = -i(v.xlna2.xwindings.xl1p.v1)
 let id1n_2 = -i(v.xlna2.xwindings.xl1n.v1)
 let id2p_2 = -i(v.xlna2.xwindings.xl2p.v1)
 let id2n_2 = -i(v.xlna2.xwindings.xl2n.v1)
-let id1p_3 = -i(v.xlna3.xwindings.xl1p.v1)
-let id1n_3 = -i(v.xlna3.xwindings.xl1n.v1)
-let id2p_3 = -i(v.xlna3.xwindings.xl2p.v1)
-let id2n_3 = -i(v.xlna3.xwindings.xl2n.v1)
+let id1p_3 = -i(v.xwindings3.xl1p.v1)
+let id1n_3 = -i(v.xwindings3.xl1n.v1)
+let id2p_3 = -i(v.xwindings3.xl2p.v1)
+let id2n_3 = -i(v.xwindings3.xl2n.v1)
 
 * replica drain currents at the end of each sequence
 let replica1_1 = @m.xseq1_bias_m11.msky130_fd_pr__nfet_01v8[id]

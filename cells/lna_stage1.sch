@@ -111,14 +111,6 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 80 -340 0 0 {name=C13 model=cap_mim_m3_1 W=12.
 C {devices/lab_pin.sym} 80 -370 0 0 {name=l47 lab=dn}
 C {devices/lab_pin.sym} 80 -310 0 0 {name=l48 lab=sn}
 
-T {drain tuning trim, 40 fF to vss on each side, so both modes are tuned alike: centres tank 1 with Cds and the stage-2 input} 200 200 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 300 0 0 {name=C3 model=cap_mim_m3_1 W=4.32 L=4.32 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 200 270 0 0 {name=l21 lab=dp}
-C {devices/lab_pin.sym} 200 330 0 0 {name=l22 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 280 300 0 0 {name=C4 model=cap_mim_m3_1 W=4.32 L=4.32 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 280 270 0 0 {name=l23 lab=dn}
-C {devices/lab_pin.sym} 280 330 0 0 {name=l24 lab=vss}
-
 T {drain shunt to the rail, one unit segment a side (about 1 kohm): sets the stage-1 load with the tank loss (about 1.1 kohm) and the stage-2 input, and gives about 3.9 dB more S21 at tt than three segments in parallel, which pays for the low stage-2 load} 400 200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 400 300 0 0 {name=R1 W=1.41 L=3.5 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 400 270 0 0 {name=l100 lab=vdd}

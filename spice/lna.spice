@@ -5,7 +5,7 @@
 
 * The windings are instance parameters, so that a testbench can move a turn ratio; the defaults
 * hold each stage at its Z12 null, n = 18 for stage 1 and n = 2.75 for stage 2.
-.subckt lna inp inn outp outn en vdd vss lg1=12.949n ls1=0.039966n lg2=2.4374n ls2=0.32230n
+.subckt lna inp inn outp outn en vdd vss lg1=11.572n ls1=0.042505n lg2=2.8556n ls2=0.16988n
 xcore inp inn in1p in1n g1p g1n s1p s1n d1p d1n in2p in2n g2p g2n s2p s2n d2p d2n outp outn en vdd rail vss lna_core
 xwindings in1p in1n g1p g1n s1p s1n d1p d1n in2p in2n g2p g2n s2p s2n d2p d2n rail vss lna_windings
 + lg1={lg1} ls1={ls1} lg2={lg2} ls2={ls2}
@@ -15,8 +15,8 @@ xwindings in1p in1n g1p g1n s1p s1n d1p d1n in2p in2n g2p g2n s2p s2n d2p d2n ra
 * pins that meet a coil. A testbench that must reach the core's inner nets places the core and this
 * ring itself, since the extracted core's nets are named only at the top level.
 .subckt lna_windings in1p in1n g1p g1n s1p s1n d1p d1n in2p in2n g2p g2n s2p s2n d2p d2n rail vss
-+ lg1=12.949n ls1=0.039966n lg2=2.4374n ls2=0.32230n
-.param lt1 = 7.35n lt2 = 7.8n
++ lg1=11.572n ls1=0.042505n lg2=2.8556n ls2=0.16988n
+.param lt1 = 7.05n lt2 = 7.6n
 .param k = 0.7
 
 * stage 1 transformers and tanks

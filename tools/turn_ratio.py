@@ -30,7 +30,12 @@ def design(stage):
     return values[f"lg{stage}"], values[f"ls{stage}"], coupling
 
 
-def cells_text(stage, with_cds):
+def cells_text(stage, with_cds, extracted):
+    if extracted:
+        path = ROOT / "build" / "extracted" / "lna_core.spice"
+        if not path.exists():
+            raise FileNotFoundError(f"{path} is missing; run make layout and signoff extract signoff/lna_core.toml")
+        return path.read_text()
     parts = []
     for cell in CELLS:
         path = ROOT / "build" / "netlist" / f"{cell}.spice"
@@ -48,10 +53,11 @@ def cells_text(stage, with_cds):
     return "\n".join(parts)
 
 
-def lna_text():
+def lna_text(extracted):
     text = (ROOT / "spice" / "lna.spice").read_text()
     for name in ("lna_core.spice", "lna_coils.spice"):
-        text = text.replace(f".include {name}", (ROOT / "spice" / name).read_text())
+        core = name == "lna_core.spice" and extracted
+        text = text.replace(f".include {name}", "" if core else (ROOT / "spice" / name).read_text())
     return text
 
 
@@ -61,7 +67,7 @@ def windings(ratio, loop, coupling):
     return ratio**2 * source, source
 
 
-def run_point(folder, stage, ratio, loop, coupling, with_cds):
+def run_point(folder, stage, ratio, loop, coupling, with_cds, extracted):
     gate, source = windings(ratio, loop, coupling)
     folder.mkdir(parents=True, exist_ok=True)
     for name in ("probed_d_in.txt", "probed_d_out.txt"):
@@ -74,7 +80,7 @@ def run_point(folder, stage, ratio, loop, coupling, with_cds):
     if count != 1:
         raise ValueError("benches/probed.spice: no single xprobed instance of lna")
     control = re.search(r"(?ms)^\.control\b.*?^\.endc\b", (ROOT / "benches" / "stages.sp").read_text())[0]
-    deck = "\n".join(["* turn-ratio sweep at tt", header(TYPICAL).rstrip("\n"), cells_text(stage, with_cds), lna_text(), probed, control, ".end"])
+    deck = "\n".join(["* turn-ratio sweep at tt", header(TYPICAL).rstrip("\n"), cells_text(stage, with_cds, extracted), lna_text(extracted), probed, control, ".end"])
     (folder / "deck.sp").write_text(deck)
 
     # Simulate, and fail on any error
@@ -102,14 +108,14 @@ def run_point(folder, stage, ratio, loop, coupling, with_cds):
 
 
 def table(rows, reference, design_ratio):
-    """The sweep as an RST table, with the ratio without Cds beside it."""
+    """The sweep as an RST table, with the ratio without Cds beside it where it was run."""
     columns = ["n", "Lg (nH)", "Ls (nH)", "|Y12/Y21| (dB)", "without Cds (dB)", "Re Z12", "Im Z12",
                "S12 (dB)", "S21 (dB)", "S11 (dB)"]
     lines = []
     for row, plain in zip(rows, reference):
         mark = " *" if math.isclose(row["n"], design_ratio) else ""
         lines.append([f"{row['n']:.2f}{mark}", f"{row['lg_nh']:.4g}", f"{row['ls_nh']:.4g}", f"{row['ratio_db']:.2f}",
-                      f"{plain['ratio_db']:.2f}", f"{row['z12_re']:.2f}", f"{row['z12_im']:.2f}",
+                      f"{plain['ratio_db']:.2f}" if plain else "not run", f"{row['z12_re']:.2f}", f"{row['z12_im']:.2f}",
                       f"{row['s12_db']:.2f}", f"{row['s21_db']:.2f}", f"{row['s11_db']:.2f}"])
     widths = [max(len(column), *(len(line[i]) for line in lines)) for i, column in enumerate(columns)]
     rule = "  ".join("=" * width for width in widths)
@@ -125,6 +131,8 @@ def main():
     parser.add_argument("--points", type=int, default=5, help="grid points on each side of the design n")
     parser.add_argument("--jobs", type=int, default=3)
     parser.add_argument("--out", default="build/turn_ratio")
+    parser.add_argument("--extracted", action="store_true",
+                        help="sweep on the extracted core, where the drain-source MIMs cannot be opened")
     args = parser.parse_args()
     command = "python tools/turn_ratio.py " + " ".join(shlex.quote(word) for word in sys.argv[1:])
 
@@ -135,22 +143,24 @@ def main():
     step = args.step or STEP[args.stage]
     ratios = [design_ratio + step * index for index in range(-args.points, args.points + 1)]
     ratios = [ratio for ratio in ratios if ratio > 0.05]
-    print(f"stage {args.stage}: design n = {design_ratio:.3f}, Lg + Ls + 2M = {loop * 1e9:.3f} nH, k = {coupling}, "
-          f"step {step:g}, {len(ratios)} points with and without Cds", flush=True)
+    kinds = (True,) if args.extracted else (True, False)
+    core = "the extracted core" if args.extracted else "the schematic"
+    print(f"stage {args.stage} on {core}: design n = {design_ratio:.3f}, Lg + Ls + 2M = {loop * 1e9:.3f} nH, k = {coupling}, "
+          f"step {step:g}, {len(ratios)} points{'' if args.extracted else ' with and without Cds'}", flush=True)
 
     # Simulate every point with and without Cds, one ngspice thread each
-    out = ROOT / args.out / f"stage{args.stage}"
+    out = ROOT / args.out / f"stage{args.stage}{'_extracted' if args.extracted else ''}"
     with concurrent.futures.ThreadPoolExecutor(args.jobs) as pool:
         jobs = {(ratio, with_cds): pool.submit(run_point, out / ("cds" if with_cds else "no_cds") / f"n{ratio:.2f}",
-                                               args.stage, ratio, loop, coupling, with_cds)
-                for with_cds in (True, False) for ratio in ratios}
+                                               args.stage, ratio, loop, coupling, with_cds, args.extracted)
+                for with_cds in kinds for ratio in ratios}
         results = {}
         for key, job in jobs.items():
             results[key] = job.result()
             print(f"n = {key[0]:.2f} {'with' if key[1] else 'without'} Cds: |Y12/Y21| = {results[key]['ratio_db']:.2f} dB",
                   flush=True)
     rows = [results[ratio, True] for ratio in ratios]
-    reference = [results[ratio, False] for ratio in ratios]
+    reference = [results.get((ratio, False)) for ratio in ratios]
 
     # Find the null and compare it with the design n
     best = min(rows, key=lambda row: row["ratio_db"])
@@ -158,21 +168,22 @@ def main():
     at_design = rows[centre]["ratio_db"]
     neighbours = [rows[index]["ratio_db"] for index in (centre - 1, centre + 1) if 0 <= index < len(rows)]
     margin = min(neighbours) - at_design
-    depth = reference[centre]["ratio_db"] - at_design
     summary = [
         f"Command: {command}",
         f"Date: {datetime.date.today().isoformat()}",
-        f"Stage {args.stage}, tt, 2.45 GHz, Lg + Ls + 2M held at {loop * 1e9:.3f} nH, k = {coupling}, step {step:g} in n",
+        f"Stage {args.stage} on {core}, tt, 2.45 GHz, Lg + Ls + 2M held at {loop * 1e9:.3f} nH, k = {coupling}, step {step:g} in n",
         f"Minimum of |Y12/Y21|: {best['ratio_db']:.2f} dB at n = {best['n']:.2f}",
         f"Design n = {design_ratio:.3f}: {at_design:.2f} dB, margin to the neighbouring points {margin:+.2f} dB",
-        f"Without Cds at the design n: {reference[centre]['ratio_db']:.2f} dB, so the null is {depth:.2f} dB deeper",
     ]
+    if reference[centre]:
+        depth = reference[centre]["ratio_db"] - at_design
+        summary.append(f"Without Cds at the design n: {reference[centre]['ratio_db']:.2f} dB, so the null is {depth:.2f} dB deeper")
     text = table(rows, reference, design_ratio)
     (out / "table.rst").write_text(text)
     (out / "summary.txt").write_text("\n".join(summary) + "\n")
     columns = list(rows[0])
     csv = [",".join(columns + ["ratio_no_cds_db"])]
-    csv += [",".join(f"{row[name]:.5g}" for name in columns) + f",{plain['ratio_db']:.5g}" for row, plain in zip(rows, reference)]
+    csv += [",".join(f"{row[name]:.5g}" for name in columns) + (f",{plain['ratio_db']:.5g}" if plain else ",") for row, plain in zip(rows, reference)]
     (out / "sweep.csv").write_text("\n".join(csv) + "\n")
     print(text + "\n".join(summary), flush=True)
     if margin < 0:

@@ -1,0 +1,1172 @@
+# LNA core layout
+#
+# Run from the project's root with Magic and the kit's rc file; writes build/layout/lna_core.gds.
+# All sizes in um. The axis of symmetry is x = 0, the p side at negative x; stage 1 and the inputs
+# are at the bottom, the reference and bias in the middle, stage 2 and the outputs at the top.
+
+# Geometry helpers, all in um, offset by (ox, oy) for a block drawn in its own frame
+set ox 0
+set oy 0
+
+proc rect {layer x1 y1 x2 y2} {
+    global ox oy
+    set x1 [expr {$x1 + $ox}]
+    set x2 [expr {$x2 + $ox}]
+    set y1 [expr {$y1 + $oy}]
+    set y2 [expr {$y2 + $oy}]
+    box [format %.3fum [expr {min($x1,$x2)}]] [format %.3fum [expr {min($y1,$y2)}]] \
+        [format %.3fum [expr {max($x1,$x2)}]] [format %.3fum [expr {max($y1,$y2)}]]
+    paint $layer
+}
+
+# horizontal or vertical wire of a given width between two points on its centre line
+proc wire {layer width x1 y1 x2 y2} {
+    set h [expr {$width / 2.0}]
+    if {$y1 == $y2} {
+        rect $layer [expr {min($x1,$x2) - $h}] [expr {$y1 - $h}] [expr {max($x1,$x2) + $h}] [expr {$y1 + $h}]
+    } else {
+        rect $layer [expr {$x1 - $h}] [expr {min($y1,$y2) - $h}] [expr {$x1 + $h}] [expr {max($y1,$y2) + $h}]
+    }
+}
+
+# stacked via from metal a up to metal b at a point
+proc via {x y from to} {
+    set cut {1 via1 2 via2 3 via3 4 via4}
+    set cuthalf {1 0.13 2 0.14 3 0.16 4 0.59}
+    set padhalf {1 0.16 2 0.19 3 0.25 4 0.25 5 0.8}
+    set metal {1 metal1 2 metal2 3 metal3 4 metal4 5 metal5}
+    for {set m $from} {$m < $to} {incr m} {
+        set c [dict get $cuthalf $m]
+        foreach n [list $m [expr {$m + 1}]] {
+            set h [dict get $padhalf $n]
+            if {$m == 4} {set h 0.8}
+            rect [dict get $metal $n] [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+        }
+        rect [dict get $cut $m] [expr {$x - $c}] [expr {$y - $c}] [expr {$x + $c}] [expr {$y + $c}]
+    }
+}
+
+# kit device centred at (cx, cy)
+proc device {gen name cx cy params {flip 0}} {
+    global devs ox oy
+    box 0um 0um 0um 0um
+    set p [sky130::${gen}_defaults]
+    foreach {k v} $params {dict set p $k $v}
+    magic::gencell sky130::$gen $name {*}$p
+    select cell $name
+    set b [box values]
+    set dx [expr {$cx + $ox - ([lindex $b 0] + [lindex $b 2]) / 2.0}]
+    set dy [expr {$cy + $oy - ([lindex $b 1] + [lindex $b 3]) / 2.0}]
+    move e [format %.3fum $dx]
+    move n [format %.3fum $dy]
+    if {$flip} {sideways}
+    select clear
+    dict set p cx $cx
+    dict set p cy $cy
+    dict set p gen $gen
+    dict set devs $name $p
+}
+
+# x of source/drain stripe k of a MOS
+proc stripe {name k} {
+    global devs
+    set d [dict get $devs $name]
+    set l [dict get $d l]
+    set nf [dict get $d nf]
+    set pitch [expr {$l + 0.29}]
+    if {$l < 0.2 && $nf > 1} {set pitch 0.48}
+    return [expr {[dict get $d cx] + ($k - $nf / 2.0) * $pitch}]
+}
+
+# join stripes to an m2 strap between y1 and y2 (relative to the device centre)
+proc strap {name stripes y1 y2 {x1 ""} {x2 ""}} {
+    global devs
+    set d [dict get $devs $name]
+    set cy [dict get $d cy]
+    set xs {}
+    foreach k $stripes {
+        set x [stripe $name $k]
+        lappend xs $x
+        rect via1 [expr {$x - 0.13}] [expr {$cy + $y1 + 0.03}] [expr {$x + 0.13}] [expr {$cy + $y2 - 0.03}]
+        rect metal1 [expr {$x - 0.13}] [expr {$cy + $y1}] [expr {$x + 0.13}] [expr {$cy + $y2}]
+    }
+    if {$x1 eq ""} {set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.16}]}
+    if {$x2 eq ""} {set x2 [expr {[tcl::mathfunc::max {*}$xs] + 0.16}]}
+    rect metal2 $x1 [expr {$cy + $y1}] $x2 [expr {$cy + $y2}]
+}
+
+# x of the centre of finger i
+proc finger {name i} {
+    return [expr {([stripe $name $i] + [stripe $name [expr {$i + 1}]]) / 2.0}]
+}
+
+# m1 and m2 bar over the gate pads of fingers i0..i1 on one side (1 top, -1 bottom), out to x1 and x2
+proc gatebar {name i0 i1 side {x1 ""} {x2 ""}} {
+    global devs
+    set d [dict get $devs $name]
+    set off 0.16
+    if {[string match *pfet* [dict get $d gen]]} {set off 0.205}
+    set l [dict get $d l]
+    set half [expr {max(0.145, $l / 2.0 - 0.02)}]
+    set ya [expr {[dict get $d cy] + $side * ([dict get $d w] / 2.0 + $off)}]
+    set yb [expr {$ya + $side * 0.32}]
+    set xa [expr {[finger $name $i0] - $half}]
+    set xb [expr {[finger $name $i1] + $half}]
+    if {$xb - $xa < 0.34} {
+        set xm [expr {($xa + $xb) / 2.0}]
+        set xa [expr {$xm - 0.17}]
+        set xb [expr {$xm + 0.17}]
+    }
+    rect metal1 $xa $ya $xb $yb
+    for {set x [expr {$xa + 0.17}]} {$x <= $xb - 0.17} {set x [expr {$x + 0.6}]} {
+        rect via1 [expr {$x - 0.13}] [expr {min($ya,$yb) + 0.03}] [expr {$x + 0.13}] [expr {max($ya,$yb) - 0.03}]
+    }
+    if {$x1 eq ""} {set x1 $xa}
+    if {$x2 eq ""} {set x2 $xb}
+    rect metal2 [expr {min($x1,$xa)}] $ya [expr {max($x2,$xb)}] $yb
+    return [expr {($ya + $yb) / 2.0}]
+}
+
+# tie the gate pad of finger i (pad on side 1 top or -1 bottom) to the guard ring's m1 on side dir (-1 left, 1 right)
+proc dummytie {name i side dir} {
+    global devs
+    set d [dict get $devs $name]
+    set w2 [expr {[dict get $d w] / 2.0}]
+    set ring [expr {[stripe $name [expr {$dir < 0 ? 0 : [dict get $d nf]}]] + $dir * 0.57}]
+    set y [expr {[dict get $d cy] + $side * ($w2 + 0.275)}]
+    rect metal1 [finger $name $i] [expr {$y - 0.115}] $ring [expr {$y + 0.115}]
+}
+
+# nets of the stripes of a shared-source row: the source on every even stripe, the drains in turn
+proc stripe_nets {source nf drains} {
+    set stripes [dict create $source {}]
+    for {set k 0} {$k <= $nf} {incr k 2} {dict lappend stripes $source $k}
+    set k 1
+    foreach net $drains {
+        dict lappend stripes $net $k
+        incr k 2
+    }
+    return $stripes
+}
+
+# labelled port on metal
+proc pin {name layer x1 y1 x2 y2} {
+    rect $layer $x1 $y1 $x2 $y2
+    label $name c $layer
+    port make
+}
+
+# Stage 1
+proc stage1_side {s} {
+    set t [expr {$s < 0 ? "p" : "n"}]
+    set flip [expr {$s < 0}]
+    set y0 40
+
+    # RF device with a dummy finger at each end
+    device sky130_fd_pr__nfet_01v8 m1$t [expr {$s * 12}] $y0 {w 4 l 0.15 nf 18 viagl 100 viagr 100 viagt 0 viagb 0}
+    set out [expr {$s * 24.2}]
+    set in [expr {$s * 6.2}]
+    set drains {2 4 6 8 10 12 14 16}
+    set sources {0 1 3 5 7 9 11 13 15 17 18}
+    if {$s < 0} {
+        strap m1$t $drains 0.3 1.8 $out
+        strap m1$t $sources -1.8 -0.3 [expr {$s * 19.7}]
+        set yt [gatebar m1$t 1 15 1 "" $in]
+        set yb [gatebar m1$t 2 16 -1 "" $in]
+    } else {
+        strap m1$t $drains 0.3 1.8 "" $out
+        strap m1$t $sources -1.8 -0.3 "" [expr {$s * 19.7}]
+        set yt [gatebar m1$t 1 15 1 $in]
+        set yb [gatebar m1$t 2 16 -1 $in]
+    }
+    dummytie m1$t 0 -1 -1
+    dummytie m1$t 17 1 1
+
+    # guard ring sides down to the ground bar
+    foreach x [list [expr {$s * 12 - 4.89}] [expr {$s * 12 + 4.89}]] {
+        wire metal1 0.23 $x 35.5 $x 38
+    }
+
+    # gate line on metal3 from the pin up to the gate feed
+    via $in $yt 2 3
+    via $in $yb 2 3
+    wire metal3 0.5 $in 0 $in 74
+
+    # source line on metal3 from the strap down to the pin
+    set xs [expr {$s * 19.4}]
+    via $xs [expr {$y0 - 1.05}] 2 3
+    wire metal3 1.0 $xs 0 $xs [expr {$y0 - 0.8}]
+
+    # gate-source MIM, top plate towards the gate line
+    device sky130_fd_pr__cap_mim_m3_1 c1$t [expr {$s * 14}] 22 {w 9.85 l 9.85} $flip
+    wire metal4 1.0 [expr {$s * 9}] 22 $in 22
+    via $in 22 3 4
+
+    # drain-source MIM, bottom plate joined to the source line
+    device sky130_fd_pr__cap_mim_m3_1 c12$t [expr {$s * 28.5}] 22 {w 12.1 l 12.1} $flip
+    wire metal3 2.0 $xs 22 [expr {$s * 22}] 22
+    via $out [expr {$y0 + 1.05}] 2 4
+    wire metal4 1.0 $out 24 $out 72
+
+    # interstage MIM, bottom plate on the drain
+    device sky130_fd_pr__cap_mim_m3_1 c4$t [expr {$s * 46}] 50 {w 15.66 l 15.66} $flip
+    via $out 57 3 4
+    wire metal3 1.0 $out 57 [expr {$s * 40}] 57
+
+    # shunt to the tank rail
+    device sky130_fd_pr__res_high_po_1p41 r1$t $out 74 {l 3.5 viagl 100 viagr 100}
+    via $out 71.25 1 4
+    set ring [expr {$out - $s * 1.27}]
+    wire metal1 0.3 $ring 35.5 $ring 74
+    via $ring 35.5 1 2
+}
+
+# stage 1: both halves, the replica between them and the ground bar under the row
+proc stage1 {} {
+    stage1_side -1
+    stage1_side 1
+
+    # replica of the RF finger at the same orientation
+    device sky130_fd_pr__nfet_01v8 m11 0 40 {w 4 l 0.15 nf 2 viagl 100 viagr 100 viagt 0 viagb 0}
+    strap m11 {1} 0.3 1.8
+    strap m11 {0 2} -1.8 -0.3 -1.05 1.05
+    via -1.05 39.05 1 2
+    via 1.05 39.05 1 2
+    set yt [gatebar m11 1 1 1 "" 1.9]
+    set yb [gatebar m11 0 0 -1 "" 1.9]
+    via 1.9 $yt 2 3
+    via 1.9 $yb 2 3
+    wire metal3 0.5 1.9 $yb 1.9 110
+    via 0 41.05 2 3
+    wire metal3 0.5 0 41.05 0 122
+    foreach x {-1.05 1.05} {wire metal1 0.23 $x 35.5 $x 38}
+
+    # ground bar under the device row
+    wire metal1 1.0 -18 35.5 18 35.5
+    via -17.5 35.5 1 2
+    via 17.5 35.5 1 2
+}
+
+# gate feeds of stage 1 from bias1, joined to the replica's gate line
+proc stage1_feed {} {
+    foreach s {-1 1} {
+        set t [expr {$s < 0 ? "p" : "n"}]
+        set x [expr {$s * 6.2}]
+        device sky130_fd_pr__res_high_po_0p69 r13$t $x 97.65 {l 41.3 viagl 100 viagr 100}
+        wire metal3 0.5 $x 74 $x 76
+        via $x 76 1 3
+        via $x 119.3 1 3
+        set ring [expr {$s * 7.11}]
+        wire metal1 0.3 $ring 42.5 $ring 75
+    }
+    wire metal3 0.5 1.9 110 1.9 119.3
+    via 1.9 119.3 2 3
+    via -6.2 119.3 2 3
+    via 6.2 119.3 2 3
+    wire metal2 0.5 -6.2 119.3 6.2 119.3
+}
+
+# x of the top-plate bridges of a two-column MIM array centred at cx
+proc bridges {cx w flip} {
+    set f [expr {$flip ? -1 : 1}]
+    return [list [expr {$cx - $f * ($w / 2.0 + 2.26)}] [expr {$cx + $f * ($w / 2.0 + 0.8)}]]
+}
+
+# decoupling MIM of eight 25 um units, bottom plate on ground; returns the x of its top-plate bridges
+proc decap {name cx cy flip} {
+    device sky130_fd_pr__cap_mim_m3_1 $name $cx $cy {w 25 l 25 nx 2 ny 4} $flip
+    join_plates $cx $cy 106.4
+    return [bridges $cx 25 $flip]
+}
+
+# input DC blocks, stage-1 rail decoupling and the band's exits
+proc band1 {} {
+    foreach s {-1 1} {
+        set t [expr {$s < 0 ? "p" : "n"}]
+        set flip [expr {$s < 0}]
+
+        # input DC block: bottom plate on the pad side, top plate to the input transformer
+        set cx [expr {$s * 90}]
+        device sky130_fd_pr__cap_mim_m3_1 cin$t $cx 32 {w 27.3 l 27.3 nx 2 ny 2} $flip
+        wire metal3 1.0 [expr {$s * 105.2}] 0 [expr {$s * 105.2}] 10
+        set xin [lindex [bridges $cx 27.3 $flip] 0]
+        wire metal4 1.0 $xin 0.5 $xin 4
+        foreach x [bridges $cx 27.3 $flip] {wire metal4 0.52 $x 1.8 $x 3.6}
+        wire metal4 0.6 [expr {$cx - 17}] 1.8 [expr {$cx + 17}] 1.8
+        join_plates $cx 32 57.8
+
+        # tank rail decoupling, bottom plate on ground
+        set cx [expr {$s * 160}]
+        wire metal2 1.0 [expr {$s * 17.5}] 35.5 [expr {$s * 132}] 35.5
+        via [expr {$s * 132}] 35.5 2 3
+        wire metal3 1.0 [expr {$s * 132}] 35.5 [expr {$s * 133.5}] 35.5
+        wire metal3 2.0 [expr {$s * 186}] 35.5 [expr {$s * 197}] 35.5
+        foreach x [decap cd1$t $cx 55 $flip] {
+            wire metal4 0.52 $x 107.5 $x 112
+            via $x 112 4 5
+        }
+
+        # shunt to the rail bus
+        via [expr {$s * 24.2}] 76.75 1 3
+        wire metal3 0.5 [expr {$s * 24.2}] 76.75 [expr {$s * 30}] 76.75
+        wire metal3 0.5 [expr {$s * 30}] 76.75 [expr {$s * 30}] 112
+        via [expr {$s * 30}] 112 3 5
+
+        # tank and interstage exits, on metal5 over the decoupling
+        wire metal4 1.0 [expr {$s * 24.2}] 72 [expr {$s * 24.2}] 100
+        wire metal4 1.0 [expr {$s * 24.2}] 100 [expr {$s * 128}] 100
+        via [expr {$s * 128}] 100 4 5
+        wire metal5 1.6 [expr {$s * 128}] 100 [expr {$s * 199.2}] 100
+        wire metal4 1.0 [expr {$s * 45.2}] 55 [expr {$s * 45.2}] 90
+        wire metal4 1.0 [expr {$s * 45.2}] 90 [expr {$s * 128}] 90
+        via [expr {$s * 128}] 90 4 5
+        wire metal5 1.6 [expr {$s * 128}] 90 [expr {$s * 199.2}] 90
+    }
+    wire metal5 3.0 -198.5 112 198.5 112
+}
+
+# join the bottom plates of a two-column MIM array across its column gap
+proc join_plates {cx cy h} {
+    rect metal3 [expr {$cx - 0.7}] [expr {$cy - $h / 2.0 + 0.6}] [expr {$cx + 0.7}] [expr {$cy + $h / 2.0 - 0.6}]
+}
+
+# Stage 2, in its own frame: origin at the middle of its bottom edge
+
+# paint a labelled exit stub
+proc stub {name layer x1 y1 x2 y2} {
+    rect $layer $x1 $y1 $x2 $y2
+    label $name c $layer
+}
+
+# nx unit segments side by side in one guard ring, their ends joined on metal1 below and above
+proc segments {name cx cy nx flip} {
+    device sky130_fd_pr__res_high_po_1p41 $name $cx $cy [list l 3.5 nx $nx viagl 100 viagr 100] $flip
+    set half [expr {($nx - 1) * 0.945 + 0.655}]
+    rect metal1 [expr {$cx - $half}] [expr {$cy - 3.8}] [expr {$cx + $half}] [expr {$cy - 1.695}]
+    rect metal1 [expr {$cx - $half}] [expr {$cy + 1.695}] [expr {$cx + $half}] [expr {$cy + 3.8}]
+}
+
+# draw one half of stage 2 on side s (-1 p, 1 n)
+proc stage2_side {s} {
+    set t [expr {$s < 0 ? "p" : "n"}]
+    set flip [expr {$s < 0}]
+    set y0 55
+
+    # place the RF device, dummy fingers at both ends
+    set m m2$t
+    device sky130_fd_pr__nfet_01v8 $m [expr {$s * 10}] $y0 {w 2 l 0.15 nf 8 viagl 100 viagr 100 viagt 0 viagb 0}
+    set gate [expr {$s * 6.5}]
+    set source [expr {$s * 13.5}]
+    set drain [expr {$s * 21.5}]
+    set drains {2 4 6}
+    set sources {0 1 3 5 7 8}
+    if {$s < 0} {
+        strap $m $drains 0.05 0.55 [expr {$s * 15.5}]
+        strap $m $sources -0.75 -0.15 [expr {$s * 14.0}]
+        set yt [gatebar $m 1 5 1 "" $gate]
+        set yb [gatebar $m 2 6 -1 "" $gate]
+    } else {
+        strap $m $drains 0.05 0.55 "" [expr {$s * 15.5}]
+        strap $m $sources -0.75 -0.15 "" [expr {$s * 14.0}]
+        set yt [gatebar $m 1 5 1 $gate]
+        set yb [gatebar $m 2 6 -1 $gate]
+    }
+    dummytie $m 0 -1 -1
+    dummytie $m 7 1 1
+
+    # tie the guard ring to the ground bar
+    foreach x [list [expr {$s * 10 - 2.49}] [expr {$s * 10 + 2.49}]] {
+        wire metal1 0.23 $x 50.5 $x 53.5
+    }
+
+    # run the gate line down on metal3
+    via $gate $yt 2 3
+    via $gate $yb 2 3
+    wire metal3 0.5 $gate 2.85 $gate $yt
+
+    # place the gate resistor, bias2 on top, gate below
+    set r r2[expr {$s < 0 ? 3 : 4}]
+    set xr [expr {$s * 4}]
+    device sky130_fd_pr__res_high_po_0p69 $r $xr 24.5 {l 41.3 viagl 100 viagr 100} $flip
+    via $xr 2.85 1 2
+    wire metal2 0.5 $xr 2.85 $gate 2.85
+    via $gate 2.85 2 5
+    via $xr 46.15 1 2
+    foreach x [list [expr {$xr - 0.91}] [expr {$xr + 0.91}]] {
+        wire metal1 0.23 $x 47.5 $x 50.5
+    }
+
+    # run the source line down on metal3
+    rect metal2 [expr {$source - 0.5}] [expr {$y0 - 1.14}] [expr {$source + 0.5}] [expr {$y0 - 0.15}]
+    foreach x [list [expr {$s * 13.2}] [expr {$s * 13.8}]] {
+        foreach y [list [expr {$y0 - 0.95}] [expr {$y0 - 0.45}]] {via $x $y 2 3}
+    }
+    wire metal3 1.0 $source 39.25 $source [expr {$y0 - 0.45}]
+
+    # lift the drain to metal4
+    # Keep these cuts 1.34 um off the MIM, whose capm rule counts the drain's metal3 as unrelated.
+    rect metal2 [expr {$s * 14.5}] [expr {$y0 + 0.05}] [expr {$s * 15.5}] [expr {$y0 + 1.0}]
+    foreach x [list [expr {$s * 14.75}] [expr {$s * 15.25}]] {
+        foreach y [list [expr {$y0 + 0.3}] [expr {$y0 + 0.8}]] {via $x $y 2 4}
+    }
+    wire metal4 1.0 [expr {$s * 14.75}] [expr {$y0 + 0.3}] [expr {$s * 17.2}] [expr {$y0 + 0.3}]
+
+    # place the drain-source MIM, top plate inwards
+    set xc [expr {$s * 22.5}]
+    device sky130_fd_pr__cap_mim_m3_1 cds2$t $xc 57 {w 9.85 l 9.85} $flip
+
+    # place the damping units, source below, damp above
+    segments rdamp2$t $xc 42 6 $flip
+    foreach dx {-3.5 0 3.5} {
+        via [expr {$xc + $dx}] 39.25 1 3
+        via [expr {$xc + $dx}] 44.75 1 3
+    }
+    wire metal3 1.0 [expr {$xc - $s * 3.5}] 39.25 $source 39.25
+    rect metal3 [expr {$xc - 4.5}] 44.25 [expr {$xc + 4.5}] 52.5
+    foreach x [list [expr {$xc - 6.0}] [expr {$xc + 6.0}]] {
+        wire metal1 0.23 $x 46 $x 50.5
+    }
+
+    # lift the source to metal5
+    via $source 39.25 3 5
+
+    # run the drain line up on metal4
+    rect metal4 [expr {$drain - 0.75}] 61 [expr {$drain + 0.75}] 109
+
+    # place the shunt units, drain below, rail above
+    set xs [expr {$s * 36}]
+    segments rshunt2$t $xs 70 5 $flip
+    foreach dx {-3.78 0 3.78} {
+        via [expr {$xs + $dx}] 67.25 1 4
+        via [expr {$xs + $dx}] 72.75 1 5
+    }
+    wire metal4 1.0 [expr {$xs - $s * 3.78}] 67.25 $drain 67.25
+    foreach x [list [expr {$xs - 5.05}] [expr {$xs + 5.05}]] {
+        wire metal1 0.23 $x 50.5 $x 68
+    }
+
+    # place the output DC block, bottom plate on the drain
+    set xo [expr {$s * 11}]
+    device sky130_fd_pr__cap_mim_m3_1 cout2$t $xo 90 {w 14.8 l 14.8} $flip
+    rect metal4 $drain 86 [expr {$xo + $s * 7.83}] 94
+    rect metal4 [expr {$s * 9.25}] 96 [expr {$s * 10.75}] 109
+
+    # bring the exits to the frame
+    stub d2$t metal4 [expr {$drain - 0.75}] 109 [expr {$drain + 0.75}] 110
+    stub out$t metal4 [expr {$s * 9.25}] 109 [expr {$s * 10.75}] 110
+    set edge [expr {$s * 75}]
+    set inner [expr {$s * 73}]
+    rect metal5 $gate 1.85 $inner 3.85
+    rect metal5 $source 38.25 $inner 40.25
+    stub g2$t metal5 $inner 1.85 $edge 3.85
+    stub s2$t metal5 $inner 38.25 $edge 40.25
+    stub rail metal5 $inner 71.75 $edge 73.75
+}
+
+# draw stage 2 with its replica, ground bar and exits
+proc stage2 {} {
+    stage2_side -1
+    stage2_side 1
+
+    # place the replica at the RF orientation
+    device sky130_fd_pr__nfet_01v8 m21 0 55 {w 2 l 0.15 nf 1 viagl 100 viagr 100 viagt 0 viagb 0}
+    strap m21 {1} 0.15 0.75 "" 1.6
+    strap m21 {0} -0.75 -0.15 -0.79
+    via -0.79 54.55 1 2
+    via 1.6 55.45 2 3
+    rect metal3 1.35 1 1.85 55.45
+    set yb [gatebar m21 0 0 -1]
+    via 0 $yb 2 3
+    rect metal3 -0.25 1 0.25 $yb
+    # Widen the unused top gate pad, which alone is under the metal1 minimum area.
+    rect metal1 -0.17 56.16 0.17 56.48
+    foreach x {-0.79 0.79} {wire metal1 0.23 $x 50.5 $x 53.5}
+
+    # join bias2 to both gate resistors
+    wire metal2 0.5 -4 46.15 4 46.15
+    via 0 46.15 2 3
+
+    # run the ground bar and its legs to the bottom edge
+    # The metal3 legs also run either side of each gate line, to shield it from the bias and source lines.
+    wire metal1 1.0 -41.05 50.5 41.05 50.5
+    foreach x {-9 -4 4 9} {
+        via $x 50.5 1 3
+        rect metal3 [expr {$x - 1}] 1 [expr {$x + 1}] 50.5
+        stub vss metal3 [expr {$x - 1}] 0 [expr {$x + 1}] 1
+    }
+
+    # join both rail exits on metal5
+    rect metal5 -73 71.75 73 73.75
+
+    # label the bias exits
+    stub bias2 metal3 -0.25 0 0.25 1
+    stub iref2 metal3 1.35 0 1.85 1
+}
+
+# stage-2 rail decoupling and the band's exits, in the stage-2 frame
+proc band2 {} {
+    foreach s {-1 1} {
+        set t [expr {$s < 0 ? "p" : "n"}]
+        set flip [expr {$s < 0}]
+
+        # tank rail decoupling, bottom plate on ground
+        set cx [expr {$s * 160}]
+        foreach x [decap cd2$t $cx 52.2 $flip] {
+            wire metal4 0.52 $x 104.9 $x 108.8
+            via $x 108.8 4 5
+        }
+        wire metal5 1.6 [expr {$s * 146}] 108.8 [expr {$s * 192}] 108.8
+        via [expr {$s * 192}] 108.8 4 5
+        wire metal3 2.0 [expr {$s * 186}] 52.2 [expr {$s * 197}] 52.2
+
+        # gate, source and rail out to the edge over the decoupling
+        wire metal5 2.0 [expr {$s * 74}] 2.85 [expr {$s * 199}] 2.85
+        wire metal5 2.0 [expr {$s * 74}] 39.25 [expr {$s * 199}] 39.25
+        wire metal5 2.0 [expr {$s * 74}] 72.75 [expr {$s * 192}] 72.75
+        via [expr {$s * 192}] 72.75 4 5
+    }
+}
+
+# Reference and bias, in its own frame: origin at its lower-left corner
+proc draw_bias {} {
+    global devs
+    set height 108.0
+
+    # Paint supply columns and capacitor ground
+    rect metal3 0 0 5 $height
+    rect metal3 139 0 144 $height
+    rect metal3 5 2 137.04 64
+    set mim {w 30 l 30 nx 2 ny 2}
+    device sky130_fd_pr__cap_mim_m3_1 bias_xc11 38.46 33 $mim
+    device sky130_fd_pr__cap_mim_m3_1 bias_xc21 104.58 33 $mim
+
+    # Join the top-plate columns of each array
+    foreach x {38.46 104.58} {
+        foreach dx {-17.26 15.8} {
+            wire metal4 0.52 [expr {$x + $dx}] 64.3 [expr {$x + $dx}] 66.1
+        }
+        rect metal4 [expr {$x - 17.52}] 65.3 [expr {$x + 16.06}] 66.1
+    }
+
+    # Draw the pfet mirror under the capacitors
+    set level {vdd -2.45 iref1 -1.83 bias1 -1.21 pgate -0.59 nbias 0.03 ix 0.65 bias2 1.27 iref2 1.89}
+    set bus {pgate 7.9 nbias 6.65 iref1 125.9 bias1 126.9 ix 127.8 iref2 128.6 bias2 129.4}
+    set outer [lrepeat 12 iref2 iref1]
+    lappend outer iref2
+    set drains [list $outer $outer $outer]
+    lappend drains [list iref2 iref1 iref2 iref1 iref2 iref1 iref2 iref1 iref2 \
+        ix bias1 pgate nbias bias2 ix \
+        iref1 iref2 iref1 iref1 iref2 iref1 iref1 iref2 iref1 vdd]
+    lappend drains [list iref1 iref2 iref1 iref2 iref1 iref2 iref1 iref2 iref1 \
+        ix bias2 nbias pgate bias1 ix \
+        iref2 iref1 iref2 iref1 iref2 iref1 iref2 iref1 iref2 iref1]
+    lappend drains $outer $outer $outer
+    set cx 66.905
+    for {set row 0} {$row < 8} {incr row} {
+        set cy [expr {9.69 + $row * 6.66}]
+        set name ref_mirror$row
+        # Contact every other ring side, because the shared rings would crowd the cuts.
+        device sky130_fd_pr__pfet_01v8_lvt $name $cx $cy [list w 5 l 2 nf 50 viagr [expr {$row % 2 ? 0 : 100}]]
+        # Tie the spare drain's two gates to vdd, so that both fingers drop out as dummies.
+        set end [expr {$row == 3 ? [stripe $name 48] - 0.075 : [stripe $name 50] + 0.115}]
+        foreach side {1 -1} {
+            set y1 [expr {$cy + $side * 2.705}]
+            set y2 [expr {$cy + $side * 2.935}]
+            rect metal1 7.5 $y1 $end $y2
+            if {$row == 3} {rect metal1 [expr {[stripe $name 48] + 0.165}] $y1 124.84 $y2}
+        }
+        set stripes [stripe_nets vdd 50 [lindex $drains $row]]
+        dict for {net list} $stripes {
+            set y [dict get $level $net]
+            if {$net eq "vdd"} {
+                strap $name $list $y [expr {$y + 0.4}] {} 144
+                via 124.725 [expr {$cy + $y + 0.2}] 1 2
+                rect via2 139.2 [expr {$cy + $y + 0.06}] 143.8 [expr {$cy + $y + 0.34}]
+            } elseif {[dict get $bus $net] < $cx} {
+                strap $name $list $y [expr {$y + 0.4}] [expr {[dict get $bus $net] - 0.2}] {}
+                via [dict get $bus $net] [expr {$cy + $y + 0.2}] 1 2
+            } else {
+                strap $name $list $y [expr {$y + 0.4}] {} [expr {[dict get $bus $net] + 0.2}]
+                via [dict get $bus $net] [expr {$cy + $y + 0.2}] 1 2
+            }
+        }
+    }
+    rect metal1 124.61 6.275 124.84 59.725
+
+    # Run the mirror buses up past the capacitors
+    wire metal1 0.8 7.9 6.755 7.9 68
+    foreach net {nbias ix bias1 bias2} {
+        wire metal1 0.4 [dict get $bus $net] 29 [dict get $bus $net] 68
+    }
+    foreach net {iref1 iref2} {
+        wire metal1 0.6 [dict get $bus $net] 7.5 [dict get $bus $net] 68
+    }
+
+    # Place the common-centroid pair and the nbias bank
+    set nfet sky130_fd_pr__nfet_01v8
+    set rows {71.0 77.57 84.14}
+    set units {15.815 27.275 38.735}
+    foreach y $rows s {0 1 2} {
+        foreach x $units c {0 1 2} {
+            set name [expr {$s == 1 && $c == 1 ? "ref_m1" : "ref_m2_$s$c"}]
+            # Contact the ring at one outer unit only, because shared corners would crowd the cuts.
+            device $nfet $name $x $y [list w 5 l 1 nf 8 viagb [expr {$s || $c ? 0 : 100}]]
+        }
+    }
+    foreach y $rows s {0 1 2} {
+        device $nfet nbank$s 61.16 $y [list w 5 l 1 nf 25 viagb [expr {$s ? 0 : 100}]]
+    }
+
+    # Place the resistor row and the native devices
+    device sky130_fd_pr__res_high_po_1p41 res_row 26.475 93.6 {l 3.5 nx 17 viagl 100 viagr 100}
+    set nvt sky130_fd_pr__nfet_03v3_nvt
+    device $nvt ref_m19 46.5 92.6 {w 5 l 0.5 nf 4 viagt 100}
+    device $nvt ref_m20 51.89 92.6 {w 5 l 0.5 nf 4 viagt 100}
+    device $nvt ref_m3 56.49 92.6 {w 5 l 0.5 nf 2 viagt 100 viagb 100}
+    device $nvt bias_m3 59.905 92.6 {w 1.5 l 0.5 nf 1 viagb 100}
+
+    # Place the followers
+    device $nvt bias_follow 105.885 100.6 {w 5 l 0.5 nf 80 viagb 100}
+
+    # Place the common-gate loops
+    set lvt sky130_fd_pr__pfet_01v8_lvt
+    device $lvt bias_m17 81.8 71.0 {w 5 l 0.5 nf 1 viagt 100}
+    device $lvt bias_m12 85.53 71.0 {w 5 l 0.5 nf 1 viagt 100}
+    device $lvt bias_m13 89.26 71.0 {w 5 l 0.5 nf 1 viagt 100}
+    device $lvt bias_m23 91.19 71.0 {w 5 l 0.5 nf 1}
+    device $lvt bias_m22 94.92 71.0 {w 5 l 0.5 nf 1 viagt 100}
+    device $lvt bias_m27 98.9 71.0 {w 2 l 1 nf 1 viagt 100}
+
+    # Tie the nfet gate bars to the nbias spine. The last finger of the two lower bank rows
+    # has its gate on vss, so that it drops out as a dummy.
+    foreach y $rows s {0 1 2} {
+        set end [expr {$s == 2 ? 77.4 : [stripe nbank$s 24]}]
+        foreach side {1 -1} {
+            rect metal1 9.0 [expr {$y + $side * 2.66}] $end [expr {$y + $side * 2.89}]
+        }
+        if {$s < 2} {
+            set x [stripe nbank$s 25]
+            rect metal1 [expr {[stripe nbank$s 24] + 0.165}] [expr {$y + 2.66}] [expr {$x + 0.115}] [expr {$y + 2.89}]
+            rect metal1 [expr {$x - 0.115}] [expr {$y + 2.5}] [expr {$x + 0.115}] [expr {$y + 2.89}]
+        }
+    }
+    rect metal1 9.0 66.6 9.4 99.66
+    via 6.65 66.8 1 2
+    via 9.2 66.8 1 2
+    rect metal2 6.49 66.63 9.36 66.97
+
+    # Strap the pair's degen, cascode and unit side
+    set even {0 2 4 6 8}
+    set odd {1 3 5 7}
+    foreach y $rows s {0 1 2} {
+        foreach c {0 1 2} {
+            if {$s == 1 && $c == 1} {
+                strap ref_m1 $even -1.7 -1.3 4.4 {}
+                strap ref_m1 $odd -1.1 -0.7 9.0 {}
+                via 4.6 [expr {$y - 1.5}] 2 3
+                via 9.2 [expr {$y - 0.9}] 1 2
+            } else {
+                strap ref_m2_$s$c $even -2.3 -1.9 10.5 44.06
+                strap ref_m2_$s$c $odd 1.9 2.3 10.1 44.06
+            }
+        }
+        via 13.245 [expr {$y - 2.1}] 2 3
+        via 10.3 [expr {$y + 2.1}] 2 3
+    }
+    wire metal3 0.4 13.245 68.9 13.245 90.6
+    via 13.245 90.6 1 3
+    wire metal3 0.4 10.3 73.1 10.3 93.2
+    via 10.3 93.2 2 3
+
+    # Strap the bank's sources and drains
+    set drains {
+        {kick kick p1 z1 p1 z1 p1 z1 p1 z1 kick kick vss}
+        {tap tap p2 z2 p2 z2 p2 z2 p2 z2 tap tap vss}
+        {tap tap tap tap tap tap tap tap tap tap tap tap tap}
+    }
+    set level {vss 1.9 kick 1.3 tap -0.5 p1 -1.7 z1 -2.3 p2 -1.1 z2 -0.5}
+    foreach y $rows s {0 1 2} {
+        set stripes [stripe_nets vss 24 [lindex $drains $s]]
+        dict for {net list} $stripes {
+            set y1 [dict get $level $net]
+            if {$s == 1 && $net eq "tap"} {set y1 -2.3}
+            set x1 [expr {$net eq "tap" ? 45.4 : {}}]
+            set x2 [expr {$net eq "vss" ? 78.7 : {}}]
+            strap nbank$s $list $y1 [expr {$y1 + 0.4}] $x1 $x2
+        }
+        via 78.5 [expr {$y + 2.1}] 2 3
+    }
+    wire metal3 0.4 78.5 64 78.5 86.24
+
+    # Raise tap and kick from the bank
+    via 45.68 75.47 2 3
+    via 45.68 83.84 2 3
+    wire metal3 0.4 45.68 75.47 45.68 96.4
+    via 71.48 72.5 2 3
+    wire metal3 0.4 71.48 72.5 71.48 87.6
+
+    # Tie the nfet block's ring
+    rect metal1 10.11 67.6 78.66 67.83
+    via 78.5 67.715 1 3
+
+    # Join the resistor segments and ground the dummies
+    set segment {}
+    for {set i 0} {$i <= 16} {incr i} {lappend segment [expr {26.475 + ($i - 8) * 1.89}]}
+    foreach {a b} {1 2 3 4 5 6 8 9 11 12} {
+        rect metal1 [lindex $segment $a] 95.8 [lindex $segment $b] 96.9
+    }
+    foreach {a b} {2 3 4 5 6 7 9 10 12 13 14 15} {
+        rect metal1 [lindex $segment $a] 90.3 [lindex $segment $b] 91.4
+    }
+    foreach {y1 y2} {90.3 91.4 95.8 97.26} {
+        rect metal1 10.2 $y1 [lindex $segment 0] $y2
+        rect metal1 [lindex $segment 16] $y1 42.75 $y2
+    }
+    rect metal2 4.4 96.9 42.98 97.3
+    foreach x [list 4.6 10.085 [lindex $segment 7] [lindex $segment 10] [lindex $segment 13] 42.865] {
+        via $x 97.1 1 2
+    }
+    via 4.6 97.1 2 3
+
+    # Strap the native sinks and cascode
+    set sinks {ref_m19 iref1 -2.3 47.29 ref_m20 iref2 -1.6 52.68}
+    foreach {name net y1 x} $sinks {
+        strap $name {0 2 4} $y1 [expr {$y1 + 0.4}] [expr {$name eq "ref_m19" ? 26.3 : 31.98}] {}
+        strap $name {1 3} -0.9 -0.5
+        via $x 91.9 2 3
+    }
+    via [lindex $segment 8] 90.5 1 2
+    via [lindex $segment 11] 91.2 1 2
+    strap ref_m3 {0 2} 0.4 0.8 10.1 {}
+    strap ref_m3 {1} 1.2 1.6 7.7 {}
+    via 7.9 67.8 1 3
+    wire metal3 0.4 7.9 67.8 7.9 98.9
+    via 7.9 94.0 2 3
+    rect metal1 45.085 89.71 57.115 89.94
+    rect metal1 45.1 86.8 45.5 89.94
+    # Tie the native rings over their tops, because nbias enters from below.
+    foreach {x1 x2} {42.75 44.6 48.5 49.9 54.0 55.3} {
+        rect metal1 $x1 95.95 $x2 96.18
+    }
+    rect metal1 57.7 89.02 59.1 91.0
+
+    # Join the replica diode and its pull-down
+    strap bias_m3 {0} -0.2 0.2 45.5 {}
+    via 45.68 92.6 2 3
+    rect metal1 59.675 93.51 60.415 93.74
+    rect metal1 60.185 93.35 60.415 93.51
+    device $nfet bias_m8 63.0 92.6 {w 1 l 0.15 nf 1 viagl 100 viagr 100}
+    via 60.3 92.3 1 2
+    via 62.78 92.3 1 2
+    rect metal2 60.13 92.13 62.95 92.47
+    via 63.22 92.85 1 2
+    via 63.79 92.85 1 2
+    rect metal2 63.05 92.68 63.95 93.02
+    rect metal1 59.9 90.77 62.325 91.0
+    rect metal1 62.095 90.77 62.325 91.4
+
+    # Place start-up and enable devices, nfets below pfets
+    set pfet sky130_fd_pr__pfet_01v8
+    set ny 99.8
+    set py 103.3
+    foreach {name x w} {ref_m18 12.0 0.5 bias_m10 15.5 0.5 ref_m13 19.0 1 ref_m15 24.0 1 ref_m16 29.1 1} {
+        device $nfet $name $x $ny [list w $w l 0.15 nf 1 viagb 100]
+    }
+    foreach {name x} {ref_m17 12.0 bias_m9 15.5 ref_m14 19.0} {
+        device $pfet $name $x $py {w 1 l 0.15 nf 1 viagt 100}
+    }
+    device $pfet ref_m11 25.0 $py {w 0.42 l 8 nf 1 viagt 100}
+    rect nwell 10.3 101.705 30.0 104.895
+
+    # Bring each small device's stripes out sideways
+    set sides {
+        ref_m18 vss en_b_r bias_m10 vss en_b_b ref_m13 vss pgate ref_m15 nbias vss ref_m16 vss kick
+        ref_m17 vdd en_b_r bias_m9 vdd en_b_b ref_m14 vdd pgate
+    }
+    foreach {name left right} $sides {
+        set d [dict get $devs $name]
+        set x [dict get $d cx]
+        set y [dict get $d cy]
+        rect metal1 [expr {$x - 1.28}] [expr {$y - 0.115}] [expr {[stripe $name 0] + 0.115}] [expr {$y + 0.115}]
+        rect metal1 [expr {[stripe $name 1] - 0.115}] [expr {$y - 0.115}] [expr {$x + 1.28}] [expr {$y + 0.115}]
+        foreach net [list $left $right] xe [list [expr {$x - 1.2}] [expr {$x + 1.2}]] {
+            if {$net eq "vss"} {
+                wire metal1 0.23 $xe $y $xe 98.2
+                via $xe 98.2 1 2
+                rect metal2 [expr {$xe - 0.17}] 96.9 [expr {$xe + 0.17}] 98.37
+                set ring [expr {$y - [dict get $d w] / 2.0 - 0.67}]
+                set xr [expr {$xe < $x ? $x - 0.7 : $x + 0.7}]
+                rect metal1 [expr {min($xe, $xr) - 0.115}] 98.04 [expr {max($xe, $xr) + 0.115}] $ring
+            } elseif {$net eq "vdd"} {
+                wire metal1 0.23 $xe $y $xe 105.05
+                via $xe 105.05 1 2
+            }
+        }
+    }
+
+    # Connect the start-up supply rail and ring ties
+    rect metal2 9.5 104.9 58.6 105.3
+    foreach x {12.0 15.5 19.0} {via $x 104.8 1 2}
+    via 20.855 103.3 1 2
+    rect metal2 20.685 103.13 21.025 105.3
+    via 21.5 104.34 1 2
+    rect metal2 21.33 104.17 21.67 105.3
+
+    # Join the inverters' drains and gates
+    foreach x {12.0 15.5} {
+        wire metal1 0.23 [expr {$x + 1.2}] $ny [expr {$x + 1.2}] $py
+        rect metal1 [expr {$x - 0.145}] [expr {$ny + 0.41}] [expr {$x + 0.145}] [expr {$py - 0.705}]
+        via $x 102.0 1 3
+        wire metal3 0.4 $x 102.0 $x 106.6
+        via $x 106.6 3 4
+    }
+    via 16.7 102.6 1 3
+    wire metal3 0.4 16.7 102.6 16.7 107.4
+    via 16.7 107.4 3 4
+
+    # Join the pgate pull-up and pull-down
+    wire metal1 0.23 20.2 98.74 20.2 $py
+    via 20.2 98.9 1 2
+    rect metal2 7.7 98.75 20.37 99.05
+    via 7.9 98.9 2 3
+    via 19.0 104.12 1 3
+    wire metal3 0.4 19.0 104.12 19.0 106.6
+    via 19.0 106.6 3 4
+
+    # Route nbias, kick and en_b_r in the start-up
+    via 9.2 99.5 1 2
+    rect metal2 9.03 99.35 22.97 99.65
+    via 22.8 99.8 1 2
+    rect metal1 23.855 [expr {$ny + 0.66}] 29.245 [expr {$ny + 0.89}]
+    rect metal1 26.4 [expr {$ny + 0.66}] 26.6 [expr {$py - 0.415}]
+    rect metal1 [expr {[stripe ref_m11 1] - 0.115}] [expr {$py - 0.115}] 30.415 [expr {$py + 0.115}]
+    wire metal1 0.23 30.3 $ny 30.3 $py
+    via 13.2 101.35 1 2
+    via 26.5 101.35 1 2
+    rect metal2 13.03 101.2 26.67 101.5
+    via 19.0 100.64 1 2
+    via 30.3 100.575 1 2
+    rect metal2 18.83 100.41 31.4 100.81
+    via 31.2 100.575 2 3
+    via 31.2 87.6 3 4
+    wire metal3 0.4 31.2 87.6 31.2 100.575
+    via 71.48 87.6 3 4
+    rect metal4 31.0 87.4 71.68 87.8
+
+    # Place and strap the tap pfets
+    device $pfet bias_m30 46.0 101.3 {w 5 l 0.15 nf 2}
+    device $lvt bias_m1 52.78 101.3 {w 5 l 1 nf 8 viagt 100}
+    strap bias_m30 {0 2} 1.9 2.3 45.3 {}
+    rect metal2 45.3 103.2 45.7 105.3
+    strap bias_m30 {1} -1.9 -1.5 {} 47.7
+    strap bias_m1 {0 2 4 6 8} -1.9 -1.5
+    strap bias_m1 {1 3 5 7} -1.1 -0.7 44.1 {}
+    rect metal1 47.785 104.005 57.775 104.235
+    via 51.49 104.12 1 2
+    rect metal2 51.32 100.2 51.66 104.29
+    via 50.0 104.8 1 2
+    via 45.76 98.48 1 3
+    via 46.24 104.12 1 3
+    rect metal3 45.59 98.31 46.41 107.6
+    via 46.0 107.4 3 4
+
+    # Connect tap and net2b to the resistor row
+    via [lindex $segment 14] 95.7 1 2
+    rect metal2 [expr {[lindex $segment 14] - 0.2}] 95.5 44.5 95.9
+    via 44.3 95.7 2 3
+    wire metal3 0.4 44.3 95.7 44.3 100.4
+    via 44.3 100.4 2 3
+    via [lindex $segment 15] 96.4 1 2
+    rect metal2 [expr {[lindex $segment 15] - 0.2}] 96.2 45.88 96.6
+    via 45.68 96.4 2 3
+
+    # Route en_b_b to its gates
+    rect metal4 16.5 107.2 63.2 107.6
+    via 63.0 93.45 1 3
+    wire metal3 0.4 63.0 75.5 63.0 107.4
+    via 63.0 107.4 3 4
+    via 63.0 75.5 3 4
+    rect metal4 62.8 75.3 87.2 75.7
+    via 87.0 75.5 3 4
+    wire metal3 0.4 87.0 75.5 87.0 78.725
+
+    # Connect ix to the replica and follower gates
+    rect metal1 59.7 93.51 60.1 97.94
+    rect metal1 59.7 97.71 137.32 97.94
+    rect metal1 127.6 97.45 128.0 97.94
+    via 127.8 97.7 1 3
+
+    # Raise the mirror outputs on the right
+    foreach {net x top} {iref1 125.9 92.0 bias1 126.9 92.8 ix 127.8 97.825 iref2 128.6 95.0 bias2 129.4 95.8} {
+        via $x 67.0 1 3
+        wire metal3 0.4 $x 67.0 $x [expr {$net eq "ix" ? 97.5 : $top}]
+    }
+
+    # Feed and join the loop pfets
+    foreach {x1 y x2} {94.525 69.5 128.6 98.255 70.3 129.4 81.405 71.1 126.9 85.135 71.9 125.9} {
+        via $x1 $y 1 4
+        via $x2 $y 3 4
+        rect metal4 [expr {$x1 - 0.2}] [expr {$y - 0.2}] [expr {$x2 + 0.2}] [expr {$y + 0.2}]
+    }
+    rect metal2 60.0 68.7 86.09 69.1
+    rect metal2 60.0 69.3 89.82 69.7
+    via 85.925 68.9 1 2
+    via 89.655 69.5 1 2
+    foreach x {81.405 85.135 88.865 94.525} {
+        via $x 73.2 1 2
+        via $x 74.33 1 2
+        rect metal2 [expr {$x - 0.17}] 73.03 [expr {$x + 0.17}] 74.5
+    }
+    via 81.8 68.18 1 2
+    rect metal2 81.63 68.01 81.97 69.1
+    via 82.195 70.2 1 3
+    wire metal3 0.4 82.195 64 82.195 70.2
+    rect metal1 85.3 73.705 89.77 73.935
+    rect metal1 89.54 73.5 89.77 73.935
+    rect metal1 90.96 73.705 95.15 73.935
+    rect metal1 91.47 73.5 91.7 73.935
+    foreach x {88.865 90.795} {
+        via $x 70.5 1 3
+        wire metal3 0.4 $x 70.5 $x 101.5
+    }
+    rect metal2 60.0 76.47 91.75 76.87
+    rect metal2 60.0 77.07 99.1 77.47
+    via 91.585 72.6 1 3
+    wire metal3 0.4 91.585 72.6 91.585 76.67
+    via 91.585 76.67 2 3
+    via 95.315 72.6 1 3
+    wire metal3 0.4 95.315 65.7 95.315 79.5
+    via 95.315 77.27 2 3
+    via 95.315 65.7 3 4
+    via 98.255 71.7 1 2
+    via 98.255 72.83 1 2
+    rect metal2 98.085 71.53 98.425 73.0
+    via 99.545 71.0 1 3
+    wire metal3 0.4 99.545 64 99.545 71.0
+    via 98.9 72.32 1 3
+    wire metal3 0.4 98.9 72.32 98.9 77.27
+    via 98.9 77.27 2 3
+
+    # Connect z1 to its capacitor and pull-down
+    rect metal4 54.0 65.3 83.5 66.1
+    via 83.3 65.7 3 4
+    wire metal3 0.4 83.3 65.7 83.3 79.5
+    via 83.3 68.9 2 3
+
+    # Place the loop pull-downs
+    set pull {bias_m16 84.5 z1 bias_m26 96.515 z2 bias_m18 110.0 bias1 bias_m28 114.0 bias2}
+    foreach {name x net} $pull {
+        device $nfet $name $x 79.5 {w 1 l 0.15 nf 1 viagt 100}
+        rect metal1 [expr {$x - 1.36}] 79.385 [expr {[stripe $name 0] + 0.115}] 79.615
+        rect metal1 [expr {[stripe $name 1] - 0.115}] 79.385 [expr {$x + 1.28}] 79.615
+        via [expr {$x - 1.2}] 79.5 1 3
+        wire metal1 0.23 [expr {$x + 1.2}] 79.5 [expr {$x + 1.2}] 80.8
+        via [expr {$x + 1.2}] 80.8 1 2
+        via $x 80.785 1 2
+    }
+    wire metal3 0.4 108.8 71.1 108.8 79.5
+    via 108.8 71.1 3 4
+    wire metal3 0.4 112.8 70.3 112.8 79.5
+    via 112.8 70.3 3 4
+    rect metal1 84.355 78.61 114.145 78.84
+    via 87.0 78.725 1 3
+    rect metal2 78.3 80.6 115.4 81.4
+    via 78.5 81.0 2 3
+
+    # Feed the sinks and top pins on metal4
+    foreach {x1 y x2} {47.29 88.4 125.9 52.68 89.2 128.6} {
+        via $x1 $y 3 4
+        via $x2 $y 3 4
+        rect metal4 [expr {$x1 - 0.2}] [expr {$y - 0.2}] [expr {$x2 + 0.2}] [expr {$y + 0.2}]
+        wire metal3 0.4 $x1 $y $x1 91.9
+    }
+    foreach {net x y x2} {iref1 66.0 92.0 125.9 bias1 68.0 92.8 126.9 iref2 67.0 95.0 128.6 bias2 69.0 95.8 129.4} {
+        via $x $y 3 4
+        via $x2 $y 3 4
+        rect metal4 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x2 + 0.2}] [expr {$y + 0.2}]
+        wire metal3 0.4 $x $y $x [expr {$height - 0.2}]
+    }
+
+    # Cover the followers with vdd and rail plates
+    set odd {}
+    set even {}
+    for {set k 0} {$k <= 80} {incr k} {
+        if {$k % 2} {lappend odd $k} else {lappend even $k}
+    }
+    strap bias_follow $odd -2.3 -0.7 {} 144
+    strap bias_follow $even 0.7 2.3
+    rect metal3 75.0 98.3 88.2 99.9
+    rect metal3 91.5 98.6 139 99.9
+    rect via2 75.2 98.4 88.0 99.8
+    rect via2 91.7 98.7 138.8 99.8
+    rect metal3 75.0 101.3 124.0 $height
+    rect via2 75.2 101.4 123.8 102.8
+    wire metal3 0.4 78.5 86.24 78.5 97.135
+    via 78.5 97.135 1 3
+
+    # Carry supply and enable along the top
+    rect metal4 19.8 105.4 144 106.0
+    rect via3 139.3 105.5 143.7 105.9
+    foreach x {20.0 40.0 55.0} {
+        via $x 105.1 2 4
+        rect metal4 [expr {$x - 0.4}] 104.8 [expr {$x + 0.4}] 106.0
+    }
+    rect metal3 144.6 0 145.4 106.9
+    via 145.0 106.6 3 4
+    rect metal4 11.8 106.4 145.4 106.8
+
+    # Label the pins
+    foreach {name x1 x2 y face} {
+        vss 0 5 0 s  vdd 139 144 0 s  en 144.6 145.4 0 s
+        vss 0 5 107.5 n  rail 75 124 107.5 n
+        iref1 65.8 66.2 107.5 n  iref2 66.8 67.2 107.5 n
+        bias1 67.8 68.2 107.5 n  bias2 68.8 69.2 107.5 n
+    } {
+        rect metal3 $x1 $y $x2 [expr {$y + 0.5}]
+        label $name $face metal3
+    }
+
+    # Widen unused gate pads to their minimum area
+    set pads {
+        12.0 104.005 104.31  15.5 104.005 104.31  19.0 102.285 102.595
+        12.0 99.08 99.39  15.5 99.08 99.39  19.0 98.83 99.14
+        24.0 98.83 99.14  29.1 98.83 99.14  63.0 91.63 91.94
+        84.5 80.16 80.47  96.515 80.16 80.47  110.0 80.16 80.47  114.0 80.16 80.47
+    }
+    foreach {x y1 y2} $pads {
+        rect metal1 [expr {$x - 0.145}] $y1 [expr {$x + 0.145}] $y2
+    }
+
+}
+
+# metal3 from (x0, y0) to (x0, y1), metal2 across to x1, metal3 on to (x1, y2)
+proc jog {x0 y0 y1 x1 y2} {
+    wire metal3 0.4 $x0 $y0 $x0 $y1
+    via $x0 $y1 2 3
+    wire metal2 0.4 $x0 $y1 $x1 $y1
+    via $x1 $y1 2 3
+    wire metal3 0.4 $x1 $y1 $x1 $y2
+}
+
+# bias band: the block, the supply decoupling, the shields and the bias nets to the stages
+proc bandb {} {
+    global ox oy
+
+    # reference and bias block, lower-left corner at (-72.7, 132)
+    set ox -72.7
+    set oy 132
+    draw_bias
+    set ox 0
+    set oy 0
+
+    # supply decoupling on both sides, bottom plate on ground
+    foreach s {-1 1} {
+        set t [expr {$s < 0 ? "p" : "n"}]
+        set cx [expr {$s * 160}]
+        foreach x [decap cdd$t $cx 186 [expr {$s < 0}]] {
+            wire metal4 0.52 $x 129 $x 133.5
+        }
+        wire metal3 2.0 [expr {$s * 186}] 186 [expr {$s * 197}] 186
+        via [expr {$s * 178}] 129 4 5
+        wire metal5 1.6 [expr {$s * 178}] 129 [expr {$s * 199.2}] 129
+    }
+
+    # supply from the block to the decoupling
+    rect metal3 66.3 129 71.3 132.5
+    for {set x 67} {$x <= 70.6} {set x [expr {$x + 1.2}]} {via $x 129.5 3 4}
+    wire metal4 1.0 -178 129 178 129
+
+    # enable to the right edge
+    wire metal3 0.8 72.3 130.5 72.3 132.5
+    via 72.3 130.5 2 3
+    wire metal2 0.5 72.3 130.5 199.75 130.5
+
+    # grounded shields under and over the block, on metal4, tied to the ground spines
+    foreach y {126 247} {
+        wire metal4 1.0 -189 $y 189 $y
+        foreach s {-1 1} {
+            via [expr {$s * 189}] $y 3 4
+            wire metal3 1.0 [expr {$s * 189}] $y [expr {$s * 197.5}] $y
+        }
+    }
+    rect metal3 -72.7 125.5 -67.7 132.5
+    rect metal3 -72.7 239.5 -67.7 247.5
+    foreach y {126 247} {
+        foreach x {-71.4 -70.2 -69} {via $x $y 3 4}
+    }
+
+    # stage-2 ground legs down to the upper shield
+    foreach x {-9 -4 4 9} {
+        rect metal3 [expr {$x - 0.5}] 246.75 [expr {$x + 0.5}] 250.5
+        via $x 247 3 4
+    }
+
+    # rail from the block to the rail spine
+    rect metal3 2.3 239.5 51.3 242.5
+    for {set x 4} {$x <= 50} {set x [expr {$x + 2}]} {via $x 242.3 3 4}
+    wire metal4 1.5 3 242.3 192 242.3
+
+    # bias and replica nets of stage 2 straight up
+    jog -5.7 240 245 1.6 250.5
+    jog -3.7 240 246 0 250.5
+
+    # bias and replica nets of stage 1 round the block's left side
+    jog -6.7 240 243 -80 124
+    jog -80 124 124 0 121
+    jog -4.7 240 244 -82 119.3
+    jog -82 119.3 119.3 -6.2 119.3
+}
+
+# the core's ports, labelled on metal at its edge
+proc pins {} {
+    foreach s {-1 1} {
+        set t [expr {$s < 0 ? "p" : "n"}]
+        set edge [expr {$s * 200}]
+        set inner [expr {$s * 199}]
+        set xin [lindex [bridges [expr {$s * 90}] 27.3 [expr {$s < 0}]] 0]
+        pin in$t metal3 [expr {$s * 105.2 - 0.5}] 0 [expr {$s * 105.2 + 0.5}] 1
+        pin in1$t metal4 [expr {$xin - 0.5}] 0 [expr {$xin + 0.5}] 1
+        pin g1$t metal3 [expr {$s * 6.2 - 0.25}] 0 [expr {$s * 6.2 + 0.25}] 1
+        pin s1$t metal3 [expr {$s * 19.4 - 0.5}] 0 [expr {$s * 19.4 + 0.5}] 1
+        pin d1$t metal5 $inner 99.2 $edge 100.8
+        pin in2$t metal5 $inner 89.2 $edge 90.8
+        pin g2$t metal5 $inner 251.85 $edge 253.85
+        pin s2$t metal5 $inner 288.25 $edge 290.25
+        pin d2$t metal4 [expr {$s * 21.5 - 0.75}] 359 [expr {$s * 21.5 + 0.75}] 360
+        pin out$t metal4 [expr {$s * 10 - 0.75}] 359 [expr {$s * 10 + 0.75}] 360
+        pin rail metal5 $inner 110.5 $edge 113.5
+        pin vss metal3 $inner 2.5 $edge 357.5
+        pin vdd metal5 $inner 128.2 $edge 129.8
+    }
+    pin en metal2 199 130.25 200 130.75
+}
+
+
+# Core
+drc off
+units microns
+set devs {}
+load lna_core -silent
+stage1
+stage1_feed
+band1
+bandb
+set oy 250
+stage2
+band2
+set oy 0
+
+# ground spines on metal3 and rail spines on metal4 along both edges
+foreach s {-1 1} {
+    wire metal3 5.0 [expr {$s * 197.5}] 2.5 [expr {$s * 197.5}] 357.5
+    wire metal4 3.0 [expr {$s * 192}] 112 [expr {$s * 192}] 358.5
+    via [expr {$s * 192}] 112 4 5
+}
+pins
+
+# Write the GDS before any DRC run, since Magic's DRC style drops the resistor implant from later output.
+select top cell
+file mkdir build/layout
+gds write build/layout/lna_core.gds
+puts "lna_core: wrote build/layout/lna_core.gds"
+quit -noprompt
