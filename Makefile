@@ -52,10 +52,13 @@ $(addprefix sim-,$(BENCHES)): sim-%: setup netlist layout
 test: setup
 	$(PYTHON) -m pytest -q tests
 
-# Turn-ratio sweep of each stage on transistors at tt
-turn-ratio: setup netlist
+# Turn-ratio sweep of each stage on transistors at tt, on the schematic and on the extracted core
+turn-ratio: setup netlist layout
+	signoff extract signoff/lna_core.toml lna_core
 	$(PYTHON) tools/turn_ratio.py --stage 1
 	$(PYTHON) tools/turn_ratio.py --stage 2
+	$(PYTHON) tools/turn_ratio.py --stage 1 --extracted
+	$(PYTHON) tools/turn_ratio.py --stage 2 --extracted
 
 # S21 and NF against each corner quantity alone, at tt
 sensitivity: setup netlist

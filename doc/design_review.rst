@@ -4,7 +4,8 @@ Design review
 The findings below were raised against the architecture before any design work, against the plan a
 second time by reading it, and a third time against the first build. Each row names the failing case,
 its severity, the fix in this design, and the run or test that covers it now. Figures are from
-``signoff run signoff/lna.toml`` on the schematic (2026-12-22), unless a row says otherwise.
+``signoff run signoff/lna.toml`` on the extracted layout of the core (commit d811d17, 2026-12-22),
+unless a row says otherwise.
 
 Findings of the architecture review
 -----------------------------------
@@ -24,8 +25,8 @@ Findings of the architecture review
      - serious
      - Compact RF devices with a high gm/Cgd: stage 1 is 64 µm at 2.15 mA, stage 2 is 12 µm at
        1.70 mA. A drain-source MIM in each stage makes Z12 capacitive, so the turn ratio nulls its
-       imaginary part (DR10). |Y12/Y21| of stage 1 is −45.2 dB at tt.
-     - Rows s12_stage1 and s12_stage2 (−42.1 and −44.4 dB at tt, −40.1 dB worst at ff_cold).
+       imaginary part (DR10). |Y12/Y21| of stage 1 is −44.5 dB at tt.
+     - Rows s12_stage1 and s12_stage2 (−41.3 and −43.9 dB at tt, −39.4 dB worst at ff_cold).
        ``make turn-ratio`` records |Y12/Y21| against n for both stages (see the turn-ratio note).
    * - DR2
      - Stage-2 drains at vdd drove the mixer's 100 Ω to vss directly and drew about 34 mA, with en
@@ -33,22 +34,22 @@ Findings of the architecture review
      - serious
      - Output DC blocks in lna_coupling. Every bench loads the outputs with 100 Ω ‖ 30 fF to vss.
      - Rows power (15.7 mW at tt), startup_current and the project row disabled_current
-       (0.27 µA with en low at tt).
+       (0.29 µA with en low at tt).
    * - DR3
      - A diode-connected replica at Vds = Vgs under-predicts RF current by 27 to 42 %.
      - serious
      - The tanks return to a rail held a fixed drop below vdd, and each replica's drain is held at
        that rail by a pfet common-gate loop, so replica and RF device see the same Vds. The stage-1
        replica is two fingers of its RF device (one bin), the stage-2 replica one finger.
-     - Project rows stage1_current and stage2_current, both sides of each stage (0.3 % and 2.7 % at
-       tt, 5.0 % worst at ff_cold).
+     - Project rows stage1_current and stage2_current, both sides of each stage (2.4 % and 1.7 % at
+       tt, 6.0 % worst at ff_cold).
    * - DR4
      - gm follows 1/R of res_high_po, and with a stage 1 not set by a resistor the S21 span over
        the corners reaches 5.3 dB against the 4 dB window.
      - serious
      - Both drain loads are set by res_high_po, the reference's outputs fall at ss and rise at ff
-       less than 1/R would, and the output DC blocks offset the MIM corner. S21 spans 11.49 dB
-       (ss_hot) to 13.28 dB (ff_cold). See DR12.
+       less than 1/R would, and the output DC blocks offset the MIM corner. S21 spans 10.87 dB
+       (ss_hot) to 13.12 dB (ff_cold). See DR12.
      - Rows s21_low, s21_high and function at all four corners; the corner budget note and the
        crossings run.
    * - DR5
@@ -58,7 +59,7 @@ Findings of the architecture review
      - The reference's start-up acts at DC. Every small-signal bench turns the fallback off
        (``optran 1 1 1 0 0 0``) and prints idd_op_ma. The startup bench runs three sequences and
        times each from the moment both its vdd and its enable reach 98 % of their final values.
-     - Rows startup_time (1.53 µs at tt, 1.66 µs worst at ss_hot), startup_current, and the project
+     - Rows startup_time (1.59 µs at tt, 1.76 µs worst at ss_hot), startup_current, and the project
        row startup_state.
    * - DR6
      - signoff does not check the sign of a dB figure against a lone max, so a signed imbalance
@@ -81,15 +82,19 @@ Findings of the architecture review
      - A tone gain read as a voltage ratio is S21 + 3 dB with 50 Ω in and 100 Ω out.
      - minor
      - Every gain is a transducer gain, from the fitted tone amplitudes of source and load.
-     - Row function_tt (12.35 dB at tt, against S21 of 12.22 to 12.36 dB).
+     - Row function_tt (12.13 dB at tt, against S21 of 11.98 to 12.15 dB).
    * - DR9
      - The whole LNA's S12 is not the product of the stage figures, and a picosecond start-up
        step would take millions of steps.
      - minor
      - S12 comes from the four-port of the whole LNA. The startup deck keeps the solver's own
-       points (about 0.2 ns over the supply ring) and the two-tone bench runs at tt only.
-     - Row s12 (−76.1 dB at tt, −75.4 dB worst). The layout part of this finding waits for the
-       drawn core.
+       points (about 0.2 ns over the supply ring) and the two-tone bench runs at tt only. In the
+       layout the inputs are on the bottom edge and the outputs on the top edge, and the bias block
+       with a grounded metal4 shield under and over it lies between stage 2 and stage 1.
+     - Row s12 on the extracted core in both configurations (−74.9 dB at tt, −74.3 dB worst at
+       ss_hot). The extraction (``signoff extract signoff/lna_core.toml lna_core``) gives no
+       capacitance between any stage-2 drain or output and any stage-1 gate, source or input: they
+       are over 200 µm apart, beyond Magic's coupling halo. CI time is recorded in the README.
 
 Cases of the second review
 --------------------------
@@ -108,15 +113,16 @@ Cases of the second review
        reactive, so that the source coil could null it.
      - serious
      - Fixed, as DR10. Each stage carries a drain-source MIM, and |Y12/Y21| has its minimum at the
-       design n: −45.2 dB at n = 18 for stage 1 (7.6 dB deeper than without the MIM) and −43.5 dB
-       at n = 2.75 for stage 2 (2.7 dB deeper).
+       design n on the extracted core: −44.5 dB at n = 16.5 for stage 1 and −42.8 dB at n = 4.1 for
+       stage 2. On the schematic the MIM makes the null 7.6 dB (stage 1) and 2.7 dB (stage 2)
+       deeper than without it (the turn-ratio note).
      - ``make turn-ratio``; project rows null1_margin and null2_margin.
    * - 2
      - A start-up that settles in a wrong low-current state passes every row.
      - serious
      - Fixed. The startup bench compares the final supply current of each sequence with the
-       operating point of a copy held on, and the project row startup_state bounds the largest
-       difference to 5 %.
+       operating point of the copy that starts on, and the project row startup_state bounds the
+       largest difference to 5 %.
      - Row startup_state (below 0.001 % at every corner).
    * - 3
      - Common-mode K and mu are computed but no row judges them, and tuning MIMs between the drains
@@ -127,7 +133,9 @@ Cases of the second review
        the vdd pin has its own 20 pF. The probed fixture holds the rail at AC ground so that each
        stage is a true two-port, as it already held vdd.
      - Project rows cm_stability_k, cm_stability_mu, stage_cm_stability_k and
-       stage_cm_stability_mu (K of 4.25 and 1.34 at tt, 3.89 and 1.19 at ff_cold).
+       stage_cm_stability_mu (K of 4.85 and 1.22 at tt, 4.45 and 1.09 at ff_cold). On the
+       extracted core the stages' common mode first failed through capacitance between the two
+       stages' bias buses (the bias-bus note).
 
 Findings of the review of the first build
 -----------------------------------------
@@ -147,12 +155,13 @@ Findings of the review of the first build
      - serious
      - A drain-source MIM in each stage (0.3 pF on stage 1; 0.2 pF with about 170 Ω of damping on
        stage 2, which without it fell to K = 0.26 near 7 GHz) and a 0.2 pF gate-source MIM on
-       stage 1, so the match needs only 0.54 nH of Ls + M. Stage 1: n = 18 with 14.0 nH of gate
-       loop; stage 2: n = 2.75 with 4.0 nH.
+       stage 1, so the match needs little Ls + M. On the extracted core stage 1 has n = 16.5 with
+       12.6 nH of gate loop, and stage 2 n = 4.1 with 4.0 nH.
      - ``make turn-ratio`` on transistors at tt for both stages, recorded in the turn-ratio note;
-       the project rows null1_margin and null2_margin (0.054 and 0.047 dB at tt, both at least 0)
-       from the null bench, which also prints the depth against the stage without its MIM. The
-       model's prediction of the null waits for the model.
+       the project rows null1_margin and null2_margin (0.060 and 0.009 dB at tt, both at least 0)
+       from the null bench on the extracted core. The depth against the stage without its MIM is a
+       schematic figure of the sweep, since the extracted core has no MIM to remove. The model's
+       prediction of the null waits for the model.
    * - DR11
      - A stage's Im Z12 with its tank and loads in place never crosses zero, so the sweep and the
        model would disagree on what the null is.
@@ -170,9 +179,9 @@ Findings of the review of the first build
        stage-2 load set by res_high_po so that its gain holds as gm falls with 1/R; a reference
        whose outputs rise with temperature faster than PTAT and fall at ss less than 1/R would;
        0.45 pF output DC blocks that offset the MIM corner. The first try of this design reached
-       9.32 dB at ss_hot; the design reaches 11.49 dB (ss_hot) to 13.28 dB (ff_cold).
+       9.32 dB at ss_hot; the extracted core reaches 10.87 dB (ss_hot) to 13.12 dB (ff_cold).
      - Rows s21_low, s21_high, function at every corner; ``make sensitivity``; ``make crossings``
-       (10.56 to 12.99 dB over the four crossings).
+       (10.56 to 12.99 dB over the four crossings, on the schematic).
    * - DR13
      - The first build's bias followed vdd through triode output pfets, its reference mirror ran its
        sides at 1.14 and 0.50 V, and a rail made by I·R would leave the current sources in triode
@@ -182,8 +191,8 @@ Findings of the review of the first build
        drains near each other; a tank rail set by a pfet diode and two unit segments from the
        reference current, followed by a native pair at one current density, so its drop does not
        depend on the RF current (0.62 V at tt, 0.60 to 0.76 V over the corners).
-     - Project rows bias_headroom (least Vds − Vdsat 77.5 mV, at ss_cold; 86.6 mV at the worst
-       crossing) and supply_spread (0.16 % from 1.62 to 1.98 V at tt).
+     - Project rows bias_headroom (least Vds − Vdsat 78 mV, at ss_cold; 86.6 mV at the worst
+       crossing on the schematic) and supply_spread (0.15 % from 1.62 to 1.98 V at tt).
    * - DR14
      - Drains or a rail that follow the RF current sit at vdd while that current is zero, so the
        stage stays off whatever the reference's start-up does.

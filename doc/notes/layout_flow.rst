@@ -1,0 +1,12 @@
+Resistors lost after a DRC run in Magic
+=======================================
+
+While the stage-1 layout was brought up, LVS reported every poly resistor as res_generic_po. The test
+script had run Magic's DRC in the drc(full) style before writing the GDS, and that style also sets
+the output style, which drops the resistors' implant layer (86/20) from the GDS. The layout script
+now writes the GDS before anything else can change the style, and DRC is left to the sign-off run.
+
+A later edit named a layout procedure ``units``, which is also a Magic command. The script then failed
+with a Tcl error, yet ``make layout`` passed, because Magic exited normally and the GDS of the run
+before was still in place. The rule now deletes the GDS before it runs Magic, so a failed script
+leaves no layout and the target fails.
