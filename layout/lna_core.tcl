@@ -1,8 +1,4 @@
 # LNA core layout
-#
-# Run from the project's root with Magic and the kit's rc file; writes build/layout/lna_core.gds.
-# All sizes in um. The axis of symmetry is x = 0, the p side at negative x; stage 1 and the inputs
-# are at the bottom, the reference and bias in the middle, stage 2 and the outputs at the top.
 
 # Geometry helpers, all in um, offset by (ox, oy) for a block drawn in its own frame
 set ox 0
