@@ -7,10 +7,11 @@ measured at tt, and adds the slopes up for each sign-off corner. The sum predict
 corners within 0.1 dB of S21 and 0.3 dB of NF, so the slopes are what each part of the design must
 hold.
 
-The tables and the crossings below were run on the schematic, before the core was drawn. On the
-extracted core the four sign-off corners give S21 from 10.87 dB (ss_hot) to 13.12 dB (ff_cold) and NF
-up to 3.43 dB (ss_hot), from ``signoff run signoff/lna.toml`` on commit d811d17; ``make sensitivity``
-and ``make crossings`` now take their decks from that extracted core too.
+The sensitivity tables and the first crossings below were run on the schematic, before the core was
+drawn; the last section repeats the crossings on the extracted core. On the extracted core the four
+sign-off corners give S21 from 10.87 dB (ss_hot) to 13.12 dB (ff_cold) and NF up to 3.43 dB (ss_hot),
+from ``signoff run signoff/lna.toml`` on commit d811d17. ``make sensitivity`` and ``make crossings``
+take their decks from the extracted core.
 
 ``make sensitivity`` runs the sparam and noise benches at tt with one quantity moved at a time (the
 process of the transistors, the resistor corner, the MIM corner, the supply and the temperature). It
