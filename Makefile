@@ -36,8 +36,9 @@ layout: build/layout/lna_core.gds
 build/layout/lna_core.gds: layout/lna_core.tcl
 	@mkdir -p build/layout
 	rm -f $@
-	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null
-	@test -s $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null >build/layout/magic.log 2>&1 || { tail -20 build/layout/magic.log; exit 1; }
+	@test -s $@ || { grep -i -B2 -A2 error build/layout/magic.log; exit 1; }
+	@tail -1 build/layout/magic.log
 
 # Picture of the drawn core for the documents
 layout-png: build/layout/lna_core.gds
