@@ -95,7 +95,7 @@ C {devices/lab_pin.sym} 520 -30 0 0 {name=l14 lab=sn}
 C {devices/lab_pin.sym} 520 0 0 0 {name=l15 lab=vss}
 C {devices/lab_pin.sym} 520 30 0 0 {name=l16 lab=sn}
 
-T {gate-source MIM, 0.2 pF: small, so the 50 ohm match needs only 0.54 nH of Ls + M, which the Z12 null also asks for; bottom plate on the source} 0 200 0 0 0.2 0.2 {}
+T {gate-source MIM, 0.2 pF: small, so the 50 ohm match needs only 0.53 nH of Ls + M, which the Z12 null also asks for; bottom plate on the source} 0 200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 300 0 0 {name=C1 model=cap_mim_m3_1 W=9.85 L=9.85 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 270 0 0 {name=l17 lab=gp}
 C {devices/lab_pin.sym} 0 330 0 0 {name=l18 lab=sp}
@@ -103,7 +103,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 80 300 0 0 {name=C2 model=cap_mim_m3_1 W=9.85 
 C {devices/lab_pin.sym} 80 270 0 0 {name=l19 lab=gn}
 C {devices/lab_pin.sym} 80 330 0 0 {name=l20 lab=sn}
 
-T {drain-source MIM, 0.3 pF: makes Z12 of the device capacitive so that the source winding nulls it at n = 18 (-45.3 dB against -37.7 dB without); it also tunes tank 1; bottom plate on the source} 0 -440 0 0 0.2 0.2 {}
+T {drain-source MIM, 0.3 pF: makes Z12 of the device capacitive so that the source winding nulls it at n = 16.5 on the extracted core (-44.5 dB; on the schematic -45.1 dB against -37.6 dB without); it also tunes tank 1; bottom plate on the source} 0 -440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -340 0 0 {name=C12 model=cap_mim_m3_1 W=12.1 L=12.1 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 -370 0 0 {name=l45 lab=dp}
 C {devices/lab_pin.sym} 0 -310 0 0 {name=l46 lab=sp}

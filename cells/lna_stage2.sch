@@ -95,7 +95,7 @@ C {devices/lab_pin.sym} 520 -30 0 0 {name=l14 lab=sn}
 C {devices/lab_pin.sym} 520 0 0 0 {name=l15 lab=vss}
 C {devices/lab_pin.sym} 520 30 0 0 {name=l16 lab=sn}
 
-T {drain-source MIM, 0.2 pF, with its damping resistor: makes Z12 of the device capacitive so that the source winding nulls it at n = 2.75; it is also the whole tuning capacitance of tank 2; bottom plate on the resistor} 0 200 0 0 0.2 0.2 {}
+T {drain-source MIM, 0.2 pF, with its damping resistor: makes Z12 of the device capacitive so that the source winding nulls it at n = 4.1 on the extracted core; it is also the whole tuning capacitance of tank 2; bottom plate on the resistor} 0 200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 300 0 0 {name=C12 model=cap_mim_m3_1 W=9.85 L=9.85 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 270 0 0 {name=l17 lab=dp}
 C {devices/lab_pin.sym} 0 330 0 0 {name=l18 lab=dampp}

@@ -4,7 +4,7 @@
 .include lna_coils.spice
 
 * The windings are instance parameters, so that a testbench can move a turn ratio; the defaults
-* hold each stage at its Z12 null, n = 18 for stage 1 and n = 2.75 for stage 2.
+* hold each stage at its Z12 null on the extracted core, n = 16.5 for stage 1 and n = 4.1 for stage 2.
 .subckt lna inp inn outp outn en vdd vss lg1=11.572n ls1=0.042505n lg2=2.8556n ls2=0.16988n
 xcore inp inn in1p in1n g1p g1n s1p s1n d1p d1n in2p in2n g2p g2n s2p s2n d2p d2n outp outn en vdd rail vss lna_core
 xwindings in1p in1n g1p g1n s1p s1n d1p d1n in2p in2n g2p g2n s2p s2n d2p d2n rail vss lna_windings
