@@ -122,7 +122,10 @@ in `signoff/lna.limits.toml`, an exact copy of the locked file, and the project'
 in `signoff/lna.toml`; `signoff/lna_core.limits.toml` is the locked part of the core's configuration.
 
 CI runs `.ci/run`: it installs what it uses, netlists the schematics, draws the core, runs `make
-test`, runs `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`.
+test`, runs `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`. On a
+clean clone of commit 484cb2a with an empty HOME it took 16 minutes on this 8-core machine, most of
+it the start-up transients of the extracted core at the four corners (about 10 minutes each, run side
+by side). That run gave the same table as the one quoted under Results.
 
 ## Layout of the project
 
