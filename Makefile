@@ -62,11 +62,11 @@ turn-ratio: setup netlist layout
 	$(PYTHON) tools/turn_ratio.py --stage 2 --extracted
 
 # S21 and NF against each corner quantity alone, at tt
-sensitivity: setup netlist
+sensitivity: setup netlist layout
 	$(PYTHON) tools/corners.py sensitivity
 
 # The corner crossings outside the sign-off corners, run once
-crossings: setup netlist
+crossings: setup netlist layout
 	$(PYTHON) tools/corners.py crossings
 
 # Whole sign-off

@@ -121,7 +121,7 @@ xon_bias_m25 on_z2 on_nbias 0 0 sky130_fd_pr__nfet_01v8 L=1 W=40 nf=8 ad='int((n
 xon_bias_m27 0 on_z2 on_bias2 on_bias2 sky130_fd_pr__pfet_01v8_lvt L=1 W=2 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 
-* replica nets and devices of each sequence
+* replica nets and devices of the first two sequences; the third reads the monitor copies above
 eseq1_iref1 seq1_iref1 0 xlna1.xcore.iref1 0 1
 eseq1_bias1 seq1_bias1 0 xlna1.xcore.bias1 0 1
 eseq1_iref2 seq1_iref2 0 xlna1.xcore.iref2 0 1
@@ -130,10 +130,6 @@ eseq2_iref1 seq2_iref1 0 xlna2.xcore.iref1 0 1
 eseq2_bias1 seq2_bias1 0 xlna2.xcore.bias1 0 1
 eseq2_iref2 seq2_iref2 0 xlna2.xcore.iref2 0 1
 eseq2_bias2 seq2_bias2 0 xlna2.xcore.bias2 0 1
-eseq3_iref1 seq3_iref1 0 xcore3.iref1 0 1
-eseq3_bias1 seq3_bias1 0 xcore3.bias1 0 1
-eseq3_iref2 seq3_iref2 0 xcore3.iref2 0 1
-eseq3_bias2 seq3_bias2 0 xcore3.bias2 0 1
 xseq1_bias_m11 seq1_iref1 seq1_bias1 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=8 nf=2 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 xseq1_bias_m21 seq1_iref2 seq1_bias2 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
@@ -141,10 +137,6 @@ xseq1_bias_m21 seq1_iref2 seq1_bias2 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1
 xseq2_bias_m11 seq2_iref1 seq2_bias1 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=8 nf=2 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 xseq2_bias_m21 seq2_iref2 seq2_bias2 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
-+ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-xseq3_bias_m11 seq3_iref1 seq3_bias1 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=8 nf=2 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
-+ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-xseq3_bias_m21 seq3_iref2 seq3_bias2 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 
 .control
@@ -232,10 +224,10 @@ let id2n_3 = -i(v.xwindings3.xl2n.v1)
 * replica drain currents at the end of each sequence
 let replica1_1 = @m.xseq1_bias_m11.msky130_fd_pr__nfet_01v8[id]
 let replica1_2 = @m.xseq2_bias_m11.msky130_fd_pr__nfet_01v8[id]
-let replica1_3 = @m.xseq3_bias_m11.msky130_fd_pr__nfet_01v8[id]
+let replica1_3 = @m.xon_bias_m11.msky130_fd_pr__nfet_01v8[id]
 let replica2_1 = @m.xseq1_bias_m21.msky130_fd_pr__nfet_01v8[id]
 let replica2_2 = @m.xseq2_bias_m21.msky130_fd_pr__nfet_01v8[id]
-let replica2_3 = @m.xseq3_bias_m21.msky130_fd_pr__nfet_01v8[id]
+let replica2_3 = @m.xon_bias_m21.msky130_fd_pr__nfet_01v8[id]
 print replica1_1 replica1_2 replica1_3 replica2_1 replica2_2 replica2_3
 set wr_singlescale
 set wr_vecnames
