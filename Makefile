@@ -1,14 +1,14 @@
 # handset-lna build
 
 CELLS := lna_stage1 lna_stage2 lna_coupling lna_bias lna_reference
-BENCHES := sparam stages noise stability tone startup mismatch twotone null supply
+BENCHES := sparam stages noise stability tone startup mismatch twotone null supply model
 VENV := .venv
 PYTHON := $(VENV)/bin/python
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all setup netlist layout layout-png sim test signoff turn-ratio sensitivity crossings clean $(addprefix sim-,$(BENCHES))
+.PHONY: all setup netlist layout layout-png sim test signoff turn-ratio sensitivity crossings datasheet clean $(addprefix sim-,$(BENCHES))
 
 all: sim
 
@@ -73,6 +73,10 @@ crossings: setup netlist layout
 signoff: setup netlist layout
 	signoff run signoff/lna_core.toml
 	signoff run signoff/lna.toml
+
+# Datasheet plots from the last sign-off run of signoff/lna.toml
+datasheet: setup
+	$(PYTHON) tools/datasheet.py build/signoff/lna doc/datasheet
 
 clean:
 	rm -rf build

@@ -153,7 +153,7 @@ C {devices/lab_pin.sym} 330 -370 0 0 {name=l233 lab=dampn}
 C {devices/lab_pin.sym} 330 -310 0 0 {name=l234 lab=sn}
 C {devices/lab_pin.sym} 310 -340 0 0 {name=l235 lab=vss}
 
-T {drain shunt to the rail, five unit segments in parallel (about 200 ohm a side): with the mixer input it sets the stage-2 load, which rises with R while the stage-2 gm falls as 1/R, so S21 gains +0.32/+0.39 dB at res high (2.4/2.5 GHz) against +0.10/+0.15 dB with a 5 kohm shunt} 400 200 0 0 0.2 0.2 {}
+T {drain shunt to the rail, two unit segments in parallel (about 500 ohm a side): with the mixer input it sets the stage-2 load, which rises with R while the stage-2 gm falls as 1/R; two segments rather than five move 2.5 dB of gain from stage 1 to stage 2 for IIP3, with S21 at ss_hot unchanged} 400 200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 400 300 0 0 {name=R1 W=1.41 L=3.5 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 400 270 0 0 {name=l100 lab=vdd}
 C {devices/lab_pin.sym} 400 330 0 0 {name=l101 lab=dp}
@@ -162,18 +162,6 @@ C {sky130_fd_pr/res_high_po.sym} 430 300 0 0 {name=R2 W=1.41 L=3.5 model=res_hig
 C {devices/lab_pin.sym} 430 270 0 0 {name=l103 lab=vdd}
 C {devices/lab_pin.sym} 430 330 0 0 {name=l104 lab=dp}
 C {devices/lab_pin.sym} 410 300 0 0 {name=l105 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 460 300 0 0 {name=R3 W=1.41 L=3.5 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 460 270 0 0 {name=l106 lab=vdd}
-C {devices/lab_pin.sym} 460 330 0 0 {name=l107 lab=dp}
-C {devices/lab_pin.sym} 440 300 0 0 {name=l108 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 490 300 0 0 {name=R4 W=1.41 L=3.5 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 490 270 0 0 {name=l109 lab=vdd}
-C {devices/lab_pin.sym} 490 330 0 0 {name=l110 lab=dp}
-C {devices/lab_pin.sym} 470 300 0 0 {name=l111 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 520 300 0 0 {name=R5 W=1.41 L=3.5 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 520 270 0 0 {name=l112 lab=vdd}
-C {devices/lab_pin.sym} 520 330 0 0 {name=l113 lab=dp}
-C {devices/lab_pin.sym} 500 300 0 0 {name=l114 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 620 300 0 0 {name=R6 W=1.41 L=3.5 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 620 270 0 0 {name=l121 lab=vdd}
 C {devices/lab_pin.sym} 620 330 0 0 {name=l122 lab=dn}
@@ -182,18 +170,6 @@ C {sky130_fd_pr/res_high_po.sym} 650 300 0 0 {name=R7 W=1.41 L=3.5 model=res_hig
 C {devices/lab_pin.sym} 650 270 0 0 {name=l124 lab=vdd}
 C {devices/lab_pin.sym} 650 330 0 0 {name=l125 lab=dn}
 C {devices/lab_pin.sym} 630 300 0 0 {name=l126 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 680 300 0 0 {name=R8 W=1.41 L=3.5 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 680 270 0 0 {name=l127 lab=vdd}
-C {devices/lab_pin.sym} 680 330 0 0 {name=l128 lab=dn}
-C {devices/lab_pin.sym} 660 300 0 0 {name=l129 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 710 300 0 0 {name=R9 W=1.41 L=3.5 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 710 270 0 0 {name=l130 lab=vdd}
-C {devices/lab_pin.sym} 710 330 0 0 {name=l131 lab=dn}
-C {devices/lab_pin.sym} 690 300 0 0 {name=l132 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 740 300 0 0 {name=R10 W=1.41 L=3.5 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 740 270 0 0 {name=l133 lab=vdd}
-C {devices/lab_pin.sym} 740 330 0 0 {name=l134 lab=dn}
-C {devices/lab_pin.sym} 720 300 0 0 {name=l135 lab=vss}
 
 T {local decoupling of the rail for the tank returns, 20 pF in 16 units of 25 x 25 um} 900 200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 900 300 0 0 {name=C5 model=cap_mim_m3_1 W=25 L=25 MF=16 spiceprefix=X}

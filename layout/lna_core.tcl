@@ -209,10 +209,10 @@ proc stage1_side {s} {
     via $out 57 3 4
     wire metal3 1.0 $out 57 [expr {$s * 40}] 57
 
-    # shunt to the tank rail
-    device sky130_fd_pr__res_high_po_1p41 r1$t $out 74 {l 3.5 viagl 100 viagr 100}
+    # shunt to the tank rail, two segments
+    segments r1$t $out 74 2 0
     via $out 71.25 1 4
-    set ring [expr {$out - $s * 1.27}]
+    set ring [expr {$out - $s * 2.215}]
     wire metal1 0.3 $ring 35.5 $ring 74
     via $ring 35.5 1 2
 }
@@ -431,13 +431,11 @@ proc stage2_side {s} {
 
     # place the shunt units, drain below, rail above
     set xs [expr {$s * 36}]
-    segments rshunt2$t $xs 70 5 $flip
-    foreach dx {-3.78 0 3.78} {
-        via [expr {$xs + $dx}] 67.25 1 4
-        via [expr {$xs + $dx}] 72.75 1 5
-    }
-    wire metal4 1.0 [expr {$xs - $s * 3.78}] 67.25 $drain 67.25
-    foreach x [list [expr {$xs - 5.05}] [expr {$xs + 5.05}]] {
+    segments rshunt2$t $xs 70 2 $flip
+    via $xs 67.25 1 4
+    via $xs 72.75 1 5
+    wire metal4 1.0 $xs 67.25 $drain 67.25
+    foreach x [list [expr {$xs - 2.215}] [expr {$xs + 2.215}]] {
         wire metal1 0.23 $x 50.5 $x 68
     }
 

@@ -17,14 +17,14 @@ POINTS = ("design", "below", "above")
 TOLERANCE = 1e-3
 
 
-def ratios(folder):
-    """|Y12/Y21| in dB of each stage at each point, from the probed records of the bench."""
+def ratios(folder, points=POINTS, prefix="null"):
+    """|Y12/Y21| in dB of each stage at each point, from the probed records of a bench."""
     result = {}
-    for point in POINTS:
+    for point in points:
         with tempfile.TemporaryDirectory() as scratch:
             # Give each point's records the names that stage_networks reads
             for side in ("in", "out"):
-                record = folder / f"null_{point}_{side}.txt"
+                record = Path(folder) / f"{prefix}_{point}_{side}.txt"
                 if not record.exists():
                     raise FileNotFoundError(f"{record} is missing")
                 shutil.copy(record, Path(scratch) / f"probed_d_{side}.txt")
