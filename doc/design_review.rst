@@ -28,6 +28,9 @@ Findings of the architecture review
        imaginary part (DR10). |Y12/Y21| of stage 1 is −44.5 dB at tt.
      - Rows s12_stage1 and s12_stage2 (−41.3 and −43.9 dB at tt, −39.4 dB worst at ff_cold).
        ``make turn-ratio`` records |Y12/Y21| against n for both stages (see the turn-ratio note).
+       The model bench shows both embeddings: with lossless windings each stage's Mason U is
+       unchanged over nine grid steps of n and k from 0.5 to 1 (row model_u_invariance, a relative
+       change of at most 4e-16), and the Q = 10 windings lower stage 1's U from 28.3 to 17.4 dB at tt.
    * - DR2
      - Stage-2 drains at vdd drove the mixer's 100 Ω to vss directly and drew about 34 mA, with en
        low too.
@@ -160,8 +163,10 @@ Findings of the review of the first build
      - ``make turn-ratio`` on transistors at tt for both stages, recorded in the turn-ratio note;
        the project rows null1_margin and null2_margin (0.060 and 0.009 dB at tt, both at least 0)
        from the null bench on the extracted core. The depth against the stage without its MIM is a
-       schematic figure of the sweep, since the extracted core has no MIM to remove. The model's
-       prediction of the null waits for the model.
+       schematic figure of the sweep, since the extracted core has no MIM to remove. The model
+       predicts the null from each stage's fitted parameters with its drain-source MIM: 16.39 and
+       4.27 at tt against 16.56 and 4.29 from the transistor sweep of the model bench, within 0.18
+       of a grid step at every corner (rows model_null1 and model_null2).
    * - DR11
      - A stage's Im Z12 with its tank and loads in place never crosses zero, so the sweep and the
        model would disagree on what the null is.
@@ -170,7 +175,9 @@ Findings of the review of the first build
        unchanged, taken with the stage's real neighbours in place. The sweep and the null bench use
        this one definition and one grid (1 in n for stage 1, 0.5 for stage 2).
      - ``make turn-ratio``; the null bench (lna.null fails when its grid is not centred on the
-       windings of the lna subcircuit).
+       windings of the lna subcircuit). The model bench takes the same minimum of |Y12/Y21| on a
+       fine grid of the model and on nine transistor points, and rows model_null1 and model_null2
+       hold the two within one grid step at every corner.
    * - DR12
      - Neither gain lever of the first revision exists, and at ss_hot and 2.5 GHz S21 comes to
        about 9 dB.

@@ -86,6 +86,9 @@ def copy_run(run, target, leave_out=None):
 def run(tmp_path_factory):
     folder = tmp_path_factory.mktemp("signoff")
     write_run(folder / "spec")
+    (folder / "spec" / "values.csv").write_text("row,where,value,unit,netlist\n"
+                                                "s11,tt,-11.7,dB,configured\ns11,ff_cold,-9.5,dB,configured\n"
+                                                "iip3,tt,-6.2,dBm,configured\n")
     return folder
 
 
@@ -101,6 +104,9 @@ def test_sparameters_in_their_panels(run):
 def test_plots_of_a_synthetic_run(run, tmp_path, capsys):
     assert datasheet.main([str(run), str(tmp_path)]) == 0
     printed = capsys.readouterr().out
+    rows = (tmp_path / "rows.md").read_text()
+    assert "| s11 | transistors, extracted core | -11.7 | -11.7 | -9.5 | dB | tt, ff_cold |" in rows
+    assert "| iip3 | model, extracted core |" in rows
     print(printed)
     for name in PLOTS:
         path = tmp_path / f"{name}.png"

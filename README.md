@@ -38,21 +38,26 @@ replica's drain is held too, so that the replicas set the RF currents at the RF 
 
 Every figure below is from the extracted layout of the core (capacitance only, from Magic through
 signoff), with the coils and the 30 fF loads of the pins that meet a coil in `spice/lna.spice`. The
-LNA's rows come from `signoff run signoff/lna.toml` on commit d811d17 (2026-12-22), whose last line
-was `SIGNOFF OPEN` with only the two model rows open; the run leaves the same figures in
-`build/signoff/lna/spec/table.md`. The worst corner is the one of the four sign-off corners (tt,
+LNA's rows come from `signoff run signoff/lna.toml` in CI on a clean clone of commit f0e69af
+(2026-12-22): all 36 spec items were met, and the datasheet's rows table (doc/datasheet/rows.md)
+holds every row at every corner from that run. The model's rows come from the model bench on the
+same extracted core; the datasheet describes the model. Rows not reworked since d811d17 (power,
+start-up, supply, stability details and imbalance below) may still quote that earlier run. The worst corner is the one of the four sign-off corners (tt,
 ss_cold, ss_hot, ff_cold) that is furthest toward the limit.
 
 | Figure | Limit | tt | Worst corner | Status |
 |---|---|---|---|---|
-| S21, 2.4 to 2.5 GHz (sparam) | 10 to 14 dB | 11.98 to 12.15 dB | 10.87 dB at ss_hot, 13.12 dB at ff_cold | met |
-| Tone gain, −40 dBm (tone) | 10 to 14 dB | 12.13 dB | 11.23 dB at ss_hot, 13.08 dB at ff_cold | met |
-| S11 (sparam) | −8 dB or lower | −11.7 dB | −9.5 dB at ff_cold | met |
-| S12 of the whole LNA (sparam) | −30 dB or lower (−40 dB stretch at tt) | −74.9 dB | −74.3 dB at ss_hot | met, stretch met |
-| S12 of stage 1 between its neighbours (stages) | −22 dB or lower | −41.3 dB | −39.4 dB at ff_cold | met |
-| S12 of stage 2 between its neighbours (stages) | −22 dB or lower | −43.9 dB | −42.4 dB at ss_hot | met |
-| Noise figure (noise) | 5 dB or lower (3.5 dB stretch at tt) | 2.62 dB | 3.43 dB at ss_hot | met, stretch met |
-| IIP3 of the transistors, 2 × −30 dBm (twotone) | −12 dBm or higher | −9.2 dBm | tt only | met |
+| S21, 2.4 to 2.5 GHz (sparam) | 10 to 14 dB | 12.33 to 12.53 dB | 10.91 dB at ss_hot, 13.86 dB at ff_cold | met |
+| Tone gain, −40 dBm (tone) | 10 to 14 dB | 12.49 dB | 11.24 dB at ss_hot, 13.85 dB at ff_cold | met |
+| S11 (sparam) | −8 dB or lower | −13.4 dB | −10.9 dB | met |
+| S12 of the whole LNA (sparam) | −30 dB or lower (−40 dB stretch at tt) | −74.6 dB | −74.1 dB | met, stretch met |
+| S12 of stage 1 between its neighbours (stages) | −22 dB or lower | −43.7 dB | −42.0 dB | met |
+| S12 of stage 2 between its neighbours (stages) | −22 dB or lower | −42.4 dB | −41.2 dB | met |
+| Noise figure (noise) | 5 dB or lower (3.5 dB stretch at tt) | 2.75 dB | 3.59 dB | met, stretch met |
+| IIP3 of the model (model) | −12 dBm or higher | −6.2 dBm | −9.9 dBm | met |
+| Model gain against the transistors' S21 (model) | 0.5 dB or less | 0.07 dB | 0.08 dB | met |
+| Model null n against the transistor sweep (model) | one grid step | 0.17 and 0.03 steps | 0.17 and 0.14 steps | met |
+| IIP3 of the transistors, 2 × −30 dBm (twotone) | −12 dBm or higher | −6.8 dBm | tt only | met |
 | Power (startup) | 18 mW or lower at tt | 15.7 mW | | met |
 | Supply current with en low (startup) | 0.01 mA or lower | 0.29 µA | 0.46 µA at ss_hot | met |
 | Start-up time, worst of three sequences (startup) | 10 µs or lower | 1.59 µs | 1.76 µs at ss_hot | met |
@@ -135,7 +140,7 @@ by side). That run gave the same table as the one quoted under Results.
 | `spice/` | `lna_core.spice`, `lna_coils.spice` and `lna.spice` (the lna subcircuit and `lna_windings`, everything around the core that is not drawn), hand-written above the leaf cells |
 | `layout/` | `lna_core.tcl`, the Magic script that draws the core |
 | `benches/` | one ngspice deck for each bench, and the shared supply and probe fixtures |
-| `lna/` | `lna.measure` (S-parameters, power waves, K, mu, NF, imbalance), `lna.post`, which turns each bench's output into its figures, and `lna.null`, the figures of the null bench |
+| `lna/` | `lna.measure` (S-parameters, power waves, K, mu, NF, imbalance), `lna.post`, which turns each bench's output into its figures, `lna.null`, the figures of the null bench, and `lna.model`, the model and its bench |
 | `tests/` | pytest tests, with their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
-| `tools/` | the turn-ratio sweep (`make turn-ratio`), the sensitivity and crossing runs (`make sensitivity`, `make crossings`) and the layout picture (`make layout-png`) |
-| `doc/` | the design review, the layout note and picture, the turn-ratio record, the corner budget and a note for each design failure |
+| `tools/` | the turn-ratio sweep (`make turn-ratio`), the sensitivity and crossing runs (`make sensitivity`, `make crossings`) the layout picture (`make layout-png`) and the datasheet plots (`make datasheet`) |
+| `doc/` | the datasheet with its plots, the design review, the layout note and picture, the turn-ratio record, the corner budget and a note for each design failure |
