@@ -1,6 +1,7 @@
 # handset-lna build
 
-CELLS := lna_stage1 lna_stage2 lna_coupling lna_bias lna_reference
+CELLS := lna_stage1 lna_stage2 lna_coupling lna_bias lna_reference lna_rf1 lna_rf2
+BODY := lna_stage1 lna_stage2 lna_coupling lna_bias lna_reference
 BENCHES := sparam stages noise stability tone startup mismatch twotone null supply model
 VENV := .venv
 PYTHON := $(VENV)/bin/python
@@ -26,19 +27,24 @@ build/netlist/%.spice: cells/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o build/netlist $<
 	@test -s $@
 
-# The core as one netlist, its leaf cells first
-netlist: build/netlist/lna_core.spice
-build/netlist/lna_core.spice: $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS))) spice/lna_core.spice
-	sed -E -e 's/^\*\*\.(subckt|ends)( |$$)/.\1\2/' -e 's/^\*\+/+/' -e '/^\.end\s*$$/d' $^ > $@
+# The body and the whole core as netlists, their leaf cells first
+JOIN = sed -E -e 's/^\*\*\.(subckt|ends)( |$$)/.\1\2/' -e 's/^\*\+/+/' -e '/^\.end\s*$$/d' $^ > $@
+netlist: build/netlist/lna_body.spice build/netlist/lna_core.spice
+build/netlist/lna_body.spice: $(addprefix build/netlist/,$(addsuffix .spice,$(BODY))) spice/lna_body.spice
+	$(JOIN)
+build/netlist/lna_core.spice: $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS))) spice/lna_body.spice spice/lna_core.spice
+	$(JOIN)
 
-# The drawn core, written as GDS by Magic
-layout: build/layout/lna_core.gds
-build/layout/lna_core.gds: layout/lna_core.tcl
+# The drawn core and its cells, written as GDS by Magic
+LAYOUTS := $(addprefix build/layout/,lna_core.gds lna_body.gds lna_rf1.gds lna_rf2.gds)
+layout: $(LAYOUTS)
+build/layout/%.gds: layout/lna_core.tcl
 	@mkdir -p build/layout
 	rm -f $@
-	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null >build/layout/magic.log 2>&1 || { tail -20 build/layout/magic.log; exit 1; }
-	@test -s $@ || { grep -i -B2 -A2 error build/layout/magic.log; exit 1; }
-	@tail -1 build/layout/magic.log
+	LAYOUT_CELL=$* magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null >build/layout/$*.log 2>&1 || { tail -20 build/layout/$*.log; exit 1; }
+	@test -s $@ || { grep -i -B2 -A2 error build/layout/$*.log; exit 1; }
+	@! grep "problems occurred" build/layout/$*.log
+	@tail -1 build/layout/$*.log
 
 # Picture of the drawn core for the documents
 layout-png: build/layout/lna_core.gds

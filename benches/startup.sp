@@ -31,9 +31,18 @@ rsup3 supply3 bond3 0.1
 lsup3 bond3 vdd3 1n
 ven3 enable3 0 pwl(0 {vdd} {toff3} {vdd} {toff3 + tedge} 0 {ton3} 0 {ton3 + tedge} {vdd})
 ren3 enable3 en3 1k
-* The third copy is the core and its windings placed here, not the lna subcircuit, so that its
-* inner nets keep one name whether the core is the schematic or the extracted layout.
-xcore3 inp3 inn3 in1p3 in1n3 g1p3 g1n3 s1p3 s1n3 d1p3 d1n3 in2p3 in2n3 g2p3 g2n3 s2p3 s2n3 d2p3 d2n3 outp3 outn3 en3 vdd3 rail3 0 lna_core
+* The third copy is the body, the devices, the lines and the windings placed here, not the lna
+* subcircuit, so that its inner nets keep one name whether the body is the schematic or the
+* extracted layout.
+xcore3 inp3_b inn3_b in1p3_b in1n3_b g1p3_b g1n3_b s1p3_b s1n3_b d1p3_b d1n3_b in2p3_b in2n3_b g2p3_b g2n3_b s2p3_b s2n3_b d2p3_b d2n3_b
++ outp3 outn3 en3 vdd3 rail3 0 lna_body
+xrf1p3 g1p3_m d1p3_m s1p3_m 0 lna_rf1
+xrf1n3 g1n3_m d1n3_m s1n3_m 0 lna_rf1
+xrf2p3 g2p3_m d2p3_b s2p3_m 0 lna_rf2
+xrf2n3 g2n3_m d2n3_b s2n3_m 0 lna_rf2
+xlines3 inp3 inn3 in1p3 in1n3 g1p3 g1n3 s1p3 s1n3 d1p3 d1n3 in2p3 in2n3 g2p3 g2n3 s2p3 s2n3 d2p3 d2n3
++ inp3_b inn3_b in1p3_b in1n3_b g1p3_b g1n3_b s1p3_b s1n3_b d1p3_b d1n3_b in2p3_b in2n3_b g2p3_b g2n3_b s2p3_b s2n3_b d2p3_b d2n3_b
++ g1p3_m g1n3_m s1p3_m s1n3_m d1p3_m d1n3_m g2p3_m g2n3_m s2p3_m s2n3_m lna_parasitics
 xwindings3 in1p3 in1n3 g1p3 g1n3 s1p3 s1n3 d1p3 d1n3 in2p3 in2n3 g2p3 g2n3 s2p3 s2n3 d2p3 d2n3 rail3 0 lna_windings
 
 * inputs from 50 ohm, outputs into the mixer's 100 ohm to vss
@@ -122,14 +131,14 @@ xon_bias_m27 0 on_z2 on_bias2 on_bias2 sky130_fd_pr__pfet_01v8_lvt L=1 W=2 nf=1 
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 
 * replica nets and devices of the first two sequences; the third reads the monitor copies above
-eseq1_iref1 seq1_iref1 0 xlna1.xcore.iref1 0 1
-eseq1_bias1 seq1_bias1 0 xlna1.xcore.bias1 0 1
-eseq1_iref2 seq1_iref2 0 xlna1.xcore.iref2 0 1
-eseq1_bias2 seq1_bias2 0 xlna1.xcore.bias2 0 1
-eseq2_iref1 seq2_iref1 0 xlna2.xcore.iref1 0 1
-eseq2_bias1 seq2_bias1 0 xlna2.xcore.bias1 0 1
-eseq2_iref2 seq2_iref2 0 xlna2.xcore.iref2 0 1
-eseq2_bias2 seq2_bias2 0 xlna2.xcore.bias2 0 1
+eseq1_iref1 seq1_iref1 0 xlna1.xdie.xcore.iref1 0 1
+eseq1_bias1 seq1_bias1 0 xlna1.xdie.xcore.bias1 0 1
+eseq1_iref2 seq1_iref2 0 xlna1.xdie.xcore.iref2 0 1
+eseq1_bias2 seq1_bias2 0 xlna1.xdie.xcore.bias2 0 1
+eseq2_iref1 seq2_iref1 0 xlna2.xdie.xcore.iref1 0 1
+eseq2_bias1 seq2_bias1 0 xlna2.xdie.xcore.bias1 0 1
+eseq2_iref2 seq2_iref2 0 xlna2.xdie.xcore.iref2 0 1
+eseq2_bias2 seq2_bias2 0 xlna2.xdie.xcore.bias2 0 1
 xseq1_bias_m11 seq1_iref1 seq1_bias1 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=8 nf=2 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 xseq1_bias_m21 seq1_iref2 seq1_bias2 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'

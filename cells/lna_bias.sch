@@ -217,11 +217,11 @@ C {devices/lab_pin.sym} 1300 -480 0 0 {name=l21 lab=vdd}
 C {devices/lab_pin.sym} 1300 -420 0 0 {name=l22 lab=vss}
 T {vdd decoupling, 20 pF in 16 units of 25 x 25 um; the stages' own MIMs now sit on the rail} 1340 -470 0 0 0.15 0.15 {}
 
-T {Stage-1 replica loop} -260 60 0 0 0.2 0.2 {}
+T {Stage-1 replica loop; M11 is six fingers of the RF device's 1.5 um, one eighth of it} -260 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=M11
-W=8
+W=9
 L=0.15
-nf=2
+nf=6
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

@@ -15,85 +15,6 @@ C {devices/iopin.sym} -160 -80 0 0 {name=p6 lab=dn}
 C {devices/iopin.sym} -160 -60 0 0 {name=p7 lab=vdd}
 C {devices/iopin.sym} -160 -40 0 0 {name=p8 lab=vss}
 
-T {row-end dummies of the p device, a 4 um finger grounded at each end of its diffusion, source on both sides} -60 60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M3
-W=8
-L=0.15
-nf=2
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} -20 0 0 0 {name=l1 lab=vss}
-C {devices/lab_pin.sym} 20 -30 0 0 {name=l2 lab=sp}
-C {devices/lab_pin.sym} 20 0 0 0 {name=l3 lab=vss}
-C {devices/lab_pin.sym} 20 30 0 0 {name=l4 lab=sp}
-
-T {RF device, 64 um in 16 fingers of 4 um, eight times its two-finger replica: 2.15 mA and gm 20.0 mS at tt; fgd near 180 GHz leaves Cgd/gm at -37 dB} 80 60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 140 0 0 0 {name=M1
-W=64
-L=0.15
-nf=16
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 120 0 0 0 {name=l5 lab=gp}
-C {devices/lab_pin.sym} 160 -30 0 0 {name=l6 lab=dp}
-C {devices/lab_pin.sym} 160 0 0 0 {name=l7 lab=vss}
-C {devices/lab_pin.sym} 160 30 0 0 {name=l8 lab=sp}
-
-T {RF device, mirror of M1} 300 60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 360 0 0 0 {name=M2
-W=64
-L=0.15
-nf=16
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 340 0 0 0 {name=l9 lab=gn}
-C {devices/lab_pin.sym} 380 -30 0 0 {name=l10 lab=dn}
-C {devices/lab_pin.sym} 380 0 0 0 {name=l11 lab=vss}
-C {devices/lab_pin.sym} 380 30 0 0 {name=l12 lab=sn}
-
-T {row-end dummies of the n device} 440 60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 500 0 0 0 {name=M4
-W=8
-L=0.15
-nf=2
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 480 0 0 0 {name=l13 lab=vss}
-C {devices/lab_pin.sym} 520 -30 0 0 {name=l14 lab=sn}
-C {devices/lab_pin.sym} 520 0 0 0 {name=l15 lab=vss}
-C {devices/lab_pin.sym} 520 30 0 0 {name=l16 lab=sn}
 
 T {gate-source MIM, 0.2 pF: small, so the 50 ohm match needs only 0.53 nH of Ls + M, which the Z12 null also asks for; bottom plate on the source} 0 200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 300 0 0 {name=C1 model=cap_mim_m3_1 W=9.85 L=9.85 MF=1 spiceprefix=X}

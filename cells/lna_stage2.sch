@@ -6,8 +6,6 @@ S {}
 E {}
 T {LNA stage 2, transformer-feedback common source} -200 -300 0 0 0.5 0.5 {}
 T {Gate and source coils, tanks and the output DC blocks are outside this cell. No gate-source MIM: any added Cgs shrinks the capacitive part of Z12 that the null needs.} -200 -250 0 0 0.25 0.25 {}
-C {devices/iopin.sym} -160 -180 0 0 {name=p1 lab=gp}
-C {devices/iopin.sym} -160 -160 0 0 {name=p2 lab=gn}
 C {devices/iopin.sym} -160 -140 0 0 {name=p3 lab=sp}
 C {devices/iopin.sym} -160 -120 0 0 {name=p4 lab=sn}
 C {devices/iopin.sym} -160 -100 0 0 {name=p5 lab=dp}
@@ -15,85 +13,6 @@ C {devices/iopin.sym} -160 -80 0 0 {name=p6 lab=dn}
 C {devices/iopin.sym} -160 -60 0 0 {name=p7 lab=vdd}
 C {devices/iopin.sym} -160 -40 0 0 {name=p8 lab=vss}
 
-T {row-end dummies of the p device, a 2 um finger grounded at each end of its diffusion, source on both sides} -60 60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M3
-W=4
-L=0.15
-nf=2
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} -20 0 0 0 {name=l1 lab=vss}
-C {devices/lab_pin.sym} 20 -30 0 0 {name=l2 lab=sp}
-C {devices/lab_pin.sym} 20 0 0 0 {name=l3 lab=vss}
-C {devices/lab_pin.sym} 20 30 0 0 {name=l4 lab=sp}
-
-T {RF device, 12 um in 6 fingers of 2 um, six times its replica: 1.70 mA and gm 5.6 mS at tt, about 4.2 times the current density of stage 1 for IIP3, and a small gm that keeps the stage-2 gain low} 80 60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 140 0 0 0 {name=M1
-W=12
-L=0.15
-nf=6
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 120 0 0 0 {name=l5 lab=gp}
-C {devices/lab_pin.sym} 160 -30 0 0 {name=l6 lab=dp}
-C {devices/lab_pin.sym} 160 0 0 0 {name=l7 lab=vss}
-C {devices/lab_pin.sym} 160 30 0 0 {name=l8 lab=sp}
-
-T {RF device, mirror of M1} 300 60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 360 0 0 0 {name=M2
-W=12
-L=0.15
-nf=6
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 340 0 0 0 {name=l9 lab=gn}
-C {devices/lab_pin.sym} 380 -30 0 0 {name=l10 lab=dn}
-C {devices/lab_pin.sym} 380 0 0 0 {name=l11 lab=vss}
-C {devices/lab_pin.sym} 380 30 0 0 {name=l12 lab=sn}
-
-T {row-end dummies of the n device} 440 60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 500 0 0 0 {name=M4
-W=4
-L=0.15
-nf=2
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 480 0 0 0 {name=l13 lab=vss}
-C {devices/lab_pin.sym} 520 -30 0 0 {name=l14 lab=sn}
-C {devices/lab_pin.sym} 520 0 0 0 {name=l15 lab=vss}
-C {devices/lab_pin.sym} 520 30 0 0 {name=l16 lab=sn}
 
 T {drain-source MIM, 0.2 pF, with its damping resistor: makes Z12 of the device capacitive so that the source winding nulls it at n = 4.1 on the extracted core; it is also the whole tuning capacitance of tank 2; bottom plate on the resistor} 0 200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 300 0 0 {name=C12 model=cap_mim_m3_1 W=9.85 L=9.85 MF=1 spiceprefix=X}

@@ -152,69 +152,138 @@ proc pin {name layer x1 y1 x2 y2} {
     port make
 }
 
-# Stage 1
+# RF device cells, drawn at the origin with the gate joiner at x = in and the drain exit at x = out
+# place a cell with its origin at (cx, cy), mirrored about its own y axis if flip is set
+proc place {cell name cx cy {flip 0}} {
+    global frames
+    box 0um 0um 0um 0um
+    getcell $cell
+    identify $name
+    set b [dict get $frames $cell]
+    set mx [expr {([lindex $b 0] + [lindex $b 2]) / 2.0}]
+    set my [expr {([lindex $b 1] + [lindex $b 3]) / 2.0}]
+    if {$flip} {
+        sideways
+        set mx [expr {-$mx}]
+    }
+    set p [box values]
+    move e [format %.3fum [expr {$cx + $mx - ([lindex $p 0] + [lindex $p 2]) / 2.0}]]
+    move n [format %.3fum [expr {$cy + $my - ([lindex $p 1] + [lindex $p 3]) / 2.0}]]
+    select clear
+}
+
+# record a finished cell's frame for place
+proc frame {cell} {
+    global frames
+    select top cell
+    dict set frames $cell [box values]
+    select clear
+}
+
+# gate bars on metal1 to metal3 over fingers i0..i1, out to x1; returns the y of the bar's centre
+proc widebar {name i0 i1 side x1} {
+    set y [gatebar $name $i0 $i1 $side $x1]
+    set ya [expr {$y - $side * 0.16}]
+    set yc [expr {$y - $side * 0.07}]
+    set yb [expr {$y + $side * 1.84}]
+    set xa [expr {min($x1, [finger $name $i0] - 0.145)}]
+    set xb [expr {max($x1, [finger $name $i1] + 0.145)}]
+    rect metal2 $xa $ya $xb $yb
+    rect metal3 $xa $yc $xb $yb
+    for {set x [expr {$xa + 0.3}]} {$x <= $xb - 0.3} {set x [expr {$x + 0.6}]} {
+        rect via2 [expr {$x - 0.14}] [expr {min($yc,$yb) + 0.1}] [expr {$x + 0.14}] [expr {max($yc,$yb) - 0.1}]
+    }
+    return [expr {($ya + $yb) / 2.0}]
+}
+
+# Stage-1 device: 48 fingers of 1.5 um between a grounded dummy finger at each end
+proc rf1_cell {} {
+    load lna_rf1 -silent
+    set in -15.3
+    set out 14.5
+    device sky130_fd_pr__nfet_01v8 m1 0 0 {w 1.5 l 0.15 nf 50 viagl 100 viagr 100 viagt 0 viagb 0}
+    set drains {}
+    set sources {0 50}
+    for {set k 1} {$k < 50} {incr k 2} {lappend sources $k}
+    for {set k 2} {$k < 50} {incr k 2} {lappend drains $k}
+
+    # drain and source straps on metal2 and metal3
+    strap m1 $drains 0.15 0.65 "" $out
+    strap m1 $sources -0.65 -0.15
+    rect metal3 [stripe m1 2] 0.15 $out 0.65
+    for {set x [expr {[stripe m1 2] + 0.2}]} {$x <= $out - 0.2} {set x [expr {$x + 0.6}]} {
+        rect via2 [expr {$x - 0.14}] 0.26 [expr {$x + 0.14}] 0.54
+    }
+    via $out 0.4 3 4
+    foreach x {-1 0 1} {via $x -0.4 2 4}
+
+    # gate bars joined at the inner end
+    set yt [widebar m1 1 47 1 $in]
+    set yb [widebar m1 2 48 -1 $in]
+    rect metal3 [expr {$in - 0.5}] $yb [expr {$in + 0.5}] $yt
+    dummytie m1 0 -1 -1
+    dummytie m1 49 1 1
+
+    pin g metal3 [expr {$in - 0.5}] -0.5 [expr {$in + 0.5}] 0.5
+    pin d metal4 [expr {$out - 0.4}] 0.0 [expr {$out + 0.4}] 0.8
+    pin s metal4 -1.4 -0.8 1.4 0.0
+    set ring [expr {[stripe m1 0] - 0.57}]
+    pin vss metal1 [expr {$ring - 0.115}] -0.5 [expr {$ring + 0.115}] 0.5
+    frame lna_rf1
+}
+
+# Stage 1, in the core's frame
 proc stage1_side {s} {
     set t [expr {$s < 0 ? "p" : "n"}]
     set flip [expr {$s < 0}]
     set y0 40
-
-    # RF device with a dummy finger at each end
-    device sky130_fd_pr__nfet_01v8 m1$t [expr {$s * 12}] $y0 {w 4 l 0.15 nf 18 viagl 100 viagr 100 viagt 0 viagb 0}
-    set out [expr {$s * 24.2}]
+    set out [expr {$s * 36}]
     set in [expr {$s * 6.2}]
-    set drains {2 4 6 8 10 12 14 16}
-    set sources {0 1 3 5 7 9 11 13 15 17 18}
-    if {$s < 0} {
-        strap m1$t $drains 0.3 1.8 $out
-        strap m1$t $sources -1.8 -0.3 [expr {$s * 19.7}]
-        set yt [gatebar m1$t 1 15 1 "" $in]
-        set yb [gatebar m1$t 2 16 -1 "" $in]
-    } else {
-        strap m1$t $drains 0.3 1.8 "" $out
-        strap m1$t $sources -1.8 -0.3 "" [expr {$s * 19.7}]
-        set yt [gatebar m1$t 1 15 1 $in]
-        set yb [gatebar m1$t 2 16 -1 $in]
-    }
-    dummytie m1$t 0 -1 -1
-    dummytie m1$t 17 1 1
+    set xs [expr {$s * 21.5}]
 
     # guard ring sides down to the ground bar
-    foreach x [list [expr {$s * 12 - 4.89}] [expr {$s * 12 + 4.89}]] {
-        wire metal1 0.23 $x 35.5 $x 38
+    foreach x [list [expr {$s * 8.93}] [expr {$s * 34.07}]] {
+        wire metal1 0.23 $x 35.5 $x 39
     }
 
-    # gate line on metal3 from the pin up to the gate feed
-    via $in $yt 2 3
-    via $in $yb 2 3
-    wire metal3 0.5 $in 0 $in 74
+    # gate line from the pin, 2 um up to the device, then the feed
+    rect metal3 [expr {$in - 1}] 0 [expr {$in + 1}] [expr {$y0 + 3}]
+    wire metal3 0.5 $in [expr {$y0 + 3}] $in 74
 
-    # source line on metal3 from the strap down to the pin
-    set xs [expr {$s * 19.4}]
-    via $xs [expr {$y0 - 1.05}] 2 3
-    wire metal3 1.0 $xs 0 $xs [expr {$y0 - 0.8}]
+    # source line on metal4 from the device down to the pin
+    rect metal4 [expr {$xs - 1.5}] 0 [expr {$xs + 1.5}] [expr {$y0 - 0.4}]
 
-    # gate-source MIM, top plate towards the gate line
-    device sky130_fd_pr__cap_mim_m3_1 c1$t [expr {$s * 14}] 22 {w 9.85 l 9.85} $flip
-    wire metal4 1.0 [expr {$s * 9}] 22 $in 22
+    # gate-source MIM, bottom plate bridged to the source line
+    device sky130_fd_pr__cap_mim_m3_1 c1$t [expr {$s * 14.5}] 22 {w 9.85 l 9.85} $flip
+    wire metal4 1.0 [expr {$s * 10}] 22 $in 22
     via $in 22 3 4
 
-    # drain-source MIM, bottom plate joined to the source line
-    device sky130_fd_pr__cap_mim_m3_1 c12$t [expr {$s * 28.5}] 22 {w 12.1 l 12.1} $flip
-    wire metal3 2.0 $xs 22 [expr {$s * 22}] 22
-    via $out [expr {$y0 + 1.05}] 2 4
-    wire metal4 1.0 $out 24 $out 72
+    # drain-source MIM, bottom plate on the same bridge
+    device sky130_fd_pr__cap_mim_m3_1 c12$t [expr {$s * 30}] 22 {w 12.1 l 12.1} $flip
+    wire metal3 2.0 [expr {$s * 17}] 22 [expr {$s * 25}] 22
+    foreach dy {-0.5 0.5} {via $xs [expr {22 + $dy}] 3 4}
+
+    # drain line on metal5 from the device down to the pin, Cds tapped on the way
+    rect metal5 [expr {$out - 2}] 0 [expr {$out + 2}] [expr {$y0 + 1.2}]
+    via $out [expr {$y0 + 0.4}] 4 5
+    via [expr {$s * 35}] 22 4 5
+    wire metal4 1.5 $out [expr {$y0 + 0.4}] $out 72
 
     # interstage MIM, bottom plate on the drain
-    device sky130_fd_pr__cap_mim_m3_1 c4$t [expr {$s * 46}] 50 {w 15.66 l 15.66} $flip
-    via $out 57 3 4
-    wire metal3 1.0 $out 57 [expr {$s * 40}] 57
+    device sky130_fd_pr__cap_mim_m3_1 c4$t [expr {$s * 49}] 50 {w 15.66 l 15.66} $flip
+    via $out 50 3 4
+    wire metal3 1.0 $out 50 [expr {$s * 42}] 50
+
+    # interstage line on metal5 up and out to the side
+    via [expr {$s * 49}] 50 4 5
+    rect metal5 [expr {$s * 47}] 49.2 [expr {$s * 51}] 92
+    rect metal5 [expr {$s * 47}] 88 [expr {$s * 200}] 92
 
     # shunt to the tank rail, two segments
     segments r1$t $out 74 2 0
     via $out 71.25 1 4
-    set ring [expr {$out - $s * 2.215}]
+    set ring [expr {$out + $s * 2.215}]
     wire metal1 0.3 $ring 35.5 $ring 74
-    via $ring 35.5 1 2
 }
 
 # stage 1: both halves, the replica between them and the ground bar under the row
@@ -222,23 +291,23 @@ proc stage1 {} {
     stage1_side -1
     stage1_side 1
 
-    # replica of the RF finger at the same orientation
-    device sky130_fd_pr__nfet_01v8 m11 0 40 {w 4 l 0.15 nf 2 viagl 100 viagr 100 viagt 0 viagb 0}
-    strap m11 {1} 0.3 1.8
-    strap m11 {0 2} -1.8 -0.3 -1.05 1.05
-    via -1.05 39.05 1 2
-    via 1.05 39.05 1 2
-    set yt [gatebar m11 1 1 1 "" 1.9]
-    set yb [gatebar m11 0 0 -1 "" 1.9]
-    via 1.9 $yt 2 3
-    via 1.9 $yb 2 3
-    wire metal3 0.5 1.9 $yb 1.9 110
-    via 0 41.05 2 3
-    wire metal3 0.5 0 41.05 0 122
-    foreach x {-1.05 1.05} {wire metal1 0.23 $x 35.5 $x 38}
+    # replica: six fingers of the RF device at the same orientation
+    device sky130_fd_pr__nfet_01v8 m11 0 40 {w 1.5 l 0.15 nf 6 viagl 100 viagr 100 viagt 0 viagb 0}
+    strap m11 {1 3 5} 0.15 0.65
+    strap m11 {0 2 4 6} -0.65 -0.15 -2.01 2.01
+    via -2.01 39.6 1 2
+    via 2.01 39.6 1 2
+    set yt [gatebar m11 1 5 1 "" 2.4]
+    set yb [gatebar m11 0 4 -1 "" 2.4]
+    via 2.4 $yt 2 3
+    via 2.4 $yb 2 3
+    wire metal3 0.5 2.4 $yb 2.4 110
+    via 0 40.4 2 3
+    wire metal3 0.5 0 40.4 0 122
+    foreach x {-2.01 2.01} {wire metal1 0.23 $x 35.5 $x 38.2}
 
     # ground bar under the device row
-    wire metal1 1.0 -18 35.5 18 35.5
+    wire metal1 1.0 -38.5 35.5 38.5 35.5
     via -17.5 35.5 1 2
     via 17.5 35.5 1 2
 }
@@ -253,10 +322,10 @@ proc stage1_feed {} {
         via $x 76 1 3
         via $x 119.3 1 3
         set ring [expr {$s * 7.11}]
-        wire metal1 0.3 $ring 42.5 $ring 75
+        wire metal1 0.3 $ring 35.5 $ring 75
     }
-    wire metal3 0.5 1.9 110 1.9 119.3
-    via 1.9 119.3 2 3
+    wire metal3 0.5 2.4 110 2.4 119.3
+    via 2.4 119.3 2 3
     via -6.2 119.3 2 3
     via 6.2 119.3 2 3
     wire metal2 0.5 -6.2 119.3 6.2 119.3
@@ -284,11 +353,11 @@ proc band1 {} {
         # input DC block: bottom plate on the pad side, top plate to the input transformer
         set cx [expr {$s * 90}]
         device sky130_fd_pr__cap_mim_m3_1 cin$t $cx 32 {w 27.3 l 27.3 nx 2 ny 2} $flip
-        wire metal3 1.0 [expr {$s * 105.2}] 0 [expr {$s * 105.2}] 10
+        rect metal3 [expr {$s * 105.2 - 1.5}] 0 [expr {$s * 105.2 + 1.5}] 10
         set xin [lindex [bridges $cx 27.3 $flip] 0]
-        wire metal4 1.0 $xin 0.5 $xin 4
+        rect metal4 [expr {$xin - 1}] 0 [expr {$xin + 1}] 2.4
         foreach x [bridges $cx 27.3 $flip] {wire metal4 0.52 $x 1.8 $x 3.6}
-        wire metal4 0.6 [expr {$cx - 17}] 1.8 [expr {$cx + 17}] 1.8
+        wire metal4 1.2 [expr {$cx - 17}] 1.8 [expr {$cx + 17}] 1.8
         join_plates $cx 32 57.8
 
         # tank rail decoupling, bottom plate on ground
@@ -303,20 +372,10 @@ proc band1 {} {
         }
 
         # shunt to the rail bus
-        via [expr {$s * 24.2}] 76.75 1 3
-        wire metal3 0.5 [expr {$s * 24.2}] 76.75 [expr {$s * 30}] 76.75
-        wire metal3 0.5 [expr {$s * 30}] 76.75 [expr {$s * 30}] 112
-        via [expr {$s * 30}] 112 3 5
-
-        # tank and interstage exits, on metal5 over the decoupling
-        wire metal4 1.0 [expr {$s * 24.2}] 72 [expr {$s * 24.2}] 100
-        wire metal4 1.0 [expr {$s * 24.2}] 100 [expr {$s * 128}] 100
-        via [expr {$s * 128}] 100 4 5
-        wire metal5 1.6 [expr {$s * 128}] 100 [expr {$s * 199.2}] 100
-        wire metal4 1.0 [expr {$s * 45.2}] 55 [expr {$s * 45.2}] 90
-        wire metal4 1.0 [expr {$s * 45.2}] 90 [expr {$s * 128}] 90
-        via [expr {$s * 128}] 90 4 5
-        wire metal5 1.6 [expr {$s * 128}] 90 [expr {$s * 199.2}] 90
+        via [expr {$s * 36}] 76.75 1 3
+        wire metal3 0.5 [expr {$s * 36}] 76.75 [expr {$s * 43}] 76.75
+        wire metal3 0.5 [expr {$s * 43}] 76.75 [expr {$s * 43}] 112
+        via [expr {$s * 43}] 112 3 5
     }
     wire metal5 3.0 -198.5 112 198.5 112
 }
@@ -348,27 +407,9 @@ proc stage2_side {s} {
     set flip [expr {$s < 0}]
     set y0 55
 
-    # place the RF device, dummy fingers at both ends
-    set m m2$t
-    device sky130_fd_pr__nfet_01v8 $m [expr {$s * 10}] $y0 {w 2 l 0.15 nf 8 viagl 100 viagr 100 viagt 0 viagb 0}
     set gate [expr {$s * 6.5}]
     set source [expr {$s * 13.5}]
     set drain [expr {$s * 21.5}]
-    set drains {2 4 6}
-    set sources {0 1 3 5 7 8}
-    if {$s < 0} {
-        strap $m $drains 0.05 0.55 [expr {$s * 15.5}]
-        strap $m $sources -0.75 -0.15 [expr {$s * 14.0}]
-        set yt [gatebar $m 1 5 1 "" $gate]
-        set yb [gatebar $m 2 6 -1 "" $gate]
-    } else {
-        strap $m $drains 0.05 0.55 "" [expr {$s * 15.5}]
-        strap $m $sources -0.75 -0.15 "" [expr {$s * 14.0}]
-        set yt [gatebar $m 1 5 1 $gate]
-        set yb [gatebar $m 2 6 -1 $gate]
-    }
-    dummytie $m 0 -1 -1
-    dummytie $m 7 1 1
 
     # tie the guard ring to the ground bar
     foreach x [list [expr {$s * 10 - 2.49}] [expr {$s * 10 + 2.49}]] {
@@ -376,9 +417,7 @@ proc stage2_side {s} {
     }
 
     # run the gate line down on metal3
-    via $gate $yt 2 3
-    via $gate $yb 2 3
-    wire metal3 0.5 $gate 2.85 $gate $yt
+    wire metal3 2.0 $gate 2.85 $gate [expr {$y0 - 1.32}]
 
     # place the gate resistor, bias2 on top, gate below
     set r r2[expr {$s < 0 ? 3 : 4}]
@@ -393,19 +432,7 @@ proc stage2_side {s} {
     }
 
     # run the source line down on metal3
-    rect metal2 [expr {$source - 0.5}] [expr {$y0 - 1.14}] [expr {$source + 0.5}] [expr {$y0 - 0.15}]
-    foreach x [list [expr {$s * 13.2}] [expr {$s * 13.8}]] {
-        foreach y [list [expr {$y0 - 0.95}] [expr {$y0 - 0.45}]] {via $x $y 2 3}
-    }
     wire metal3 1.0 $source 39.25 $source [expr {$y0 - 0.45}]
-
-    # lift the drain to metal4
-    # Keep these cuts 1.34 um off the MIM, whose capm rule counts the drain's metal3 as unrelated.
-    rect metal2 [expr {$s * 14.5}] [expr {$y0 + 0.05}] [expr {$s * 15.5}] [expr {$y0 + 1.0}]
-    foreach x [list [expr {$s * 14.75}] [expr {$s * 15.25}]] {
-        foreach y [list [expr {$y0 + 0.3}] [expr {$y0 + 0.8}]] {via $x $y 2 4}
-    }
-    wire metal4 1.0 [expr {$s * 14.75}] [expr {$y0 + 0.3}] [expr {$s * 17.2}] [expr {$y0 + 0.3}]
 
     # place the drain-source MIM, top plate inwards
     set xc [expr {$s * 22.5}]
@@ -427,7 +454,7 @@ proc stage2_side {s} {
     via $source 39.25 3 5
 
     # run the drain line up on metal4
-    rect metal4 [expr {$drain - 0.75}] 61 [expr {$drain + 0.75}] 109
+    rect metal4 [expr {$drain - $s * 0.75}] 61 [expr {$drain + $s * 2.25}] 109
 
     # place the shunt units, drain below, rail above
     set xs [expr {$s * 36}]
@@ -446,15 +473,49 @@ proc stage2_side {s} {
     rect metal4 [expr {$s * 9.25}] 96 [expr {$s * 10.75}] 109
 
     # bring the exits to the frame
-    stub d2$t metal4 [expr {$drain - 0.75}] 109 [expr {$drain + 0.75}] 110
+    stub d2$t metal4 [expr {$drain - $s * 0.75}] 109 [expr {$drain + $s * 2.25}] 110
     stub out$t metal4 [expr {$s * 9.25}] 109 [expr {$s * 10.75}] 110
     set edge [expr {$s * 75}]
     set inner [expr {$s * 73}]
-    rect metal5 $gate 1.85 $inner 3.85
-    rect metal5 $source 38.25 $inner 40.25
-    stub g2$t metal5 $inner 1.85 $edge 3.85
-    stub s2$t metal5 $inner 38.25 $edge 40.25
+    rect metal5 $gate -1.15 $inner 6.85
+    rect metal5 $source 35.25 $inner 43.25
+    stub g2$t metal5 $inner -1.15 $edge 6.85
+    stub s2$t metal5 $inner 35.25 $edge 43.25
     stub rail metal5 $inner 71.75 $edge 73.75
+}
+
+# Stage-2 device: 6 fingers of 2 um between a grounded dummy finger at each end
+proc rf2_cell {} {
+    load lna_rf2 -silent
+    set gate -3.5
+    device sky130_fd_pr__nfet_01v8 m2 0 0 {w 2 l 0.15 nf 8 viagl 100 viagr 100 viagt 0 viagb 0}
+    strap m2 {2 4 6} 0.05 0.55 "" 5.5
+    strap m2 {0 1 3 5 7 8} -0.75 -0.15 "" 4.0
+    set yt [gatebar m2 1 5 1 $gate]
+    set yb [gatebar m2 2 6 -1 $gate]
+    dummytie m2 0 -1 -1
+    dummytie m2 7 1 1
+
+    # gate joiner, source and drain exits
+    via $gate $yt 2 3
+    via $gate $yb 2 3
+    wire metal3 0.5 $gate $yb $gate $yt
+    rect metal2 3.0 -1.14 4.0 -0.15
+    foreach x {3.2 3.8} {
+        foreach y {-0.95 -0.45} {via $x $y 2 3}
+    }
+    # Keep these cuts 1.34 um off the MIM, whose capm rule counts the drain's metal3 as unrelated.
+    rect metal2 4.5 0.05 5.5 1.0
+    foreach x {4.75 5.25} {
+        foreach y {0.3 0.8} {via $x $y 2 4}
+    }
+    wire metal4 1.0 4.75 0.3 7.2 0.3
+
+    pin g metal3 [expr {$gate - 0.25}] [expr {$yb - 0.1}] [expr {$gate + 0.25}] $yt
+    pin d metal4 6.2 -0.2 7.2 0.8
+    pin s metal3 3.0 -1.2 4.0 -0.2
+    pin vss metal1 -2.605 -0.5 -2.375 0.5
+    frame lna_rf2
 }
 
 # draw stage 2 with its replica, ground bar and exits
@@ -514,8 +575,8 @@ proc band2 {} {
         wire metal3 2.0 [expr {$s * 186}] 52.2 [expr {$s * 197}] 52.2
 
         # gate, source and rail out to the edge over the decoupling
-        wire metal5 2.0 [expr {$s * 74}] 2.85 [expr {$s * 199}] 2.85
-        wire metal5 2.0 [expr {$s * 74}] 39.25 [expr {$s * 199}] 39.25
+        rect metal5 [expr {$s * 74}] -1.15 [expr {$s * 200}] 6.85
+        rect metal5 [expr {$s * 74}] 35.25 [expr {$s * 200}] 43.25
         wire metal5 2.0 [expr {$s * 74}] 72.75 [expr {$s * 192}] 72.75
         via [expr {$s * 192}] 72.75 4 5
     }
@@ -1118,15 +1179,15 @@ proc pins {} {
         set edge [expr {$s * 200}]
         set inner [expr {$s * 199}]
         set xin [lindex [bridges [expr {$s * 90}] 27.3 [expr {$s < 0}]] 0]
-        pin in$t metal3 [expr {$s * 105.2 - 0.5}] 0 [expr {$s * 105.2 + 0.5}] 1
-        pin in1$t metal4 [expr {$xin - 0.5}] 0 [expr {$xin + 0.5}] 1
-        pin g1$t metal3 [expr {$s * 6.2 - 0.25}] 0 [expr {$s * 6.2 + 0.25}] 1
-        pin s1$t metal3 [expr {$s * 19.4 - 0.5}] 0 [expr {$s * 19.4 + 0.5}] 1
-        pin d1$t metal5 $inner 99.2 $edge 100.8
-        pin in2$t metal5 $inner 89.2 $edge 90.8
-        pin g2$t metal5 $inner 251.85 $edge 253.85
-        pin s2$t metal5 $inner 288.25 $edge 290.25
-        pin d2$t metal4 [expr {$s * 21.5 - 0.75}] 359 [expr {$s * 21.5 + 0.75}] 360
+        pin in$t metal3 [expr {$s * 105.2 - 1.5}] 0 [expr {$s * 105.2 + 1.5}] 1
+        pin in1$t metal4 [expr {$xin - 1.0}] 0 [expr {$xin + 1.0}] 1
+        pin g1$t metal3 [expr {$s * 6.2 - 1.0}] 0 [expr {$s * 6.2 + 1.0}] 1
+        pin s1$t metal4 [expr {$s * 21.5 - 1.5}] 0 [expr {$s * 21.5 + 1.5}] 1
+        pin d1$t metal5 [expr {$s * 36 - 2.0}] 0 [expr {$s * 36 + 2.0}] 1
+        pin in2$t metal5 $inner 88 $edge 92
+        pin g2$t metal5 $inner 248.85 $edge 256.85
+        pin s2$t metal5 $inner 285.25 $edge 293.25
+        pin d2$t metal4 [expr {$s * 20.75}] 359 [expr {$s * 23.75}] 360
         pin out$t metal4 [expr {$s * 10 - 0.75}] 359 [expr {$s * 10 + 0.75}] 360
         pin rail metal5 $inner 110.5 $edge 113.5
         pin vss metal3 $inner 2.5 $edge 357.5
@@ -1140,7 +1201,12 @@ proc pins {} {
 drc off
 units microns
 set devs {}
-load lna_core -silent
+set frames {}
+rf1_cell
+rf2_cell
+
+# Everything but the RF devices, which the level above joins through their gate resistances
+load lna_body -silent
 stage1
 stage1_feed
 band1
@@ -1157,10 +1223,24 @@ foreach s {-1 1} {
     via [expr {$s * 192}] 112 4 5
 }
 pins
+frame lna_body
 
-# Write the GDS before any DRC run, since Magic's DRC style drops the resistor implant from later output.
-select top cell
+# The core: the body and the four RF devices, mirrored about the axis
+load lna_core -silent
+place lna_body body 0 0
+place lna_rf1 rf1p -21.5 40 1
+place lna_rf1 rf1n 21.5 40
+place lna_rf2 rf2p -10 305 1
+place lna_rf2 rf2n 10 305
+pins
+
+# Write the cell that LAYOUT_CELL names, once and before any DRC run: Magic drops the resistor
+# implant from a cell's later output, after a DRC run or a second write.
+set cell lna_core
+if {[info exists env(LAYOUT_CELL)]} {set cell $env(LAYOUT_CELL)}
 file mkdir build/layout
-gds write build/layout/lna_core.gds
-puts "lna_core: wrote build/layout/lna_core.gds"
+load $cell
+select top cell
+gds write build/layout/$cell.gds
+puts "$cell: wrote build/layout/$cell.gds"
 quit -noprompt

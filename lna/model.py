@@ -699,14 +699,16 @@ def transistor_gain_db(folder, frequency=FREQUENCY):
 # Simulation of the blocks
 
 def prepare(folder):
-    """Copy the decks and their includes into the run folder; the core comes from cells.spice."""
+    """Copy the decks and their includes into the run folder; the drawn cells come from cells.spice."""
     folder = Path(folder)
     for name in ("header.spice", "cells.spice"):
         if not (folder / name).exists():
             raise FileNotFoundError(f"{folder / name} is missing")
     text = (ROOT / "spice" / "lna.spice").read_text()
     coils = (ROOT / "spice" / "lna_coils.spice").read_text()
-    text = text.replace(".include lna_core.spice", "* the core comes from cells.spice")
+    lines = (ROOT / "spice" / "lna_parasitics.spice").read_text()
+    text = text.replace(".include lna_body.spice", "* the body and the devices come from cells.spice")
+    text = text.replace(".include lna_parasitics.spice", lines)
     text = text.replace(".include lna_coils.spice", coils)
     (folder / "lna.spice").write_text(text)
     for name in ("supply.spice", "probed.spice", *DECKS):

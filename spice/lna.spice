@@ -1,19 +1,34 @@
 * 2.45 GHz transformer-feedback LNA
 
-.include lna_core.spice
+.include lna_body.spice
+.include lna_parasitics.spice
 .include lna_coils.spice
+
+* The drawn core as the testbenches see it: the body, the four RF devices and, between them and the
+* windings, the gate resistances and RF lines. Its pins are the windings' ends of the lines.
+.subckt lna_die inp inn in1p in1n g1p g1n s1p s1n d1p d1n in2p in2n g2p g2n s2p s2n d2p d2n outp outn en vdd rail vss
+xcore inp_b inn_b in1p_b in1n_b g1p_b g1n_b s1p_b s1n_b d1p_b d1n_b in2p_b in2n_b g2p_b g2n_b s2p_b s2n_b d2p_b d2n_b
++ outp outn en vdd rail vss lna_body
+xrf1p g1p_m d1p_m s1p_m vss lna_rf1
+xrf1n g1n_m d1n_m s1n_m vss lna_rf1
+xrf2p g2p_m d2p_b s2p_m vss lna_rf2
+xrf2n g2n_m d2n_b s2n_m vss lna_rf2
+xlines inp inn in1p in1n g1p g1n s1p s1n d1p d1n in2p in2n g2p g2n s2p s2n d2p d2n
++ inp_b inn_b in1p_b in1n_b g1p_b g1n_b s1p_b s1n_b d1p_b d1n_b in2p_b in2n_b g2p_b g2n_b s2p_b s2n_b d2p_b d2n_b
++ g1p_m g1n_m s1p_m s1n_m d1p_m d1n_m g2p_m g2n_m s2p_m s2n_m lna_parasitics
+.ends lna_die
 
 * The windings are instance parameters, so that a testbench can move a turn ratio; the defaults
 * hold each stage at its Z12 null on the extracted core, n = 16.5 for stage 1 and n = 4.1 for stage 2.
 .subckt lna inp inn outp outn en vdd vss lg1=11.572n ls1=0.042505n lg2=2.8556n ls2=0.16988n
-xcore inp inn in1p in1n g1p g1n s1p s1n d1p d1n in2p in2n g2p g2n s2p s2n d2p d2n outp outn en vdd rail vss lna_core
+xdie inp inn in1p in1n g1p g1n s1p s1n d1p d1n in2p in2n g2p g2n s2p s2n d2p d2n outp outn en vdd rail vss lna_die
 xwindings in1p in1n g1p g1n s1p s1n d1p d1n in2p in2n g2p g2n s2p s2n d2p d2n rail vss lna_windings
 + lg1={lg1} ls1={ls1} lg2={lg2} ls2={ls2}
 .ends lna
 
 * Everything around the core that is not drawn: the transformers, the tanks and the wiring of the
-* pins that meet a coil. A testbench that must reach the core's inner nets places the core and this
-* ring itself, since the extracted core's nets are named only at the top level.
+* pins that meet a coil. A testbench that must reach the body's inner nets places the body, the
+* devices, the lines and this ring itself, since extracted nets are named only at the top level.
 .subckt lna_windings in1p in1n g1p g1n s1p s1n d1p d1n in2p in2n g2p g2n s2p s2n d2p d2n rail vss
 + lg1=11.572n ls1=0.042505n lg2=2.8556n ls2=0.16988n
 .param lt1 = 7.05n lt2 = 7.6n
