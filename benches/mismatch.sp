@@ -8,11 +8,11 @@ vsrc_p src_p 0 dc 0 ac 0.5
 vsrc_n src_n 0 dc 0 ac -0.5
 rsrc_p src_p inp 50
 rsrc_n src_n inn 50
-xlna inp inn outp outn en vdd 0 lna
-cmixer_p outp 0 30f
-cmixer_n outn 0 30f
-rmixer_p outp 0 100
-rmixer_n outn 0 100
+xlna inp inn outp outn en vdd lvss lna
+cmixer_p outp lvss 30f
+cmixer_n outn lvss 30f
+rmixer_p outp lvss 100
+rmixer_n outn lvss 100
 
 .control
 * fail on a missing operating point rather than take the transient fallback

@@ -8,12 +8,12 @@ vin src_p src_n dc 0 ac 1
 rsrc_p src_p inp 50
 rsrc_n src_n inn 50
 rfloat src_n 0 1e12 noisy=0
-xlna inp inn outp outn en vdd 0 lna
-cmixer_p outp 0 30f
-cmixer_n outn 0 30f
+xlna inp inn outp outn en vdd lvss lna
+cmixer_p outp lvss 30f
+cmixer_n outn lvss 30f
 * noiseless, because the mixer's noise figure already counts its own input resistance
-rmixer_p outp 0 100 noisy=0
-rmixer_n outn 0 100 noisy=0
+rmixer_p outp lvss 100 noisy=0
+rmixer_n outn lvss 100 noisy=0
 
 .control
 * fail on a missing operating point rather than take the transient fallback

@@ -5,13 +5,13 @@
 .include supply.spice
 
 * four ports: 50 ohm inputs, 100 ohm outputs with the mixer's 30 fF
-xlna inp inn outp outn en vdd 0 lna
-cmixer_p outp 0 30f
-cmixer_n outn 0 30f
+xlna inp inn outp outn en vdd lvss lna
+cmixer_p outp lvss 30f
+cmixer_n outn lvss 30f
 v1 inp 0 dc 0 ac 1 portnum 1 z0 50
 v2 inn 0 dc 0 ac 1 portnum 2 z0 50
-v3 outp 0 dc 0 ac 1 portnum 3 z0 100
-v4 outn 0 dc 0 ac 1 portnum 4 z0 100
+v3 outp lvss dc 0 ac 1 portnum 3 z0 100
+v4 outn lvss dc 0 ac 1 portnum 4 z0 100
 
 .control
 * fail on a missing operating point rather than take the transient fallback

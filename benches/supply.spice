@@ -1,4 +1,4 @@
-* Supply and enable of the LNA
+* Supply, ground and enable of the LNA
 
 * bond wire and package from the supply; enable from a 1 kohm driver
 vsup supply 0 {vdd}
@@ -6,3 +6,10 @@ rsup supply bond 0.1
 lsup bond vdd 1n
 ven enable 0 {vdd}
 ren enable en 1k
+
+* Return the LNA's vss to the board through two 1 nH bonds in parallel. The mixer's loads and the
+* output ports return to lvss, after the bond, as they do on the die; the sources, the supply and
+* the enable driver return to the board (node 0).
+.param ground_bond = 0.5n
+lgnd lvss gnd_bond {ground_bond}
+rgnd gnd_bond 0 0.1
