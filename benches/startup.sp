@@ -10,12 +10,15 @@
 .param ton3 = 8u
 .param tedge = 2n
 
+* Each copy returns vss and vss1 to node 0. The ground bonds would drop about 1 mV at DC, and the
+* monitor copies below read the core's nets against node 0.
+
 * sequence 1: slow vdd ramp, enable tied to vdd
 vsup1 supply1 0 pwl(0 0 {tramp} {vdd})
 rsup1 supply1 bond1 0.1
 lsup1 bond1 vdd1 1n
 ren1 vdd1 en1 1k
-xlna1 inp1 inn1 outp1 outn1 en1 vdd1 0 lna
+xlna1 inp1 inn1 outp1 outn1 en1 vdd1 0 0 lna
 
 * sequence 2: vdd up first, enable rises later
 vsup2 supply2 0 pwl(0 0 {tfast} {vdd})
@@ -23,7 +26,7 @@ rsup2 supply2 bond2 0.1
 lsup2 bond2 vdd2 1n
 ven2 enable2 0 pwl(0 0 {ten2} 0 {ten2 + tedge} {vdd})
 ren2 enable2 en2 1k
-xlna2 inp2 inn2 outp2 outn2 en2 vdd2 0 lna
+xlna2 inp2 inn2 outp2 outn2 en2 vdd2 0 0 lna
 
 * sequence 3: on from the operating point, enable low and high again
 vsup3 supply3 0 {vdd}
@@ -34,7 +37,7 @@ ren3 enable3 en3 1k
 * The third copy is the core and its windings placed here, not the lna subcircuit, so that its
 * inner nets keep one name whether the core is the schematic or the extracted layout.
 xcore3 inp3 inn3 in1p3 in1n3 g1p3 g1n3 s1p3 s1n3 d1p3 d1n3 in2p3 in2n3 g2p3 g2n3 s2p3 s2n3 d2p3 d2n3 outp3 outn3 en3 vdd3 rail3 0 lna_core
-xwindings3 in1p3 in1n3 g1p3 g1n3 s1p3 s1n3 d1p3 d1n3 in2p3 in2n3 g2p3 g2n3 s2p3 s2n3 d2p3 d2n3 rail3 0 lna_windings
+xwindings3 in1p3 in1n3 g1p3 g1n3 s1p3 s1n3 d1p3 d1n3 in2p3 in2n3 g2p3 g2n3 s2p3 s2n3 d2p3 d2n3 rail3 0 0 lna_windings
 
 * inputs from 50 ohm, outputs into the mixer's 100 ohm to vss
 rin1p inp1 0 50

@@ -5,23 +5,24 @@
 .param tramp = 2u
 
 * one copy at each end of the supply range and one at its middle, each ramped from zero
+* vss and vss1 return to node 0, since the ground bonds would drop about 1 mV at DC
 vsup1 supply1 0 pwl(0 0 {tramp} 1.62)
 rsup1 supply1 bond1 0.1
 lsup1 bond1 vdd1 1n
 ren1 vdd1 en1 1k
-xlna1 inp1 inn1 outp1 outn1 en1 vdd1 0 lna
+xlna1 inp1 inn1 outp1 outn1 en1 vdd1 0 0 lna
 
 vsup2 supply2 0 pwl(0 0 {tramp} 1.8)
 rsup2 supply2 bond2 0.1
 lsup2 bond2 vdd2 1n
 ren2 vdd2 en2 1k
-xlna2 inp2 inn2 outp2 outn2 en2 vdd2 0 lna
+xlna2 inp2 inn2 outp2 outn2 en2 vdd2 0 0 lna
 
 vsup3 supply3 0 pwl(0 0 {tramp} 1.98)
 rsup3 supply3 bond3 0.1
 lsup3 bond3 vdd3 1n
 ren3 vdd3 en3 1k
-xlna3 inp3 inn3 outp3 outn3 en3 vdd3 0 lna
+xlna3 inp3 inn3 outp3 outn3 en3 vdd3 0 0 lna
 
 * inputs from 50 ohm, outputs into the mixer's 100 ohm to vss
 rin1p inp1 0 50

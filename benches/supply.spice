@@ -7,9 +7,11 @@ lsup bond vdd 1n
 ven enable 0 {vdd}
 ren enable en 1k
 
-* Return the LNA's vss to the board through two 1 nH bonds in parallel. The mixer's loads and the
-* output ports return to lvss, after the bond, as they do on the die; the sources, the supply and
-* the enable driver return to the board (node 0).
+* Return the LNA's vss and vss1 to the board, each through two 1 nH bonds in parallel. The mixer's
+* loads and the output ports return to lvss, after the bond, as they do on the die; the sources, the
+* supply and the enable driver return to the board (node 0).
 .param ground_bond = 0.5n
 lgnd lvss gnd_bond {ground_bond}
 rgnd gnd_bond 0 0.1
+lgnd1 lvss1 gnd_bond1 {ground_bond}
+rgnd1 gnd_bond1 0 0.1

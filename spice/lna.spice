@@ -5,23 +5,26 @@
 
 * The windings are instance parameters, so that a testbench can move a turn ratio; the defaults
 * hold each stage at its Z12 null on the extracted core, n = 16.5 for stage 1 and n = 4.1 for stage 2.
-.subckt lna inp inn outp outn en vdd vss lg1=11.572n ls1=0.042505n lg2=2.8556n ls2=0.16988n
+* Stage 1's source windings return to a pin of their own, vss1, bonded to the board apart from vss.
+* Sharing vss's bond puts the common-mode current of stage 2 and both tanks under stage 1's sources,
+* a loop that oscillates in common mode near 0.9 GHz once the bond passes about 0.3 nH.
+.subckt lna inp inn outp outn en vdd vss vss1 lg1=11.572n ls1=0.042505n lg2=2.8556n ls2=0.16988n
 xcore inp inn in1p in1n g1p g1n s1p s1n d1p d1n in2p in2n g2p g2n s2p s2n d2p d2n outp outn en vdd rail vss lna_core
-xwindings in1p in1n g1p g1n s1p s1n d1p d1n in2p in2n g2p g2n s2p s2n d2p d2n rail vss lna_windings
+xwindings in1p in1n g1p g1n s1p s1n d1p d1n in2p in2n g2p g2n s2p s2n d2p d2n rail vss vss1 lna_windings
 + lg1={lg1} ls1={ls1} lg2={lg2} ls2={ls2}
 .ends lna
 
 * Everything around the core that is not drawn: the transformers, the tanks and the wiring of the
 * pins that meet a coil. A testbench that must reach the core's inner nets places the core and this
 * ring itself, since the extracted core's nets are named only at the top level.
-.subckt lna_windings in1p in1n g1p g1n s1p s1n d1p d1n in2p in2n g2p g2n s2p s2n d2p d2n rail vss
+.subckt lna_windings in1p in1n g1p g1n s1p s1n d1p d1n in2p in2n g2p g2n s2p s2n d2p d2n rail vss vss1
 + lg1=11.572n ls1=0.042505n lg2=2.8556n ls2=0.16988n
 .param lt1 = 7.05n lt2 = 7.6n
 .param k = 0.7
 
 * stage 1 transformers and tanks
-xt1p in1p g1p s1p vss lna_transformer lg={lg1} ls={ls1} k={k}
-xt1n in1n g1n s1n vss lna_transformer lg={lg1} ls={ls1} k={k}
+xt1p in1p g1p s1p vss1 lna_transformer lg={lg1} ls={ls1} k={k}
+xt1n in1n g1n s1n vss1 lna_transformer lg={lg1} ls={ls1} k={k}
 xl1p d1p rail lna_coil l={lt1}
 xl1n d1n rail lna_coil l={lt1}
 
