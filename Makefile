@@ -8,7 +8,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all setup netlist layout layout-png sim test signoff turn-ratio sensitivity crossings datasheet clean $(addprefix sim-,$(BENCHES))
+.PHONY: all setup netlist layout layout-png sim test signoff turn-ratio sensitivity crossings ground datasheet clean $(addprefix sim-,$(BENCHES))
 
 all: sim
 
@@ -68,6 +68,10 @@ sensitivity: setup netlist layout
 # The corner crossings outside the sign-off corners, run once
 crossings: setup netlist layout
 	$(PYTHON) tools/corners.py crossings
+
+# Largest ground inductance that keeps the common mode stable, at tt and ff_cold on the extracted core
+ground: setup netlist layout
+	$(PYTHON) tools/ground.py
 
 # Whole sign-off
 signoff: setup netlist layout
