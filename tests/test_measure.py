@@ -146,6 +146,29 @@ def test_network_from_wrdata_per_port_z0():
     np.testing.assert_allclose(network.z0[0], [50, 100])
 
 
+def test_network_from_wrdata_floating_port_return():
+    network = measure.network_from_wrdata(CASES / "floating_port_sp.txt", [50, 100])
+
+    # Solve the case's network by nodal analysis, nodes in, out, lvss and gnd_bond
+    for frequency, simulated in zip(network.f, network.s):
+        omega = 2 * np.pi * frequency
+        y = np.zeros((4, 4), dtype=complex)
+        for first, second, admittance in ((0, 1, 1 / 30), (1, 2, 1 / 200), (1, None, 1j * omega * 1e-12),
+                                          (0, 2, 1j * omega * 0.5e-12), (2, 3, 1 / (1j * omega * 0.5e-9)),
+                                          (3, None, 1 / 0.1)):
+            y[first, first] += admittance
+            if second is not None:
+                y[second, second] += admittance
+                y[first, second] -= admittance
+                y[second, first] -= admittance
+
+        # Take port 2 between out and lvss, not out and ground
+        ports = np.array([[1, 0], [0, 1], [0, -1], [0, 0]])
+        z = ports.T @ np.linalg.inv(y) @ ports
+        expected = measure.power_wave_s(z, [50, 100])
+        np.testing.assert_allclose(simulated, expected, atol=1e-6)
+
+
 def test_network_from_wrdata_missing_parameter():
     path = CASES / "wrdata_missing_s22.txt"
     with pytest.raises(ValueError, match=naming(path) + ".*s_2_2"):
