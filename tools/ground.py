@@ -34,7 +34,7 @@ def corner_settings(config, names):
 
 
 def whole_lna_body(body):
-    """The stability deck cut after the whole LNA's S-parameters, with the bond made a parameter."""
+    """The stability deck cut after the whole LNA's S-parameters."""
     cut = re.search(r"(?m)^wrdata stability\.txt .*$", body)
     if cut is None:
         raise ValueError("stability deck: no wrdata of stability.txt")

@@ -10,7 +10,7 @@ voltage-voltage transformer feedback sets the input match and keeps |Z12/Z21| of
 ```
             Lg1:Ls1 (k = 0.7, n = 16.5) tank 1 to rail    Lg2:Ls2 (k = 0.7, n = 4.1)   tank 2 to rail
  inp,inn ─┤C_in├─ Lg1 ─┬─ M1 gate   M1 drain ─┤C_mid├─ Lg2 ─┬─ M2 gate   M2 drain ─┤C_out├─ outp,outn
-                       │  M1 source ─ Ls1 ─ vss              │  M2 source ─ Ls2 ─ vss     mixer 100 Ω ‖ 30 fF
+                       │  M1 source ─ Ls1 ─ vss1             │  M2 source ─ Ls2 ─ vss     mixer 100 Ω ‖ 30 fF
                        │  Cds1 drain to source               │  Cds2 + R drain to source
                   20 kΩ res_high_po                    20 kΩ res_high_po
                        │                                     │
@@ -32,7 +32,8 @@ replica's drain is held too, so that the replicas set the RF currents at the RF 
 | outp, outn | out | RF output into the mixer (100 Ω ‖ 30 fF per side), DC-blocked on chip |
 | en | in | 1.8 V CMOS enable, high for on; low turns the reference and mirrors off and pulls every RF gate to vss |
 | vdd | supply | 1.62 to 1.98 V |
-| vss | ground | |
+| vss | ground | return of the core, stage 2's source windings and the mixer's loads |
+| vss1 | ground | return of stage 1's source windings alone, bonded to the board apart from vss |
 
 ## Results
 
@@ -66,7 +67,8 @@ ss_cold, ss_hot, ff_cold) that is furthest toward the limit.
 | Stage current from 1.62 to 1.98 V (supply) | ±5 % at tt | 0.15 % | tt only | met |
 | Design turn ratio at the null, each stage (null) | neighbours at least 0 dB above | +0.060 and +0.009 dB | tt only | met |
 | Rollett K and mu, differential, 0.1 to 10 GHz (stability) | 1 or higher | 156 and 1.0001 | 138 and 1.0001 at ff_cold; each stage 1.13 and 1.00004 | met |
-| Rollett K and mu, common mode (stability) | 1 or higher | 4.85 and 1.0006 | 4.45 and 1.0005 at ff_cold; each stage 1.09 and 1.00004 | met |
+| Rollett K and mu, common mode, both ground pins through 0.5 nH (stability) | 1 or higher | 5.37 and 1.0006 | 3.83 and 1.0005 at ff_cold; each stage 1.29 and 1.00003 | met |
+| Largest ground inductance with the common mode stable (make ground) | 0.75 nH or more (target) | 2.94 nH | tt sets it; ff_cold stable to 4 nH, the grid's end | met |
 | Gain and phase imbalance, 30 mismatch samples (mismatch) | 0.5 dB and 5° | 0.16 dB and 0.28° | tt only | met |
 
 The drawn core's own configuration, `signoff run signoff/lna_core.toml`, passes DRC in the kit's
@@ -79,6 +81,13 @@ every network sits at 0.1 GHz (1.00004 to 1.0007), where the DC-blocking MIMs le
 lossless, so |S11| and |S22| come close to 1 and mu approaches 1 from above. From 1 to 10 GHz the
 least mu is 1.015 for the whole LNA and 1.002 for the stages (the stability bench prints both, with
 the frequency of each minimum).
+
+Both ground pins reach the board through two 1 nH bonds each (0.5 nH and 0.1 Ω in every bench of the
+whole LNA), and the mixer's loads return to vss after its bond. The common-mode row and the ground
+inductance row come from `signoff sim signoff/lna.toml stability` at the four corners and from `make
+ground`, both on the extracted core at commit daa6083. Stage 1's source windings have their own pin,
+vss1, because with one shared bond the common mode oscillated near 0.9 GHz. The ground return note
+gives the fixture, the cure and the sweep.
 
 Against the schematic, the extracted core loses about 0.3 dB of S21 and 2.5 dB of S11 at tt after the
 retuning that the extraction needed (the extraction-detuning note), and the stage-2 null is shallow:
@@ -111,10 +120,12 @@ call `signoff sim signoff/lna.toml BENCH --corner ss_hot` with `.venv/bin` on yo
 `doc/layout.png` from it. `signoff extract signoff/lna_core.toml lna_core` runs LVS in seconds and
 writes the extracted netlist to `build/extracted/lna_core.spice`.
 
-Three longer runs are make targets whose results are recorded in doc/: `make turn-ratio` sweeps the
+Four longer runs are make targets whose results are recorded in doc/: `make turn-ratio` sweeps the
 turn ratio of each stage on transistors, on the schematic and on the extracted core, `make
-sensitivity` moves one corner quantity at a time from tt, and `make crossings` runs the sparam, noise
-and startup benches at the corner crossings that the sign-off corners leave out.
+sensitivity` moves one corner quantity at a time from tt, `make crossings` runs the sparam, noise
+and startup benches at the corner crossings that the sign-off corners leave out, and `make ground`
+scales both ground bonds together at tt and ff_cold to find the largest inductance that keeps the
+common mode stable.
 
 ## Sign-off
 
@@ -142,5 +153,5 @@ by side). That run gave the same table as the one quoted under Results.
 | `benches/` | one ngspice deck for each bench, and the shared supply and probe fixtures |
 | `lna/` | `lna.measure` (S-parameters, power waves, K, mu, NF, imbalance), `lna.post`, which turns each bench's output into its figures, `lna.null`, the figures of the null bench, and `lna.model`, the model and its bench |
 | `tests/` | pytest tests, with their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
-| `tools/` | the turn-ratio sweep (`make turn-ratio`), the sensitivity and crossing runs (`make sensitivity`, `make crossings`) the layout picture (`make layout-png`) and the datasheet plots (`make datasheet`) |
+| `tools/` | the turn-ratio sweep (`make turn-ratio`), the sensitivity and crossing runs (`make sensitivity`, `make crossings`), the ground-inductance sweep (`make ground`), the layout picture (`make layout-png`) and the datasheet plots (`make datasheet`) |
 | `doc/` | the datasheet with its plots, the design review, the layout note and picture, the turn-ratio record, the corner budget and a note for each design failure |

@@ -16,9 +16,17 @@ The transformers, tanks and chokes sit outside the drawn core (400 × 360 µm) a
 | outp, outn | out | RF output into the mixer (100 Ω ‖ 30 fF per side), DC-blocked on chip |
 | en | in | enable, high for on |
 | vdd, vss | supply | 1.62 to 1.98 V, ground |
+| vss1 | ground | return of stage 1's source windings, bonded apart from vss |
 
 The core's other pins (in1, g1, s1, d1, in2, g2, s2, d2 and rail, each p and n) meet the windings,
 which `spice/lna.spice` describes as `lna_windings`.
+
+## Integration
+
+Bond vss and vss1 to the board's ground separately, each through two 1 nH wires in parallel, and
+return the mixer's inputs to vss on the die. The common mode stays stable (K and mu at least 1 from
+0.1 to 10 GHz) with up to 2.94 nH a pin at tt and at least 4 nH at ff_cold, both pins scaled together
+(`make ground` at daa6083, extracted core). Keep each pin's path at 2.9 nH or less.
 
 ## Operating range
 
