@@ -3,8 +3,9 @@
 * Each side is terminated by its real source or load. A zero-volt probe on each pin reads the pin
 * current, and the sources vsp, vsn, vlp, vln excite the input or the output when altered.
 * The supply is fed without the bond wire here, and the tank rail inside the LNA is held at AC
-* ground by a large capacitor, so that each stage is a true two-port in common mode too. The bond
-* wire's and the rail's effects are judged on the whole LNA.
+* ground by a large capacitor, so that each stage is a true two-port in common mode too. vss and
+* vss1 go straight to node 0, because a shared ground bond's voltage is not a property of one stage.
+* The bond wires' and the rail's effects are judged on the whole LNA.
 vprobe_sp src_rp xinp 0
 vprobe_sn src_rn xinn 0
 rsrc_p src_p src_rp 50
