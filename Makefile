@@ -61,7 +61,7 @@ test: setup
 
 # Turn-ratio sweep of each stage on transistors at tt, on the schematic and on the extracted core
 turn-ratio: setup netlist layout
-	signoff extract signoff/lna_core.toml lna_core
+	signoff extract signoff/lna.toml lna_body lna_rf1 lna_rf2
 	$(PYTHON) tools/turn_ratio.py --stage 1
 	$(PYTHON) tools/turn_ratio.py --stage 2
 	$(PYTHON) tools/turn_ratio.py --stage 1 --extracted

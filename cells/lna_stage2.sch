@@ -72,23 +72,15 @@ C {devices/lab_pin.sym} 330 -370 0 0 {name=l233 lab=dampn}
 C {devices/lab_pin.sym} 330 -310 0 0 {name=l234 lab=sn}
 C {devices/lab_pin.sym} 310 -340 0 0 {name=l235 lab=vss}
 
-T {drain shunt to the rail, two unit segments in parallel (about 500 ohm a side): with the mixer input it sets the stage-2 load, which rises with R while the stage-2 gm falls as 1/R; two segments rather than five move 2.5 dB of gain from stage 1 to stage 2 for IIP3, with S21 at ss_hot unchanged} 400 200 0 0 0.2 0.2 {}
+T {drain shunt to the rail, one unit segment (about 1 kohm a side): with the mixer input it sets the stage-2 load, which rises with R while the stage-2 gm falls as 1/R; one segment rather than two wins back the 1 dB that the gate resistances and RF lines cost, in stage 2, where it leaves the IIP3 alone} 400 200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 400 300 0 0 {name=R1 W=1.41 L=3.5 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 400 270 0 0 {name=l100 lab=vdd}
 C {devices/lab_pin.sym} 400 330 0 0 {name=l101 lab=dp}
 C {devices/lab_pin.sym} 380 300 0 0 {name=l102 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 430 300 0 0 {name=R2 W=1.41 L=3.5 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 430 270 0 0 {name=l103 lab=vdd}
-C {devices/lab_pin.sym} 430 330 0 0 {name=l104 lab=dp}
-C {devices/lab_pin.sym} 410 300 0 0 {name=l105 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 620 300 0 0 {name=R6 W=1.41 L=3.5 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 620 270 0 0 {name=l121 lab=vdd}
 C {devices/lab_pin.sym} 620 330 0 0 {name=l122 lab=dn}
 C {devices/lab_pin.sym} 600 300 0 0 {name=l123 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 650 300 0 0 {name=R7 W=1.41 L=3.5 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 650 270 0 0 {name=l124 lab=vdd}
-C {devices/lab_pin.sym} 650 330 0 0 {name=l125 lab=dn}
-C {devices/lab_pin.sym} 630 300 0 0 {name=l126 lab=vss}
 
 T {local decoupling of the rail for the tank returns, 20 pF in 16 units of 25 x 25 um} 900 200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 900 300 0 0 {name=C5 model=cap_mim_m3_1 W=25 L=25 MF=16 spiceprefix=X}

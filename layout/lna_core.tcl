@@ -207,14 +207,11 @@ proc rf1_cell {} {
     for {set k 1} {$k < 50} {incr k 2} {lappend sources $k}
     for {set k 2} {$k < 50} {incr k 2} {lappend drains $k}
 
-    # drain and source straps on metal2 and metal3
-    strap m1 $drains 0.15 0.65 "" $out
+    # Keep the drain strap on metal2 alone and narrow, because the gate bars run beside it the
+    # whole length of the row and any more drain metal there adds to Cgd.
+    strap m1 $drains 0.15 0.5 "" $out
     strap m1 $sources -0.65 -0.15
-    rect metal3 [stripe m1 2] 0.15 $out 0.65
-    for {set x [expr {[stripe m1 2] + 0.2}]} {$x <= $out - 0.2} {set x [expr {$x + 0.6}]} {
-        rect via2 [expr {$x - 0.14}] 0.26 [expr {$x + 0.14}] 0.54
-    }
-    via $out 0.4 3 4
+    via $out 0.3 2 4
     foreach x {-1 0 1} {via $x -0.4 2 4}
 
     # gate bars joined at the inner end
@@ -225,7 +222,7 @@ proc rf1_cell {} {
     dummytie m1 49 1 1
 
     pin g metal3 [expr {$in - 0.5}] -0.5 [expr {$in + 0.5}] 0.5
-    pin d metal4 [expr {$out - 0.4}] 0.0 [expr {$out + 0.4}] 0.8
+    pin d metal4 [expr {$out - 0.4}] -0.1 [expr {$out + 0.4}] 0.7
     pin s metal4 -1.4 -0.8 1.4 0.0
     set ring [expr {[stripe m1 0] - 0.57}]
     pin vss metal1 [expr {$ring - 0.115}] -0.5 [expr {$ring + 0.115}] 0.5
@@ -265,9 +262,9 @@ proc stage1_side {s} {
 
     # drain line on metal5 from the device down to the pin, Cds tapped on the way
     rect metal5 [expr {$out - 2}] 0 [expr {$out + 2}] [expr {$y0 + 1.2}]
-    via $out [expr {$y0 + 0.4}] 4 5
+    via $out [expr {$y0 + 0.3}] 4 5
     via [expr {$s * 35}] 22 4 5
-    wire metal4 1.5 $out [expr {$y0 + 0.4}] $out 72
+    wire metal4 1.5 $out [expr {$y0 + 0.3}] $out 72
 
     # interstage MIM, bottom plate on the drain
     device sky130_fd_pr__cap_mim_m3_1 c4$t [expr {$s * 49}] 50 {w 15.66 l 15.66} $flip
@@ -402,10 +399,16 @@ proc segments {name cx cy nx flip} {
 }
 
 # draw one half of stage 2 on side s (-1 p, 1 n)
-proc stage2_side {s} {
-    set t [expr {$s < 0 ? "p" : "n"}]
+# The half sits at its side of the core, next to its transformer's pins, so it is drawn mirrored
+# about x = side * 94: its device faces outwards, and its drain, MIMs and shunt lie inwards.
+proc stage2_side {side} {
+    global ox
+    set t [expr {$side < 0 ? "p" : "n"}]
+    set s [expr {-$side}]
     set flip [expr {$s < 0}]
     set y0 55
+    set frame $ox
+    set ox [expr {$frame + $side * 188}]
 
     set gate [expr {$s * 6.5}]
     set source [expr {$s * 13.5}]
@@ -420,7 +423,7 @@ proc stage2_side {s} {
     wire metal3 2.0 $gate 2.85 $gate [expr {$y0 - 1.32}]
 
     # place the gate resistor, bias2 on top, gate below
-    set r r2[expr {$s < 0 ? 3 : 4}]
+    set r r2$t
     set xr [expr {$s * 4}]
     device sky130_fd_pr__res_high_po_0p69 $r $xr 24.5 {l 41.3 viagl 100 viagr 100} $flip
     via $xr 2.85 1 2
@@ -458,11 +461,11 @@ proc stage2_side {s} {
 
     # place the shunt units, drain below, rail above
     set xs [expr {$s * 36}]
-    segments rshunt2$t $xs 70 2 $flip
+    segments rshunt2$t $xs 70 1 $flip
     via $xs 67.25 1 4
     via $xs 72.75 1 5
     wire metal4 1.0 $xs 67.25 $drain 67.25
-    foreach x [list [expr {$xs - 2.215}] [expr {$xs + 2.215}]] {
+    foreach x [list [expr {$xs - 1.27}] [expr {$xs + 1.27}]] {
         wire metal1 0.23 $x 50.5 $x 68
     }
 
@@ -472,16 +475,10 @@ proc stage2_side {s} {
     rect metal4 $drain 86 [expr {$xo + $s * 7.83}] 94
     rect metal4 [expr {$s * 9.25}] 96 [expr {$s * 10.75}] 109
 
-    # bring the exits to the frame
+    # bring the exits to the top edge
     stub d2$t metal4 [expr {$drain - $s * 0.75}] 109 [expr {$drain + $s * 2.25}] 110
     stub out$t metal4 [expr {$s * 9.25}] 109 [expr {$s * 10.75}] 110
-    set edge [expr {$s * 75}]
-    set inner [expr {$s * 73}]
-    rect metal5 $gate -1.15 $inner 6.85
-    rect metal5 $source 35.25 $inner 43.25
-    stub g2$t metal5 $inner -1.15 $edge 6.85
-    stub s2$t metal5 $inner 35.25 $edge 43.25
-    stub rail metal5 $inner 71.75 $edge 73.75
+    set ox $frame
 }
 
 # Stage-2 device: 6 fingers of 2 um between a grounded dummy finger at each end
@@ -538,46 +535,54 @@ proc stage2 {} {
     foreach x {-0.79 0.79} {wire metal1 0.23 $x 50.5 $x 53.5}
 
     # join bias2 to both gate resistors
-    wire metal2 0.5 -4 46.15 4 46.15
+    wire metal2 0.5 -184 46.15 184 46.15
     via 0 46.15 2 3
 
-    # run the ground bar and its legs to the bottom edge
-    # The metal3 legs also run either side of each gate line, to shield it from the bias and source lines.
-    wire metal1 1.0 -41.05 50.5 41.05 50.5
+    # run the replica's ground bar and its legs to the bottom edge
+    wire metal1 1.0 -10 50.5 10 50.5
     foreach x {-9 -4 4 9} {
         via $x 50.5 1 3
         rect metal3 [expr {$x - 1}] 1 [expr {$x + 1}] 50.5
         stub vss metal3 [expr {$x - 1}] 0 [expr {$x + 1}] 1
     }
 
-    # join both rail exits on metal5
-    rect metal5 -73 71.75 73 73.75
-
     # label the bias exits
     stub bias2 metal3 -0.25 0 0.25 1
     stub iref2 metal3 1.35 0 1.85 1
 }
 
-# stage-2 rail decoupling and the band's exits, in the stage-2 frame
+# stage-2 rail decoupling, ground and exits, in the stage-2 frame
 proc band2 {} {
     foreach s {-1 1} {
         set t [expr {$s < 0 ? "p" : "n"}]
         set flip [expr {$s < 0}]
 
-        # tank rail decoupling, bottom plate on ground
-        set cx [expr {$s * 160}]
+        # tank rail decoupling between the replica and the half, bottom plate to the replica's legs
+        set cx [expr {$s * 75}]
         foreach x [decap cd2$t $cx 52.2 $flip] {
             wire metal4 0.52 $x 104.9 $x 108.8
             via $x 108.8 4 5
         }
-        wire metal5 1.6 [expr {$s * 146}] 108.8 [expr {$s * 192}] 108.8
+        wire metal5 1.6 [expr {$s * 61}] 108.8 [expr {$s * 192}] 108.8
         via [expr {$s * 192}] 108.8 4 5
-        wire metal3 2.0 [expr {$s * 186}] 52.2 [expr {$s * 197}] 52.2
+        wire metal3 2.0 [expr {$s * 9}] 52.2 [expr {$s * 49}] 52.2
+        rect metal3 [expr {$s * 8}] 50.5 [expr {$s * 10}] 53.2
 
-        # gate, source and rail out to the edge over the decoupling
-        rect metal5 [expr {$s * 74}] -1.15 [expr {$s * 200}] 6.85
-        rect metal5 [expr {$s * 74}] 35.25 [expr {$s * 200}] 43.25
-        wire metal5 2.0 [expr {$s * 74}] 72.75 [expr {$s * 192}] 72.75
+        # ground bar of the half, to the ground spine
+        wire metal1 1.0 [expr {$s * 149}] 50.5 [expr {$s * 197}] 50.5
+        via [expr {$s * 196.5}] 50.5 1 3
+
+        # Run a grounded metal3 leg either side of the gate line, down to the shield under the band.
+        foreach x [list [expr {$s * 179}] [expr {$s * 184}]] {
+            via $x 50.5 1 3
+            rect metal3 [expr {$x - 1}] -3.25 [expr {$x + 1}] 50.5
+            via $x -3 3 4
+        }
+
+        # gate, source and rail out to the side
+        rect metal5 [expr {$s * 181.5}] -1.15 [expr {$s * 200}] 6.85
+        rect metal5 [expr {$s * 174.5}] 35.25 [expr {$s * 200}] 43.25
+        wire metal5 2.0 [expr {$s * 152}] 72.75 [expr {$s * 192}] 72.75
         via [expr {$s * 192}] 72.75 4 5
     }
 }
@@ -1187,8 +1192,8 @@ proc pins {} {
         pin in2$t metal5 $inner 88 $edge 92
         pin g2$t metal5 $inner 248.85 $edge 256.85
         pin s2$t metal5 $inner 285.25 $edge 293.25
-        pin d2$t metal4 [expr {$s * 20.75}] 359 [expr {$s * 23.75}] 360
-        pin out$t metal4 [expr {$s * 10 - 0.75}] 359 [expr {$s * 10 + 0.75}] 360
+        pin d2$t metal4 [expr {$s * 164.25}] 359 [expr {$s * 167.25}] 360
+        pin out$t metal4 [expr {$s * 177.25}] 359 [expr {$s * 178.75}] 360
         pin rail metal5 $inner 110.5 $edge 113.5
         pin vss metal3 $inner 2.5 $edge 357.5
         pin vdd metal5 $inner 128.2 $edge 129.8
@@ -1230,8 +1235,8 @@ load lna_core -silent
 place lna_body body 0 0
 place lna_rf1 rf1p -21.5 40 1
 place lna_rf1 rf1n 21.5 40
-place lna_rf2 rf2p -10 305 1
-place lna_rf2 rf2n 10 305
+place lna_rf2 rf2p -178 305
+place lna_rf2 rf2n 178 305 1
 pins
 
 # Write the cell that LAYOUT_CELL names, once and before any DRC run: Magic drops the resistor

@@ -30,12 +30,12 @@
 .param ls1a = {lbar(22, 3, 0.845)}
 .param ls1b = {lbar(17.6, 3, 0.845)}
 .param ld1a = {lbar(22, 4, 1.26)}
-.param ld1b = {lbar(18.4, 4, 1.26)}
+.param ld1b = {lbar(18.3, 4, 1.26)}
 .param lin2a = {lbar(40, 4, 1.26)}
 .param lin2b = {lbar(151, 4, 1.26)}
-.param lg2a = {lbar(193.5, 8, 1.26)}
+.param lg2a = {lbar(18.5, 8, 1.26)}
 .param lg2b = {lbar(50.83, 2, 0.845)}
-.param ls2a = {lbar(186.5, 8, 1.26)}
+.param ls2a = {lbar(25.5, 8, 1.26)}
 .param ls2b = {lbar(15.3, 1, 0.845)}
 .param ld2 = {lbar(48.075, 3, 0.845)}
 
@@ -69,11 +69,11 @@ rs1bp s1p_b s1bp_r sky130_fd_pr__res_generic_m4 w=3 l=17.6
 ls1bp s1bp_r s1p_m {1e-12*ls1b}
 
 * stage-1 drain line: metal5 4 um wide at x = -36, pin to the drain-source MIM at y = 22, then to
-* the device's drain at y = 40.4; the interstage MIM and the shunt join above the device and are
+* the device's drain at y = 40.3; the interstage MIM and the shunt join above the device and are
 * taken at the MIM's tap
 rd1ap d1p d1ap_r sky130_fd_pr__res_generic_m5 w=4 l=22
 ld1ap d1ap_r d1p_b {1e-12*ld1a}
-rd1bp d1p_b d1bp_r sky130_fd_pr__res_generic_m5 w=4 l=18.4
+rd1bp d1p_b d1bp_r sky130_fd_pr__res_generic_m5 w=4 l=18.3
 ld1bp d1bp_r d1p_m {1e-12*ld1b}
 
 * interstage line: metal5 4 um wide from the interstage MIM at (-49, 50) up to y = 90, then out
@@ -84,8 +84,8 @@ rin2bp in2p_k in2bp_r sky130_fd_pr__res_generic_m5 w=4 l=151
 lin2bp in2bp_r in2p {1e-12*lin2b}
 
 * stage-2 gate line: metal5 8 um wide at y = 252.85 from the pin at x = -200 to the bias feed at
-* x = -6.5, then metal3 2 um wide up to the device's lower gate bar at y = 303.68
-rg2ap g2p g2ap_r sky130_fd_pr__res_generic_m5 w=8 l=193.5
+* x = -181.5, then metal3 2 um wide up to the device's lower gate bar at y = 303.68
+rg2ap g2p g2ap_r sky130_fd_pr__res_generic_m5 w=8 l=18.5
 lg2ap g2ap_r g2p_b {1e-12*lg2a}
 rg2bp g2p_b g2bp_r sky130_fd_pr__res_generic_m3 w=2 l=50.83
 lg2bp g2bp_r g2bp_g {1e-12*lg2b}
@@ -94,14 +94,14 @@ lg2bp g2bp_r g2bp_g {1e-12*lg2b}
 xrg2p g2bp_g g2p_c sky130_fd_pr__res_generic_po w=2.7 l=2
 rgc2p g2p_c g2p_m mrcp1 m=6
 
-* stage-2 source line: metal5 8 um wide at y = 289.25 from the pin to the damping tap at x = -13.5,
+* stage-2 source line: metal5 8 um wide at y = 289.25 from the pin to the damping tap at x = -174.5,
 * then metal3 1 um wide up to the device's source at y = 304.55
-rs2ap s2p s2ap_r sky130_fd_pr__res_generic_m5 w=8 l=186.5
+rs2ap s2p s2ap_r sky130_fd_pr__res_generic_m5 w=8 l=25.5
 ls2ap s2ap_r s2p_b {1e-12*ls2a}
 rs2bp s2p_b s2bp_r sky130_fd_pr__res_generic_m3 w=1 l=15.3
 ls2bp s2bp_r s2p_m {1e-12*ls2b}
 
-* stage-2 drain line: metal4 3 um wide at x = -22.25 from the pin at y = 360 down to the
+* stage-2 drain line: metal4 3 um wide at x = -165.75 from the pin at y = 360 down to the
 * drain-source MIM's top plate at y = 311.925, which joins the device; the shunt and the output DC
 * block tap it on the way and are taken at the device
 rd2p d2p d2p_r sky130_fd_pr__res_generic_m4 w=3 l=48.075
@@ -137,11 +137,11 @@ rs1bn s1n_b s1bn_r sky130_fd_pr__res_generic_m4 w=3 l=17.6
 ls1bn s1bn_r s1n_m {1e-12*ls1b}
 
 * stage-1 drain line: metal5 4 um wide at x = 36, pin to the drain-source MIM at y = 22, then to
-* the device's drain at y = 40.4; the interstage MIM and the shunt join above the device and are
+* the device's drain at y = 40.3; the interstage MIM and the shunt join above the device and are
 * taken at the MIM's tap
 rd1an d1n d1an_r sky130_fd_pr__res_generic_m5 w=4 l=22
 ld1an d1an_r d1n_b {1e-12*ld1a}
-rd1bn d1n_b d1bn_r sky130_fd_pr__res_generic_m5 w=4 l=18.4
+rd1bn d1n_b d1bn_r sky130_fd_pr__res_generic_m5 w=4 l=18.3
 ld1bn d1bn_r d1n_m {1e-12*ld1b}
 
 * interstage line: metal5 4 um wide from the interstage MIM at (49, 50) up to y = 90, then out
@@ -152,8 +152,8 @@ rin2bn in2n_k in2bn_r sky130_fd_pr__res_generic_m5 w=4 l=151
 lin2bn in2bn_r in2n {1e-12*lin2b}
 
 * stage-2 gate line: metal5 8 um wide at y = 252.85 from the pin at x = 200 to the bias feed at
-* x = 6.5, then metal3 2 um wide up to the device's lower gate bar at y = 303.68
-rg2an g2n g2an_r sky130_fd_pr__res_generic_m5 w=8 l=193.5
+* x = 181.5, then metal3 2 um wide up to the device's lower gate bar at y = 303.68
+rg2an g2n g2an_r sky130_fd_pr__res_generic_m5 w=8 l=18.5
 lg2an g2an_r g2n_b {1e-12*lg2a}
 rg2bn g2n_b g2bn_r sky130_fd_pr__res_generic_m3 w=2 l=50.83
 lg2bn g2bn_r g2bn_g {1e-12*lg2b}
@@ -162,14 +162,14 @@ lg2bn g2bn_r g2bn_g {1e-12*lg2b}
 xrg2n g2bn_g g2n_c sky130_fd_pr__res_generic_po w=2.7 l=2
 rgc2n g2n_c g2n_m mrcp1 m=6
 
-* stage-2 source line: metal5 8 um wide at y = 289.25 from the pin to the damping tap at x = 13.5,
+* stage-2 source line: metal5 8 um wide at y = 289.25 from the pin to the damping tap at x = 174.5,
 * then metal3 1 um wide up to the device's source at y = 304.55
-rs2an s2n s2an_r sky130_fd_pr__res_generic_m5 w=8 l=186.5
+rs2an s2n s2an_r sky130_fd_pr__res_generic_m5 w=8 l=25.5
 ls2an s2an_r s2n_b {1e-12*ls2a}
 rs2bn s2n_b s2bn_r sky130_fd_pr__res_generic_m3 w=1 l=15.3
 ls2bn s2bn_r s2n_m {1e-12*ls2b}
 
-* stage-2 drain line: metal4 3 um wide at x = 22.25 from the pin at y = 360 down to the
+* stage-2 drain line: metal4 3 um wide at x = 165.75 from the pin at y = 360 down to the
 * drain-source MIM's top plate at y = 311.925, which joins the device; the shunt and the output DC
 * block tap it on the way and are taken at the device
 rd2n d2n d2n_r sky130_fd_pr__res_generic_m4 w=3 l=48.075
@@ -183,38 +183,18 @@ kg1ap_g1an lg1ap lg1an {mpar(0, 22, 0, 22, 12.4)/sqrt(lg1a*lg1a)}
 kg1bp_g1bn lg1bp lg1bn {mpar(22, 40, 22, 40, 12.4)/sqrt(lg1b*lg1b)}
 ks1ap_s1bp ls1ap ls1bp {mcol(22, 17.6, 0)/sqrt(ls1a*ls1b)}
 ks1ap_d1ap ls1ap ld1ap {mpar(0, 22, 0, 22, 14.5)/sqrt(ls1a*ld1a)}
-ks1bp_d1bp ls1bp ld1bp {mpar(22, 39.6, 22, 40.4, 14.5)/sqrt(ls1b*ld1b)}
-kd1ap_d1bp ld1ap ld1bp {mcol(22, 18.4, 0)/sqrt(ld1a*ld1b)}
-kin2bp_g2ap lin2bp lg2ap {-mpar(-200, -49, -200, -6.5, 162.85)/sqrt(lin2b*lg2a)}
-kin2bp_s2ap lin2bp ls2ap {-mpar(-200, -49, -200, -13.5, 199.25)/sqrt(lin2b*ls2a)}
+ks1bp_d1bp ls1bp ld1bp {mpar(22, 39.6, 22, 40.3, 14.5)/sqrt(ls1b*ld1b)}
+kd1ap_d1bp ld1ap ld1bp {mcol(22, 18.3, 0)/sqrt(ld1a*ld1b)}
 kin2bp_in2bn lin2bp lin2bn {-mcol(151, 151, 98)/sqrt(lin2b*lin2b)}
-kin2bp_g2an lin2bp lg2an {mpar(-200, -49, 6.5, 200, 162.85)/sqrt(lin2b*lg2a)}
-kin2bp_s2an lin2bp ls2an {mpar(-200, -49, 13.5, 200, 199.25)/sqrt(lin2b*ls2a)}
-kg2ap_s2ap lg2ap ls2ap {mpar(-200, -6.5, -200, -13.5, 36.4)/sqrt(lg2a*ls2a)}
-kg2ap_in2bn lg2ap lin2bn {mpar(-200, -6.5, 49, 200, 162.85)/sqrt(lg2a*lin2b)}
-kg2ap_g2an lg2ap lg2an {-mcol(193.5, 193.5, 13)/sqrt(lg2a*lg2a)}
-kg2ap_s2an lg2ap ls2an {-mpar(-200, -6.5, 13.5, 200, 36.4)/sqrt(lg2a*ls2a)}
 kg2bp_s2bp lg2bp ls2bp {mpar(252.85, 303.68, 289.25, 304.55, 7)/sqrt(lg2b*ls2b)}
 kg2bp_d2p lg2bp ld2p {-mpar(252.85, 303.68, 311.925, 360, 15.75)/sqrt(lg2b*ld2)}
-kg2bp_g2bn lg2bp lg2bn {mpar(252.85, 303.68, 252.85, 303.68, 13)/sqrt(lg2b*lg2b)}
-kg2bp_s2bn lg2bp ls2bn {mpar(252.85, 303.68, 289.25, 304.55, 20)/sqrt(lg2b*ls2b)}
-kg2bp_d2n lg2bp ld2n {-mpar(252.85, 303.68, 311.925, 360, 28.75)/sqrt(lg2b*ld2)}
-ks2ap_in2bn ls2ap lin2bn {mpar(-200, -13.5, 49, 200, 199.25)/sqrt(ls2a*lin2b)}
-ks2ap_g2an ls2ap lg2an {-mpar(-200, -13.5, 6.5, 200, 36.4)/sqrt(ls2a*lg2a)}
-ks2ap_s2an ls2ap ls2an {-mcol(186.5, 186.5, 27)/sqrt(ls2a*ls2a)}
 ks2bp_d2p ls2bp ld2p {-mpar(289.25, 304.55, 311.925, 360, 8.75)/sqrt(ls2b*ld2)}
-ks2bp_g2bn ls2bp lg2bn {mpar(289.25, 304.55, 252.85, 303.68, 20)/sqrt(ls2b*lg2b)}
-kd2p_g2bn ld2p lg2bn {-mpar(311.925, 360, 252.85, 303.68, 28.75)/sqrt(ld2*lg2b)}
-kd2p_d2n ld2p ld2n {mpar(311.925, 360, 311.925, 360, 44.5)/sqrt(ld2*ld2)}
 kg1an_g1bn lg1an lg1bn {mcol(22, 18, 0)/sqrt(lg1a*lg1b)}
 kg1an_s1an lg1an ls1an {mpar(0, 22, 0, 22, 15.3)/sqrt(lg1a*ls1a)}
 ks1an_s1bn ls1an ls1bn {mcol(22, 17.6, 0)/sqrt(ls1a*ls1b)}
 ks1an_d1an ls1an ld1an {mpar(0, 22, 0, 22, 14.5)/sqrt(ls1a*ld1a)}
-ks1bn_d1bn ls1bn ld1bn {mpar(22, 39.6, 22, 40.4, 14.5)/sqrt(ls1b*ld1b)}
-kd1an_d1bn ld1an ld1bn {mcol(22, 18.4, 0)/sqrt(ld1a*ld1b)}
-kin2bn_g2an lin2bn lg2an {-mpar(49, 200, 6.5, 200, 162.85)/sqrt(lin2b*lg2a)}
-kin2bn_s2an lin2bn ls2an {-mpar(49, 200, 13.5, 200, 199.25)/sqrt(lin2b*ls2a)}
-kg2an_s2an lg2an ls2an {mpar(6.5, 200, 13.5, 200, 36.4)/sqrt(lg2a*ls2a)}
+ks1bn_d1bn ls1bn ld1bn {mpar(22, 39.6, 22, 40.3, 14.5)/sqrt(ls1b*ld1b)}
+kd1an_d1bn ld1an ld1bn {mcol(22, 18.3, 0)/sqrt(ld1a*ld1b)}
 kg2bn_s2bn lg2bn ls2bn {mpar(252.85, 303.68, 289.25, 304.55, 7)/sqrt(lg2b*ls2b)}
 kg2bn_d2n lg2bn ld2n {-mpar(252.85, 303.68, 311.925, 360, 15.75)/sqrt(lg2b*ld2)}
 ks2bn_d2n ls2bn ld2n {-mpar(289.25, 304.55, 311.925, 360, 8.75)/sqrt(ls2b*ld2)}

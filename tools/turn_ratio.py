@@ -19,7 +19,8 @@ from lna import measure, null, post  # noqa: E402
 from tools.corners import TYPICAL, header  # noqa: E402
 
 FREQUENCY = 2.45e9
-CELLS = ["lna_stage1", "lna_stage2", "lna_coupling", "lna_bias", "lna_reference"]
+CELLS = ["lna_stage1", "lna_stage2", "lna_coupling", "lna_bias", "lna_reference", "lna_rf1", "lna_rf2"]
+DRAWN = ["lna_body", "lna_rf1", "lna_rf2"]
 STEP = {1: 1.0, 2: 0.5}
 CDS = re.compile(r"(?m)^X\S+ d[pn] (?!vss |vdd )\S+ sky130_fd_pr__cap_mim_m3_1 .*$")
 
@@ -32,10 +33,13 @@ def design(stage):
 
 def cells_text(stage, with_cds, extracted):
     if extracted:
-        path = ROOT / "build" / "extracted" / "lna_core.spice"
-        if not path.exists():
-            raise FileNotFoundError(f"{path} is missing; run make layout and signoff extract signoff/lna_core.toml")
-        return path.read_text()
+        texts = []
+        for cell in DRAWN:
+            path = ROOT / "build" / "extracted" / f"{cell}.spice"
+            if not path.exists():
+                raise FileNotFoundError(f"{path} is missing; run make layout and signoff extract signoff/lna.toml {' '.join(DRAWN)}")
+            texts.append(path.read_text())
+        return "\n".join(texts)
     parts = []
     for cell in CELLS:
         path = ROOT / "build" / "netlist" / f"{cell}.spice"
@@ -55,9 +59,9 @@ def cells_text(stage, with_cds, extracted):
 
 def lna_text(extracted):
     text = (ROOT / "spice" / "lna.spice").read_text()
-    for name in ("lna_core.spice", "lna_coils.spice"):
-        core = name == "lna_core.spice" and extracted
-        text = text.replace(f".include {name}", "" if core else (ROOT / "spice" / name).read_text())
+    for name in ("lna_body.spice", "lna_parasitics.spice", "lna_coils.spice"):
+        body = name == "lna_body.spice" and extracted
+        text = text.replace(f".include {name}", "" if body else (ROOT / "spice" / name).read_text())
     return text
 
 
