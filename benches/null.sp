@@ -13,7 +13,7 @@ set wr_vecnames
 let k = 0.7
 let n1 = 14.5
 let step1 = 1
-let loop1 = 12.0e-9
+let loop1 = 11.9e-9
 let n2 = 3.6
 let step2 = 0.5
 let loop2 = 4.0006e-9

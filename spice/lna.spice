@@ -19,11 +19,11 @@ xlines inp inn in1p in1n g1p g1n s1p s1n d1p d1n in2p in2n g2p g2n s2p s2n d2p d
 .ends lna_die
 
 * The windings are instance parameters, so that a testbench can move a turn ratio; the defaults
-* hold each stage at its Z12 null on the extracted core, n = 16.5 for stage 1 and n = 4.1 for stage 2.
+* hold each stage at its Z12 null on the extracted core, n = 14.5 for stage 1 and n = 3.6 for stage 2.
 * Stage 1's source windings return to a pin of their own, vss1, bonded to the board apart from vss.
 * Sharing vss's bond puts the common-mode current of stage 2 and both tanks under stage 1's sources,
 * a loop that oscillates in common mode near 0.9 GHz once the bond passes about 0.3 nH.
-.subckt lna inp inn outp outn en vdd vss vss1 lg1=10.896n ls1=0.051825n lg2=2.7288n ls2=0.21056n
+.subckt lna inp inn outp outn en vdd vss vss1 lg1=10.805n ls1=0.051393n lg2=2.7288n ls2=0.21056n
 xdie inp inn in1p in1n g1p g1n s1p s1n d1p d1n in2p in2n g2p g2n s2p s2n d2p d2n outp outn en vdd rail vss lna_die
 xwindings in1p in1n g1p g1n s1p s1n d1p d1n in2p in2n g2p g2n s2p s2n d2p d2n rail vss vss1 lna_windings
 + lg1={lg1} ls1={ls1} lg2={lg2} ls2={ls2}
@@ -33,8 +33,8 @@ xwindings in1p in1n g1p g1n s1p s1n d1p d1n in2p in2n g2p g2n s2p s2n d2p d2n ra
 * pins that meet a coil. A testbench that must reach the body's inner nets places the body, the
 * devices, the lines and this ring itself, since extracted nets are named only at the top level.
 .subckt lna_windings in1p in1n g1p g1n s1p s1n d1p d1n in2p in2n g2p g2n s2p s2n d2p d2n rail vss vss1
-+ lg1=10.896n ls1=0.051825n lg2=2.7288n ls2=0.21056n
-.param lt1 = 6.68n lt2 = 7.6n
++ lg1=10.805n ls1=0.051393n lg2=2.7288n ls2=0.21056n
+.param lt1 = 6.79n lt2 = 7.82n
 .param k = 0.7
 
 * stage 1 transformers and tanks
