@@ -2,6 +2,7 @@
 
 .include header.spice
 .include cells.spice
+.include lna.spice
 .include supply.spice
 
 * The core alone. Each RF pin is held at its DC point by an ideal choke and driven through a large

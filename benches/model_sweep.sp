@@ -13,10 +13,10 @@ set wr_vecnames
 
 * design turn ratios and grid steps, with Lg + Ls + 2M held at its design value
 let k = 0.7
-let n1 = 16.5
+let n1 = 14.5
 let step1 = 1
-let loop1 = 12.597e-9
-let n2 = 4.1
+let loop1 = 11.9e-9
+let n2 = 3.6
 let step2 = 0.5
 let loop2 = 4.0006e-9
 print n1 step1 loop1 n2 step2 loop2
