@@ -9,7 +9,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all setup netlist layout layout-png sim test signoff turn-ratio sensitivity crossings ground datasheet clean $(addprefix sim-,$(BENCHES))
+.PHONY: all setup netlist layout layout-png sim test signoff turn-ratio sensitivity crossings ground datasheet clean p1db $(addprefix sim-,$(BENCHES))
 
 all: sim
 
@@ -90,3 +90,7 @@ datasheet: setup
 
 clean:
 	rm -rf build
+
+# Input 1 dB compression point at tt and ss_hot on the extracted core, run once
+p1db: setup netlist layout
+	$(PYTHON) tools/p1db.py

@@ -301,7 +301,7 @@ proc stage1 {} {
     wire metal3 0.5 2.4 $yb 2.4 110
     via 0 40.4 2 3
     wire metal3 0.5 0 40.4 0 122
-    foreach x {-2.01 2.01} {wire metal1 0.23 $x 35.5 $x 38.2}
+    foreach x {-2.01 2.01} {wire metal1 0.23 $x 35.5 $x 39}
 
     # ground bar under the device row
     wire metal1 1.0 -38.5 35.5 38.5 35.5

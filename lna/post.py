@@ -17,6 +17,8 @@ SETTLE_BAND = 0.05
 READY_LEVEL = 0.98
 FINAL_WINDOW = 1e-6
 MIRROR_RATIO = {1: 8, 2: 6}
+OVERSHOOT_SEQUENCE = 2
+OVERSHOOT_LEVEL = 1.5
 
 
 def emit(name, value):
@@ -245,6 +247,37 @@ def _disabled_current(time, current, enable):
     return _mean(time, current, rise - 1e-6, rise - 0.1e-6)
 
 
+def _crossing(time, values, index, level):
+    fraction = (level - values[index]) / (values[index + 1] - values[index])
+    return float(time[index] + fraction * (time[index + 1] - time[index]))
+
+
+def _overshoot(time, values, start, name):
+    """Peak after start over the final value, and the time from the first rise above 1.5 times the final
+    value to the last fall below it."""
+    if not np.all(np.isfinite(values)):
+        raise ValueError(f"{name} holds a value that is not finite")
+    final = _mean(time, values, time[-1] - FINAL_WINDOW, time[-1])
+    if not final > 0:
+        raise ValueError(f"{name} ends at {final:g}, not above zero")
+    after = time >= start
+    if after.sum() < 2:
+        raise ValueError(f"{name}: fewer than two points after {start:g} s")
+    time, values = time[after], values[after]
+    ratio = float(values.max() / final)
+
+    # Time the overshoot from its first upward crossing to its last downward one
+    level = OVERSHOOT_LEVEL * final
+    above = np.nonzero(values > level)[0]
+    if not above.size:
+        return ratio, 0.0
+    if above[-1] + 1 >= time.size:
+        raise ValueError(f"{name} is still above {OVERSHOOT_LEVEL:g} times its final value at the end of the record")
+    rise = _crossing(time, values, above[0] - 1, level) if above[0] > 0 else float(time[0])
+    fall = _crossing(time, values, above[-1], level)
+    return ratio, fall - rise
+
+
 def _log(folder):
     path = folder / "run.log"
     if not path.exists():
@@ -322,6 +355,19 @@ def startup(folder, sequences=3):
     for stage in (1, 2):
         emit(f"stage{stage}_id_ma", min(drains[stage]) * 1e3)
         emit(f"stage{stage}_id_error_pct", max(errors[stage]))
+
+    # Take the peak currents after sequence 2's enable edge
+    number = OVERSHOOT_SEQUENCE
+    edge = _rising_edge(time, _vector(vectors, f"en{number}", path))
+    supply_current = _vector(vectors, f"idd{number}", path)
+    if not np.all(np.isfinite(supply_current)):
+        raise ValueError(f"idd{number} holds a value that is not finite")
+    emit("idd_peak_ma", float(supply_current[time >= edge].max()) * 1e3)
+    for stage in (1, 2):
+        sides = [_overshoot(time, _vector(vectors, f"id{stage}{side}_{number}", path), edge, f"id{stage}{side}_{number}")
+                 for side in "pn"]
+        emit(f"stage{stage}_peak_ratio", max(ratio for ratio, _ in sides))
+        emit(f"stage{stage}_overshoot_us", max(duration for _, duration in sides) * 1e6)
 
     # Report the least headroom and the device that has it
     margins = _margins(folder)

@@ -506,3 +506,111 @@ def test_startup_still_moving_at_the_end_fails(tmp_path):
 
 def test_command_line_needs_a_known_bench():
     assert post.main(["post", "nobench"]) == 2
+
+
+# Start-up overshoot after the enable edge
+
+ENABLE_EDGE = 3.002e-6
+
+
+def pulse(time, final, peak, start, stop):
+    # Rest at zero until the enable, then at final, with a flat top of peak times final from start to stop
+    times = [0, 3.0e-6, 3.05e-6, start - 2e-9, start, stop, stop + 2e-9, time[-1]]
+    values = [0, 0, final, final, peak * final, peak * final, final, final]
+    return np.interp(time, times, values)
+
+
+def overshoot_record(path, drains, idd_peak=26.7e-3, early_spike=40e-3):
+    # Give sequence 2 a supply spike during its vdd ramp, a supply peak after its enable, and the given drain overshoots
+    startup_record(path, PROFILES)
+    vectors = measure.read_wrdata(path / "startup.txt")
+    time = vectors.pop("time").real
+    vectors = {name: values.real for name, values in vectors.items()}
+    final = vectors["idd2"][-1]
+    vectors["idd2"] = np.interp(time, [0, 0.4e-6, 0.5e-6, 0.6e-6, 3.1e-6, 3.2e-6, 3.3e-6, time[-1]],
+                                [0, 0, early_spike, 0.2 * final, 0.2 * final, idd_peak, final, final])
+    for name, (peak, start, stop) in drains.items():
+        vectors[name] = pulse(time, vectors[name][-1], peak, start, stop)
+    write_columns(path / "startup.txt", "time", time, vectors)
+
+
+STAGE1_WIDE = (3.3, 3.1e-6, 3.4e-6)
+STAGE1_LONG = (2.0, 3.1e-6, 3.6e-6)
+STAGE2_LOW = (1.4, 3.1e-6, 3.5e-6)
+STAGE2_SHORT = (1.8, 3.2e-6, 3.25e-6)
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_startup_overshoot_takes_each_worst_side_in_either_order(tmp_path, capsys, swap):
+    first, second = ("id1p_2", "id1n_2") if not swap else ("id1n_2", "id1p_2")
+    third, fourth = ("id2p_2", "id2n_2") if not swap else ("id2n_2", "id2p_2")
+    overshoot_record(tmp_path, {first: STAGE1_WIDE, second: STAGE1_LONG, third: STAGE2_LOW, fourth: STAGE2_SHORT})
+    post.startup(tmp_path)
+    found = figures(capsys)
+    print(f"swapped {swap}:", {name: value for name, value in found.items() if "peak" in name or "overshoot" in name})
+
+    # Check the supply peak after the enable, not the larger spike of the vdd ramp
+    assert found["idd_peak_ma"] == pytest.approx(26.7, rel=1e-4)
+
+    # Check the larger peak and the longer overshoot of each stage, taken side by side
+    assert found["stage1_peak_ratio"] == pytest.approx(3.3, rel=1e-4)
+    assert found["stage1_overshoot_us"] == pytest.approx(0.5, abs=0.005)
+    assert found["stage2_peak_ratio"] == pytest.approx(1.8, rel=1e-4)
+    assert found["stage2_overshoot_us"] == pytest.approx(0.05, abs=0.005)
+
+
+def test_startup_overshoot_is_timed_from_its_own_edges(tmp_path, capsys):
+    overshoot_record(tmp_path, {name: (3.0, 3.4e-6, 3.7e-6) for name in ("id1p_2", "id1n_2")})
+    post.startup(tmp_path)
+    found = figures(capsys)
+    print("overshoot from 3.4 to 3.7 us:", found["stage1_peak_ratio"], found["stage1_overshoot_us"])
+    assert found["stage1_peak_ratio"] == pytest.approx(3.0, rel=1e-4)
+    assert found["stage1_overshoot_us"] == pytest.approx(0.3, abs=0.005)
+    assert found["stage2_peak_ratio"] == pytest.approx(1.0, rel=1e-4)
+    assert found["stage2_overshoot_us"] == 0
+
+
+def test_overshoot_of_a_known_flat_top_counts_its_edges(tmp_path):
+    time = np.arange(0, 25e-6, 2e-9)
+    enable = ramp(time, 3e-6, EDGE, SUPPLY)
+    assert post._rising_edge(time, enable) == pytest.approx(ENABLE_EDGE, abs=1e-12)
+    values = pulse(time, 2e-3, 3.3, 3.1e-6, 3.4e-6)
+    ratio, duration = post._overshoot(time, values, ENABLE_EDGE, "id1p_2")
+
+    # Add the parts of the 2 ns edges above 1.5 times the final value
+    edges = 2e-9 * (1 - 0.5 / 2.3) + 2e-9 * 1.8 / 2.3
+    assert ratio == pytest.approx(3.3, rel=1e-6)
+    assert duration == pytest.approx(0.3e-6 + edges, abs=1e-12)
+
+
+@pytest.mark.parametrize("name, change, message", [
+    ("id1n_2", "delete", "no vector id1n_2"),
+    ("en2", "delete", "no vector en2"),
+    ("id2p_2", "nan", "id2p_2 holds a value that is not finite"),
+    ("idd2", "nan", "idd2 holds a value that is not finite"),
+    ("id1p_2", "zero", "id1p_2 ends at 0, not above zero"),
+])
+def test_startup_overshoot_with_a_missing_or_garbled_record_fails(tmp_path, name, change, message):
+    overshoot_record(tmp_path, {"id1p_2": STAGE1_WIDE, "id1n_2": STAGE1_WIDE})
+    vectors = measure.read_wrdata(tmp_path / "startup.txt")
+    time = vectors.pop("time").real
+    vectors = {key: values.real for key, values in vectors.items()}
+    if change == "delete":
+        del vectors[name]
+    elif change == "nan":
+        vectors[name][np.searchsorted(time, 3.2e-6)] = np.nan
+    else:
+        vectors[name] = np.zeros(time.size)
+    write_columns(tmp_path / "startup.txt", "time", time, vectors)
+    with pytest.raises(ValueError, match=message):
+        post.startup(tmp_path)
+
+
+def test_startup_overshoot_with_a_bad_token_fails(tmp_path):
+    overshoot_record(tmp_path, {"id1p_2": STAGE1_WIDE})
+    path = tmp_path / "startup.txt"
+    lines = path.read_text().splitlines()
+    lines[1600] = lines[1600].replace("e-0", "e-O", 1)
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(ValueError, match="line 1601"):
+        post.startup(tmp_path)

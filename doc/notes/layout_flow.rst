@@ -10,3 +10,9 @@ A later edit named a layout procedure ``units``, which is also a Magic command. 
 with a Tcl error, yet ``make layout`` passed, because Magic exited normally and the GDS of the run
 before was still in place. The rule now deletes the GDS before it runs Magic, so a failed script
 leaves no layout and the target fails.
+
+When the RF devices became cells of their own, the script wrote four GDS files in one Magic run, the
+two device cells, the body and the core. LVS of the core then found every poly resistor as
+res_generic_po again, while the body, written just before it, was right. A second ``gds write`` of a
+cell in the same run drops the implant as the DRC style does, and the core holds the body. ``make
+layout`` now runs the script once for each cell, with ``LAYOUT_CELL`` naming the one that it writes.
