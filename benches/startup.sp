@@ -112,7 +112,7 @@ xon_bias_m2 on_tap on_nbias 0 0 sky130_fd_pr__nfet_01v8 L=1 W=165 nf=33 ad='int(
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 xon_bias_m4 on_vdd on_ix on_rail 0 sky130_fd_pr__nfet_03v3_nvt L=0.5 W=100 nf=20 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-xon_bias_m11 on_iref1 on_bias1 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=9 nf=6 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
+xon_bias_m11 on_iref1 on_bias1 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 xon_bias_m12 on_z1 on_p1 on_iref1 on_iref1 sky130_fd_pr__pfet_01v8_lvt L=0.5 W=5 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
@@ -142,11 +142,11 @@ eseq2_iref1 seq2_iref1 0 xlna2.xdie.xcore.iref1 0 1
 eseq2_bias1 seq2_bias1 0 xlna2.xdie.xcore.bias1 0 1
 eseq2_iref2 seq2_iref2 0 xlna2.xdie.xcore.iref2 0 1
 eseq2_bias2 seq2_bias2 0 xlna2.xdie.xcore.bias2 0 1
-xseq1_bias_m11 seq1_iref1 seq1_bias1 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=9 nf=6 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
+xseq1_bias_m11 seq1_iref1 seq1_bias1 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 xseq1_bias_m21 seq1_iref2 seq1_bias2 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-xseq2_bias_m11 seq2_iref1 seq2_bias1 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=9 nf=6 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
+xseq2_bias_m11 seq2_iref1 seq2_bias1 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 xseq2_bias_m21 seq2_iref2 seq2_bias2 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
@@ -234,9 +234,11 @@ let id2p_3 = -i(v.xwindings3.xl2p.v1)
 let id2n_3 = -i(v.xwindings3.xl2n.v1)
 
 * replica drain currents at the end of each sequence
-let replica1_1 = @m.xseq1_bias_m11.msky130_fd_pr__nfet_01v8[id]
-let replica1_2 = @m.xseq2_bias_m11.msky130_fd_pr__nfet_01v8[id]
-let replica1_3 = @m.xon_bias_m11.msky130_fd_pr__nfet_01v8[id]
+* The stage-1 replica is six fingers, each extracted as a device of its own, so its copy is one
+* such finger and carries a sixth of the current.
+let replica1_1 = 6 * @m.xseq1_bias_m11.msky130_fd_pr__nfet_01v8[id]
+let replica1_2 = 6 * @m.xseq2_bias_m11.msky130_fd_pr__nfet_01v8[id]
+let replica1_3 = 6 * @m.xon_bias_m11.msky130_fd_pr__nfet_01v8[id]
 let replica2_1 = @m.xseq1_bias_m21.msky130_fd_pr__nfet_01v8[id]
 let replica2_2 = @m.xseq2_bias_m21.msky130_fd_pr__nfet_01v8[id]
 let replica2_3 = @m.xon_bias_m21.msky130_fd_pr__nfet_01v8[id]

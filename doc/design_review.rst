@@ -209,3 +209,93 @@ Findings of the review of the first build
        current flows, and the follower then carries the RF current at the density of its replica.
        The startup bench runs from vdd = 0 and from en low with the rail included.
      - Rows startup_state, startup_current and startup_time at every corner and at the crossings.
+
+Findings of the review of the drawn core
+----------------------------------------
+
+The drawn core met every row on its capacitance-only extraction, but that extraction and the kit's
+MOS models leave out the devices' gate resistance, the RF lines' resistance and inductance, and the
+ground return. The figures below are from the extracted core with all three in every bench, from
+``signoff run signoff/lna.toml`` at commit @RUN@ (2026-12-22), unless a row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR15
+     - The kit's generator contacts each finger at one end when L < 0.26 µm, so stage 1's 16 fingers
+       of 4 µm held about 36 Ω a side of gate resistance and stage 2's 6 fingers of 2 µm about 61 Ω,
+       and no bench saw it (the models have rgatemod = 0). Placed at each finger it costs 0.36 dB of
+       S21 and 0.35 dB of NF at tt.
+     - serious
+     - Each RF device is a drawn cell of its own (lna_rf1, lna_rf2), joined to the body by the level
+       above through its gate resistance, so the resistance sits between the device and its gate
+       line, behind the gate-source MIM and the bias feed. Stage 1 is 48 fingers of 1.5 µm
+       (6.4 Ω a side, about 0.06 dB of NF), its replica six of the same fingers. Each resistance is
+       built from the kit's res_generic_po and mrcp1 models with the drawn fingers and contacts.
+     - tests/test_parasitics.py (each value against the GDS, within 5 %); rows nf and s21 at every
+       corner; the gate resistances in ``spice/lna_parasitics.spice``.
+   * - DR16
+     - The RF lines to the core's edge were long and narrow (the stage-1 drain and interstage lines
+       about 9 Ω and 250 pH each, stage 2's gate and source lines 2.5 Ω and 185 pH), and no bench saw
+       them. With DR15 S21 fell to about 10.7 dB at tt.
+     - serious
+     - Stage 1's pins moved to the bottom edge within 40 µm of its devices, and each half of stage 2
+       moved to its side of the core beside its windings' pins. The lines are 2 to 8 µm wide on
+       metal3 to metal5; the longest, the interstage line, is 191 µm of 4 µm metal5 (1.3 Ω, 163 pH).
+       Each segment's resistance and partial inductance, split at its taps, and the mutuals of 2 pH
+       and more are elements of every bench. Both turn ratios were centred again (n = 14.5 and 3.6).
+     - tests/test_parasitics.py; the null bench and ``make turn-ratio`` (the turn-ratio note); rows
+       s21_low, s21_high, s11, nf at every corner.
+   * - DR17
+     - vdd came through 1 nH but vss returned ideally; with the whole LNA's vss through 0.5 nH its
+       common-mode K fell to 0.40 at tt and mu to −0.96 at ff_cold near 0.9 GHz.
+     - serious
+     - Every bench of the whole LNA returns vss through 0.5 nH and 0.1 Ω. Stage 1's source windings
+       return to a pin of their own, vss1, with its own bond, so the common-mode current of stage 2
+       and the tanks no longer flows under stage 1's sources.
+     - Project rows cm_stability_k and cm_stability_mu at every corner (@CMK@); ``make ground``: the
+       common mode stays stable up to @GROUND@ nH per bond (ff_cold), 4 times the fixture's.
+   * - DR18
+     - Resistances written as fixed values at 27 °C would miss the metal's +27 % at 105 °C and −23 %
+       at −40 °C.
+     - serious
+     - Every line and gate resistance is an element of the kit's wire models (res_generic_m3 to _m5,
+       res_generic_po, mrcp1) with the drawn W and L, so temperature and the resistor corner move it.
+     - tests/test_parasitics.py compares them at the models' tnom; rows s21_low and s21_high at
+       ss_hot and ff_cold.
+   * - DR19
+     - With 0.5 nH under the LNA's vss, mixer loads and output ports returned to the board's ground
+       would feed the output current back through the bond.
+     - serious
+     - The mixer's loads and the output ports return to the LNA's vss after the bond; only the 50 Ω
+       sources, the supply and the enable driver return to the board. The stage two-ports keep an
+       ideal vss.
+     - ``benches/supply.spice`` and the whole-LNA benches; the common-mode rows.
+   * - DR20
+     - mu near 0.1 GHz measures the DC blocks' port loss, not the margin.
+     - moderate
+     - No target on mu near 0.1 GHz; the margin is the largest stable ground inductance.
+     - ``make ground`` (the ground-return note).
+   * - DR21
+     - A check that sums only the segments' self-inductances misses the mutual of collinear segments.
+     - serious
+     - The subcircuit and the test both sum partial self and mutual inductances, collinear and
+       parallel, and compare at 5 %; a planted narrowed stage-1 drain line shows that the test fails.
+     - tests/test_parasitics.py and the fault drain_line_narrow of ``signoff/lna_core.toml``.
+   * - DR22
+     - The README quoted figures from earlier runs and said the model was not built.
+     - minor
+     - Every figure in the README and the datasheet comes from the final run and names it.
+     - The README and the datasheet.
+   * - DR23
+     - Nothing stated the start-up overshoot or the input compression.
+     - minor
+     - The startup bench prints the peak supply current and each stage's overshoot; ``make p1db``
+       records the input P1dB at tt and ss_hot.
+     - The datasheet; the input-compression note.

@@ -21,79 +21,80 @@ step there, and only reports it on the schematic.
 In the tables, S12 and S21 are power waves against the stage's real neighbours, and S11 is the stage
 input against its source neighbour. Impedances are differential, in ohms. The design n is marked
 with an asterisk. The tables are the tool's output from ``make turn-ratio`` on 2026-12-22, with the
-tank rail and the bias in place.
+tank rail, the bias, the gate resistances and the RF lines in place.
 
 Stage 1 on the extracted core
 -----------------------------
 
-Command: ``python tools/turn_ratio.py --stage 1 --extracted``. Lg + Ls + 2M is held at 12.596 nH.
-The minimum is −44.45 dB at the design n = 16.5, 0.06 dB under its neighbours.
+Command: ``python tools/turn_ratio.py --stage 1 --extracted``, at commit c91e3c5. Lg + Ls + 2M is held at
+11.900 nH. The minimum is −41.34 dB at the design n = 14.5, 0.004 dB under its neighbours: the null
+is very flat, from −41.04 to −41.34 dB between n = 12.5 and 16.5.
 
 =======  =======  =======  ==============  ================  ======  ======  ========  ========  ========
 n        Lg (nH)  Ls (nH)  |Y12/Y21| (dB)  without Cds (dB)  Re Z12  Im Z12  S12 (dB)  S21 (dB)  S11 (dB)
 =======  =======  =======  ==============  ================  ======  ======  ========  ========  ========
-11.50    11.15    0.08434  -41.94          not run           -6.89   11.06   -39.74    2.20      -10.82  
-12.50    11.26    0.07208  -42.91          not run           -4.79   10.74   -40.43    2.48      -12.01  
-13.50    11.36    0.06231  -43.63          not run           -2.95   10.48   -40.93    2.71      -12.97  
-14.50    11.44    0.0544   -44.12          not run           -1.32   10.28   -41.23    2.89      -13.58  
-15.50    11.51    0.0479   -44.38          not run           0.11    10.11   -41.34    3.03      -13.81  
-16.50 *  11.57    0.0425   -44.45          not run           1.40    9.97    -41.30    3.15      -13.68  
-17.50    11.63    0.03797  -44.39          not run           2.55    9.85    -41.14    3.25      -13.32  
-18.50    11.68    0.03412  -44.24          not run           3.60    9.75    -40.91    3.33      -12.82  
-19.50    11.72    0.03083  -44.03          not run           4.54    9.67    -40.64    3.39      -12.28  
-20.50    11.76    0.028    -43.79          not run           5.40    9.59    -40.35    3.44      -11.74  
-21.50    11.8     0.02553  -43.54          not run           6.19    9.53    -40.06    3.49      -11.23  
+9.50     10.27    0.1138   -39.03          not run           -5.87   11.05   -40.89    -1.86     -12.47  
+10.50    10.42    0.09448  -40.04          not run           -3.71   10.61   -41.55    -1.52     -14.07  
+11.50    10.54    0.07968  -40.74          not run           -1.86   10.26   -41.98    -1.24     -15.27  
+12.50    10.64    0.0681   -41.16          not run           -0.27   9.99    -42.17    -1.01     -15.79  
+13.50    10.73    0.05887  -41.34          not run           1.11    9.77    -42.17    -0.83     -15.63  
+14.50 *  10.8     0.05139  -41.34          not run           2.32    9.59    -42.02    -0.67     -15.01  
+15.50    10.87    0.04526  -41.23          not run           3.39    9.44    -41.78    -0.55     -14.20  
+16.50    10.93    0.04016  -41.04          not run           4.35    9.31    -41.48    -0.44     -13.38  
+17.50    10.98    0.03587  -40.82          not run           5.21    9.20    -41.17    -0.35     -12.60  
+18.50    11.03    0.03224  -40.58          not run           5.98    9.11    -40.85    -0.28     -11.90  
+19.50    11.08    0.02913  -40.33          not run           6.67    9.03    -40.55    -0.21     -11.28  
 =======  =======  =======  ==============  ================  ======  ======  ========  ========  ========
 
 Stage 2 on the extracted core
 -----------------------------
 
-Command: ``python tools/turn_ratio.py --stage 2 --extracted``. Lg + Ls + 2M is held at 4.001 nH. The
-minimum is −42.80 dB at the design n = 4.1, 0.01 dB under its neighbours. The null is shallow because
-a resistor of about 170 Ω in series with Cds damps the feedback path through the source winding,
-which otherwise drops the stage's K to 0.26 near 7 GHz.
+Command: ``python tools/turn_ratio.py --stage 2 --extracted``, at commit c91e3c5. Lg + Ls + 2M is held at
+4.001 nH. The minimum is −42.61 dB at the design n = 3.6, 0.01 dB under its neighbours.
 
 ======  =======  =======  ==============  ================  ======  ======  ========  ========  ========
 n       Lg (nH)  Ls (nH)  |Y12/Y21| (dB)  without Cds (dB)  Re Z12  Im Z12  S12 (dB)  S21 (dB)  S11 (dB)
 ======  =======  =======  ==============  ================  ======  ======  ========  ========  ========
-1.60    1.766    0.6898   -40.76          not run           -2.63   7.51    -42.40    -1.65     -1.14   
-2.10    2.113    0.4791   -41.63          not run           -1.60   7.04    -43.17    -1.54     -1.12   
-2.60    2.372    0.3509   -42.22          not run           -0.70   6.71    -43.69    -1.47     -1.10   
-3.10    2.572    0.2676   -42.56          not run           0.07    6.48    -43.99    -1.42     -1.09   
-3.60    2.729    0.2106   -42.74          not run           0.71    6.31    -44.13    -1.39     -1.07   
-4.10 *  2.856    0.1699   -42.80          not run           1.25    6.17    -44.16    -1.36     -1.06   
-4.60    2.96     0.1399   -42.79          not run           1.70    6.07    -44.13    -1.33     -1.05   
-5.10    3.047    0.1171   -42.74          not run           2.10    5.98    -44.05    -1.31     -1.04   
-5.60    3.121    0.09952  -42.67          not run           2.44    5.90    -43.96    -1.29     -1.03   
-6.10    3.184    0.08558  -42.58          not run           2.74    5.84    -43.86    -1.28     -1.02   
-6.60    3.239    0.07436  -42.48          not run           3.00    5.79    -43.75    -1.27     -1.01   
+1.10    1.291    1.067    -40.62          not run           -7.20   12.61   -40.19    0.43      -1.33   
+1.60    1.766    0.6898   -41.57          not run           -5.41   12.08   -40.94    0.64      -1.34   
+2.10    2.113    0.4791   -42.17          not run           -3.68   11.89   -41.41    0.76      -1.34   
+2.60    2.372    0.3509   -42.48          not run           -2.21   11.85   -41.64    0.84      -1.34   
+3.10    2.572    0.2676   -42.60          not run           -0.99   11.86   -41.70    0.90      -1.33   
+3.60 *  2.729    0.2106   -42.61          not run           0.02    11.91   -41.66    0.95      -1.33   
+4.10    2.856    0.1699   -42.55          not run           0.86    11.96   -41.57    0.98      -1.33   
+4.60    2.96     0.1399   -42.46          not run           1.58    12.01   -41.45    1.01      -1.32   
+5.10    3.047    0.1171   -42.36          not run           2.19    12.06   -41.33    1.04      -1.32   
+5.60    3.121    0.09952  -42.26          not run           2.72    12.10   -41.20    1.06      -1.32   
+6.10    3.184    0.08557  -42.15          not run           3.17    12.14   -41.08    1.07      -1.32   
 ======  =======  =======  ==============  ================  ======  ======  ========  ========  ========
 
 Depth of the null on the schematic
 ----------------------------------
 
-On the schematic, with the same windings, the stage-1 minimum lies at n = 15.5 (−45.14 dB, 0.01 dB
-under the design n) and the MIM makes it 7.48 dB deeper than the same stage without Cds (−37.64 dB at
-n = 16.5). The stage-2 minimum lies at n = 2.6 (−43.36 dB), and at n = 4.1 the MIM makes the ratio
-2.19 dB deeper than without it. The extraction moves both minima (the null-shift note), which is why
-the windings are chosen on the extracted core.
+On the schematic, with the same windings and the same gate resistances and lines, the stage-1
+minimum lies at the design n = 14.5 (−43.20 dB), and the MIM makes it 6.84 dB deeper than the same
+stage without Cds. The stage-2 minimum lies at n = 2.6 (−43.34 dB, 0.17 dB under the design n), and
+at n = 3.6 the MIM makes the ratio 2.36 dB deeper than without it. The extraction moves both minima
+(the null-shift note), which is why the windings are chosen on the extracted core. The gate
+resistances and lines moved the extracted minima from n = 16.5 and 4.1 to 14.5 and 3.6, with the
+gate loop of stage 1 shortened from 12.6 to 11.9 nH.
 
 Command: ``python tools/turn_ratio.py --stage 1``.
 
 =======  =======  =======  ==============  ================  ======  ======  ========  ========  ========
 n        Lg (nH)  Ls (nH)  |Y12/Y21| (dB)  without Cds (dB)  Re Z12  Im Z12  S12 (dB)  S21 (dB)  S11 (dB)
 =======  =======  =======  ==============  ================  ======  ======  ========  ========  ========
-11.50    11.15    0.08434  -43.13          -37.31            -8.31   7.42    -43.84    -0.72     -7.65   
-12.50    11.26    0.07208  -44.00          -37.41            -6.45   7.76    -44.25    -0.25     -8.20   
-13.50    11.36    0.06231  -44.61          -37.49            -4.86   8.06    -44.45    0.16      -8.68   
-14.50    11.44    0.0544   -44.98          -37.55            -3.48   8.33    -44.45    0.53      -9.05   
-15.50    11.51    0.0479   -45.14          -37.60            -2.27   8.58    -44.28    0.85      -9.31   
-16.50 *  11.57    0.0425   -45.13          -37.64            -1.20   8.80    -43.98    1.15      -9.47   
-17.50    11.63    0.03797  -45.01          -37.68            -0.25   9.01    -43.59    1.42      -9.52   
-18.50    11.68    0.03412  -44.82          -37.71            0.60    9.20    -43.16    1.66      -9.48   
-19.50    11.72    0.03083  -44.59          -37.73            1.37    9.37    -42.70    1.88      -9.37   
-20.50    11.76    0.028    -44.34          -37.75            2.06    9.53    -42.25    2.08      -9.19   
-21.50    11.8     0.02553  -44.08          -37.77            2.69    9.67    -41.81    2.27      -8.98   
+9.50     10.27    0.1138   -40.78          -35.95            -8.16   8.09    -44.13    -3.35     -6.96   
+10.50    10.42    0.09448  -41.81          -36.08            -6.07   8.22    -44.65    -2.85     -7.51   
+11.50    10.54    0.07968  -42.53          -36.17            -4.32   8.35    -44.95    -2.41     -7.99   
+12.50    10.64    0.0681   -42.98          -36.25            -2.84   8.48    -45.01    -2.03     -8.38   
+13.50    10.73    0.05887  -43.18          -36.31            -1.57   8.60    -44.88    -1.70     -8.69   
+14.50 *  10.8     0.05139  -43.20          -36.36            -0.46   8.71    -44.60    -1.40     -8.91   
+15.50    10.87    0.04526  -43.10          -36.40            0.50    8.81    -44.23    -1.14     -9.06   
+16.50    10.93    0.04016  -42.92          -36.43            1.36    8.91    -43.82    -0.90     -9.12   
+17.50    10.98    0.03587  -42.70          -36.45            2.12    9.00    -43.39    -0.69     -9.13   
+18.50    11.03    0.03224  -42.46          -36.48            2.80    9.08    -42.95    -0.49     -9.09   
+19.50    11.08    0.02913  -42.22          -36.49            3.41    9.16    -42.54    -0.31     -9.01   
 =======  =======  =======  ==============  ================  ======  ======  ========  ========  ========
 
 Command: ``python tools/turn_ratio.py --stage 2``.
@@ -101,17 +102,17 @@ Command: ``python tools/turn_ratio.py --stage 2``.
 ======  =======  =======  ==============  ================  ======  ======  ========  ========  ========
 n       Lg (nH)  Ls (nH)  |Y12/Y21| (dB)  without Cds (dB)  Re Z12  Im Z12  S12 (dB)  S21 (dB)  S11 (dB)
 ======  =======  =======  ==============  ================  ======  ======  ========  ========  ========
-1.60    1.766    0.6898   -43.08          -40.67            0.61    10.87   -45.97    -2.88     0.09    
-2.10    2.113    0.4791   -43.32          -40.75            1.84    10.46   -46.12    -2.80     0.11    
-2.60    2.372    0.3509   -43.36          -40.81            2.86    10.19   -46.10    -2.74     0.12    
-3.10    2.572    0.2676   -43.30          -40.84            3.69    10.00   -46.00    -2.70     0.13    
-3.60    2.729    0.2106   -43.20          -40.87            4.37    9.86    -45.86    -2.66     0.14    
-4.10 *  2.856    0.1699   -43.08          -40.89            4.94    9.75    -45.72    -2.64     0.15    
-4.60    2.96     0.1399   -42.96          -40.90            5.42    9.66    -45.58    -2.62     0.16    
-5.10    3.047    0.1171   -42.85          -40.91            5.83    9.59    -45.45    -2.60     0.16    
-5.60    3.121    0.09952  -42.74          -40.92            6.17    9.53    -45.33    -2.59     0.17    
-6.10    3.184    0.08558  -42.64          -40.93            6.48    9.47    -45.22    -2.58     0.17    
-6.60    3.239    0.07436  -42.55          -40.93            6.74    9.43    -45.12    -2.57     0.18    
+1.10    1.291    1.067    -42.51          -40.47            -5.60   15.38   -42.65    -0.14     -0.38   
+1.60    1.766    0.6898   -43.08          -40.61            -3.59   15.11   -43.03    0.05      -0.37   
+2.10    2.113    0.4791   -43.31          -40.70            -1.79   15.11   -43.14    0.16      -0.37   
+2.60    2.372    0.3509   -43.34          -40.75            -0.32   15.19   -43.10    0.24      -0.36   
+3.10    2.572    0.2676   -43.27          -40.78            0.89    15.31   -42.98    0.30      -0.35   
+3.60 *  2.729    0.2106   -43.17          -40.81            1.87    15.42   -42.83    0.34      -0.35   
+4.10    2.856    0.1699   -43.05          -40.82            2.69    15.52   -42.67    0.37      -0.34   
+4.60    2.96     0.1399   -42.92          -40.84            3.38    15.62   -42.52    0.40      -0.34   
+5.10    3.047    0.1171   -42.81          -40.85            3.97    15.70   -42.38    0.42      -0.34   
+5.60    3.121    0.09952  -42.70          -40.85            4.47    15.78   -42.26    0.44      -0.33   
+6.10    3.184    0.08557  -42.60          -40.86            4.91    15.85   -42.14    0.46      -0.33   
 ======  =======  =======  ==============  ================  ======  ======  ========  ========  ========
 
 Null check

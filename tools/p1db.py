@@ -9,8 +9,6 @@ import subprocess
 import sys
 from pathlib import Path
 
-import numpy as np
-
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
@@ -24,8 +22,10 @@ START = 10e-9
 
 
 def commit():
-    done = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
-    return done.stdout.strip() or "unknown"
+    """The short hash of HEAD, marked when the work tree differs from it."""
+    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
+    changes = subprocess.run(["git", "status", "--porcelain"], cwd=ROOT, capture_output=True, text=True)
+    return (head.stdout.strip() or "unknown") + (" with changes in the work tree" if changes.stdout.strip() else "")
 
 
 def prepare(config, corner, out):
@@ -109,9 +109,15 @@ def main():
     with concurrent.futures.ThreadPoolExecutor(args.jobs) as pool:
         jobs = {pool.submit(prepare, args.config, name, out): name for name in names}
         for job in concurrent.futures.as_completed(jobs):
-            prepared[jobs[job]] = job.result()
-            print(f"prepared tone at {jobs[job]} through signoff sim, gain {prepared[jobs[job]][2]:.3f} dB "
-                  f"at -40 dBm", flush=True)
+            name = jobs[job]
+            try:
+                prepared[name] = job.result()
+            except RuntimeError as error:
+                print(f"FAILED {error}", flush=True)
+                continue
+            print(f"prepared tone at {name} through signoff sim, gain {prepared[name][2]:.3f} dB at -40 dBm", flush=True)
+    if len(prepared) != len(names):
+        return 1
 
     # Step the input power at every corner
     gains = {name: {} for name in names}
@@ -141,17 +147,15 @@ def main():
         if -40 in gains[name] and abs(gains[name][-40] - reference) > 0.01:
             failures.append(f"{name}: gain at -40 dBm {gains[name][-40]:.3f} dB, signoff read {reference:.3f} dB")
 
-    # Report the gain table and the compression point of each corner
-    lines = ["Pin (dBm)  " + "  ".join(f"{name + ' gain (dB)':>16s}  {'drop (dB)':>9s}" for name in names)]
+    # Report the gain and its fall at each power, and each corner's compression point
+    lines = [f"{'Pin (dBm)':>9s}" + "".join(f"  {name + ' gain (dB)':>17s}  {'fall (dB)':>9s}" for name in names)]
     for power in powers:
-        cells = []
+        row = f"{power:9.1f}"
         for name in names:
-            if power in gains[name]:
-                cells.append(f"{gains[name][power]:16.3f}  {gains[name][powers[0]] - gains[name][power]:9.3f}"
-                             if powers[0] in gains[name] else f"{gains[name][power]:16.3f}  {'':9s}")
-            else:
-                cells.append(f"{'failed':>16s}  {'':9s}")
-        lines.append(f"{power:9.1f}  " + "  ".join(cells))
+            gain, small = gains[name].get(power), gains[name].get(powers[0])
+            row += f"  {gain:17.3f}" if gain is not None else f"  {'failed':>17s}"
+            row += f"  {small - gain:9.3f}" if gain is not None and small is not None else f"  {'':9s}"
+        lines.append(row)
     for name in names:
         if len(gains[name]) != len(powers):
             continue
