@@ -7,10 +7,11 @@ measured at tt, and adds the slopes up for each sign-off corner. The sum predict
 corners within 0.1 dB of S21 and 0.3 dB of NF, so the slopes are what each part of the design must
 hold.
 
-The sensitivity tables and the first crossings below were run on the schematic, before the core was
-drawn; the last section repeats the crossings on the extracted core. On the extracted core the four
-sign-off corners give S21 from 10.87 dB (ss_hot) to 13.12 dB (ff_cold) and NF up to 3.43 dB (ss_hot),
-from ``signoff run signoff/lna.toml`` on commit d811d17. ``make sensitivity`` and ``make crossings``
+The first sensitivity tables and crossings below were run on the schematic, before the core was
+drawn; later sections repeat them on the extracted core, last with the gate resistances, RF lines
+and ground return in place. There the four sign-off corners give S21 from 10.14 dB (ss_hot) to
+13.86 dB (ff_cold) and NF up to 4.06 dB (ss_hot), from ``signoff run signoff/lna.toml`` on commit
+0988f16. ``make sensitivity`` and ``make crossings``
 take their decks from the extracted core.
 
 ``make sensitivity`` runs the sparam and noise benches at tt with one quantity moved at a time (the
@@ -219,6 +220,124 @@ Added up, the slopes give 11.43 dB at ss_hot (11.49 dB measured by ``signoff run
 band) and 12.66 dB at ff_cold (13.28 dB measured as the highest in band). At ff_cold the lines
 interact: the fast, cold devices at the low resistor corner gain 0.6 dB more than their sum. The noise
 figure adds up to 3.49 dB at ss_hot (3.55 dB measured).
+
+Sensitivity with the gate resistances, lines and ground return
+--------------------------------------------------------------
+
+The core was redrawn so that each RF device's gate resistance and each RF line's resistance and
+inductance are elements of every bench (findings DR15 to DR23 of the design review). The redraw and those
+elements cost about 1 dB of S21 at tt, which a one-segment stage-2 shunt won back. Figures from
+``make sensitivity`` at commit ff3e6f7 on the extracted core, against tt: S21 12.32 dB at 2.4 GHz and
+12.16 dB at 2.5 GHz, NF 3.01 dB.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity alone
+     - S21 at 2.4 GHz (dB)
+     - S21 at 2.5 GHz (dB)
+     - NF (dB)
+   * - process ss
+     - −0.70
+     - −0.66
+     - +0.13
+   * - process ff
+     - +0.82
+     - +0.79
+     - −0.14
+   * - res high
+     - +0.06
+     - +0.13
+     - +0.03
+   * - res low
+     - −0.22
+     - −0.27
+     - −0.01
+   * - cap high
+     - −0.26
+     - −0.54
+     - +0.16
+   * - cap low
+     - +0.03
+     - +0.35
+     - −0.07
+   * - vdd 1.62 V
+     - −0.31
+     - −0.31
+     - +0.05
+   * - vdd 1.98 V
+     - +0.28
+     - +0.29
+     - −0.04
+   * - temp −40 C
+     - +0.40
+     - +0.40
+     - −0.52
+   * - temp 105 C
+     - −0.54
+     - −0.53
+     - +0.56
+
+Added up, the slopes give 10.25 dB at ss_hot (10.14 dB measured by ``signoff run`` as the lowest in
+band, at 2.5 GHz) and 13.72 dB at ff_cold (13.86 dB measured as the highest). The noise figure adds
+up to 3.94 dB at ss_hot (4.06 dB measured). Both figures are from ``signoff run signoff/lna.toml`` at
+commit 0988f16.
+
+Targets missed
+--------------
+
+With the gate resistances, lines and ground return in place, the design targets S21 of at least
+10.5 dB at ss_hot and at most 13.5 dB at ff_cold, and NF of at most 3.5 dB at tt. The NF target is
+met (3.01 dB). The S21 targets are missed: the corners span 10.14 to 13.86 dB, 3.72 dB, against 3 dB
+for the targets. The specification's limits of 10 and 14 dB hold with 0.14 dB to spare at each end,
+which the final tuning balanced on purpose.
+
+The spread grew by about 0.7 dB against the design's schematic slopes above, in three lines:
+
+- the transistor process moves S21 by −0.7 and +0.8 dB, against −0.3 and +0.5 dB before;
+- the resistor corner, which the stage-2 shunt uses to offset gm's fall with 1/R, now helps by only
+  +0.1 dB at res high, against +0.4 dB, because the one-segment shunt carries a smaller share of the
+  stage-2 load;
+- the MIM corner costs 0.5 dB at the upper band edge at cap high, against 0.35 dB.
+
+Attempts, each on the extracted core with the lines in place, at tt, ss_hot and ff_cold (S21 lowest
+and highest in band, in dB), before the final tuning and at commit ea56ed3, by removing or adding
+unit segments in the extracted netlist:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Shunt segments, stage 1 and stage 2
+     - tt
+     - ss_hot
+     - ff_cold
+     - Span
+   * - 2 and 1 (the design)
+     - 12.04 to 12.16
+     - 10.05 to 10.35
+     - 13.58 to 13.69
+     - 3.64
+   * - 1 and 2
+     - 13.03 to 13.14
+     - 11.22 to 11.44
+     - 14.32 to 14.60
+     - 3.38
+   * - 3 and 1
+     - 10.34 to 10.50
+     - 8.41 to 8.76
+     - 11.84 to 11.90
+     - 3.49
+   * - 2 and 2
+     - 10.97 to 11.08
+     - 9.20 to 9.49
+     - 12.21 to 12.34
+     - 3.14
+
+Two stage-2 segments give the narrowest span, but 1 dB less gain, which the parasitics had taken.
+A further tuning of the tanks and the stage-1 gate loop that maximised the least margin at ss_hot and
+ff_cold reached 0.14 dB at each. Closing the targets needs about 0.7 dB less spread, most likely
+from a stage-1 bias that holds gm against the process, or 1 dB of gain that does not depend on the
+corner so that the two-segment stage-2 shunt can return; neither was tried in this revision.
 
 Corner crossings
 ----------------

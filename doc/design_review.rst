@@ -216,7 +216,7 @@ Findings of the review of the drawn core
 The drawn core met every row on its capacitance-only extraction, but that extraction and the kit's
 MOS models leave out the devices' gate resistance, the RF lines' resistance and inductance, and the
 ground return. The figures below are from the extracted core with all three in every bench, from
-``signoff run signoff/lna.toml`` at commit @RUN@ (2026-12-22), unless a row says otherwise.
+``signoff run signoff/lna.toml`` at commit 0988f16 (2026-12-22), unless a row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -259,8 +259,8 @@ ground return. The figures below are from the extracted core with all three in e
      - Every bench of the whole LNA returns vss through 0.5 nH and 0.1 Ω. Stage 1's source windings
        return to a pin of their own, vss1, with its own bond, so the common-mode current of stage 2
        and the tanks no longer flows under stage 1's sources.
-     - Project rows cm_stability_k and cm_stability_mu at every corner (@CMK@); ``make ground``: the
-       common mode stays stable up to @GROUND@ nH per bond (ff_cold), 4 times the fixture's.
+     - Project rows cm_stability_k and cm_stability_mu at every corner (least K 3.45 and mu 1.0005, at ff_cold); ``make ground``: the
+       common mode stays stable up to 1.98 nH per bond (ff_cold), 4 times the fixture's.
    * - DR18
      - Resistances written as fixed values at 27 °C would miss the metal's +27 % at 105 °C and −23 %
        at −40 °C.

@@ -109,18 +109,21 @@ bonds scaled together. It walks a grid of 0.5 to 4 nH a bond, then bisects five 
 last stable and the first unstable grid point. Stable means common-mode K and mu of at least 1 from
 0.1 to 10 GHz. At 0.5 nH it repeats the stability bench's figures.
 
-From ``make ground`` at daa6083:
+From ``make ground`` at ff3e6f7, on the core as redrawn with its gate resistances and RF lines:
 
 ========= ================= ================== ===================
 Corner    largest stable    first unstable     where K falls
 ========= ================= ================== ===================
-tt        2.94 nH           2.97 nH            2.82 GHz
-ff_cold   4 nH, the grid's  none found         0.40 GHz (K 1.19)
-          end
+tt        2.97 nH           3.00 nH            2.82 GHz
+ff_cold   1.98 nH           2.00 nH            0.53 GHz
 ========= ================= ================== ===================
 
-The largest stable ground inductance is 2.94 nH a bond, 5.9 times the fixture's 0.5 nH, against a
-target of at least 0.75 nH. As you raise the bonds, tt's least K near 0.45 to 0.8 GHz falls slowly
-(5.4 at 0.5 nH, 1.34 at 2.88 nH), and the limit comes from a second common-mode loop near 2.82 GHz,
-whose K drops from 1.14 at 2.94 nH to 0.88 at 2.97 nH. The bisection assumes one crossing between
-grid points, so a window of instability narrower than a grid step would be missed.
+The largest stable ground inductance is 1.98 nH a bond, at ff_cold, 3.97 times the fixture's 0.5 nH,
+against a target of at least 0.75 nH. At ff_cold the least K near 0.5 to 0.8 GHz falls from 3.46 at
+0.5 nH to 0.995 at 2.0 nH. At tt the limit comes from a second common-mode loop near 2.82 GHz, whose
+K drops to 0.96 at 3.0 nH. The bisection assumes one crossing between grid points, so a window of
+instability narrower than a grid step would be missed.
+
+The first sweep, on the core before the redraw (daa6083), gave 2.94 nH at tt and more than 4 nH at
+ff_cold. The redraw brought the ff_cold limit down to 1.98 nH; the cause within the redraw was not
+isolated.

@@ -4,7 +4,9 @@ handset-lna is a 2.45 GHz differential low-noise amplifier, hard IP on SKY130 fo
 Two common-source stages on nfet_01v8 reach a reverse isolation better than −70 dB without a
 cascode: the gate and source windings of each stage are coupled (k = 0.7) with the turn ratio that
 nulls Z12 of the embedded stage, and a drain-source MIM in each stage makes that null reachable.
-The transformers, tanks and chokes sit outside the drawn core (400 × 360 µm) as Q = 10 models.
+The transformers, tanks and chokes sit outside the drawn core (400 × 360 µm) as Q = 10 models. Every
+figure below is from the extracted core with its RF devices' gate resistances and its RF lines'
+resistance and inductance in place, and with both ground pins returned through bond wires.
 
 ![Layout of the core](layout.png)
 
@@ -19,14 +21,19 @@ The transformers, tanks and chokes sit outside the drawn core (400 × 360 µm) a
 | vss1 | ground | return of stage 1's source windings, bonded apart from vss |
 
 The core's other pins (in1, g1, s1, d1, in2, g2, s2, d2 and rail, each p and n) meet the windings,
-which `spice/lna.spice` describes as `lna_windings`.
+which `spice/lna.spice` describes as `lna_windings`. Place the stage-1 transformers and tank-1 coils
+at the core's bottom edge, the stage-2 transformers at its sides between the in2 pins (y = 90 µm) and
+the g2 and s2 pins (y = 253 and 289 µm), and the tank-2 coils and the mixer at its top corners; the
+layout note gives every pin's position. The coil models include no leads, so keep each coil's
+terminals at its pins.
 
 ## Integration
 
 Bond vss and vss1 to the board's ground separately, each through two 1 nH wires in parallel, and
 return the mixer's inputs to vss on the die. The common mode stays stable (K and mu at least 1 from
-0.1 to 10 GHz) with up to 2.94 nH a pin at tt and at least 4 nH at ff_cold, both pins scaled together
-(`make ground` at daa6083, extracted core). Keep each pin's path at 2.9 nH or less.
+0.1 to 10 GHz) with up to 2.97 nH a pin at tt and 1.98 nH at ff_cold, both pins scaled together
+(`make ground` at ff3e6f7, extracted core with its gate resistances and RF lines). Keep each pin's
+path at 1.9 nH or less.
 
 ## Operating range
 
@@ -37,32 +44,68 @@ ss_hot (1.62 V, 105 °C, passives high) and ff_cold (1.98 V, −40 °C, passives
 ## Results
 
 Every row at every corner, with its least, typical and greatest value, is in
-[the rows table](datasheet/rows.md), written by `make datasheet` from the sign-off run of
-`signoff/lna.toml`. Rows marked "transistors" come from ngspice on the extracted core; rows marked
-"model" come from the model below, whose parameters are fitted from block simulations of the same
-extracted core at the same corner. signoff/pending lists no open row.
+[the rows table](datasheet/rows.md), written by `make datasheet` from `signoff run signoff/lna.toml`
+on commit 0988f16 (2026-12-22), which met every row. Rows marked "transistors" come from ngspice on
+the extracted core; rows marked "model" come from the model below, whose parameters are fitted from
+block simulations of the same extracted core at the same corner. signoff/pending lists no open row.
+
+| Figure | tt | Least and greatest over the four corners |
+|---|---|---|
+| S21, 2.4 to 2.5 GHz | 12.16 to 12.33 dB | 10.14 dB (ss_hot), 13.86 dB (ff_cold) |
+| S11 | −13.2 dB | −11.4 dB (ff_cold) |
+| S12 of the whole LNA | −71.5 dB | −70.9 dB (ff_cold) |
+| Noise figure | 3.01 dB | 2.25 dB (ff_cold), 4.06 dB (ss_hot) |
+| IIP3 (model) | −4.7 dBm | −8.4 dBm (ss_cold) |
+| Input P1dB | −16.0 dBm | −14.4 dBm at ss_hot (ss_hot only run) |
+| Supply power | 15.5 mW | |
+| Start-up time from enable | 1.59 µs | 1.76 µs (ss_hot) |
 
 ![S-parameters at the four corners](datasheet/sparameters.png)
 ![Noise figure](datasheet/noise_figure.png)
 ![Stability](datasheet/stability.png)
 
-The S21 spread is the tightest margin: 13.86 dB at ff_cold against the 14 dB limit (model bench run
-at f0e69af). The two-tone bench drives 2 × −30 dBm, where the LNA is already about 0.4 dB into
-compression, so its intercept reads about 0.9 dB below the small-signal figure (see the note on IIP3
-at the cold corners).
+The S21 spread is the tightest margin: 10.14 dB at ss_hot and 13.86 dB at ff_cold against the 10 and
+14 dB limits. The two-tone bench drives 2 × −30 dBm, where the LNA is already slightly into
+compression, so its intercept (−5.2 dBm at tt) reads below the model's small-signal figure (see the
+note on IIP3 at the cold corners).
+
+### Start-up transient
+
+On enable the stage currents overshoot before the bias settles. The startup bench prints, for the
+sequence where enable rises after vdd, the peak supply current and each stage's peak drain current
+against its final value, with the time it spends above 1.5 times that value:
+
+| Corner | Peak supply current | Stage 1 peak, time above 1.5× | Stage 2 peak, time above 1.5× |
+|---|---|---|---|
+| tt | 26.1 mA (final 8.64 mA) | 3.23×, 0.64 µs | 3.15×, 0.66 µs |
+| ss_cold | 17.7 mA | 3.90×, 0.68 µs | 3.58×, 0.79 µs |
+| ss_hot | 17.4 mA | 1.91×, 0.43 µs | 1.75×, 0.70 µs |
+| ff_cold | 37.8 mA | 5.28×, 0.69 µs | 5.21×, 0.68 µs |
+
+A duty-cycled radio should budget the supply for this peak and wait the start-up time before it
+uses the output.
+
+### Input compression
+
+`make p1db` steps the tone bench's input power and finds the input 1 dB compression point at
+−16.0 dBm at tt and −14.4 dBm at ss_hot (commit c91e3c5, whose design is the same); the input
+compression note gives the gain at each power.
 
 ## Model
 
-`lna/model.py` is run by the model bench at every corner. It simulates the extracted core with each
-RF pin driven in turn (differential from 2 to 3 GHz, common mode at 4.9 GHz and 10 MHz), a DC grid
+`lna/model.py` is run by the model bench at every corner. It simulates the extracted core, joined
+through its gate resistances and RF lines as `lna_die` in `spice/lna.spice`, with each RF pin driven
+in turn (differential from 2 to 3 GHz, common mode at 4.9 GHz and 10 MHz), a DC grid
 of each stage's gate and drain, the whole LNA's S-parameters, a transistor sweep of each stage's
 turn ratio over nine grid steps, and the noise of each stage from its own source impedance. It then:
 
 - fits gm, gmb, gds, Cgs, Cgd, the drain-source MIM with Cds and the capacitances to ground of each
-  stage from its pins (fit residual below 0.1 % at every corner);
+  stage from its pins (fit residual below 1 % at every corner). The pins are the windings' ends of the
+  lines, so the fitted parameters carry each device's gate resistance and its lines; they are not
+  separate elements of the model's equations;
 - embeds each stage in its windings as the series sum of their impedance matrix, and shows Mason's U
   unchanged with lossless windings (relative change below 1e-15 over n and k) and lowered by the
-  Q = 10 windings (stage 1 at tt: 28.3 to 17.4 dB);
+  Q = 10 windings (stage 1 at tt: 25.3 to 16.2 dB);
 - predicts each stage's null as the minimum of |Y12/Y21| at 2.45 GHz;
 - cascades the transducer gain from the 50 Ω source to the mixer load, the noise by Friis from each
   stage's .noise, and the IIP3 of each stage, from its third-order Taylor coefficients and its
@@ -72,26 +115,27 @@ turn ratio over nine grid steps, and the noise of each stage from its own source
 ![Model and transistor S21](datasheet/model_gain.png)
 ![Two-tone intercept](datasheet/iip3.png)
 
-Model against transistors, extracted core, `signoff sim signoff/lna.toml model` at each corner
-(f0e69af):
+Model against transistors, extracted core, from the model bench of `signoff run signoff/lna.toml` on
+commit 0988f16. The transistor null is the model bench's own sweep of each stage over nine grid
+steps; the null bench holds the design ratios (14.5 and 3.6) within one step at tt.
 
 | Corner | S21 model / transistors | Null n, stage 1 model / transistors | stage 2 | NF (Friis) | IIP3 |
 |---|---|---|---|---|---|
-| tt | 12.57 / 12.50 dB | 16.39 / 16.56 | 4.27 / 4.29 | 2.69 dB | −6.2 dBm |
-| ss_cold | 11.99 / 11.95 dB | 19.02 / 19.12 | 5.06 / 5.09 | 2.46 dB | −9.9 dBm |
-| ss_hot | 11.29 / 11.24 dB | 19.13 / 19.25 | 5.08 / 5.12 | 3.45 dB | −5.4 dBm |
-| ff_cold | 13.94 / 13.86 dB | 15.20 / 15.37 | 3.61 / 3.68 | 2.06 dB | −9.6 dBm |
+| tt | 12.35 / 12.30 dB | 13.81 / 14.03 | 3.37 / 3.40 | 2.96 dB | −4.7 dBm |
+| ss_cold | 11.59 / 11.54 dB | 15.79 / 16.07 | 3.99 / 4.05 | 2.74 dB | −8.4 dBm |
+| ss_hot | 10.43 / 10.40 dB | 15.86 / 16.17 | 3.96 / 4.02 | 3.97 dB | −3.3 dBm |
+| ff_cold | 13.92 / 13.86 dB | 12.44 / 12.69 | 2.93 / 2.98 | 2.23 dB | −7.3 dBm |
 
 The model leaves out the tank rail's own impedance (it holds the rail at AC ground, worth about
-0.25 dB of IIP3 at ss_cold) and any coupling between core pins of different blocks. Before the
-shunt change its IIP3 at ss_cold (−12.03 dBm) agreed with a 2 × −40 dBm two-tone transient
-(−12.09 dBm).
+0.25 dB of IIP3 at ss_cold, on the core before the redraw) and any coupling between core pins of
+different blocks. On the core before the redraw and before the stage-1 shunt change of f0e69af, its
+IIP3 at ss_cold (−12.03 dBm) agreed with a 2 × −40 dBm two-tone transient (−12.09 dBm).
 
 ## Comparison with published transformer-feedback LNAs
 
 | Design | Process | Band | Gain | NF | IIP3 | Power |
 |---|---|---|---|---|---|---|
-| This IP, tt (extracted) | SKY130 | 2.4–2.5 GHz | 12.5 dB | 2.7 dB | −6.2 dBm (model) | about 16 mW |
+| This IP, tt (extracted) | SKY130 | 2.4–2.5 GHz | 12.2 dB | 3.0 dB | −4.7 dBm (model) | 15.5 mW |
 | "Analysis and Design of a 60 GHz Wideband Voltage-Voltage Transformer Feedback LNA" (Sakian et al.) | 65 nm CMOS | 55–67 GHz | 10 dB | 3.8 dB | 4 to 5 dBm as the available text prints it | 35 mW |
 | "A 1-V transformer-feedback low-noise amplifier for 5-GHz wireless LAN in 0.18-µm CMOS" (Cassan and Long) | 0.18 µm CMOS | 5.75 GHz | 14.2 dB | 0.9 dB | 0.9 dBm | 16 mW at 1 V |
 
