@@ -56,7 +56,7 @@ $(addprefix sim-,$(BENCHES)): sim-%: setup netlist layout
 	signoff sim signoff/lna.toml $* --corner tt
 
 # Tests of the measurement code, the bench figures and the coil models
-test: setup
+test: setup netlist layout
 	$(PYTHON) -m pytest -q tests
 
 # Turn-ratio sweep of each stage on transistors at tt, on the schematic and on the extracted core

@@ -114,7 +114,7 @@ On a fresh machine two commands do all the set-up:
 
 ```
 make         # builds the Python environment, netlists the schematics, draws the core and runs every bench at tt
-make test    # runs the tests of the measurement code, the bench figures and the coil models
+make test    # runs the tests of the measurement code, the bench figures, the coil models and the parasitic values against the GDS
 ```
 
 `make sim-BENCH` runs one bench at tt, for example `make sim-sparam`. To run one bench at one corner,
