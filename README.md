@@ -146,7 +146,11 @@ in `signoff/lna.limits.toml`, an exact copy of the locked file, and the project'
 in `signoff/lna.toml`; `signoff/lna_core.limits.toml` is the locked part of the core's configuration.
 
 CI runs `.ci/run`: it installs what it uses, netlists the schematics, draws the core, runs `make
-test`, runs `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`.
+test`, runs `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`. On a
+clean clone of commit 750a70f with an empty HOME and `../shared` beside it, it passed in 15 minutes
+on this 8-core machine (215 tests passed, both configurations ended in `SIGNOFF PASS`, and nothing
+was pending), most of it the start-up transients of the extracted core at the four corners, run side
+by side. That run gave the same table as the one quoted under Results.
 
 ## Layout of the project
 
