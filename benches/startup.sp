@@ -10,15 +10,19 @@
 .param ton3 = 8u
 .param tedge = 2n
 
-* Each copy returns vss and vss1 to node 0. The ground bonds would drop about 1 mV at DC, and the
-* monitor copies below read the core's nets against node 0.
+* Each copy returns vss and vss1 through the supply fixture's ground bonds, 0.5 nH and 0.1 ohm each,
+* and the monitor copies below read the core's nets against the copy's own vss.
 
 * sequence 1: slow vdd ramp, enable tied to vdd
 vsup1 supply1 0 pwl(0 0 {tramp} {vdd})
 rsup1 supply1 bond1 0.1
 lsup1 bond1 vdd1 1n
 ren1 vdd1 en1 1k
-xlna1 inp1 inn1 outp1 outn1 en1 vdd1 0 0 lna
+xlna1 inp1 inn1 outp1 outn1 en1 vdd1 lvss1 lvss1_1 lna
+lgnd1 lvss1 gnd1 0.5n
+rgnd1 gnd1 0 0.1
+lgnd1_1 lvss1_1 gnd1_1 0.5n
+rgnd1_1 gnd1_1 0 0.1
 
 * sequence 2: vdd up first, enable rises later
 vsup2 supply2 0 pwl(0 0 {tfast} {vdd})
@@ -26,7 +30,11 @@ rsup2 supply2 bond2 0.1
 lsup2 bond2 vdd2 1n
 ven2 enable2 0 pwl(0 0 {ten2} 0 {ten2 + tedge} {vdd})
 ren2 enable2 en2 1k
-xlna2 inp2 inn2 outp2 outn2 en2 vdd2 0 0 lna
+xlna2 inp2 inn2 outp2 outn2 en2 vdd2 lvss2 lvss1_2 lna
+lgnd2 lvss2 gnd2 0.5n
+rgnd2 gnd2 0 0.1
+lgnd1_2 lvss1_2 gnd1_2 0.5n
+rgnd1_2 gnd1_2 0 0.1
 
 * sequence 3: on from the operating point, enable low and high again
 vsup3 supply3 0 {vdd}
@@ -34,19 +42,23 @@ rsup3 supply3 bond3 0.1
 lsup3 bond3 vdd3 1n
 ven3 enable3 0 pwl(0 {vdd} {toff3} {vdd} {toff3 + tedge} 0 {ton3} 0 {ton3 + tedge} {vdd})
 ren3 enable3 en3 1k
+lgnd3 lvss3 gnd3 0.5n
+rgnd3 gnd3 0 0.1
+lgnd1_3 lvss1_3 gnd1_3 0.5n
+rgnd1_3 gnd1_3 0 0.1
 * The third copy is the body, the devices, the lines and the windings placed here, not the lna
 * subcircuit, so that its inner nets keep one name whether the body is the schematic or the
 * extracted layout.
 xcore3 inp3_b inn3_b in1p3_b in1n3_b g1p3_b g1n3_b s1p3_b s1n3_b d1p3_b d1n3_b in2p3_b in2n3_b g2p3_b g2n3_b s2p3_b s2n3_b d2p3_b d2n3_b
-+ outp3 outn3 en3 vdd3 rail3 0 lna_body
-xrf1p3 g1p3_m d1p3_m s1p3_m 0 lna_rf1
-xrf1n3 g1n3_m d1n3_m s1n3_m 0 lna_rf1
-xrf2p3 g2p3_m d2p3_b s2p3_m 0 lna_rf2
-xrf2n3 g2n3_m d2n3_b s2n3_m 0 lna_rf2
++ outp3 outn3 en3 vdd3 rail3 lvss3 lna_body
+xrf1p3 g1p3_m d1p3_m s1p3_m lvss3 lna_rf1
+xrf1n3 g1n3_m d1n3_m s1n3_m lvss3 lna_rf1
+xrf2p3 g2p3_m d2p3_b s2p3_m lvss3 lna_rf2
+xrf2n3 g2n3_m d2n3_b s2n3_m lvss3 lna_rf2
 xlines3 inp3 inn3 in1p3 in1n3 g1p3 g1n3 s1p3 s1n3 d1p3 d1n3 in2p3 in2n3 g2p3 g2n3 s2p3 s2n3 d2p3 d2n3
 + inp3_b inn3_b in1p3_b in1n3_b g1p3_b g1n3_b s1p3_b s1n3_b d1p3_b d1n3_b in2p3_b in2n3_b g2p3_b g2n3_b s2p3_b s2n3_b d2p3_b d2n3_b
 + g1p3_m g1n3_m s1p3_m s1n3_m d1p3_m d1n3_m g2p3_m g2n3_m s2p3_m s2n3_m lna_parasitics
-xwindings3 in1p3 in1n3 g1p3 g1n3 s1p3 s1n3 d1p3 d1n3 in2p3 in2n3 g2p3 g2n3 s2p3 s2n3 d2p3 d2n3 rail3 0 0 lna_windings
+xwindings3 in1p3 in1n3 g1p3 g1n3 s1p3 s1n3 d1p3 d1n3 in2p3 in2n3 g2p3 g2n3 s2p3 s2n3 d2p3 d2n3 rail3 lvss3 lvss1_3 lna_windings
 
 * inputs from 50 ohm, outputs into the mixer's 100 ohm to vss
 rin1p inp1 0 50
@@ -55,12 +67,12 @@ rin2p inp2 0 50
 rin2n inn2 0 50
 rin3p inp3 0 50
 rin3n inn3 0 50
-rout1p outp1 0 100
-rout1n outn1 0 100
-rout2p outp2 0 100
-rout2n outn2 0 100
-rout3p outp3 0 100
-rout3n outn3 0 100
+rout1p outp1 lvss1 100
+rout1n outn1 lvss1 100
+rout2p outp2 lvss2 100
+rout2n outn2 lvss2 100
+rout3p outp3 lvss3 100
+rout3n outn3 lvss3 100
 
 * Monitor copies of the bias devices
 * Read each bias device through a copy whose terminals follow the core's nets through unity
@@ -68,24 +80,24 @@ rout3n outn3 0 100
 * copy loads nothing, and its [vds], [vdsat] and [id] are those of the device in the core.
 
 * nets of the copy that starts on
-eon_vdd on_vdd 0 vdd3 0 1
-eon_rail on_rail 0 rail3 0 1
-eon_nbias on_nbias 0 xcore3.nbias 0 1
-eon_iref1 on_iref1 0 xcore3.iref1 0 1
-eon_iref2 on_iref2 0 xcore3.iref2 0 1
-eon_ix on_ix 0 xcore3.ix 0 1
-eon_bias1 on_bias1 0 xcore3.bias1 0 1
-eon_bias2 on_bias2 0 xcore3.bias2 0 1
-eon_pgate on_pgate 0 xcore3.xreference.pgate 0 1
-eon_cascode on_cascode 0 xcore3.xreference.cascode 0 1
-eon_degen on_degen 0 xcore3.xreference.degen 0 1
-eon_sink1 on_sink1 0 xcore3.xreference.sink1 0 1
-eon_sink2 on_sink2 0 xcore3.xreference.sink2 0 1
-eon_tap on_tap 0 xcore3.xbias.tap 0 1
-eon_z1 on_z1 0 xcore3.xbias.z1 0 1
-eon_z2 on_z2 0 xcore3.xbias.z2 0 1
-eon_p1 on_p1 0 xcore3.xbias.p1 0 1
-eon_p2 on_p2 0 xcore3.xbias.p2 0 1
+eon_vdd on_vdd 0 vdd3 lvss3 1
+eon_rail on_rail 0 rail3 lvss3 1
+eon_nbias on_nbias 0 xcore3.nbias lvss3 1
+eon_iref1 on_iref1 0 xcore3.iref1 lvss3 1
+eon_iref2 on_iref2 0 xcore3.iref2 lvss3 1
+eon_ix on_ix 0 xcore3.ix lvss3 1
+eon_bias1 on_bias1 0 xcore3.bias1 lvss3 1
+eon_bias2 on_bias2 0 xcore3.bias2 lvss3 1
+eon_pgate on_pgate 0 xcore3.xreference.pgate lvss3 1
+eon_cascode on_cascode 0 xcore3.xreference.cascode lvss3 1
+eon_degen on_degen 0 xcore3.xreference.degen lvss3 1
+eon_sink1 on_sink1 0 xcore3.xreference.sink1 lvss3 1
+eon_sink2 on_sink2 0 xcore3.xreference.sink2 lvss3 1
+eon_tap on_tap 0 xcore3.xbias.tap lvss3 1
+eon_z1 on_z1 0 xcore3.xbias.z1 lvss3 1
+eon_z2 on_z2 0 xcore3.xbias.z2 lvss3 1
+eon_p1 on_p1 0 xcore3.xbias.p1 lvss3 1
+eon_p2 on_p2 0 xcore3.xbias.p2 lvss3 1
 
 * devices of the copy that starts on
 xon_reference_m2 on_cascode on_nbias on_degen 0 sky130_fd_pr__nfet_01v8 L=1 W=320 nf=64 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
@@ -134,14 +146,14 @@ xon_bias_m27 0 on_z2 on_bias2 on_bias2 sky130_fd_pr__pfet_01v8_lvt L=1 W=2 nf=1 
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 
 * replica nets and devices of the first two sequences; the third reads the monitor copies above
-eseq1_iref1 seq1_iref1 0 xlna1.xdie.xcore.iref1 0 1
-eseq1_bias1 seq1_bias1 0 xlna1.xdie.xcore.bias1 0 1
-eseq1_iref2 seq1_iref2 0 xlna1.xdie.xcore.iref2 0 1
-eseq1_bias2 seq1_bias2 0 xlna1.xdie.xcore.bias2 0 1
-eseq2_iref1 seq2_iref1 0 xlna2.xdie.xcore.iref1 0 1
-eseq2_bias1 seq2_bias1 0 xlna2.xdie.xcore.bias1 0 1
-eseq2_iref2 seq2_iref2 0 xlna2.xdie.xcore.iref2 0 1
-eseq2_bias2 seq2_bias2 0 xlna2.xdie.xcore.bias2 0 1
+eseq1_iref1 seq1_iref1 0 xlna1.xdie.xcore.iref1 lvss1 1
+eseq1_bias1 seq1_bias1 0 xlna1.xdie.xcore.bias1 lvss1 1
+eseq1_iref2 seq1_iref2 0 xlna1.xdie.xcore.iref2 lvss1 1
+eseq1_bias2 seq1_bias2 0 xlna1.xdie.xcore.bias2 lvss1 1
+eseq2_iref1 seq2_iref1 0 xlna2.xdie.xcore.iref1 lvss2 1
+eseq2_bias1 seq2_bias1 0 xlna2.xdie.xcore.bias1 lvss2 1
+eseq2_iref2 seq2_iref2 0 xlna2.xdie.xcore.iref2 lvss2 1
+eseq2_bias2 seq2_bias2 0 xlna2.xdie.xcore.bias2 lvss2 1
 xseq1_bias_m11 seq1_iref1 seq1_bias1 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 xseq1_bias_m21 seq1_iref2 seq1_bias2 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'

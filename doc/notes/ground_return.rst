@@ -31,8 +31,11 @@ ngspice's port sources read S-parameters right with their second node on ``lvss`
 
 The probed fixture of the stage two-ports (the stages and null benches and the stage part of the
 stability bench) ties vss and vss1 to node 0, because the voltage of a shared bond is not a property
-of one stage. The supply and startup benches also tie both pins to node 0. The bonds would drop about
-1 mV there, and the startup bench's monitor copies read the core's nets against node 0.
+of one stage. The supply and startup benches place several copies of the LNA with their own supply
+ramps, so each copy carries its own pair of bonds, of the same 0.5 nH and 0.1 Ω, and the startup
+bench's monitor copies read the core's nets against that copy's vss. The model bench's block runs
+drive the core's pins with vss at node 0, as the stage two-ports do; its run of the whole LNA has the
+bonds.
 
 Normal operation
 ----------------
