@@ -29,7 +29,7 @@ C {devices/lab_pin.sym} -20 0 0 0 {name=l1 lab=vss}
 C {devices/lab_pin.sym} 20 -30 0 0 {name=l2 lab=s}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l3 lab=vss}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l4 lab=s}
-T {RF device, 72 um in 48 fingers of 1.5 um, eight times its six-finger replica. Short fingers, each contacted at one end, keep the gate resistance near 6.5 ohm, so it costs about 0.06 dB of NF} 80 60 0 0 0.2 0.2 {}
+T {RF device, 72 um in 48 fingers of 1.5 um, eight times its six-finger replica. Short fingers, each contacted at one end, keep the gate resistance near 6.4 ohm, which costs 0.07 dB of NF at tt} 80 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 140 0 0 0 {name=M1
 W=72
 L=0.15

@@ -216,7 +216,8 @@ Findings of the review of the drawn core
 The drawn core met every row on its capacitance-only extraction, but that extraction and the kit's
 MOS models leave out the devices' gate resistance, the RF lines' resistance and inductance, and the
 ground return. The figures below are from the extracted core with all three in every bench, from
-``signoff run signoff/lna.toml`` at commit 0988f16 (2026-12-22), unless a row says otherwise.
+``signoff run signoff/lna.toml`` in CI on a clean clone of commit 8a0d2aa (2026-12-22), unless a
+row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -236,7 +237,8 @@ ground return. The figures below are from the extracted core with all three in e
      - Each RF device is a drawn cell of its own (lna_rf1, lna_rf2), joined to the body by the level
        above through its gate resistance, so the resistance sits between the device and its gate
        line, behind the gate-source MIM and the bias feed. Stage 1 is 48 fingers of 1.5 µm
-       (6.4 Ω a side, about 0.06 dB of NF), its replica six of the same fingers. Each resistance is
+       (6.4 Ω a side), its replica six of the same fingers. The noise bench at tt gives 3.013 dB
+       with stage 1's gate resistance and 2.940 dB without it (commit 8a0d2aa), so it costs 0.07 dB. Each resistance is
        built from the kit's res_generic_po and mrcp1 models with the drawn fingers and contacts.
      - tests/test_parasitics.py (each value against the GDS, within 5 %); rows nf and s21 at every
        corner; the gate resistances in ``spice/lna_parasitics.spice``.

@@ -48,8 +48,8 @@ RF currents at the RF drain voltage.
 Every figure below is from the extracted layout of the core (capacitance only, from Magic through
 signoff), with the gate resistances and RF lines of `spice/lna_parasitics.spice`, the coils and the
 30 fF loads of the pins that meet a coil in `spice/lna.spice`, and both ground pins returned through
-0.5 nH and 0.1 Ω. They come from `signoff run signoff/lna.toml` on commit 0988f16 (2026-12-22), which
-met all 36 spec items and ended in `SIGNOFF PASS`; the datasheet's rows table
+0.5 nH and 0.1 Ω. They come from `signoff run signoff/lna.toml` in CI on a clean clone of commit 8a0d2aa
+(2026-12-22), which met all 36 spec items and ended in `SIGNOFF PASS`; the datasheet's rows table
 (doc/datasheet/rows.md) holds every row at every corner from that run. The ground inductance row
 comes from `make ground` at ff3e6f7, whose design is the same. The worst corner is the one of the four
 sign-off corners (tt, ss_cold, ss_hot, ff_cold) that is furthest toward the limit.
@@ -79,7 +79,7 @@ sign-off corners (tt, ss_cold, ss_hot, ff_cold) that is furthest toward the limi
 | Largest ground inductance with the common mode stable (make ground) | 0.75 nH or more (target) | 2.97 nH | 1.98 nH at ff_cold | met |
 | Gain and phase imbalance, 30 mismatch samples (mismatch) | 0.5 dB and 5° | 0.13 dB and 0.41° | tt only | met |
 
-The drawn core's own configuration, `signoff run signoff/lna_core.toml` on the same commit, passes
+The drawn core's own configuration, `signoff run signoff/lna_core.toml` in the same CI run, passes
 DRC in the kit's KLayout deck and in Magic's full rules and LVS on each of its four cells (the whole
 core, the body and the two device cells), extracts them, holds the whole LNA's S12 at every corner,
 catches both planted layout faults (a missing drain via, caught by LVS, and a narrowed stage-1 drain
@@ -147,8 +147,8 @@ in `signoff/lna.toml`; `signoff/lna_core.limits.toml` is the locked part of the 
 
 CI runs `.ci/run`: it installs what it uses, netlists the schematics, draws the core, runs `make
 test`, runs `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`. On a
-clean clone of commit 750a70f with an empty HOME and `../shared` beside it, it passed in 15 minutes
-on this 8-core machine (215 tests passed, both configurations ended in `SIGNOFF PASS`, and nothing
+clean clone of commit 8a0d2aa with an empty HOME and `../shared` beside it, it passed in 14.5
+minutes on this 8-core machine (215 tests passed, both configurations ended in `SIGNOFF PASS`, and nothing
 was pending), most of it the start-up transients of the extracted core at the four corners, run side
 by side. That run gave the same table as the one quoted under Results.
 

@@ -45,7 +45,7 @@ ss_hot (1.62 V, 105 °C, passives high) and ff_cold (1.98 V, −40 °C, passives
 
 Every row at every corner, with its least, typical and greatest value, is in
 [the rows table](datasheet/rows.md), written by `make datasheet` from `signoff run signoff/lna.toml`
-on commit 0988f16 (2026-12-22), which met every row. Rows marked "transistors" come from ngspice on
+in CI on a clean clone of commit 8a0d2aa (2026-12-22), which met every row. Rows marked "transistors" come from ngspice on
 the extracted core; rows marked "model" come from the model below, whose parameters are fitted from
 block simulations of the same extracted core at the same corner. signoff/pending lists no open row.
 
@@ -73,14 +73,14 @@ note on IIP3 at the cold corners).
 
 On enable the stage currents overshoot before the bias settles. The startup bench prints, for the
 sequence where enable rises after vdd, the peak supply current and each stage's peak drain current
-against its final value, with the time it spends above 1.5 times that value:
+against its final value, with the time it spends above 1.5 times that value (same CI run):
 
 | Corner | Peak supply current | Stage 1 peak, time above 1.5× | Stage 2 peak, time above 1.5× |
 |---|---|---|---|
-| tt | 26.1 mA (final 8.64 mA) | 3.23×, 0.64 µs | 3.15×, 0.66 µs |
-| ss_cold | 17.7 mA | 3.90×, 0.68 µs | 3.58×, 0.79 µs |
-| ss_hot | 17.4 mA | 1.91×, 0.43 µs | 1.75×, 0.70 µs |
-| ff_cold | 37.8 mA | 5.28×, 0.69 µs | 5.21×, 0.68 µs |
+| tt | 26.1 mA (final 8.64 mA) | 3.22×, 0.64 µs | 3.15×, 0.66 µs |
+| ss_cold | 17.7 mA | 3.89×, 0.68 µs | 3.57×, 0.79 µs |
+| ss_hot | 17.4 mA | 1.90×, 0.43 µs | 1.75×, 0.70 µs |
+| ff_cold | 37.7 mA | 5.27×, 0.69 µs | 5.20×, 0.68 µs |
 
 A duty-cycled radio should budget the supply for this peak and wait the start-up time before it
 uses the output.
@@ -115,8 +115,7 @@ turn ratio over nine grid steps, and the noise of each stage from its own source
 ![Model and transistor S21](datasheet/model_gain.png)
 ![Two-tone intercept](datasheet/iip3.png)
 
-Model against transistors, extracted core, from the model bench of `signoff run signoff/lna.toml` on
-commit 0988f16. The transistor null is the model bench's own sweep of each stage over nine grid
+Model against transistors, extracted core, from the model bench of the same CI run of commit 8a0d2aa. The transistor null is the model bench's own sweep of each stage over nine grid
 steps; the null bench holds the design ratios (14.5 and 3.6) within one step at tt.
 
 | Corner | S21 model / transistors | Null n, stage 1 model / transistors | stage 2 | NF (Friis) | IIP3 |

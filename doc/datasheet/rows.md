@@ -17,8 +17,8 @@
 | stability_mu | transistors, extracted core | 1 | 1 | 1 |  | tt, ss_cold, ss_hot, ff_cold |
 | stage_stability_k | transistors, extracted core | 1.306 | 1.458 | 1.68 |  | tt, ss_cold, ss_hot, ff_cold |
 | stage_stability_mu | transistors, extracted core | 1 | 1 | 1 |  | tt, ss_cold, ss_hot, ff_cold |
-| startup_time | transistors, extracted core | 1.451 | 1.591 | 1.757 | us | tt, ss_cold, ss_hot, ff_cold |
-| startup_current | transistors, extracted core | 5.86 | 8.638 | 9.832 | mA | tt, ss_cold, ss_hot, ff_cold |
+| startup_time | transistors, extracted core | 1.45 | 1.589 | 1.757 | us | tt, ss_cold, ss_hot, ff_cold |
+| startup_current | transistors, extracted core | 5.86 | 8.639 | 9.832 | mA | tt, ss_cold, ss_hot, ff_cold |
 | imbalance_gain | transistors, extracted core | 0.0001523 |  | 0.1349 | dB | tt sample 1, tt sample 2, tt sample 3, tt sample 4, tt sample 5, tt sample 6, tt sample 7, tt sample 8, tt sample 9, tt sample 10, tt sample 11, tt sample 12, tt sample 13, tt sample 14, tt sample 15, tt sample 16, tt sample 17, tt sample 18, tt sample 19, tt sample 20, tt sample 21, tt sample 22, tt sample 23, tt sample 24, tt sample 25, tt sample 26, tt sample 27, tt sample 28, tt sample 29, tt sample 30 |
 | imbalance_phase | transistors, extracted core | 0.002368 |  | 0.4065 | deg | tt sample 1, tt sample 2, tt sample 3, tt sample 4, tt sample 5, tt sample 6, tt sample 7, tt sample 8, tt sample 9, tt sample 10, tt sample 11, tt sample 12, tt sample 13, tt sample 14, tt sample 15, tt sample 16, tt sample 17, tt sample 18, tt sample 19, tt sample 20, tt sample 21, tt sample 22, tt sample 23, tt sample 24, tt sample 25, tt sample 26, tt sample 27, tt sample 28, tt sample 29, tt sample 30 |
 | model_gain | model, extracted core | 0.03489 | 0.05114 | 0.06489 | dB | tt, ss_cold, ss_hot, ff_cold |
@@ -29,11 +29,11 @@
 | cm_stability_mu | transistors, extracted core | 1 | 1.001 | 1.001 |  | tt, ss_cold, ss_hot, ff_cold |
 | stage_cm_stability_k | transistors, extracted core | 1.356 | 1.543 | 1.806 |  | tt, ss_cold, ss_hot, ff_cold |
 | stage_cm_stability_mu | transistors, extracted core | 1 | 1 | 1 |  | tt, ss_cold, ss_hot, ff_cold |
-| startup_state | transistors, extracted core | 2.554e-07 | 9.067e-06 | 0.0001762 | % | tt, ss_cold, ss_hot, ff_cold |
-| stage1_current | transistors, extracted core | 0.3213 | 0.3213 | 1.62 | % | tt, ss_cold, ss_hot, ff_cold |
-| stage2_current | transistors, extracted core | 1.999 | 3.161 | 4.534 | % | tt, ss_cold, ss_hot, ff_cold |
-| disabled_current | transistors, extracted core | 2.349e-06 | 0.0002861 | 0.0004544 | mA | tt, ss_cold, ss_hot, ff_cold |
-| bias_headroom | transistors, extracted core | 78.91 | 219.3 | 219.3 | mV | tt, ss_cold, ss_hot, ff_cold |
+| startup_state | transistors, extracted core | 1.499e-07 | 7.773e-06 | 0.0001761 | % | tt, ss_cold, ss_hot, ff_cold |
+| stage1_current | transistors, extracted core | 0.3393 | 0.3393 | 1.664 | % | tt, ss_cold, ss_hot, ff_cold |
+| stage2_current | transistors, extracted core | 1.998 | 3.161 | 4.533 | % | tt, ss_cold, ss_hot, ff_cold |
+| disabled_current | transistors, extracted core | 2.349e-06 | 0.0002862 | 0.0004545 | mA | tt, ss_cold, ss_hot, ff_cold |
+| bias_headroom | transistors, extracted core | 78.62 | 219.3 | 219.3 | mV | tt, ss_cold, ss_hot, ff_cold |
 | supply_spread | transistors, extracted core | 0.1545 | 0.1545 | 0.1545 | % | tt |
 | null1_margin | transistors, extracted core | 0.004068 | 0.004068 | 0.004068 | dB | tt |
 | null2_margin | transistors, extracted core | 0.006732 | 0.006732 | 0.006732 | dB | tt |
