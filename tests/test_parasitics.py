@@ -154,30 +154,29 @@ def along(segment_axis, axial, lateral):
     return (lateral, axial) if segment_axis == "y" else (axial, lateral)
 
 
-def cut(db, layout, region, segment_axis, axial, lateral, reach):
-    # Return the pieces of a region on the line across the axis at axial, as lateral intervals
+def slice_region(db, layout, region, segment_axis, axial, lateral, reach, across):
+    # Return the pieces of a region on a thin line across the axis at axial (as lateral intervals)
+    # or along it at lateral (as axial intervals)
     half = layout.dbu
-    x0, y0 = along(segment_axis, axial - half, lateral - reach)
-    x1, y1 = along(segment_axis, axial + half, lateral + reach)
+    axial_half, lateral_half = (half, reach) if across else (reach, half)
+    x0, y0 = along(segment_axis, axial - axial_half, lateral - lateral_half)
+    x1, y1 = along(segment_axis, axial + axial_half, lateral + lateral_half)
     pieces = region & db.Region(dbu_box(db, layout, x0, y0, x1, y1))
     intervals = []
     for polygon in pieces.each():
         box = polygon.bbox().to_dtype(layout.dbu)
-        intervals.append((box.left, box.right) if segment_axis == "y" else (box.bottom, box.top))
+        lateral_pair = (box.left, box.right) if segment_axis == "y" else (box.bottom, box.top)
+        axial_pair = (box.bottom, box.top) if segment_axis == "y" else (box.left, box.right)
+        intervals.append(lateral_pair if across else axial_pair)
     return sorted(intervals)
+
+
+def cut(db, layout, region, segment_axis, axial, lateral, reach):
+    return slice_region(db, layout, region, segment_axis, axial, lateral, reach, True)
 
 
 def probe(db, layout, region, segment_axis, axial, lateral, reach):
-    # Return the pieces of a region on the line along the axis at lateral, as axial intervals
-    half = layout.dbu
-    x0, y0 = along(segment_axis, axial - reach, lateral - half)
-    x1, y1 = along(segment_axis, axial + reach, lateral + half)
-    pieces = region & db.Region(dbu_box(db, layout, x0, y0, x1, y1))
-    intervals = []
-    for polygon in pieces.each():
-        box = polygon.bbox().to_dtype(layout.dbu)
-        intervals.append((box.bottom, box.top) if segment_axis == "y" else (box.left, box.right))
-    return sorted(intervals)
+    return slice_region(db, layout, region, segment_axis, axial, lateral, reach, False)
 
 
 def cell_pins(db, layout, cell, recursive):
