@@ -1,7 +1,7 @@
 # handset-lna build
 
-CELLS := lna_stage1 lna_stage2 lna_coupling lna_bias lna_reference lna_rf1 lna_rf2
-BODY := lna_stage1 lna_stage2 lna_coupling lna_bias lna_reference
+CELLS := lna_stage1 lna_stage2 lna_coupling lna_bias lna_reference lna_gainstep lna_rf1 lna_rf2
+BODY := lna_stage1 lna_stage2 lna_coupling lna_bias lna_reference lna_gainstep
 BENCHES := sparam stages noise stability tone startup mismatch twotone null supply model
 VENV := .venv
 PYTHON := $(VENV)/bin/python

@@ -8,7 +8,7 @@ vsrc_p src_p 0 dc 0 ac 0.5
 vsrc_n src_n 0 dc 0 ac -0.5
 rsrc_p src_p inp 50
 rsrc_n src_n inn 50
-xlna inp inn outp outn en vdd lvss lvss1 lna
+xlna inp inn outp outn en lg vdd lvss lvss1 lna
 cmixer_p outp lvss 30f
 cmixer_n outn lvss 30f
 rmixer_p outp lvss 100

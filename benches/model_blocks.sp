@@ -7,7 +7,7 @@
 
 * The core alone. Each RF pin is held at its DC point by an ideal choke and driven through a large
 * capacitor, so the pin currents give the core's admittance matrix with every other pin at AC ground.
-xcore inp inn in1p in1n g1p g1n s1p s1n d1p d1n in2p in2n g2p g2n s2p s2n d2p d2n outp outn en vdd rail 0 lna_die
+xcore inp inn in1p in1n g1p g1n s1p s1n d1p d1n in2p in2n g2p g2n s2p s2n d2p d2n outp outn en 0 vdd rail 0 lna_die
 crail rail 0 1
 
 * DC paths of the windings, the tanks and the ports

@@ -6,7 +6,7 @@
 .include supply.spice
 
 * four ports: 50 ohm inputs, 100 ohm outputs with the mixer's 30 fF
-xlna inp inn outp outn en vdd lvss lvss1 lna
+xlna inp inn outp outn en lg vdd lvss lvss1 lna
 cmixer_p outp lvss 30f
 cmixer_n outn lvss 30f
 v1 inp 0 dc 0 ac 1 portnum 1 z0 50

@@ -11,7 +11,7 @@ vin src_p src_n dc 0 ac 1
 rsrc_p src_p inp 50
 rsrc_n src_n inn 50
 rfloat src_n 0 1e12 noisy=0
-xcore inp inn in1p in1n g1p g1n s1p s1n d1p d1n in2p in2n g2p g2n s2p s2n d2p d2n outp outn en vdd rail 0 lna_die
+xcore inp inn in1p in1n g1p g1n s1p s1n d1p d1n in2p in2n g2p g2n s2p s2n d2p d2n outp outn en 0 vdd rail 0 lna_die
 
 * stage 1 in its windings and tank, with the wire loads of its pins
 xt1p in1p g1p s1p 0 lna_transformer lg={lg1} ls={ls1} k={k}

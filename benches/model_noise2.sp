@@ -15,7 +15,7 @@ rfloat src_n 0 1e12 noisy=0
 .include source2.spice
 cblock_p block_p in2p 1
 cblock_n block_n in2n 1
-xcore inp inn in1p in1n g1p g1n s1p s1n d1p d1n in2p in2n g2p g2n s2p s2n d2p d2n outp outn en vdd rail 0 lna_die
+xcore inp inn in1p in1n g1p g1n s1p s1n d1p d1n in2p in2n g2p g2n s2p s2n d2p d2n outp outn en 0 vdd rail 0 lna_die
 
 * stage 2 in its windings and tank, with the wire loads of its pins, into the mixer
 xt2p in2p g2p s2p 0 lna_transformer lg={lg2} ls={ls2} k={k}

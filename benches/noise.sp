@@ -8,7 +8,7 @@ vin src_p src_n dc 0 ac 1
 rsrc_p src_p inp 50
 rsrc_n src_n inn 50
 rfloat src_n 0 1e12 noisy=0
-xlna inp inn outp outn en vdd lvss lvss1 lna
+xlna inp inn outp outn en lg vdd lvss lvss1 lna
 cmixer_p outp lvss 30f
 cmixer_n outn lvss 30f
 * noiseless, because the mixer's noise figure already counts its own input resistance

@@ -13,11 +13,14 @@ rsrc_n src_n src_rn 50
 vsp src_p 0 dc 0 ac 0
 vsn src_n 0 dc 0 ac 0
 
-xprobed xinp xinn xoutp xoutn xen xvdd 0 0 lna
+xprobed xinp xinn xoutp xoutn xen xlg xvdd 0 0 lna
 vxsup xvdd 0 {vdd}
 cxrail xprobed.rail 0 1
 vxen xenable 0 {vdd}
 rxen xenable xen 1k
+.param lg_level = 0
+vxmode xmode 0 {lg_level * vdd}
+rxmode xmode xlg 1k
 
 vprobe_lp xoutp xload_p 0
 vprobe_ln xoutn xload_n 0

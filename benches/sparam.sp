@@ -1,11 +1,11 @@
-* LNA S-parameters, 2 to 3 GHz
+* LNA S-parameters, 2 to 3 GHz, in both modes
 
 .include ../spice/lna.spice
 
 .include supply.spice
 
 * four ports: 50 ohm inputs, 100 ohm outputs with the mixer's 30 fF
-xlna inp inn outp outn en vdd lvss lvss1 lna
+xlna inp inn outp outn en lg vdd lvss lvss1 lna
 cmixer_p outp lvss 30f
 cmixer_n outn lvss 30f
 v1 inp 0 dc 0 ac 1 portnum 1 z0 50
@@ -23,5 +23,14 @@ sp lin 101 2e9 3e9
 set wr_singlescale
 set wr_vecnames
 wrdata sparam.txt S_1_1 S_1_2 S_1_3 S_1_4 S_2_1 S_2_2 S_2_3 S_2_4 S_3_1 S_3_2 S_3_3 S_3_4 S_4_1 S_4_2 S_4_3 S_4_4
+
+* the low-gain mode
+alterparam lg_level = 1
+reset
+op
+let idd_lg_ma = -i(vsup) * 1000
+print idd_lg_ma
+sp lin 101 2e9 3e9
+wrdata sparam_lg.txt S_1_1 S_1_2 S_1_3 S_1_4 S_2_1 S_2_2 S_2_3 S_2_4 S_3_1 S_3_2 S_3_3 S_3_4 S_4_1 S_4_2 S_4_3 S_4_4
 .endc
 .end

@@ -5,7 +5,7 @@
 .include probed.spice
 
 * four ports for the whole LNA
-xlna inp inn outp outn en vdd lvss lvss1 lna
+xlna inp inn outp outn en lg vdd lvss lvss1 lna
 cmixer_p outp lvss 30f
 cmixer_n outn lvss 30f
 v1 inp 0 dc 0 ac 1 portnum 1 z0 50

@@ -18,7 +18,7 @@ vsup1 supply1 0 pwl(0 0 {tramp} {vdd})
 rsup1 supply1 bond1 0.1
 lsup1 bond1 vdd1 1n
 ren1 vdd1 en1 1k
-xlna1 inp1 inn1 outp1 outn1 en1 vdd1 lvss1 lvss1_1 lna
+xlna1 inp1 inn1 outp1 outn1 en1 lvss1 vdd1 lvss1 lvss1_1 lna
 lgnd1 lvss1 gnd1 0.5n
 rgnd1 gnd1 0 0.1
 lgnd1_1 lvss1_1 gnd1_1 0.5n
@@ -30,13 +30,14 @@ rsup2 supply2 bond2 0.1
 lsup2 bond2 vdd2 1n
 ven2 enable2 0 pwl(0 0 {ten2} 0 {ten2 + tedge} {vdd})
 ren2 enable2 en2 1k
-xlna2 inp2 inn2 outp2 outn2 en2 vdd2 lvss2 lvss1_2 lna
+xlna2 inp2 inn2 outp2 outn2 en2 lvss2 vdd2 lvss2 lvss1_2 lna
 lgnd2 lvss2 gnd2 0.5n
 rgnd2 gnd2 0 0.1
 lgnd1_2 lvss1_2 gnd1_2 0.5n
 rgnd1_2 gnd1_2 0 0.1
 
-* sequence 3: on from the operating point, enable low and high again
+* sequence 3: on from the operating point, enable low and high again, with lg held high so that
+* the disabled current is read in the low-gain mode
 vsup3 supply3 0 {vdd}
 rsup3 supply3 bond3 0.1
 lsup3 bond3 vdd3 1n
@@ -50,7 +51,7 @@ rgnd1_3 gnd1_3 0 0.1
 * subcircuit, so that its inner nets keep one name whether the body is the schematic or the
 * extracted layout.
 xcore3 inp3_b inn3_b in1p3_b in1n3_b g1p3_b g1n3_b s1p3_b s1n3_b d1p3_b d1n3_b in2p3_b in2n3_b g2p3_b g2n3_b s2p3_b s2n3_b d2p3_b d2n3_b
-+ outp3 outn3 en3 vdd3 rail3 lvss3 lna_body
++ outp3 outn3 en3 vdd3 vdd3 rail3 lvss3 lna_body
 xrf1p3 g1p3_m d1p3_m s1p3_m lvss3 lna_rf1
 xrf1n3 g1n3_m d1n3_m s1n3_m lvss3 lna_rf1
 xrf2p3 g2p3_m d2p3_b s2p3_m lvss3 lna_rf2

@@ -9,7 +9,7 @@ vsup1 supply1 0 pwl(0 0 {tramp} 1.62)
 rsup1 supply1 bond1 0.1
 lsup1 bond1 vdd1 1n
 ren1 vdd1 en1 1k
-xlna1 inp1 inn1 outp1 outn1 en1 vdd1 lvss1 lvss1_1 lna
+xlna1 inp1 inn1 outp1 outn1 en1 lvss1 vdd1 lvss1 lvss1_1 lna
 lgnd1 lvss1 gnd1 0.5n
 rgnd1 gnd1 0 0.1
 lgnd1_1 lvss1_1 gnd1_1 0.5n
@@ -19,7 +19,7 @@ vsup2 supply2 0 pwl(0 0 {tramp} 1.8)
 rsup2 supply2 bond2 0.1
 lsup2 bond2 vdd2 1n
 ren2 vdd2 en2 1k
-xlna2 inp2 inn2 outp2 outn2 en2 vdd2 lvss2 lvss1_2 lna
+xlna2 inp2 inn2 outp2 outn2 en2 lvss2 vdd2 lvss2 lvss1_2 lna
 lgnd2 lvss2 gnd2 0.5n
 rgnd2 gnd2 0 0.1
 lgnd1_2 lvss1_2 gnd1_2 0.5n
@@ -29,7 +29,7 @@ vsup3 supply3 0 pwl(0 0 {tramp} 1.98)
 rsup3 supply3 bond3 0.1
 lsup3 bond3 vdd3 1n
 ren3 vdd3 en3 1k
-xlna3 inp3 inn3 outp3 outn3 en3 vdd3 lvss3 lvss1_3 lna
+xlna3 inp3 inn3 outp3 outn3 en3 lvss3 vdd3 lvss3 lvss1_3 lna
 lgnd3 lvss3 gnd3 0.5n
 rgnd3 gnd3 0 0.1
 lgnd1_3 lvss1_3 gnd1_3 0.5n

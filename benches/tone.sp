@@ -10,7 +10,7 @@ bsrc_p src_p 0 v = {vdiff / 2} * min(time / 1n, 1) * sin(6.283185307179586 * 2.4
 bsrc_n src_n 0 v = {-vdiff / 2} * min(time / 1n, 1) * sin(6.283185307179586 * 2.45e9 * time)
 rsrc_p src_p inp 50
 rsrc_n src_n inn 50
-xlna inp inn outp outn en vdd lvss lvss1 lna
+xlna inp inn outp outn en lg vdd lvss lvss1 lna
 cmixer_p outp lvss 30f
 cmixer_n outn lvss 30f
 rmixer_p outp lvss 100

@@ -10,7 +10,7 @@ bsrc_p src_p 0 v = {vtone / 2} * min(time / 2n, 1) * (sin(6.283185307179586 * 2.
 bsrc_n src_n 0 v = {-vtone / 2} * min(time / 2n, 1) * (sin(6.283185307179586 * 2.445e9 * time) + sin(6.283185307179586 * 2.455e9 * time))
 rsrc_p src_p inp 50
 rsrc_n src_n inn 50
-xlna inp inn outp outn en vdd lvss lvss1 lna
+xlna inp inn outp outn en lg vdd lvss lvss1 lna
 cmixer_p outp lvss 30f
 cmixer_n outn lvss 30f
 rmixer_p outp lvss 100

@@ -35,15 +35,32 @@ def in_band(frequency, values, worst):
 
 # S-parameters of the whole LNA
 
-def sparam(folder):
-    network = measure.network_from_wrdata(folder / "sparam.txt", PORT_Z0)
+def _differential(path):
+    network = measure.network_from_wrdata(path, PORT_Z0)
     sdd, _ = measure.mixed_mode(network, POSITIVE, NEGATIVE)
-    frequency = network.f
+    return network.f, sdd
+
+
+def sparam(folder):
+    frequency, sdd = _differential(folder / "sparam.txt")
     emit("s21_low_db", in_band(frequency, db(sdd[:, 1, 0]), "min"))
     emit("s21_high_db", in_band(frequency, db(sdd[:, 1, 0]), "max"))
     emit("s11_db", in_band(frequency, db(sdd[:, 0, 0]), "max"))
     emit("s12_db", in_band(frequency, db(sdd[:, 0, 1]), "max"))
     emit("s22_db", in_band(frequency, db(sdd[:, 1, 1]), "max"))
+
+    # Low-gain mode, and its step from the high-gain S21 at each frequency
+    low_frequency, low = _differential(folder / "sparam_lg.txt")
+    if not np.array_equal(frequency, low_frequency):
+        raise ValueError(f"{folder}: the two modes have different frequencies")
+    step = db(sdd[:, 1, 0]) - db(low[:, 1, 0])
+    emit("lg_s21_low_db", in_band(frequency, db(low[:, 1, 0]), "min"))
+    emit("lg_s21_high_db", in_band(frequency, db(low[:, 1, 0]), "max"))
+    emit("lg_step_low_db", in_band(frequency, step, "min"))
+    emit("lg_step_high_db", in_band(frequency, step, "max"))
+    emit("lg_s11_db", in_band(frequency, db(low[:, 0, 0]), "max"))
+    emit("lg_s12_db", in_band(frequency, db(low[:, 0, 1]), "max"))
+    emit("lg_s22_db", in_band(frequency, db(low[:, 1, 1]), "max"))
 
 
 # Stage two-ports from the probed terminations

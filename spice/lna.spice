@@ -6,9 +6,9 @@
 
 * The drawn core as the testbenches see it: the body, the four RF devices and, between them and the
 * windings, the gate resistances and RF lines. Its pins are the windings' ends of the lines.
-.subckt lna_die inp inn in1p in1n g1p g1n s1p s1n d1p d1n in2p in2n g2p g2n s2p s2n d2p d2n outp outn en vdd rail vss
+.subckt lna_die inp inn in1p in1n g1p g1n s1p s1n d1p d1n in2p in2n g2p g2n s2p s2n d2p d2n outp outn en lg vdd rail vss
 xcore inp_b inn_b in1p_b in1n_b g1p_b g1n_b s1p_b s1n_b d1p_b d1n_b in2p_b in2n_b g2p_b g2n_b s2p_b s2n_b d2p_b d2n_b
-+ outp outn en vdd rail vss lna_body
++ outp outn en lg vdd rail vss lna_body
 xrf1p g1p_m d1p_m s1p_m vss lna_rf1
 xrf1n g1n_m d1n_m s1n_m vss lna_rf1
 xrf2p g2p_m d2p_b s2p_m vss lna_rf2
@@ -23,8 +23,8 @@ xlines inp inn in1p in1n g1p g1n s1p s1n d1p d1n in2p in2n g2p g2n s2p s2n d2p d
 * Stage 1's source windings return to a pin of their own, vss1, bonded to the board apart from vss.
 * Sharing vss's bond puts the common-mode current of stage 2 and both tanks under stage 1's sources,
 * a loop that oscillates in common mode near 0.9 GHz once the bond passes about 0.3 nH.
-.subckt lna inp inn outp outn en vdd vss vss1 lg1=10.805n ls1=0.051393n lg2=2.7288n ls2=0.21056n
-xdie inp inn in1p in1n g1p g1n s1p s1n d1p d1n in2p in2n g2p g2n s2p s2n d2p d2n outp outn en vdd rail vss lna_die
+.subckt lna inp inn outp outn en lg vdd vss vss1 lg1=10.805n ls1=0.051393n lg2=2.7288n ls2=0.21056n
+xdie inp inn in1p in1n g1p g1n s1p s1n d1p d1n in2p in2n g2p g2n s2p s2n d2p d2n outp outn en lg vdd rail vss lna_die
 xwindings in1p in1n g1p g1n s1p s1n d1p d1n in2p in2n g2p g2n s2p s2n d2p d2n rail vss vss1 lna_windings
 + lg1={lg1} ls1={ls1} lg2={lg2} ls2={ls2}
 .ends lna
