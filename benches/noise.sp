@@ -1,4 +1,4 @@
-* LNA noise figure, 2.4 to 2.5 GHz
+* LNA noise figure, 2.4 to 2.5 GHz, in both modes
 
 .include ../spice/lna.spice
 .include supply.spice
@@ -33,5 +33,16 @@ setplot noise1
 set wr_singlescale
 set wr_vecnames
 wrdata noise.txt inoise_spectrum
+
+* the low-gain mode, with the source resistors offset again after the reset
+alterparam lg_level = 1
+reset
+op
+let source_dtemp = 16.85 - @rsrc_p[temp]
+alter rsrc_p dtemp = source_dtemp
+alter rsrc_n dtemp = source_dtemp
+noise v(outp, outn) vin lin 11 2.4e9 2.5e9
+setplot noise3
+wrdata noise_lg.txt inoise_spectrum
 .endc
 .end

@@ -1,4 +1,4 @@
-* LNA stability, 0.1 to 10 GHz, differential and common mode
+* LNA stability, 0.1 to 10 GHz, differential and common mode, in both modes
 
 .include ../spice/lna.spice
 .include supply.spice
@@ -65,5 +65,16 @@ foreach half -0.5 0.5
     wrdata probed_{$mode}_{$side}.txt v1p v1n i1p i1n v2p v2n i2p i2n v3p v3n i3p i3n
   end
 end
+
+* the whole LNA in the low-gain mode
+alterparam lg_level = 1
+reset
+alter v1 ac = 1
+alter v2 ac = 1
+alter v3 ac = 1
+alter v4 ac = 1
+op
+sp dec 40 1e8 1e10
+wrdata stability_lg.txt S_1_1 S_1_2 S_1_3 S_1_4 S_2_1 S_2_2 S_2_3 S_2_4 S_3_1 S_3_2 S_3_3 S_3_4 S_4_1 S_4_2 S_4_3 S_4_4
 .endc
 .end

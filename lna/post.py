@@ -19,6 +19,10 @@ FINAL_WINDOW = 1e-6
 MIRROR_RATIO = {1: 8, 2: 6}
 OVERSHOOT_SEQUENCE = 2
 OVERSHOOT_LEVEL = 1.5
+MODE_PERIODS = 10
+MODE_FINAL = (1.0e-6, 1.3e-6)
+MODE_BEFORE = (-0.2e-6, -0.02e-6)
+MODE_BAND_DB = 0.5
 
 
 def emit(name, value):
@@ -130,6 +134,14 @@ def stability(folder):
     _lowest("cm_k_min", network.f, measure.rollett_k(scc))
     _lowest("cm_mu_min", network.f, measure.mu_min(scc))
 
+    # The whole LNA in the low-gain mode
+    network = measure.network_from_wrdata(folder / "stability_lg.txt", PORT_Z0)
+    sdd, scc = measure.mixed_mode(network, POSITIVE, NEGATIVE)
+    _lowest("lg_k_min", network.f, measure.rollett_k(sdd))
+    _lowest("lg_mu_min", network.f, measure.mu_min(sdd))
+    _lowest("lg_cm_k_min", network.f, measure.rollett_k(scc))
+    _lowest("lg_cm_mu_min", network.f, measure.mu_min(scc))
+
     # Take each stage between the mode's reference impedances, the lower of both stages at each frequency
     for mode, prefix in (("d", "stage_"), ("c", "stage_cm_")):
         reference = 100.0 if mode == "d" else 25.0
@@ -146,11 +158,12 @@ def stability(folder):
 # Noise figure from .noise
 
 def noise(folder):
-    vectors = measure.read_wrdata(folder / "noise.txt")
-    frequency = vectors["frequency"].real
-    density = np.abs(vectors["inoise_spectrum"]) ** 2
-    figure = measure.nf_db(density, 100.0, includes_source=True)
-    emit("nf_db", in_band(frequency, np.atleast_1d(figure), "max"))
+    for name, record in (("nf_db", "noise.txt"), ("lg_nf_db", "noise_lg.txt")):
+        vectors = measure.read_wrdata(folder / record)
+        frequency = vectors["frequency"].real
+        density = np.abs(vectors["inoise_spectrum"]) ** 2
+        figure = measure.nf_db(density, 100.0, includes_source=True)
+        emit(name, in_band(frequency, np.atleast_1d(figure), "max"))
 
 
 # Tones from transients
@@ -180,19 +193,89 @@ def tone(folder, frequency=2.45e9, start=10e-9):
     emit("gain_db", measure.transducer_gain_db(output, 200.0, source, 100.0))
 
 
-def twotone(folder, first=2.445e9, second=2.455e9, start=20e-9):
-    time, vectors = _window(folder, "twotone.txt", start)
+def _intermodulation(folder, name, first, second, start):
+    """Available input power per tone, the gain and the output power of the larger third-order product, in dBm and dB."""
+    time, vectors = _window(folder, name, start)
     lower, upper = 2 * first - second, 2 * second - first
     output = _amplitudes(time, vectors["vout"], [first, second, lower, upper])
     source = _amplitudes(time, vectors["vsource"], [first, second])
-    available_dbm = 10 * np.log10(np.abs(source) ** 2 / (8 * 100.0) / 1e-3)
+    available_dbm = float(np.mean(10 * np.log10(np.abs(source) ** 2 / (8 * 100.0) / 1e-3)))
     output_dbm = 10 * np.log10(np.abs(output) ** 2 / (2 * 200.0) / 1e-3)
     fundamental = float(np.mean(output_dbm[:2]))
-    intermodulation = float(np.max(output_dbm[2:]))
-    emit("pin_dbm", float(np.mean(available_dbm)))
-    emit("gain_db", fundamental - float(np.mean(available_dbm)))
-    emit("im3_dbc", intermodulation - fundamental)
-    emit("iip3_dbm", float(np.mean(available_dbm)) + (fundamental - intermodulation) / 2)
+    return available_dbm, fundamental - available_dbm, float(np.max(output_dbm[2:]))
+
+
+def twotone(folder, first=2.445e9, second=2.455e9, start=20e-9):
+    intercepts = {}
+    for prefix, mode in (("", "high"), ("lg_", "lg")):
+        drive, gain, product = _intermodulation(folder, f"twotone_{mode}.txt", first, second, start)
+        lower_drive, _, lower_product = _intermodulation(folder, f"twotone_{mode}_low.txt", first, second, start)
+        if drive - lower_drive < 1:
+            raise ValueError(f"{folder}: the {mode} records are not at two drives")
+        intercepts[mode] = drive + (drive + gain - product) / 2
+        emit(prefix + "pin_dbm", drive)
+        emit(prefix + "gain_db", gain)
+        emit(prefix + "im3_dbc", product - drive - gain)
+        emit(prefix + "iip3_dbm", intercepts[mode])
+        emit(prefix + "im3_slope", (product - lower_product) / (drive - lower_drive))
+    emit("lg_iip3_rise_db", intercepts["lg"] - intercepts["high"])
+
+
+# Mode change with a tone in
+
+def _envelope(time, values, frequency, periods=MODE_PERIODS):
+    """Amplitude of one tone in consecutive windows of whole periods: each window's end time and amplitude."""
+    span = periods / frequency
+    count = int((time[-1] - time[0]) // span)
+    ends, amplitudes = [], []
+    for index in range(count):
+        start = time[0] + index * span
+        keep = (time >= start) & (time < start + span)
+        if keep.sum() < 4 * periods:
+            raise ValueError(f"fewer than {4 * periods} points in the window at {start:g} s")
+        ends.append(start + span)
+        amplitudes.append(abs(_amplitudes(time[keep], values[keep], [frequency])[0]))
+    return np.array(ends), np.array(amplitudes)
+
+
+def _toggle(time, mode):
+    """Times of the mode pin's rising and falling crossings of half its swing."""
+    level = 0.5 * (mode.max() + mode.min())
+    high = mode > level
+    rises = np.nonzero(~high[:-1] & high[1:])[0]
+    falls = np.nonzero(high[:-1] & ~high[1:])[0]
+    if rises.size != 1 or falls.size != 1 or mode.max() - mode.min() < 1.0:
+        raise ValueError("the mode pin must rise once and fall once by at least 1 V")
+    return float(time[rises[0] + 1]), float(time[falls[0] + 1])
+
+
+def modechange(folder, frequency=2.45e9):
+    vectors = measure.read_wrdata(folder / "modechange.txt")
+    time = vectors["time"].real
+    rise, fall = _toggle(time, vectors["mode"].real)
+    ends, amplitudes = _envelope(time, vectors["vout"].real, frequency)
+    current = vectors["idd"].real
+    finals, settles, steps = {}, [], []
+    for name, edge, limit in (("rise", rise, fall), ("fall", fall, time[-1])):
+        if edge + MODE_FINAL[1] > limit or edge + MODE_BEFORE[0] < time[0]:
+            raise ValueError(f"the record leaves no final window after the {name} of the mode pin")
+
+        # Final amplitude, and the last window outside its band after the edge
+        final = (ends > edge + MODE_FINAL[0]) & (ends <= edge + MODE_FINAL[1])
+        finals[name] = float(np.mean(amplitudes[final]))
+        deviation = np.abs(db(amplitudes / finals[name]))
+        outside = np.nonzero((ends > edge) & (ends <= edge + MODE_FINAL[1]) & (deviation > MODE_BAND_DB))[0]
+        settle = float(ends[outside[-1]] - edge) if outside.size else 0.0
+        emit(f"{name}_settle_ns", settle * 1e9)
+        settles.append(settle)
+
+        # Supply current before the edge against its final value
+        before = _mean(time, current, edge + MODE_BEFORE[0], edge + MODE_BEFORE[1])
+        after = _mean(time, current, edge + MODE_FINAL[0], edge + MODE_FINAL[1])
+        steps.append(abs(after - before))
+    emit("settle_ns", max(settles) * 1e9)
+    emit("idd_step_ma", max(steps) * 1e3)
+    emit("step_db", float(db(finals["fall"] / finals["rise"])))
 
 
 # Mismatch at 2.45 GHz
@@ -394,7 +477,7 @@ def startup(folder, sequences=3):
 
 
 BENCHES = {"sparam": sparam, "stages": stages, "stability": stability, "noise": noise, "tone": tone,
-           "twotone": twotone, "mismatch": mismatch, "startup": startup}
+           "twotone": twotone, "mismatch": mismatch, "startup": startup, "modechange": modechange}
 
 
 def main(argv):

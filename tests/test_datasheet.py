@@ -70,7 +70,15 @@ def write_run(run):
     first, second = 2.445e9, 2.455e9
     source = 0.02 * (np.sin(2 * np.pi * first * time) + np.sin(2 * np.pi * second * time))
     output = 2 * source + 0.0004 * (np.sin(2 * np.pi * (2 * first - second) * time) + np.sin(2 * np.pi * (2 * second - first) * time))
-    write_columns(run / "twotone" / "tt" / "twotone.txt", "time", time, {"vout": output, "vsource": source})
+    write_columns(run / "twotone" / "tt" / "twotone_high.txt", "time", time, {"vout": output, "vsource": source})
+
+    # Repeat it 5 dB lower with the products 15 dB lower, and in the low-gain mode 10 dB cleaner
+    weaker = 10 ** (-5 / 20)
+    lower = weaker * 2 * source + weaker**3 * (output - 2 * source)
+    write_columns(run / "twotone" / "tt" / "twotone_high_low.txt", "time", time, {"vout": lower, "vsource": weaker * source})
+    for name, scale in (("lg", 1.0), ("lg_low", weaker)):
+        quieter = 0.2 * scale * source + 0.1 * scale**3 * (output - 2 * source)
+        write_columns(run / "twotone" / "tt" / f"twotone_{name}.txt", "time", time, {"vout": quieter, "vsource": scale * source})
 
 
 def copy_run(run, target, leave_out=None):

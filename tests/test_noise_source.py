@@ -31,10 +31,13 @@ def run_pad(folder, celsius, behaviour):
 def test_pad_noise_figure_with_the_source_at_290_k(tmp_path, capsys, celsius, behaviour):
     run_pad(tmp_path, celsius, behaviour)
     post.noise(tmp_path)
-    found = float(re.search(r"(?m)^nf_db = (\S+)$", capsys.readouterr().out).group(1))
+    printed = capsys.readouterr().out
+    found = float(re.search(r"(?m)^nf_db = (\S+)$", printed).group(1))
+    repeated = float(re.search(r"(?m)^lg_nf_db = (\S+)$", printed).group(1))
 
     # The pad's resistors are at the circuit temperature, the source at 290 K
     kelvin = celsius + 273.15
     expected = 10 * math.log10(1 + (PAD_LOSS - 1) * kelvin / 290)
     print(f"{celsius} C: NF {found:.4f} dB, expected {expected:.4f} dB")
     assert found == pytest.approx(expected, abs=1e-3)
+    assert repeated == pytest.approx(expected, abs=1e-3)

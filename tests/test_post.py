@@ -45,7 +45,7 @@ def test_tone_gain_of_a_known_transducer_gain(tmp_path, capsys):
     assert found["gain_db"] == pytest.approx(12.0, abs=0.01)
 
 
-def twotone_record(path, first_im3, second_im3, amplitude=0.02):
+def twotone_record(path, name, first_im3, second_im3, amplitude=0.02):
     # Tones of the given amplitude and IM3 sidebands at set levels below them, after a linear gain of 1
     time = np.arange(0, 220e-9, 4e-12)
     first, second = 2.445e9, 2.455e9
@@ -53,12 +53,20 @@ def twotone_record(path, first_im3, second_im3, amplitude=0.02):
     output = source.copy()
     output += amplitude * 10 ** (first_im3 / 20) * np.sin(2 * np.pi * (2 * first - second) * time)
     output += amplitude * 10 ** (second_im3 / 20) * np.sin(2 * np.pi * (2 * second - first) * time)
-    write_columns(path / "twotone.txt", "time", time, {"vout": output, "vsource": source})
+    write_columns(path / f"twotone_{name}.txt", "time", time, {"vout": output, "vsource": source})
+
+
+def twotone_records(path, lower, upper):
+    # High gain at 0.02 V with a slope of 3; low gain 6 dB higher, 10 dB cleaner, with a slope of 2.8
+    twotone_record(path, "high", lower, upper)
+    twotone_record(path, "high_low", lower - 10, upper - 10, 0.02 * 10 ** (-5 / 20))
+    twotone_record(path, "lg", lower + 10, upper + 10, 0.04)
+    twotone_record(path, "lg_low", lower + 1, upper + 1, 0.04 * 10 ** (-5 / 20))
 
 
 @pytest.mark.parametrize("lower, upper", [(-40.0, -46.0), (-46.0, -40.0)])
 def test_iip3_takes_the_larger_sideband_in_either_order(tmp_path, capsys, lower, upper):
-    twotone_record(tmp_path, lower, upper)
+    twotone_records(tmp_path, lower, upper)
     post.twotone(tmp_path)
     found = figures(capsys)
 
@@ -71,6 +79,28 @@ def test_iip3_takes_the_larger_sideband_in_either_order(tmp_path, capsys, lower,
     assert found["gain_db"] == pytest.approx(output - available, abs=0.01)
     assert found["im3_dbc"] == pytest.approx(-40.0, abs=0.01)
     assert found["iip3_dbm"] == pytest.approx(expected, abs=0.01)
+    assert found["im3_slope"] == pytest.approx(3.0, abs=0.01)
+
+    # Low gain: 6 dB more drive, IM3 at -30 dBc, so the intercept is 1 dB higher
+    assert found["lg_pin_dbm"] == pytest.approx(available + 20 * math.log10(2), abs=0.01)
+    assert found["lg_im3_dbc"] == pytest.approx(-30.0, abs=0.01)
+    assert found["lg_iip3_dbm"] == pytest.approx(available + 20 * math.log10(2) + 15, abs=0.01)
+    assert found["lg_im3_slope"] == pytest.approx(2.8, abs=0.01)
+    assert found["lg_iip3_rise_db"] == pytest.approx(20 * math.log10(2) - 5, abs=0.01)
+
+
+def test_iip3_without_the_lower_drive_fails(tmp_path):
+    twotone_records(tmp_path, -40.0, -46.0)
+    (tmp_path / "twotone_lg_low.txt").unlink()
+    with pytest.raises(FileNotFoundError):
+        post.twotone(tmp_path)
+
+
+def test_iip3_at_one_drive_twice_fails(tmp_path):
+    twotone_records(tmp_path, -40.0, -46.0)
+    twotone_record(tmp_path, "high_low", -40.0, -46.0)
+    with pytest.raises(ValueError, match="two drives"):
+        post.twotone(tmp_path)
 
 
 def test_short_record_fails(tmp_path):
@@ -82,23 +112,39 @@ def test_short_record_fails(tmp_path):
 
 # Noise figure
 
+def noise_records(path, frequency, high, low):
+    # Input-referred noise densities that are the given multiples of the 100 ohm source's own
+    for name, factors in (("noise.txt", high), ("noise_lg.txt", low)):
+        density = np.sqrt(4 * BOLTZMANN * 290 * 100 * np.asarray(factors, dtype=float))
+        write_columns(path / name, "frequency", frequency, {"inoise_spectrum": density})
+
+
 def test_noise_figure_of_a_noiseless_amplifier_is_zero(tmp_path, capsys):
     frequency = np.linspace(2.4e9, 2.5e9, 11)
-    density = np.full(frequency.size, math.sqrt(4 * BOLTZMANN * 290 * 100))
-    write_columns(tmp_path / "noise.txt", "frequency", frequency, {"inoise_spectrum": density})
+    noise_records(tmp_path, frequency, np.ones(11), np.full(11, 10.0))
     post.noise(tmp_path)
-    assert figures(capsys)["nf_db"] == pytest.approx(0.0, abs=1e-6)
+    found = figures(capsys)
+    assert found["nf_db"] == pytest.approx(0.0, abs=1e-6)
+    assert found["lg_nf_db"] == pytest.approx(10.0, abs=1e-6)
 
 
 def test_noise_figure_takes_the_worst_point(tmp_path, capsys):
     frequency = np.linspace(2.4e9, 2.5e9, 3)
-    density = np.sqrt(4 * BOLTZMANN * 290 * 100 * np.array([2.0, 4.0, 2.0]))
-    write_columns(tmp_path / "noise.txt", "frequency", frequency, {"inoise_spectrum": density})
+    noise_records(tmp_path, frequency, [2.0, 4.0, 2.0], [8.0, 2.0, 2.0])
     post.noise(tmp_path)
-    assert figures(capsys)["nf_db"] == pytest.approx(10 * math.log10(4), abs=1e-6)
+    found = figures(capsys)
+    assert found["nf_db"] == pytest.approx(10 * math.log10(4), abs=1e-6)
+    assert found["lg_nf_db"] == pytest.approx(10 * math.log10(8), abs=1e-6)
 
 
 def test_missing_noise_record_fails(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        post.noise(tmp_path)
+
+
+def test_missing_low_gain_noise_record_fails(tmp_path):
+    noise_records(tmp_path, np.linspace(2.4e9, 2.5e9, 3), np.ones(3), np.ones(3))
+    (tmp_path / "noise_lg.txt").unlink()
     with pytest.raises(FileNotFoundError):
         post.noise(tmp_path)
 
@@ -188,7 +234,7 @@ def test_stage_s12_is_the_reverse_power_wave(tmp_path, capsys):
 
 # S-parameters of the whole LNA
 
-def paths_record(path, frequency, first, second, cross):
+def paths_record(path, frequency, first, second, cross, name="sparam.txt"):
     # Two two-ports, inp to outp and inn to outn, and a forward coupling from each input to the other output
     s = np.zeros((frequency.size, 4, 4), complex)
     for (row, column), (inner_row, inner_column) in {(0, 0): (0, 0), (0, 2): (0, 1), (2, 0): (1, 0), (2, 2): (1, 1)}.items():
@@ -196,7 +242,7 @@ def paths_record(path, frequency, first, second, cross):
         s[:, row + 1, column + 1] = second[:, inner_row, inner_column]
     s[:, 2, 1] = s[:, 3, 0] = cross
     vectors = {f"S_{row + 1}_{column + 1}": s[:, row, column] for row in range(4) for column in range(4)}
-    write_columns(path / "sparam.txt", "frequency", frequency, vectors)
+    write_columns(path / name, "frequency", frequency, vectors)
 
 
 def two_port(s11, s12, s21, s22):
@@ -212,6 +258,14 @@ def test_sparam_of_two_known_paths(tmp_path, capsys, swap):
     if swap:
         first, second = second, first
     paths_record(tmp_path, frequency, first, second, 0.5)
+
+    # Low gain: every S21 and the coupling a tenth, and S11 0.4 on the path that had 0.2 to 0.3, so 0.25 differential
+    low_first, low_second = first.copy(), second.copy()
+    low_first[:, 1, 0] /= 10
+    low_second[:, 1, 0] /= 10
+    low_first[:, 0, 0] = 0.4 if not swap else low_first[:, 0, 0]
+    low_second[:, 0, 0] = 0.4 if swap else low_second[:, 0, 0]
+    paths_record(tmp_path, frequency, low_first, low_second, 0.05, "sparam_lg.txt")
     post.sparam(tmp_path)
     found = figures(capsys)
     print("two paths:", found)
@@ -223,9 +277,47 @@ def test_sparam_of_two_known_paths(tmp_path, capsys, swap):
     assert found["s12_db"] == pytest.approx(20 * math.log10(0.02), abs=1e-4)
     assert found["s22_db"] == pytest.approx(20 * math.log10(0.1), abs=1e-4)
 
+    # The low-gain mode and its step of exactly 20 dB at every frequency
+    assert found["lg_s21_low_db"] == pytest.approx(20 * math.log10(0.25), abs=1e-4)
+    assert found["lg_s21_high_db"] == pytest.approx(20 * math.log10(0.4), abs=1e-4)
+    assert found["lg_step_low_db"] == pytest.approx(20.0, abs=1e-4)
+    assert found["lg_step_high_db"] == pytest.approx(20.0, abs=1e-4)
+    assert found["lg_s11_db"] == pytest.approx(20 * math.log10(0.25), abs=1e-4)
+
+
+def test_sparam_step_takes_the_worst_frequency(tmp_path, capsys):
+    # The low-gain S21 is 15 dB down at 2.4 GHz and 21 dB down elsewhere
+    frequency = np.array([2.4e9, 2.45e9, 2.5e9])
+    path = two_port(np.full(3, 0.1), np.full(3, 0.01), np.full(3, 4.0), np.full(3, 0.1))
+    paths_record(tmp_path, frequency, path, path, 0.0)
+    low = path.copy()
+    low[:, 1, 0] = 4.0 * 10 ** (-np.array([15.0, 21.0, 21.0]) / 20)
+    paths_record(tmp_path, frequency, low, low, 0.0, "sparam_lg.txt")
+    post.sparam(tmp_path)
+    found = figures(capsys)
+    assert found["lg_step_low_db"] == pytest.approx(15.0, abs=1e-4)
+    assert found["lg_step_high_db"] == pytest.approx(21.0, abs=1e-4)
+
 
 def test_missing_sparam_record_fails(tmp_path):
     with pytest.raises(FileNotFoundError):
+        post.sparam(tmp_path)
+
+
+def test_missing_low_gain_sparam_record_fails(tmp_path):
+    frequency = np.array([2.4e9, 2.45e9, 2.5e9])
+    path = two_port(np.full(3, 0.1), np.full(3, 0.01), np.full(3, 4.0), np.full(3, 0.1))
+    paths_record(tmp_path, frequency, path, path, 0.0)
+    with pytest.raises(FileNotFoundError):
+        post.sparam(tmp_path)
+
+
+def test_low_gain_sparam_on_other_frequencies_fails(tmp_path):
+    frequency = np.array([2.4e9, 2.45e9, 2.5e9])
+    path = two_port(np.full(3, 0.1), np.full(3, 0.01), np.full(3, 4.0), np.full(3, 0.1))
+    paths_record(tmp_path, frequency, path, path, 0.0)
+    paths_record(tmp_path, frequency + 1e6, path, path, 0.0, "sparam_lg.txt")
+    with pytest.raises(ValueError, match="different frequencies"):
         post.sparam(tmp_path)
 
 
@@ -280,7 +372,7 @@ def z_from_s(s, reference):
     return reference * np.linalg.solve(identity - s, np.broadcast_to(identity + s, s.shape))
 
 
-def whole_lna_record(path, differential, common):
+def whole_lna_record(path, differential, common, name="stability.txt"):
     # Four-port without mode conversion: S = T' diag(Sdd, Scc) T with d = (p - n) / sqrt 2, c = (p + n) / sqrt 2
     half = 1 / math.sqrt(2)
     transform = np.array([[half, -half, 0, 0], [0, 0, half, -half], [half, half, 0, 0], [0, 0, half, half]])
@@ -288,11 +380,15 @@ def whole_lna_record(path, differential, common):
     mixed[:, :2, :2], mixed[:, 2:, 2:] = differential, common
     s = transform.T @ mixed @ transform
     vectors = {f"S_{row + 1}_{column + 1}": s[:, row, column] for row in range(4) for column in range(4)}
-    write_columns(path / "stability.txt", "frequency", STABILITY_FREQUENCY, vectors)
+    write_columns(path / name, "frequency", STABILITY_FREQUENCY, vectors)
 
 
 def stability_record(path, unstable_stage):
     whole_lna_record(path, symmetric([UNSTABLE, STABLE, MARGINAL, STRONG]), symmetric([STRONG, UNSTABLE, STABLE, MARGINAL]))
+
+    # Low gain: the differential weakest at 10 GHz, the common mode at 0.1 GHz
+    whole_lna_record(path, symmetric([STRONG, STABLE, STRONG, MARGINAL]), symmetric([STABLE, STRONG, STRONG, STRONG]),
+                     "stability_lg.txt")
 
     # Differential: one stage with K below 1, lowest at 0.1 GHz; common mode: both stable
     weak = z_from_s(symmetric([UNSTABLE, STABLE, MARGINAL, STABLE]), 100.0)
@@ -324,6 +420,14 @@ def test_stability_finds_the_unstable_stage_in_either_place(tmp_path, capsys, un
     assert found["cm_k_min_1g"] == pytest.approx(K[UNSTABLE], rel=1e-5)
     assert found["cm_mu_min_1g"] == pytest.approx(MU[UNSTABLE], rel=1e-5)
 
+    # Whole LNA in the low-gain mode
+    assert found["lg_k_min"] == pytest.approx(K[MARGINAL], rel=1e-5)
+    assert found["lg_k_min_ghz"] == pytest.approx(10.0, rel=1e-5)
+    assert found["lg_mu_min"] == pytest.approx(MU[MARGINAL], rel=1e-5)
+    assert found["lg_cm_k_min"] == pytest.approx(K[STABLE], rel=1e-5)
+    assert found["lg_cm_k_min_ghz"] == pytest.approx(0.1, rel=1e-5)
+    assert found["lg_cm_mu_min"] == pytest.approx(MU[STABLE], rel=1e-5)
+
     # Stages, differential: the unstable one wherever it sits
     assert found["stage_k_min"] == pytest.approx(K[UNSTABLE], rel=1e-5)
     assert found["stage_k_min_ghz"] == pytest.approx(0.1, rel=1e-5)
@@ -335,6 +439,13 @@ def test_stability_finds_the_unstable_stage_in_either_place(tmp_path, capsys, un
     assert found["stage_cm_k_min"] == pytest.approx(K[STABLE], rel=1e-5)
     assert found["stage_cm_k_min_1g"] == pytest.approx(K[STABLE], rel=1e-5)
     assert found["stage_cm_mu_min"] == pytest.approx(MU[STABLE], rel=1e-5)
+
+
+def test_stability_without_the_low_gain_record_fails(tmp_path):
+    stability_record(tmp_path, 1)
+    (tmp_path / "stability_lg.txt").unlink()
+    with pytest.raises(FileNotFoundError):
+        post.stability(tmp_path)
 
 
 def test_stability_without_common_mode_records_fails(tmp_path):
@@ -614,3 +725,44 @@ def test_startup_overshoot_with_a_bad_token_fails(tmp_path):
     path.write_text("\n".join(lines) + "\n")
     with pytest.raises(ValueError, match="line 1601"):
         post.startup(tmp_path)
+
+
+# Mode change with a tone in
+
+def modechange_record(path, rise_delay, fall_delay, currents=(8e-3, 8.3e-3, 7.9e-3), mode_falls=True):
+    # A tone that drops 20 dB a set delay after lg rises and returns a set delay after it falls
+    time = np.arange(0, 3.1e-6, 40e-12)
+    rise, fall = 0.3e-6, 1.7e-6
+    mode = np.where((time >= rise) & ((time < fall) | (not mode_falls)), 1.8, 0.0)
+    low = (time >= rise + rise_delay) & (time < fall + fall_delay)
+    amplitude = np.where(low, 0.01, 0.1)
+    current = np.where(time < rise, currents[0], np.where(time < fall, currents[1], currents[2]))
+    output = amplitude * np.sin(2 * np.pi * 2.45e9 * time + 0.3)
+    source = 0.01 * np.sin(2 * np.pi * 2.45e9 * time)
+    write_columns(path / "modechange.txt", "time", time, {"vout": output, "vsource": source, "idd": current, "mode": mode})
+
+
+@pytest.mark.parametrize("rise_delay, fall_delay", [(200e-9, 50e-9), (50e-9, 200e-9)])
+def test_mode_change_takes_the_later_edge(tmp_path, capsys, rise_delay, fall_delay):
+    modechange_record(tmp_path, rise_delay, fall_delay)
+    post.modechange(tmp_path)
+    found = figures(capsys)
+    print("mode change:", found)
+
+    # Settling is read in windows of ten periods, 4.08 ns
+    assert found["rise_settle_ns"] == pytest.approx(rise_delay * 1e9, abs=4.2)
+    assert found["fall_settle_ns"] == pytest.approx(fall_delay * 1e9, abs=4.2)
+    assert found["settle_ns"] == pytest.approx(200.0, abs=4.2)
+    assert found["idd_step_ma"] == pytest.approx(0.4, abs=1e-6)
+    assert found["step_db"] == pytest.approx(20.0, abs=0.01)
+
+
+def test_mode_change_without_a_falling_edge_fails(tmp_path):
+    modechange_record(tmp_path, 100e-9, 100e-9, mode_falls=False)
+    with pytest.raises(ValueError, match="rise once and fall once"):
+        post.modechange(tmp_path)
+
+
+def test_missing_mode_change_record_fails(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        post.modechange(tmp_path)

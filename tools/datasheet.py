@@ -46,7 +46,9 @@ def inputs(run):
         files["noise", corner] = run / "noise" / corner / "noise.txt"
         files["stability", corner] = run / "stability" / corner / "stability.txt"
         files["model", corner] = run / "model" / corner / "model.json"
-    files["twotone", "tt"] = run / "twotone" / "tt" / "twotone.txt"
+    files["twotone", "tt"] = run / "twotone" / "tt" / "twotone_high.txt"
+    for record in ("high_low", "lg", "lg_low"):
+        files["twotone", record] = run / "twotone" / "tt" / f"twotone_{record}.txt"
     return files
 
 
