@@ -7,7 +7,8 @@
 
 * The core alone. Each RF pin is held at its DC point by an ideal choke and driven through a large
 * capacitor, so the pin currents give the core's admittance matrix with every other pin at AC ground.
-xcore inp inn in1p in1n g1p g1n s1p s1n d1p d1n in2p in2n g2p g2n s2p s2n d2p d2n outp outn en 0 vdd rail 0 lna_die
+* The mode pin lg follows lg_level of supply.spice.
+xcore inp inn in1p in1n g1p g1n s1p s1n d1p d1n in2p in2n g2p g2n s2p s2n d2p d2n outp outn en lg vdd rail 0 lna_die
 crail rail 0 1
 
 * DC paths of the windings, the tanks and the ports
@@ -88,6 +89,9 @@ let vg2 = v(g2p)
 let id1 = i(lchoke_d1p)
 let id2 = i(lchoke_d2p)
 print idd_op_ma vg1 vg2 id1 id2
+set wr_singlescale
+set wr_vecnames
+wrdata operating.txt id1 id2
 
 * keep each gate's sweep range, since the vectors of the operating point go with its plot
 let low = vg1 - 0.048
@@ -96,8 +100,6 @@ set centre1 = $&vg1 low1 = $&low high1 = $&high
 let low = vg2 - 0.048
 let high = vg2 + 0.048
 set centre2 = $&vg2 low2 = $&low high2 = $&high
-set wr_singlescale
-set wr_vecnames
 
 * drive each pin pair differentially, the others at AC ground
 foreach pin in in1 g1 s1 d1 in2 g2 s2 d2 out
@@ -139,5 +141,28 @@ let vds = v(d2p) - v(s2p)
 let id = i(lchoke_d2p)
 wrdata transfer_2.txt vgs vds id
 alter rforce_g2p = 1e12
+
+* Drive the input pins and the stage-1 drains again with lg high, differentially in the band and in
+* common mode at twice the band centre and at the tone spacing, since the mode's shunts sit at those
+* pins alone. The stage currents are recorded in both modes to show that the shunts carry no DC.
+alterparam lg_level = 1
+reset
+op
+let id1 = i(lchoke_d1p)
+let id2 = i(lchoke_d2p)
+wrdata operating_lg.txt id1 id2
+foreach pin in in d1
+  alter vdrive_{$pin}p ac = 0.5
+  alter vdrive_{$pin}n ac = -0.5
+  ac lin 21 2e9 3e9
+  wrdata ports_lg_{$pin}.txt i(vdrive_inp) i(vdrive_inn) i(vdrive_in1p) i(vdrive_in1n) i(vdrive_g1p) i(vdrive_g1n) i(vdrive_s1p) i(vdrive_s1n) i(vdrive_d1p) i(vdrive_d1n) i(vdrive_in2p) i(vdrive_in2n) i(vdrive_g2p) i(vdrive_g2n) i(vdrive_s2p) i(vdrive_s2n) i(vdrive_d2p) i(vdrive_d2n) i(vdrive_outp) i(vdrive_outn)
+  alter vdrive_{$pin}n ac = 0.5
+  ac lin 1 4.9e9 4.9e9
+  wrdata harmonic_lg_{$pin}.txt i(vdrive_inp) i(vdrive_inn) i(vdrive_in1p) i(vdrive_in1n) i(vdrive_g1p) i(vdrive_g1n) i(vdrive_s1p) i(vdrive_s1n) i(vdrive_d1p) i(vdrive_d1n) i(vdrive_in2p) i(vdrive_in2n) i(vdrive_g2p) i(vdrive_g2n) i(vdrive_s2p) i(vdrive_s2n) i(vdrive_d2p) i(vdrive_d2n) i(vdrive_outp) i(vdrive_outn)
+  ac lin 1 1e7 1e7
+  wrdata spacing_lg_{$pin}.txt i(vdrive_inp) i(vdrive_inn) i(vdrive_in1p) i(vdrive_in1n) i(vdrive_g1p) i(vdrive_g1n) i(vdrive_s1p) i(vdrive_s1n) i(vdrive_d1p) i(vdrive_d1n) i(vdrive_in2p) i(vdrive_in2n) i(vdrive_g2p) i(vdrive_g2n) i(vdrive_s2p) i(vdrive_s2n) i(vdrive_d2p) i(vdrive_d2n) i(vdrive_outp) i(vdrive_outn)
+  alter vdrive_{$pin}p ac = 0
+  alter vdrive_{$pin}n ac = 0
+end
 .endc
 .end

@@ -1,4 +1,4 @@
-* LNA model reference, the whole LNA's S-parameters on transistors
+* LNA model reference, the whole LNA's S-parameters on transistors in both modes
 
 .include header.spice
 .include cells.spice
@@ -22,5 +22,12 @@ sp lin 21 2e9 3e9
 set wr_singlescale
 set wr_vecnames
 wrdata sparam.txt S_1_1 S_1_2 S_1_3 S_1_4 S_2_1 S_2_2 S_2_3 S_2_4 S_3_1 S_3_2 S_3_3 S_3_4 S_4_1 S_4_2 S_4_3 S_4_4
+
+* the low-gain mode
+alterparam lg_level = 1
+reset
+op
+sp lin 21 2e9 3e9
+wrdata sparam_lg.txt S_1_1 S_1_2 S_1_3 S_1_4 S_2_1 S_2_2 S_2_3 S_2_4 S_3_1 S_3_2 S_3_3 S_3_4 S_4_1 S_4_2 S_4_3 S_4_4
 .endc
 .end

@@ -1,4 +1,4 @@
-* LNA model blocks, noise of stage 1 from the 50 ohm source to the stage-2 input
+* LNA model blocks, noise of stage 1 from the 50 ohm source to the stage-2 input, in both modes
 
 .include header.spice
 .include cells.spice
@@ -11,7 +11,7 @@ vin src_p src_n dc 0 ac 1
 rsrc_p src_p inp 50
 rsrc_n src_n inn 50
 rfloat src_n 0 1e12 noisy=0
-xcore inp inn in1p in1n g1p g1n s1p s1n d1p d1n in2p in2n g2p g2n s2p s2n d2p d2n outp outn en 0 vdd rail 0 lna_die
+xcore inp inn in1p in1n g1p g1n s1p s1n d1p d1n in2p in2n g2p g2n s2p s2n d2p d2n outp outn en lg vdd rail 0 lna_die
 
 * stage 1 in its windings and tank, with the wire loads of its pins
 xt1p in1p g1p s1p 0 lna_transformer lg={lg1} ls={ls1} k={k}
@@ -64,5 +64,17 @@ setplot noise1
 set wr_singlescale
 set wr_vecnames
 wrdata noise1.txt inoise_spectrum
+
+* The low-gain mode. reset restores the source resistors' temperature, and the plots of the first
+* noise run stay, so this run's spectrum is noise2.
+alterparam lg_level = 1
+reset
+op
+let source_dtemp = 16.85 - @rsrc_p[temp]
+alter rsrc_p dtemp = source_dtemp
+alter rsrc_n dtemp = source_dtemp
+noise v(in2p, in2n) vin lin 1 2.45e9 2.45e9
+setplot noise2
+wrdata noise1_lg.txt inoise_spectrum
 .endc
 .end

@@ -1,4 +1,4 @@
-* LNA model blocks, noise of stage 2 from the output impedance of stage 1
+* LNA model blocks, noise of stage 2 from the output impedance of stage 1, in both modes
 
 .include header.spice
 .include cells.spice
@@ -7,15 +7,22 @@
 .include windings.spice
 
 * Differential source whose impedance, with the core's own shunt at the stage-2 input, is the
-* stage-1 output seen there. source2.spice sets rsource and the reactance from mid to block.
+* stage-1 output seen there in the mode that lg_level selects. source2.spice holds each mode's
+* resistance and series reactance, and the series capacitor also blocks the DC (1 F where the
+* reactance is inductive).
+.include source2.spice
+.param rsource = {lg_level ? rsource_low : rsource_high}
+.param lsource = {lg_level ? lsource_low : lsource_high}
+.param csource = {lg_level ? csource_low : csource_high}
 vin src_p src_n dc 0 ac 1
 rsrc_p src_p mid_p {rsource}
 rsrc_n src_n mid_n {rsource}
 rfloat src_n 0 1e12 noisy=0
-.include source2.spice
-cblock_p block_p in2p 1
-cblock_n block_n in2n 1
-xcore inp inn in1p in1n g1p g1n s1p s1n d1p d1n in2p in2n g2p g2n s2p s2n d2p d2n outp outn en 0 vdd rail 0 lna_die
+lsource_p mid_p block_p {lsource}
+lsource_n mid_n block_n {lsource}
+csource_p block_p in2p {csource}
+csource_n block_n in2n {csource}
+xcore inp inn in1p in1n g1p g1n s1p s1n d1p d1n in2p in2n g2p g2n s2p s2n d2p d2n outp outn en lg vdd rail 0 lna_die
 
 * stage 2 in its windings and tank, with the wire loads of its pins, into the mixer
 xt2p in2p g2p s2p 0 lna_transformer lg={lg2} ls={ls2} k={k}
@@ -73,5 +80,17 @@ setplot noise1
 set wr_singlescale
 set wr_vecnames
 wrdata noise2.txt inoise_spectrum
+
+* The low-gain mode. reset restores the source resistors' temperature, and the plots of the first
+* noise run stay, so this run's spectrum is noise2.
+alterparam lg_level = 1
+reset
+op
+let source_dtemp = 16.85 - @rsrc_p[temp]
+alter rsrc_p dtemp = source_dtemp
+alter rsrc_n dtemp = source_dtemp
+noise v(outp, outn) vin lin 1 2.45e9 2.45e9
+setplot noise2
+wrdata noise2_lg.txt inoise_spectrum
 .endc
 .end

@@ -7,7 +7,7 @@ import re
 import shutil
 import subprocess
 import sys
-from dataclasses import asdict, dataclass
+from dataclasses import asdict, dataclass, field, replace
 from pathlib import Path
 
 import numpy as np
@@ -36,6 +36,12 @@ DESIGN_POINT = 4
 STEP = {1: 1.0, 2: 0.5}
 TIMEOUT = 1200
 DECKS = ("model_blocks.sp", "model_lna.sp", "model_sweep.sp", "model_noise1.sp", "model_noise2.sp")
+
+# Pins that the low-gain mode shunts, and how far it may move the rest
+LOW_GAIN_PINS = ("in", "d1")
+SHUNT_LEAST = 1e-3
+SHUNT_SPREAD = 0.05
+OPERATING_CHANGE = 1e-3
 
 
 def emit(name, value):
@@ -383,21 +389,21 @@ def fit_device(y_pins, frequency):
 
 # Records of the block simulations
 
-def read_ports(folder, record="ports", mode="d"):
+def read_ports(folder, record="ports", mode="d", pins=PINS):
     """Frequencies and the core's half-circuit admittance matrix over its RF pins, PINS order, in
-    differential (d) or common (c) mode."""
+    differential (d) or common (c) mode. Only the columns of the driven pins are read."""
     folder = Path(folder)
     frequency, matrix = None, None
-    for column, pin in enumerate(PINS):
+    for column, pin in enumerate(pins):
         path = folder / f"{record}_{pin}.txt"
         vectors = measure.read_wrdata(path)
         if "frequency" not in vectors:
             raise ValueError(f"{path}: no frequency column")
         if frequency is None:
             frequency = vectors["frequency"].real
-            matrix = np.zeros((frequency.size, len(PINS), len(PINS)), dtype=complex)
+            matrix = np.zeros((frequency.size, len(PINS), len(pins)), dtype=complex)
         elif frequency.shape != vectors["frequency"].shape or not np.allclose(frequency, vectors["frequency"].real):
-            raise ValueError(f"{path}: frequencies differ from {record}_{PINS[0]}.txt")
+            raise ValueError(f"{path}: frequencies differ from {record}_{pins[0]}.txt")
         for row, other in enumerate(PINS):
             names = [f"i(vdrive_{other}{side})" for side in "pn"]
             for name in names:
@@ -424,6 +430,54 @@ def read_transfer(folder, stage):
     return vectors["vgs"].real, vectors["vds"].real, -vectors["id"].real
 
 
+def read_operating(path):
+    """Drain currents of both stage halves at the operating point."""
+    vectors = measure.read_wrdata(path)
+    currents = []
+    for name in ("id1", "id2"):
+        if name not in vectors or vectors[name].size != 1:
+            raise ValueError(f"{path}: expected one value of {name}")
+        currents.append(float(vectors[name][0].real))
+    if not all(np.isfinite(currents)) or 0.0 in currents:
+        raise ValueError(f"{path}: the drain currents are not finite and non-zero: {currents}")
+    return np.array(currents)
+
+
+def check_operating(folder):
+    """Fail when lg moves a stage's operating point, since the low-gain mode keeps the DC transfer."""
+    high = read_operating(Path(folder) / "operating.txt")
+    low = read_operating(Path(folder) / "operating_lg.txt")
+    change = np.abs(low / high - 1)
+    if np.max(change) > OPERATING_CHANGE:
+        raise ValueError(f"lg moves the stage currents by {100 * np.max(change):.3g} %, so the shunts carry DC")
+
+
+def mode_shunts(high, low, pins=LOW_GAIN_PINS):
+    """Shunt admittance of the low-gain mode at each of pins, over the records' frequencies.
+
+    high is the core's matrix in the high-gain mode, low the columns of pins with lg high. The
+    shunt is the change of the pin's own entry. The shunts sit behind the pins' lines, so the other
+    entries of the column move too, by about 1 % of the shunt. A move beyond SHUNT_SPREAD means that
+    the mode is more than a shunt at the pin, which the model cannot hold.
+    """
+    high, low = np.asarray(high, dtype=complex), np.asarray(low, dtype=complex)
+    shunts = {}
+    for column, pin in enumerate(pins):
+        row = PINS.index(pin)
+        change = low[:, :, column] - high[:, :, row]
+        shunt = change[:, row]
+
+        # A mode that does nothing still differs between the runs in the last digits
+        if not np.all(np.isfinite(change)) or np.any(np.abs(shunt) < SHUNT_LEAST * np.abs(high[:, row, row])):
+            raise ValueError(f"the low-gain mode leaves no shunt at {pin}")
+        spread = np.max(np.abs(np.delete(change, row, axis=1)), axis=1) / np.abs(shunt)
+        if np.max(spread) > SHUNT_SPREAD:
+            raise ValueError(f"the low-gain mode moves the other entries of the {pin} column by "
+                             f"{100 * np.max(spread):.3g} % of its shunt")
+        shunts[pin] = shunt
+    return shunts
+
+
 def read_noise(path):
     """Input-referred noise density in V^2/Hz from a one-point .noise record."""
     vectors = measure.read_wrdata(path)
@@ -444,6 +498,7 @@ class Model:
     residuals: dict
     transfers: dict
     common: dict
+    shunts: dict = field(default_factory=dict)
 
     @classmethod
     def from_records(cls, folder, text=None):
@@ -467,6 +522,37 @@ class Model:
             common[record] = (float(found[0]), matrix[0], stages)
         return cls(frequency, ports, windings, coupling, devices, residuals, transfers, common)
 
+    def low_gain(self, folder):
+        """The same model with the low-gain mode's shunts at the input pins and the stage-1 drains.
+
+        The shunts are the change of the core's own admittance at those pins between the modes, at
+        the same corner. The stages keep their high-gain fit, because the shunts carry no DC, and a
+        second fit would fold the stage-1 shunt into the device's drain branch rather than its load.
+        """
+        folder = Path(folder)
+        check_operating(folder)
+        frequency, low = read_ports(folder, "ports_lg", "d", LOW_GAIN_PINS)
+        if frequency.shape != self.frequency.shape or not np.allclose(frequency, self.frequency):
+            raise ValueError(f"{folder}: the low-gain ports records are at other frequencies")
+        shunts = {"ports": mode_shunts(self.ports, low)}
+
+        # The common-mode records give the shunts at 2 w and at w1 - w2
+        for record in ("harmonic", "spacing"):
+            found, low = read_ports(folder, f"{record}_lg", "c", LOW_GAIN_PINS)
+            expected, matrix, _ = self.common[record]
+            if found.size != 1 or abs(found[0] - expected) > 1e3:
+                raise ValueError(f"{folder}: the low-gain {record} records are not at {expected:g} Hz")
+            shunts[record] = {pin: value[0] for pin, value in mode_shunts(matrix[None], low).items()}
+        return replace(self, shunts=shunts)
+
+    def shunt(self, pin, frequency, record="ports"):
+        """The low-gain mode's shunt admittance at a core pin, none in the high-gain mode."""
+        if not self.shunts:
+            return 0.0
+        if record == "ports":
+            return self.shunts[record][pin][design_index(self.frequency, frequency)]
+        return self.shunts[record][pin]
+
     def core(self, frequency):
         return self.ports[design_index(self.frequency, frequency)]
 
@@ -477,7 +563,7 @@ class Model:
 
     def input_network(self, frequency):
         """The input DC block of the core from the input pin to the gate winding, with its pin wire."""
-        y = np.array([[self.entry(frequency, "in", "in"), self.entry(frequency, "in", "in1")],
+        y = np.array([[self.entry(frequency, "in", "in") + self.shunt("in", frequency), self.entry(frequency, "in", "in1")],
                       [self.entry(frequency, "in1", "in"), self.entry(frequency, "in1", "in1")]])
         y[1, 1] += 2j * math.pi * frequency * WIRE
         return abcd_from_y(y)
@@ -503,10 +589,11 @@ class Model:
         return embed_pins(self.stage_pins(stage, frequency), windings)
 
     def interstage(self, frequency):
-        """Tank 1 and the coupling MIM from the stage-1 drain to the stage-2 gate winding."""
+        """Tank 1, the low-gain shunt and the coupling MIM from the stage-1 drain to the stage-2 gate winding."""
         omega = 2 * math.pi * frequency
         coupling = -self.entry(frequency, "d1", "in2")
-        y = np.array([[coupling + 1 / tank_impedance(self.windings["lt1"], frequency) + 1j * omega * WIRE,
+        load = 1 / tank_impedance(self.windings["lt1"], frequency) + self.shunt("d1", frequency)
+        y = np.array([[coupling + load + 1j * omega * WIRE,
                        self.entry(frequency, "d1", "in2")],
                       [self.entry(frequency, "in2", "d1"), self.entry(frequency, "in2", "in2") + 1j * omega * WIRE]])
         return abcd_from_y(y)
@@ -576,9 +663,10 @@ class Model:
         """
         omega = 2 * math.pi * frequency
         if mode == "d":
-            core, devices = self.core(frequency), self.devices
+            core, devices, record = self.core(frequency), self.devices, "ports"
         else:
             found, core, devices = self.common[mode]
+            record = mode
             if abs(found - frequency) > 1e3:
                 raise ValueError(f"the {mode} records are at {found:g} Hz, not {frequency:g} Hz")
         index = {pin: number for number, pin in enumerate(PINS)}
@@ -590,6 +678,10 @@ class Model:
             y[index[row], index[column]] += core[index[row], index[column]]
         y[index["d1"], index["d1"]] -= core[index["d1"], index["in2"]]
         y[index["d2"], index["d2"]] -= core[index["d2"], index["out"]]
+
+        # Shunts of the low-gain mode
+        for pin in LOW_GAIN_PINS:
+            y[index[pin], index[pin]] += self.shunt(pin, frequency, record)
 
         # Stages in their windings
         for stage, pins in STAGE_PINS.items():
@@ -689,8 +781,8 @@ def sweep_minimum(ratios, values):
     return float(x[1] - slope / curvature)
 
 
-def transistor_gain_db(folder, frequency=FREQUENCY):
-    network = measure.network_from_wrdata(Path(folder) / "sparam.txt", post.PORT_Z0)
+def transistor_gain_db(folder, record="sparam.txt", frequency=FREQUENCY):
+    network = measure.network_from_wrdata(Path(folder) / record, post.PORT_Z0)
     sdd, _ = measure.mixed_mode(network, post.POSITIVE, post.NEGATIVE)
     index = design_index(network.f, frequency)
     return float(post.db(sdd[index, 1, 0])), network.f, post.db(sdd[:, 1, 0])
@@ -737,34 +829,54 @@ def simulate(folder, deck, outputs):
     return log
 
 
-def write_source(folder, impedance, frequency=FREQUENCY):
-    """The stage-2 noise source: its resistance and the reactance that completes it at frequency."""
+def write_source(folder, impedances, frequency=FREQUENCY):
+    """The stage-2 noise source of each mode (high, low): its resistance and the series inductance
+    and capacitance that complete it at frequency, the one of the other sign a short."""
     omega = 2 * math.pi * frequency
-    if impedance.real <= 0:
-        raise ValueError(f"the stage-2 source has no positive resistance: {impedance:.4g}")
-    lines = ["* stage-2 noise source, written by lna.model", f".param rsource = {impedance.real:.6e}"]
-    for side in "pn":
-        if impedance.imag >= 0:
-            lines.append(f"lsource_{side} mid_{side} block_{side} {max(impedance.imag, 1e-6) / omega:.6e}")
-        else:
-            lines.append(f"csource_{side} mid_{side} block_{side} {-1 / (omega * impedance.imag):.6e}")
+    lines = ["* stage-2 noise source of each mode, written by lna.model"]
+    for mode, impedance in impedances.items():
+        if impedance.real <= 0:
+            raise ValueError(f"the {mode}-gain stage-2 source has no positive resistance: {impedance:.4g}")
+        inductance = max(impedance.imag, 1e-6) / omega
+        capacitance = -1 / (omega * impedance.imag) if impedance.imag < 0 else 1.0
+        lines.append(f".param rsource_{mode} = {impedance.real:.6e} lsource_{mode} = {inductance:.6e} "
+                     f"csource_{mode} = {capacitance:.6e}")
     (Path(folder) / "source2.spice").write_text("\n".join(lines) + "\n")
+
+
+def read_source(folder, mode):
+    """Resistance of one side of the stage-2 noise source that source2.spice gave the deck."""
+    path = Path(folder) / "source2.spice"
+    found = re.search(rf"\brsource_{mode} = (\S+)", path.read_text())
+    if not found:
+        raise ValueError(f"{path}: no rsource_{mode}")
+    return float(found[1])
+
+
+def friis_nf_db(folder, model, mode="high"):
+    """Noise figure of the chain by Friis, from each stage's .noise record in one mode (high, low)."""
+    folder = Path(folder)
+    suffix = "_lg" if mode == "low" else ""
+    first = 10 ** (measure.nf_db(read_noise(folder / f"noise1{suffix}.txt"), 2 * SOURCE_OHM) / 10)
+    second = 10 ** (measure.nf_db(read_noise(folder / f"noise2{suffix}.txt"), 2 * read_source(folder, mode)) / 10)
+    gain = available_gain(model.first_half(FREQUENCY), SOURCE_OHM)
+    return first, second, gain, 10 * math.log10(friis([first, second], [gain, 1.0]))
 
 
 def run(folder):
     folder = Path(folder)
     prepare(folder)
     records = [f"{record}_{pin}.txt" for record in ("ports", "harmonic", "spacing") for pin in PINS]
-    simulate(folder, "model_blocks.sp", records + ["transfer_1.txt", "transfer_2.txt"])
-    simulate(folder, "model_lna.sp", ["sparam.txt"])
+    records += [f"{record}_lg_{pin}.txt" for record in ("ports", "harmonic", "spacing") for pin in LOW_GAIN_PINS]
+    simulate(folder, "model_blocks.sp", records + ["transfer_1.txt", "transfer_2.txt", "operating.txt", "operating_lg.txt"])
+    simulate(folder, "model_lna.sp", ["sparam.txt", "sparam_lg.txt"])
     log = simulate(folder, "model_sweep.sp", [f"sweep_{point}_{side}.txt" for point in range(SWEEP_POINTS) for side in ("in", "out")])
     (folder / "run.log").write_text(log)
     null.check_design(folder, (ROOT / "spice" / "lna.spice").read_text())
-    simulate(folder, "model_noise1.sp", ["noise1.txt"])
+    simulate(folder, "model_noise1.sp", ["noise1.txt", "noise1_lg.txt"])
     model = Model.from_records(folder)
-    _, source = model.stage2_source()
-    write_source(folder, source)
-    simulate(folder, "model_noise2.sp", ["noise2.txt"])
+    write_source(folder, {"high": model.stage2_source()[1], "low": model.low_gain(folder).stage2_source()[1]})
+    simulate(folder, "model_noise2.sp", ["noise2.txt", "noise2_lg.txt"])
     return model
 
 
@@ -820,14 +932,10 @@ def figures(folder, model):
                                  "model_n": list(fine), "model_db": [model.ratio_db(stage, r) for r in fine]}
 
     # Noise, Friis
-    first = 10 ** (measure.nf_db(read_noise(folder / "noise1.txt"), 2 * SOURCE_OHM) / 10)
-    rsource = float(re.search(r"rsource = (\S+)", (folder / "source2.spice").read_text())[1])
-    second = 10 ** (measure.nf_db(read_noise(folder / "noise2.txt"), 2 * rsource) / 10)
-    gain = available_gain(model.first_half(FREQUENCY), SOURCE_OHM)
+    first, second, gain, record["nf_db"] = friis_nf_db(folder, model)
     emit("stage1_nf_db", 10 * math.log10(first))
     emit("stage2_nf_db", 10 * math.log10(second))
     emit("stage1_available_gain_db", 10 * math.log10(gain))
-    record["nf_db"] = 10 * math.log10(friis([first, second], [gain, 1.0]))
     emit("nf_db", record["nf_db"])
 
     # Distortion; the differential input carries twice the half circuit's power
@@ -842,7 +950,32 @@ def figures(folder, model):
     record["iip3_dbm"] = 10 * math.log10(chain_iip3 / 1e-3) + differential
     record["gain_db"] = model.gain_db()
     record["transistor_gain_db"] = transistors
+    record["low_gain"] = low_gain_figures(folder, model)
     (folder / "model.json").write_text(json.dumps(record, indent=1, default=float) + "\n")
+
+
+def low_gain_figures(folder, model):
+    """The low-gain mode's cascade against the transistors' S21 in that mode, and its record."""
+    low = model.low_gain(folder)
+    transistors, frequency, transistor_curve = transistor_gain_db(folder, "sparam_lg.txt")
+    gain = low.gain_db()
+    emit("lg_gain_db", gain)
+    emit("lg_transistor_gain_db", transistors)
+    emit("lg_gain_error_db", abs(gain - transistors))
+
+    # Distortion and noise in the same cascade
+    *_, chain_iip3, _ = low.iip3()
+    iip3 = 10 * math.log10(chain_iip3 / 1e-3) + 10 * math.log10(2)
+    emit("lg_iip3_dbm", iip3)
+    *_, nf = friis_nf_db(folder, low, "low")
+    emit("lg_nf_db", nf)
+
+    # Each shunt as an impedance at 2.45 GHz, real and imaginary
+    impedances = {pin: 1 / low.shunt(pin, FREQUENCY) for pin in LOW_GAIN_PINS}
+    return {"gain_db": gain, "transistor_gain_db": transistors, "iip3_dbm": iip3, "nf_db": nf,
+            "shunt_ohm": {pin: [value.real, value.imag] for pin, value in impedances.items()},
+            "gain": {"frequency": list(frequency), "transistors_db": list(transistor_curve),
+                     "model_db": [low.gain_db(f) for f in frequency]}}
 
 
 def design_ratio(model, stage):

@@ -390,3 +390,187 @@ def test_nodal_network_matches_the_cascade():
     built = model.Model(np.array([FREQUENCY]), ports, windings, 0.7, stages, {1: 0.0, 2: 0.0}, {}, {})
     print(f"cascade {abs(built.s21(FREQUENCY)):.6f}, nodal {abs(built.network_s21()):.6f}")
     assert built.network_s21() == pytest.approx(built.s21(FREQUENCY), rel=1e-9)
+
+
+# Low-gain mode
+
+def synthetic_model():
+    # The chain of the nodal test: plain capacitors for the core's blocks, two known devices
+    omega = 2 * math.pi * FREQUENCY
+    ports = np.zeros((1, len(model.PINS), len(model.PINS)), dtype=complex)
+    index = {pin: number for number, pin in enumerate(model.PINS)}
+    for a, b, farad in (("in", "in1", 6e-12), ("d1", "in2", 0.5e-12), ("d2", "out", 0.45e-12)):
+        y = 1j * omega * farad
+        ports[0, index[a], index[a]] += y + 1j * omega * 20e-15
+        ports[0, index[b], index[b]] += y + 1j * omega * 10e-15
+        ports[0, index[a], index[b]] -= y
+        ports[0, index[b], index[a]] -= y
+    windings = {"lg1": 11.572e-9, "ls1": 0.042505e-9, "lg2": 2.8556e-9, "ls2": 0.16988e-9, "lt1": 7.05e-9, "lt2": 7.6e-9}
+    stages = {1: device(), 2: device(gm=5.4e-3, cgs=11e-15, cds=155e-15, gds=1.8e-3)}
+    return model.Model(np.array([FREQUENCY]), ports, windings, 0.7, stages, {1: 0.0, 2: 0.0}, {}, {})
+
+
+def with_shunts(built, **shunts):
+    values = {pin: np.array([complex(shunts.get(pin, 0.0))]) for pin in model.LOW_GAIN_PINS}
+    return model.replace(built, shunts={"ports": values})
+
+
+@pytest.mark.parametrize("pin, conductance", [("in", 1 / 150), ("d1", 1 / 40)])
+def test_resistive_shunt_steps_the_gain_by_its_share_of_the_node(pin, conductance):
+    # A shunt G at a node that every signal passes scales S21 by 1 / (1 + G Z), with Z the node's
+    # own driving-point impedance in the high-gain network (the compensation theorem)
+    high = synthetic_model()
+    low = with_shunts(high, **{pin: conductance})
+    node = model.PINS.index(pin)
+    impedance = np.linalg.inv(high.network(FREQUENCY))[node, node]
+    expected = 1 / (1 + conductance * impedance)
+    found = low.s21(FREQUENCY) / high.s21(FREQUENCY)
+    print(f"{pin}: Z = {impedance:.2f} ohm, step {-20 * math.log10(abs(found)):.3f} dB, "
+          f"expected {-20 * math.log10(abs(expected)):.3f} dB")
+    assert abs(expected) < 0.9
+    assert found == pytest.approx(expected, rel=1e-9)
+    assert low.network_s21() == pytest.approx(low.s21(FREQUENCY), rel=1e-9)
+
+
+def test_high_gain_model_has_no_shunt():
+    assert synthetic_model().shunt("d1", FREQUENCY) == 0.0
+
+
+def write_records(folder, record, frequencies, matrices, mode="d", pins=model.PINS):
+    # Write block records of half-circuit matrices, as the block deck drives and names them
+    names = [f"i(vdrive_{pin}{side})" for pin in model.PINS for side in "pn"]
+    header = " ".join(["frequency"] + [name for name in names for _ in range(2)])
+    for pin in pins:
+        column = model.PINS.index(pin)
+        rows = []
+        for frequency, matrix in zip(frequencies, matrices):
+            values = [f"{frequency:.8e}"]
+            for row in range(len(model.PINS)):
+                current = -0.5 * matrix[row, column]
+                for side in (current, -current if mode == "d" else current):
+                    values += [f"{side.real:.12e}", f"{side.imag:.12e}"]
+            rows.append(" ".join(values))
+        (folder / f"{record}_{pin}.txt").write_text(header + "\n" + "\n".join(rows) + "\n")
+
+
+def write_operating(folder, name, currents):
+    (folder / name).write_text(" supply id1 id2\n 1.8 " + " ".join(f"{value:.8e}" for value in currents) + "\n")
+
+
+SHUNTS = {"in": 1 / 150 - 1e-4j, "d1": 1 / 40 + 9e-3j}
+
+
+def low_gain_folder(folder, shunts=SHUNTS):
+    # A core with known shunts in the low-gain mode at the band, at 2 w and at the tone spacing
+    high = synthetic_model()
+    rng = np.random.default_rng(7)
+    common = rng.normal(size=(len(model.PINS), len(model.PINS))) * 1e-3 + 1e-3j
+    common = common + common.T
+    high.common = {"harmonic": (4.9e9, common, high.devices), "spacing": (1e7, common / 2, high.devices)}
+    for record, mode, frequencies, matrices in (("ports_lg", "d", high.frequency, high.ports),
+                                                ("harmonic_lg", "c", [4.9e9], [common]),
+                                                ("spacing_lg", "c", [1e7], [common / 2])):
+        low = [matrix.copy() for matrix in matrices]
+        for matrix in low:
+            for pin, value in shunts.items():
+                matrix[model.PINS.index(pin), model.PINS.index(pin)] += value
+        write_records(folder, record, frequencies, low, mode, model.LOW_GAIN_PINS)
+    write_operating(folder, "operating.txt", [-2.128e-3, -1.692e-3])
+    write_operating(folder, "operating_lg.txt", [-2.128e-3, -1.692e-3])
+    return high
+
+
+def test_low_gain_records_give_the_shunts(tmp_path):
+    high = low_gain_folder(tmp_path)
+    low = high.low_gain(tmp_path)
+    for pin, value in SHUNTS.items():
+        print(f"{pin}: {low.shunt(pin, FREQUENCY):.6g} S, written {value:.6g} S")
+        assert low.shunt(pin, FREQUENCY) == pytest.approx(value, rel=1e-9)
+        for record in ("harmonic", "spacing"):
+            assert low.shunt(pin, None, record) == pytest.approx(value, rel=1e-9)
+    assert low.devices is high.devices
+
+
+def test_block_records_read_back_as_written(tmp_path):
+    # The writer above agrees with the reader on both modes, so the shunt tests rest on the reader
+    high = synthetic_model()
+    write_records(tmp_path, "ports", high.frequency, high.ports)
+    np.testing.assert_allclose(model.read_ports(tmp_path)[1], high.ports, rtol=1e-10, atol=1e-18)
+
+
+@pytest.mark.parametrize("missing", ["ports_lg_d1.txt", "harmonic_lg_in.txt", "spacing_lg_d1.txt", "operating_lg.txt"])
+def test_missing_low_gain_record_fails(tmp_path, missing):
+    high = low_gain_folder(tmp_path)
+    (tmp_path / missing).unlink()
+    with pytest.raises(FileNotFoundError, match=missing):
+        high.low_gain(tmp_path)
+
+
+def test_garbled_low_gain_record_fails(tmp_path):
+    high = low_gain_folder(tmp_path)
+    path = tmp_path / "ports_lg_in.txt"
+    lines = path.read_text().splitlines()
+    lines[1] = lines[1].replace("e-03", "e-0x", 1)
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(ValueError, match="not a number"):
+        high.low_gain(tmp_path)
+
+
+def test_low_gain_record_without_a_pin_fails(tmp_path):
+    high = low_gain_folder(tmp_path)
+    path = tmp_path / "harmonic_lg_d1.txt"
+    header, *rows = path.read_text().splitlines()
+    names = header.split()
+    drop = [column for column, name in enumerate(names) if name == "i(vdrive_in2n)"]
+    keep = lambda line: " ".join(token for column, token in enumerate(line.split()) if column not in drop)
+    path.write_text("\n".join(keep(line) for line in [header, *rows]) + "\n")
+    with pytest.raises(ValueError, match=r"i\(vdrive_in2n\)"):
+        high.low_gain(tmp_path)
+
+
+def test_low_gain_mode_that_changes_nothing_fails(tmp_path):
+    # lg records equal to the high-gain ones hold no shunt, which the model must not take as none
+    high = low_gain_folder(tmp_path, shunts={})
+    with pytest.raises(ValueError, match="no shunt at in"):
+        high.low_gain(tmp_path)
+
+
+def test_low_gain_mode_beyond_a_shunt_fails(tmp_path):
+    # Move the stage-2 input's entry of the d1 column by 10 % of the shunt
+    high = low_gain_folder(tmp_path)
+    low = high.ports.copy()
+    for pin, value in SHUNTS.items():
+        low[:, model.PINS.index(pin), model.PINS.index(pin)] += value
+    low[:, model.PINS.index("in2"), model.PINS.index("d1")] += 0.1 * abs(SHUNTS["d1"])
+    write_records(tmp_path, "ports_lg", high.frequency, low, pins=model.LOW_GAIN_PINS)
+    with pytest.raises(ValueError, match="other entries of the d1 column"):
+        high.low_gain(tmp_path)
+
+
+def test_low_gain_mode_that_moves_the_bias_fails(tmp_path):
+    high = low_gain_folder(tmp_path)
+    write_operating(tmp_path, "operating_lg.txt", [-2.128e-3, -1.75e-3])
+    with pytest.raises(ValueError, match="carry DC"):
+        high.low_gain(tmp_path)
+
+
+def test_missing_low_gain_transistor_record_fails(tmp_path):
+    with pytest.raises(FileNotFoundError, match="sparam_lg.txt"):
+        model.transistor_gain_db(tmp_path, "sparam_lg.txt")
+
+
+def test_noise_source_of_both_modes_round_trips(tmp_path):
+    # An inductive source in one mode and a capacitive one in the other
+    model.write_source(tmp_path, {"high": 63.9 + 85j, "low": 120 - 40j})
+    text = (tmp_path / "source2.spice").read_text()
+    print(text)
+    assert model.read_source(tmp_path, "high") == pytest.approx(63.9)
+    assert model.read_source(tmp_path, "low") == pytest.approx(120)
+    assert "csource_low = 1.624" in text
+    assert "lsource_high = 5.52" in text
+
+
+def test_noise_source_without_the_low_gain_mode_fails(tmp_path):
+    model.write_source(tmp_path, {"high": 63.9 + 85j})
+    with pytest.raises(ValueError, match="rsource_low"):
+        model.read_source(tmp_path, "low")

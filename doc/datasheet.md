@@ -109,7 +109,13 @@ turn ratio over nine grid steps, and the noise of each stage from its own source
 - predicts each stage's null as the minimum of |Y12/Y21| at 2.45 GHz;
 - cascades the transducer gain from the 50 Ω source to the mixer load, the noise by Friis from each
   stage's .noise, and the IIP3 of each stage, from its third-order Taylor coefficients and its
-  second-order mixing at 2ω and at the tone spacing, in power.
+  second-order mixing at 2ω and at the tone spacing, in power;
+- repeats the cascade in the low-gain mode. The block bench drives the input pins and the stage-1
+  drains again with lg high, and the change of the core's admittance at each of those pins between
+  the modes enters the model as a shunt at the input pin and at the stage-1 drain beside tank 1,
+  with the stages' high-gain fit (lg moves no stage current). The bench compares S21 in that mode
+  with the transistors' and prints the mode's IIP3 and its noise figure by Friis, from both stages'
+  .noise with lg high.
 
 ![Null of each stage against n](datasheet/null.png)
 ![Model and transistor S21](datasheet/model_gain.png)
@@ -127,7 +133,8 @@ steps; the null bench holds the design ratios (14.5 and 3.6) within one step at 
 
 The model leaves out the tank rail's own impedance (it holds the rail at AC ground, worth about
 0.25 dB of IIP3 at ss_cold, on the core before the redraw) and any coupling between core pins of
-different blocks. On the core before the redraw and before the stage-1 shunt change of f0e69af, its
+different blocks, and it takes the low-gain switches as linear shunts, so their own distortion is
+not in the low-gain IIP3. On the core before the redraw and before the stage-1 shunt change of f0e69af, its
 IIP3 at ss_cold (−12.03 dBm) agreed with a 2 × −40 dBm two-tone transient (−12.09 dBm).
 
 ## Comparison with published transformer-feedback LNAs
