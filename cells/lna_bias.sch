@@ -85,7 +85,7 @@ spiceprefix=X
 C {devices/lab_pin.sym} -20 -170 0 0 {name=l6 lab=nbias}
 C {devices/lab_pin.sym} 20 -140 0 0 {name=l7 lab=vss}
 C {devices/lab_pin.sym} 20 -170 0 1 {name=l8 lab=vss}
-T {Sinks the drop current and M3's, 45 uA at tt} -240 -120 0 0 0.15 0.15 {}
+T {Sinks the drop current and M3's, 53 uA at tt} -240 -120 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_03v3_nvt.sym} 200 -290 0 0 {name=M3
 W=1.5
 L=0.5
@@ -297,7 +297,7 @@ spiceprefix=X
 C {devices/lab_pin.sym} 380 330 0 0 {name=l28 lab=nbias}
 C {devices/lab_pin.sym} 420 360 0 0 {name=l29 lab=vss}
 C {devices/lab_pin.sym} 420 330 0 1 {name=l30 lab=vss}
-T {10 uA at tt, a copy of the reference's M1} 440 320 0 0 0.15 0.15 {}
+T {12 uA at tt, a copy of the reference's M1} 440 320 0 0 0.15 0.15 {}
 N 220 280 220 420 {lab=z1}
 N 220 420 220 470 {lab=z1}
 N 220 420 300 420 {lab=z1}
@@ -323,7 +323,7 @@ spiceprefix=X
 C {devices/lab_pin.sym} 180 500 0 0 {name=l32 lab=nbias}
 C {devices/lab_pin.sym} 220 530 0 0 {name=l33 lab=vss}
 C {devices/lab_pin.sym} 220 500 0 1 {name=l34 lab=vss}
-T {Load of M12, 10 uA; the replica carries iref1 less this} 40 560 0 0 0.15 0.15 {}
+T {Load of M12, 12 uA; the replica carries iref1 less this} 40 560 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 300 500 0 0 {name=C11 model=cap_mim_m3_1 W=30 L=30 MF=4 spiceprefix=X}
 C {devices/lab_pin.sym} 300 530 0 0 {name=l35 lab=vss}
 T {7.2 pF in 4 units of 30 x 30 um, the loop's dominant pole} 320 540 0 0 0.15 0.15 {}
@@ -444,7 +444,7 @@ spiceprefix=X
 C {devices/lab_pin.sym} 380 1130 0 0 {name=l45 lab=nbias}
 C {devices/lab_pin.sym} 420 1160 0 0 {name=l46 lab=vss}
 C {devices/lab_pin.sym} 420 1130 0 1 {name=l47 lab=vss}
-T {10 uA at tt} 440 1120 0 0 0.15 0.15 {}
+T {12 uA at tt} 440 1120 0 0 0.15 0.15 {}
 N 220 1080 220 1220 {lab=z2}
 N 220 1220 220 1270 {lab=z2}
 N 220 1220 300 1220 {lab=z2}
@@ -470,7 +470,7 @@ spiceprefix=X
 C {devices/lab_pin.sym} 180 1300 0 0 {name=l49 lab=nbias}
 C {devices/lab_pin.sym} 220 1330 0 0 {name=l50 lab=vss}
 C {devices/lab_pin.sym} 220 1300 0 1 {name=l51 lab=vss}
-T {Load of M22, 10 uA} 40 1360 0 0 0.15 0.15 {}
+T {Load of M22, 12 uA} 40 1360 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 300 1300 0 0 {name=C21 model=cap_mim_m3_1 W=30 L=30 MF=4 spiceprefix=X}
 C {devices/lab_pin.sym} 300 1330 0 0 {name=l52 lab=vss}
 T {7.2 pF in 4 units of 30 x 30 um, the loop's dominant pole} 320 1340 0 0 0.15 0.15 {}

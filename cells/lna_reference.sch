@@ -49,7 +49,7 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 220 -230 0 0 {name=l3 lab=vdd}
 C {devices/lab_pin.sym} 220 -200 0 1 {name=l4 lab=vdd}
-T {Mirror input, 2.45 uA a finger (9.8 uA at tt)} 240 -320 0 0 0.15 0.15 {}
+T {Mirror input, 3.0 uA a finger (12.0 uA at tt)} 240 -320 0 0 0.15 0.15 {}
 N -20 -200 -20 -260 {lab=pgate}
 N 180 -200 180 -260 {lab=pgate}
 N -20 -260 180 -260 {lab=pgate}
@@ -74,7 +74,7 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 420 -230 0 0 {name=l5 lab=vdd}
 C {devices/lab_pin.sym} 420 -200 0 1 {name=l6 lab=vdd}
-T {Stage-1 replica, its loop and M19, 454 uA at tt; its drain sits at the rail} 440 -320 0 0 0.15 0.15 {}
+T {Stage-1 replica, its loop and M19, 535 uA at tt; its drain sits at the rail} 440 -320 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -200 0 0 {name=M7
 W=950
 L=2
@@ -91,7 +91,7 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 620 -230 0 0 {name=l7 lab=vdd}
 C {devices/lab_pin.sym} 620 -200 0 1 {name=l8 lab=vdd}
-T {Stage-2 replica, its loop and M20, 469 uA at tt} 640 -300 0 0 0.15 0.15 {}
+T {Stage-2 replica, its loop and M20, 553 uA at tt} 640 -300 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 -200 0 0 {name=M8
 W=40
 L=2
@@ -108,7 +108,7 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 820 -230 0 0 {name=l9 lab=vdd}
 C {devices/lab_pin.sym} 820 -200 0 1 {name=l10 lab=vdd}
-T {Rail follower's replica, 19 uA at tt} 840 -320 0 0 0.15 0.15 {}
+T {Rail follower's replica, 23 uA at tt} 840 -320 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 -200 0 0 {name=M9
 W=20
 L=2
@@ -192,7 +192,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 220 200 0 1 {name=l17 lab=vss}
-T {K = 8: about 70 mV across R at tt} 240 220 0 0 0.15 0.15 {}
+T {K = 8: about 75 mV across R at tt} 240 220 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_03v3_nvt.sym} 200 100 0 0 {name=M3
 W=10
 L=0.5
@@ -227,7 +227,7 @@ C {devices/lab_pin.sym} 220 150 0 1 {name=l86 lab=cascode}
 N 220 230 220 260 {lab=degen}
 C {devices/lab_pin.sym} 220 260 0 1 {name=l63 lab=degen}
 
-T {R = 7 units in series, 7 kohm at tt} 260 420 0 0 0.15 0.15 {}
+T {R = 6 units in series, 6 kohm at tt} 260 420 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po.sym} 220 290 0 0 {name=R1 W=1.41 L=3.5 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 200 290 0 0 {name=l19 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 220 380 0 0 {name=R2 W=1.41 L=3.5 model=res_high_po spiceprefix=X mult=1}
@@ -240,18 +240,15 @@ C {sky130_fd_pr/res_high_po.sym} 220 650 0 0 {name=R5 W=1.41 L=3.5 model=res_hig
 C {devices/lab_pin.sym} 200 650 0 0 {name=l23 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 220 740 0 0 {name=R6 W=1.41 L=3.5 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 200 740 0 0 {name=l24 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 220 830 0 0 {name=R7 W=1.41 L=3.5 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 200 830 0 0 {name=l25 lab=vss}
-C {devices/lab_pin.sym} 220 860 0 0 {name=l26 lab=vss}
+C {devices/lab_pin.sym} 220 770 0 0 {name=l26 lab=vss}
 N 220 320 220 350 {lab=r12}
 N 220 410 220 440 {lab=r23}
 N 220 500 220 530 {lab=r34}
 N 220 590 220 620 {lab=r45}
 N 220 680 220 710 {lab=r56}
-N 220 770 220 800 {lab=r67}
 
 T {Temperature slope} 600 60 0 0 0.2 0.2 {}
-T {Each follower takes about one M1 Vgs over three units from its output. That current stays near 180 uA from -40 to 105 C at tt while the outputs are PTAT, so the replicas get a steeper slope: the stage currents rise 18 % from tt to ss_hot and fall 15 % to ff_cold} 600 90 0 0 0.15 0.15 {}
+T {Each follower takes about one M1 Vgs over two units from its output. That current stays near 255 uA from -40 to 105 C at tt while the outputs are PTAT, so the replicas get a steeper slope: the stage currents rise 23 % from tt to ss_hot and fall 21 % to ff_cold} 600 90 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_03v3_nvt.sym} 700 200 0 0 {name=M19
 W=20
 L=0.5
@@ -269,7 +266,7 @@ spiceprefix=X
 C {devices/lab_pin.sym} 720 170 0 1 {name=l66 lab=iref1}
 C {devices/lab_pin.sym} 680 200 0 0 {name=l67 lab=nbias}
 C {devices/lab_pin.sym} 720 200 0 1 {name=l68 lab=vss}
-T {Native follower, 179 uA at tt, 148 uA at ss_hot and 220 uA at ff_cold; sink1 stays within 0.11 V of nbias at every corner} 740 180 0 0 0.15 0.15 {}
+T {Native follower, 255 uA at tt, 210 uA at ss_hot and 315 uA at ff_cold; sink1 stays within 0.14 V of nbias at every corner} 740 180 0 0 0.15 0.15 {}
 N 720 230 720 260 {lab=sink1}
 C {devices/lab_pin.sym} 720 245 0 1 {name=l69 lab=sink1}
 C {sky130_fd_pr/res_high_po.sym} 720 290 0 0 {name=R8 W=1.41 L=3.5 model=res_high_po spiceprefix=X mult=1}
@@ -277,11 +274,8 @@ C {devices/lab_pin.sym} 700 290 0 0 {name=l70 lab=vss}
 N 720 320 720 350 {lab=sink1a}
 C {sky130_fd_pr/res_high_po.sym} 720 380 0 0 {name=R9 W=1.41 L=3.5 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 700 380 0 0 {name=l71 lab=vss}
-N 720 410 720 440 {lab=sink1b}
-C {sky130_fd_pr/res_high_po.sym} 720 470 0 0 {name=R10 W=1.41 L=3.5 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 700 470 0 0 {name=l72 lab=vss}
-C {devices/lab_pin.sym} 720 500 0 0 {name=l73 lab=vss}
-T {Three units, 3 kohm at tt} 740 380 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 720 410 0 0 {name=l73 lab=vss}
+T {Two units, 2 kohm at tt} 740 380 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_03v3_nvt.sym} 1000 200 0 0 {name=M20
 W=20
 L=0.5
@@ -307,10 +301,7 @@ C {devices/lab_pin.sym} 1000 290 0 0 {name=l78 lab=vss}
 N 1020 320 1020 350 {lab=sink2a}
 C {sky130_fd_pr/res_high_po.sym} 1020 380 0 0 {name=R12 W=1.41 L=3.5 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1000 380 0 0 {name=l79 lab=vss}
-N 1020 410 1020 440 {lab=sink2b}
-C {sky130_fd_pr/res_high_po.sym} 1020 470 0 0 {name=R13 W=1.41 L=3.5 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1000 470 0 0 {name=l80 lab=vss}
-C {devices/lab_pin.sym} 1020 500 0 0 {name=l81 lab=vss}
+C {devices/lab_pin.sym} 1020 410 0 0 {name=l81 lab=vss}
 
 T {Start-up} 1400 -300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1600 -200 0 0 {name=M11

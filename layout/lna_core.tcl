@@ -788,6 +788,13 @@ proc draw_bias {} {
     }
     via 4.6 97.1 2 3
 
+    # Short the last unit of the reference chain and of each follower chain, so that they run on
+    # six and two units and the shorted units stay in the row as dummies
+    foreach i {7 10 13} {
+        set x [lindex $segment $i]
+        rect metal1 [expr {$x - 0.3}] 90.3 [expr {$x + 0.3}] 96.9
+    }
+
     # Strap the native sinks and cascode
     set sinks {ref_m19 iref1 -2.3 47.29 ref_m20 iref2 -1.6 52.68}
     foreach {name net y1 x} $sinks {
