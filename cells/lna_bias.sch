@@ -101,7 +101,7 @@ model=nfet_03v3_nvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 220 -290 0 1 {name=l9 lab=vss}
-T {Replica of the follower, 1.5 um against 400 um, at about 70 % of its density: ix sits one native Vgs above tap, low enough that the ix source keeps 87 mV at ff, 105 C and 1.62 V (32 mV at 1 um)} 240 -280 0 0 0.15 0.15 {}
+T {Replica of the follower, 1.5 um against 400 um, at about 70 % of its density: ix sits one native Vgs above tap, low enough that the ix source keeps 86 mV at ff, 105 C and 1.62 V (32 mV at 1 um on the 7-unit reference)} 240 -280 0 0 0.15 0.15 {}
 N 180 -290 180 -320 {lab=ix}
 N 180 -320 220 -320 {lab=ix}
 N 220 -320 220 -350 {lab=ix}
@@ -490,7 +490,7 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 620 1280 0 0 {name=l53 lab=vss}
 C {devices/lab_pin.sym} 620 1250 0 1 {name=l54 lab=bias2}
-T {Follower, fed by M10 of the reference. At 2/1 its Vsg sets z2 low enough that M22 keeps 0.41 V over Vdsat at ss_hot, against 0.10 V at 5/0.5, while M25 keeps 0.11 V at ss_cold} 640 1270 0 0 0.15 0.15 {}
+T {Follower, fed by M10 of the reference. At 2/1 its Vsg sets z2 low enough that M22 keeps 0.34 V over Vdsat at ss_hot (0.10 V at 5/0.5 on the 7-unit reference), while M25 keeps 0.07 V at ss_cold} 640 1270 0 0 0.15 0.15 {}
 N -20 1200 -60 1200 {lab=bias2}
 N -60 1200 -60 1400 {lab=bias2}
 N -60 1400 700 1400 {lab=bias2}
