@@ -128,43 +128,43 @@ C {devices/lab_pin.sym} 320 -200 0 1 {name=l23 lab=vss}
 C {devices/lab_pin.sym} 320 -170 0 0 {name=l24 lab=vss}
 
 T {Tank-1 shunt} 0 40 0 0 0.2 0.2 {}
-T {coupling MIMs, 3 pF in 2 units of 27.3 x 27.3 um a side: 22 ohm of reactance at 2.45 GHz against the shunt's 38 ohm; bottom plate on the switch side} 0 70 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 160 0 0 {name=C1 model=cap_mim_m3_1 W=27.3 L=27.3 MF=2 spiceprefix=X}
+T {coupling MIMs, 3 pF in 2 units of 30 x 24.84 um a side, as flat as the kit allows so that they fit below the interstage line: 22 ohm of reactance at 2.45 GHz against the shunt's 38 ohm; bottom plate on the switch side} 0 70 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 160 0 0 {name=C1 model=cap_mim_m3_1 W=30 L=24.84 MF=2 spiceprefix=X}
 C {devices/lab_pin.sym} 0 130 0 0 {name=l101 lab=d1p}
 C {devices/lab_pin.sym} 0 190 0 0 {name=l102 lab=xp}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 80 160 0 0 {name=C2 model=cap_mim_m3_1 W=27.3 L=27.3 MF=2 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 80 160 0 0 {name=C2 model=cap_mim_m3_1 W=30 L=24.84 MF=2 spiceprefix=X}
 C {devices/lab_pin.sym} 80 130 0 0 {name=l103 lab=d1n}
 C {devices/lab_pin.sym} 80 190 0 0 {name=l104 lab=xn}
-T {series resistors, four 5.73 x 0.5 um segments in parallel a side, 25 ohm at tt: res_high_po like the stage-1 shunt, so the step moves less over the corners than with the switch alone} 240 70 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} 240 160 0 0 {name=R1 W=5.73 L=0.5 model=res_high_po spiceprefix=X mult=1}
+T {series resistors, four 5.73 x 0.51 um segments in parallel a side, 25 ohm at tt (the 0.5 um minimum reads back from GDS with a false resistor sliver in Magic's DRC): res_high_po like the stage-1 shunt, so the step moves less over the corners than with the switch alone} 240 70 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 240 160 0 0 {name=R1 W=5.73 L=0.51 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 240 130 0 0 {name=l105 lab=xp}
 C {devices/lab_pin.sym} 240 190 0 0 {name=l106 lab=yp}
 C {devices/lab_pin.sym} 220 160 0 0 {name=l107 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 270 160 0 0 {name=R2 W=5.73 L=0.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 270 160 0 0 {name=R2 W=5.73 L=0.51 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 270 130 0 0 {name=l108 lab=xp}
 C {devices/lab_pin.sym} 270 190 0 0 {name=l109 lab=yp}
 C {devices/lab_pin.sym} 250 160 0 0 {name=l110 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 300 160 0 0 {name=R3 W=5.73 L=0.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 300 160 0 0 {name=R3 W=5.73 L=0.51 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 300 130 0 0 {name=l111 lab=xp}
 C {devices/lab_pin.sym} 300 190 0 0 {name=l112 lab=yp}
 C {devices/lab_pin.sym} 280 160 0 0 {name=l113 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 330 160 0 0 {name=R4 W=5.73 L=0.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 330 160 0 0 {name=R4 W=5.73 L=0.51 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 330 130 0 0 {name=l114 lab=xp}
 C {devices/lab_pin.sym} 330 190 0 0 {name=l115 lab=yp}
 C {devices/lab_pin.sym} 310 160 0 0 {name=l116 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 400 160 0 0 {name=R5 W=5.73 L=0.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 400 160 0 0 {name=R5 W=5.73 L=0.51 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 400 130 0 0 {name=l117 lab=xn}
 C {devices/lab_pin.sym} 400 190 0 0 {name=l118 lab=yn}
 C {devices/lab_pin.sym} 380 160 0 0 {name=l119 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 430 160 0 0 {name=R6 W=5.73 L=0.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 430 160 0 0 {name=R6 W=5.73 L=0.51 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 430 130 0 0 {name=l120 lab=xn}
 C {devices/lab_pin.sym} 430 190 0 0 {name=l121 lab=yn}
 C {devices/lab_pin.sym} 410 160 0 0 {name=l122 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 460 160 0 0 {name=R7 W=5.73 L=0.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 460 160 0 0 {name=R7 W=5.73 L=0.51 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 460 130 0 0 {name=l123 lab=xn}
 C {devices/lab_pin.sym} 460 190 0 0 {name=l124 lab=yn}
 C {devices/lab_pin.sym} 440 160 0 0 {name=l125 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 490 160 0 0 {name=R8 W=5.73 L=0.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 490 160 0 0 {name=R8 W=5.73 L=0.51 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 490 130 0 0 {name=l126 lab=xn}
 C {devices/lab_pin.sym} 490 190 0 0 {name=l127 lab=yn}
 C {devices/lab_pin.sym} 470 160 0 0 {name=l128 lab=vss}

@@ -42,14 +42,15 @@ proc via {x y from to} {
     }
 }
 
-# kit device centred at (cx, cy)
-proc device {gen name cx cy params {flip 0}} {
+# kit device centred at (cx, cy), turned a quarter clockwise if turn is set
+proc device {gen name cx cy params {flip 0} {turn 0}} {
     global devs ox oy
     box 0um 0um 0um 0um
     set p [sky130::${gen}_defaults]
     foreach {k v} $params {dict set p $k $v}
     magic::gencell sky130::$gen $name {*}$p
     select cell $name
+    if {$turn} {clockwise 90}
     set b [box values]
     set dx [expr {$cx + $ox - ([lindex $b 0] + [lindex $b 2]) / 2.0}]
     set dy [expr {$cy + $oy - ([lindex $b 1] + [lindex $b 3]) / 2.0}]
@@ -380,6 +381,208 @@ proc band1 {} {
 # join the bottom plates of a two-column MIM array across its column gap
 proc join_plates {cx cy h} {
     rect metal3 [expr {$cx - 0.7}] [expr {$cy - $h / 2.0 + 0.6}] [expr {$cx + 0.7}] [expr {$cy + $h / 2.0 - 0.6}]
+}
+
+# Gain step, in the core's frame
+
+# tank-1 shunt of side s, in the band between the input DC block and the interstage line
+proc tank_shunt {s} {
+    set t [expr {$s < 0 ? "p" : "n"}]
+    set flip [expr {$s < 0}]
+    set cy 74.4
+
+    # coupling MIM, top plate tapped from the drain line above the device
+    set cx [expr {$s * 84.56}]
+    device sky130_fd_pr__cap_mim_m3_1 step_c$t $cx $cy {w 30 l 24.84 nx 2} $flip
+    join_plates $cx $cy 25.24
+    rect metal4 [expr {$s * 36}] 64 [expr {$s * 52.8}] 68
+
+    # The bottom plate's via strip lies between the two top plates, so join them on metal5.
+    foreach x {80.8 87.0} {
+        foreach y {70.8 74.4 78.0} {via [expr {$s * $x}] $y 4 5}
+    }
+    rect metal5 [expr {$s * 80}] 70 [expr {$s * 87.8}] 78.8
+
+    # series resistors stacked beside the plate, heads alternating xp and yp so that like heads face
+    set xr [expr {$s * 123.2}]
+    foreach y {64.0 70.82 77.64 84.46} k {1 2 3 4} {
+        device sky130_fd_pr__res_high_po_5p73 step_r$k$t $xr $y {l 0.51 viagl 100 viagr 100}
+        foreach dy {-2.0 -1.45 1.45 2.0} {
+            foreach x {121.0 122.0 123.0 124.0 125.0} {via [expr {$s * $x}] [expr {$y + $dy}] 1 3}
+        }
+        rect metal1 [expr {$s * 126.515}] [expr {$y - 0.3}] [expr {$s * 127.705}] [expr {$y + 0.3}]
+    }
+    foreach {y1 y2} {61.73 62.8 72.02 76.44 85.66 86.73} {
+        rect metal3 [expr {$s * 116.8}] $y1 [expr {$s * 125.6}] $y2
+    }
+    foreach {y1 y2} {65.2 69.62 78.84 83.26} {
+        rect metal3 [expr {$s * 120.6}] $y1 [expr {$s * 127}] $y2
+    }
+    rect metal3 [expr {$s * 126.2}] 65.2 [expr {$s * 127}] 90.36
+
+    # switch to vss above the resistors, drains down to them, sources out to the decoupling's plate
+    set m step_m$t
+    set xm [expr {$s * 123.2}]
+    set ym 91.46
+    device sky130_fd_pr__nfet_01v8 $m $xm $ym {w 5 l 0.15 nf 12 viagl 100 viagr 100}
+    strap $m {1 3 5 7 9 11} -2.3 -1.1
+    if {$s > 0} {
+        strap $m {0 2 4 6 8 10 12} 1.1 2.3 "" 132.4
+    } else {
+        strap $m {0 2 4 6 8 10 12} 1.1 2.3 -132.4 ""
+    }
+    for {set x 120.6} {$x <= 125.9} {set x [expr {$x + 0.6}]} {via [expr {$s * $x}] [expr {$ym - 1.7}] 2 3}
+    rect metal3 [expr {$s * 120.64}] [expr {$ym - 2.3}] [expr {$s * 127}] [expr {$ym - 1.1}]
+    for {set x 120.4} {$x <= 132.3} {set x [expr {$x + 0.6}]} {via [expr {$s * $x}] [expr {$ym + 1.7}] 2 3}
+    rect metal3 [expr {$s * 120.2}] [expr {$ym + 1.1}] [expr {$s * 132.7}] [expr {$ym + 2.3}]
+    via [expr {$s * 126.75}] [expr {$ym + 1.7}] 1 2
+
+    # gate bars joined on the inner side, the upper one out to the feed
+    if {$s > 0} {
+        set yt [gatebar $m 0 11 1 119.2 131.3]
+        set yb [gatebar $m 0 11 -1 119.2 ""]
+    } else {
+        set yt [gatebar $m 0 11 1 -131.3 -119.2]
+        set yb [gatebar $m 0 11 -1 "" -119.2]
+    }
+    wire metal2 0.4 [expr {$s * 119.4}] $yb [expr {$s * 119.4}] $yt
+
+    # gate feed beside the decoupling, sw below and the gate above
+    set xf [expr {$s * 131.1}]
+    device sky130_fd_pr__res_high_po_0p69 step_feed$t $xf 72.9 {l 41.3 viagl 100 viagr 100}
+    via $xf $yt 1 2
+    via $xf 51.25 1 4
+    via [expr {$s * 132.01}] 72.9 1 3
+    rect metal3 [expr {$s * 131.76}] 72.65 [expr {$s * 132.7}] 73.15
+
+    # bleed from the switch's drain to the ground line
+    set xb [expr {$s * 128.5}]
+    device sky130_fd_pr__res_high_po_0p69 step_bleed$t $xb 63.5 {l 41.3 viagl 100 viagr 100}
+    via $xb 85.15 1 3
+    wire metal3 0.6 $xb 85.15 [expr {$s * 126.6}] 85.15
+    via $xb 41.85 1 2
+    wire metal2 0.5 $xb 41.85 $xb 35.5
+    rect metal1 [expr {$xb - 1.025}] 41.45 [expr {$xb + 1.025}] 42.25
+}
+
+# input shunt of side s, at the outer corner of the input DC block's bottom plate
+proc input_shunt {s} {
+    set t [expr {$s < 0 ? "p" : "n"}]
+    set m in_m$t
+    set xm [expr {$s * 122.5}]
+    set ym 7.0
+    device sky130_fd_pr__nfet_01v8 $m $xm $ym {w 6 l 0.15 nf 1 viagl 100 viagr 100}
+    set drain [expr {$s > 0 ? 0 : 1}]
+    set source [expr {1 - $drain}]
+
+    # drain to the plate on metal3, source to the decoupling's plate
+    if {$s > 0} {
+        strap $m $drain 0.3 2.9 119.5 ""
+        strap $m $source -2.9 -0.3 "" 132.4
+        set yg [gatebar $m 0 0 -1 "" 131.3]
+    } else {
+        strap $m $drain 0.3 2.9 "" -119.5
+        strap $m $source -2.9 -0.3 -132.4 ""
+        set yg [gatebar $m 0 0 -1 -131.3 ""]
+    }
+    foreach x {120.1 120.7 121.3} {
+        foreach y {7.9 8.9} {via [expr {$s * $x}] $y 2 3}
+    }
+    rect metal3 [expr {$s * 119.4}] 7.3 [expr {$s * 121.6}] 9.9
+    foreach y {5.3 5.9} {via [expr {$s * 132.2}] $y 2 3}
+    rect metal3 [expr {$s * 131.95}] 4.1 [expr {$s * 132.7}] 6.7
+    via [expr {$s * 123.29}] 5.4 1 2
+    rect metal1 [expr {$xm - 0.2}] 10.16 [expr {$xm + 0.2}] 10.39
+
+    # gate feed in the same column as the tank switch's, swip below and sw above
+    set xf [expr {$s * 131.1}]
+    device sky130_fd_pr__res_high_po_0p69 in_feed$t $xf 25.0 {l 41.3 viagl 100 viagr 100}
+    via $xf $yg 1 2
+    via $xf 46.65 1 4
+    via [expr {$s * 132.01}] 20 1 3
+    rect metal3 [expr {$s * 131.76}] 19.75 [expr {$s * 132.7}] 20.25
+}
+
+# mode gate by the right edge: NAND of lg and en, then the inverter that drives sw
+proc mode_gate {} {
+    global devs
+    set nfet sky130_fd_pr__nfet_01v8
+    set pfet sky130_fd_pr__pfet_01v8
+    set yn 116.5
+    set yp 120.7
+
+    # nfets below pfets, one column for each gate input
+    foreach {name x w} {gate_m3 160 1 gate_m4 163.5 1 gate_m6 167 1} {
+        device $nfet $name $x $yn [list w $w l 0.15 nf 1 viagb 100]
+    }
+    foreach {name x w} {gate_m1 160 1 gate_m2 163.5 1 gate_m5 167 2} {
+        device $pfet $name $x $yp [list w $w l 0.15 nf 1 viagt 100]
+    }
+    rect nwell 158.945 118.605 168.055 122.795
+
+    # bring each stripe out sideways
+    foreach name {gate_m3 gate_m4 gate_m6 gate_m1 gate_m2 gate_m5} {
+        set x [dict get $devs $name cx]
+        set y [dict get $devs $name cy]
+        rect metal1 [expr {$x - 1.28}] [expr {$y - 0.115}] [expr {[stripe $name 0] + 0.115}] [expr {$y + 0.115}]
+        rect metal1 [expr {[stripe $name 1] - 0.115}] [expr {$y - 0.115}] [expr {$x + 1.28}] [expr {$y + 0.115}]
+    }
+
+    # join stack, vss, vdd, lgb and sw
+    rect metal1 161.0 116.385 162.5 116.615
+    rect metal1 164.5 116.385 166.0 116.615
+    rect metal1 161.0 120.585 162.5 120.815
+    wire metal1 0.23 158.8 116.5 158.8 120.7
+    wire metal1 0.23 164.7 118.6 164.7 120.7
+    wire metal1 0.23 168.2 116.5 168.2 124.3
+
+    # gates of each column, lgb across on metal2
+    foreach {x top} {160 119.995 163.5 119.995 167 119.495} {
+        rect metal1 [expr {$x - 0.145}] 117.16 [expr {$x + 0.145}] $top
+    }
+    foreach x {158.8 164.7 167} {via $x 118.6 1 2}
+    wire metal2 0.3 158.8 118.6 167 118.6
+
+    # ground the nfet rings and sources to the ground spine
+    rect metal1 159.2 115.1 169.0 115.33
+    wire metal1 0.23 165.25 115.2 165.25 116.5
+    via 168.7 115.215 1 2
+    wire metal2 0.4 168.7 115.215 197 115.215
+    via 197 115.215 2 3
+
+    # tie the pfet rings and sources to the supply line
+    rect metal1 159.2 121.915 165.9 122.645
+    rect metal1 165.5 122.415 166.5 122.645
+    wire metal1 0.23 165.72 120.7 165.72 122.645
+    wire metal1 0.23 161.75 120.7 161.75 129
+    via 161.75 129 1 4
+
+    # Widen the unused gate pads, which alone are under the metal1 minimum area.
+    foreach {x y1 y2} {160 115.61 115.84 163.5 115.61 115.84 167 115.61 115.84
+        160 121.405 121.635 163.5 121.405 121.635 167 121.905 122.135} {
+        rect metal1 [expr {$x - 0.2}] $y1 [expr {$x + 0.2}] $y2
+    }
+
+    # lg from the right edge and en from its line
+    via 160 119.3 1 3
+    wire metal3 0.4 160 119.3 160 131.5
+    via 160 131.5 2 3
+    wire metal2 0.5 160 131.5 199.75 131.5
+    via 163.5 119.3 1 3
+    wire metal3 0.4 163.5 119.3 163.5 130.5
+    via 163.5 130.5 2 3
+}
+
+# gain step: both shunts of each side, the mode gate and the sw line along the shield
+proc gainstep {} {
+    foreach s {-1 1} {
+        tank_shunt $s
+        input_shunt $s
+        wire metal4 0.5 [expr {$s * 131.1}] 46.65 [expr {$s * 131.1}] 124.3
+    }
+    mode_gate
+    wire metal4 0.5 -131.1 124.3 168.2 124.3
+    via 168.2 124.3 1 4
 }
 
 # Stage 2, in its own frame: origin at the middle of its bottom edge
@@ -1199,6 +1402,7 @@ proc pins {} {
         pin vdd metal5 $inner 128.2 $edge 129.8
     }
     pin en metal2 199 130.25 200 130.75
+    pin lg metal2 199 131.25 200 131.75
 }
 
 
@@ -1215,6 +1419,7 @@ load lna_body -silent
 stage1
 stage1_feed
 band1
+gainstep
 bandb
 set oy 250
 stage2
