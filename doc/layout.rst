@@ -25,6 +25,16 @@ and stage 1's rail decoupling fill the sides of the lower bands. A ground spine 
 spine on metal4 run up both edges, and grounded metal4 shields lie across the core under and over
 the bias block, so that every path from the stage-2 drains to the stage-1 gates crosses ground.
 
+The gain step sits beside the input DC blocks. On each side its coupling MIM fills the band between
+the DC block and the interstage line, with its top plate tapped from the stage-1 drain line at y = 64
+to 68 µm by a metal4 bar 4 µm wide and about 16 µm long. The series resistors, the switch and its
+feed and bleed stand in a column between the MIM and the rail decoupling, and the switch's sources
+land on the decoupling's grounded bottom plate, so the shunt's current returns where the tank's
+does. The input shunt switch sits at the outer corner of the DC block's bottom plate, the pad side,
+with its feed in the same column. The mode gate stands by the right edge between the rail line and
+the lower shield, and sw runs to both sides on metal4 below the shield at y = 124.3 µm, 48 µm above
+the end of the stage-1 gate lines and 3 µm above the bias ends of their feed resistors.
+
 Every line that carries a winding's or a tank's current is short and wide on metal3 to metal5. The
 lines' resistance and inductance, and each device's gate resistance, are not in the capacitance-only
 extraction; ``spice/lna_parasitics.spice`` holds them, with each value's geometry and formula, and
@@ -44,10 +54,10 @@ Matching
 * The reference's 1:8 pair is nine equal units of 40/1 in a 3 x 3 grid, M1 in the centre.
 * The pfet mirror of the reference (M4 to M10) is one block of eight rows of 50 fingers, with the
   drains of the two large outputs interleaved finger by finger.
-* Every gain-setting resistor is the unit segment of res_high_po (1.41 x 3.5 um). The reference's
-  segments, its sinks' and the bias tap's lie side by side in one row with a grounded dummy at each
-  end. The stage shunts and the stage-2 damping are rows of the same segment, in the same
-  orientation, beside their drains, to keep the tank wiring short.
+* Every gain-setting resistor but the gain step's is the unit segment of res_high_po (1.41 x 3.5
+  um). The reference's segments, its sinks' and the bias tap's lie side by side in one row with a
+  grounded dummy at each end. The stage shunts and the stage-2 damping are rows of the same segment,
+  in the same orientation, beside their drains, to keep the tank wiring short.
 * Every MIM of a stage has its mirror image across the axis, with its bottom plate on the node that
   the schematic names second (the source for Cgs and Cds, the drain for the interstage MIM, the pad
   side for the input DC blocks).
@@ -70,6 +80,7 @@ in2p, in2n                    sides   metal5   y = 90, 4 µm wide
 rail                          sides   metal5   y = 112
 vdd                           sides   metal5   y = 129
 en                            right   metal2   y = 130.5
+lg                            right   metal2   y = 131.5
 g2p, g2n                      sides   metal5   y = 252.85, 8 µm wide
 s2p, s2n                      sides   metal5   y = 289.25, 8 µm wide
 vss                           sides   metal3   x = 195 to 200 and -200 to -195, full height

@@ -10,6 +10,8 @@ BLOCKS = (
     ("STAGE 1", 0, 12),
     ("INPUT DC BLOCKS", -90, 66),
     ("INPUT DC BLOCKS", 90, 66),
+    ("GAIN STEP", -92, 100),
+    ("GAIN STEP", 92, 100),
     ("RAIL DECOUPLING", -160, 55),
     ("RAIL DECOUPLING", 160, 55),
     ("REFERENCE AND BIAS", 0, 122),
