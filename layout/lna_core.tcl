@@ -43,14 +43,13 @@ proc via {x y from to} {
 }
 
 # kit device centred at (cx, cy), turned a quarter clockwise if turn is set
-proc device {gen name cx cy params {flip 0} {turn 0}} {
+proc device {gen name cx cy params {flip 0}} {
     global devs ox oy
     box 0um 0um 0um 0um
     set p [sky130::${gen}_defaults]
     foreach {k v} $params {dict set p $k $v}
     magic::gencell sky130::$gen $name {*}$p
     select cell $name
-    if {$turn} {clockwise 90}
     set b [box values]
     set dx [expr {$cx + $ox - ([lindex $b 0] + [lindex $b 2]) / 2.0}]
     set dy [expr {$cy + $oy - ([lindex $b 1] + [lindex $b 3]) / 2.0}]
@@ -278,7 +277,7 @@ proc stage1_side {s} {
     rect metal5 [expr {$s * 47}] 88 [expr {$s * 200}] 92
 
     # shunt to the tank rail, two segments
-    segments r1$t $out 74 2 0
+    segments r1$t $out 74 2 0 4.8
     via $out 71.25 1 4
     set ring [expr {$out + $s * 2.215}]
     wire metal1 0.3 $ring 35.5 $ring 74
@@ -594,11 +593,13 @@ proc stub {name layer x1 y1 x2 y2} {
 }
 
 # nx unit segments side by side in one guard ring, their ends joined on metal1 below and above
-proc segments {name cx cy nx flip} {
-    device sky130_fd_pr__res_high_po_1p41 $name $cx $cy [list l 3.5 nx $nx viagl 100 viagr 100] $flip
+proc segments {name cx cy nx flip {length 3.5}} {
+    device sky130_fd_pr__res_high_po_1p41 $name $cx $cy [list l $length nx $nx viagl 100 viagr 100] $flip
     set half [expr {($nx - 1) * 0.945 + 0.655}]
-    rect metal1 [expr {$cx - $half}] [expr {$cy - 3.8}] [expr {$cx + $half}] [expr {$cy - 1.695}]
-    rect metal1 [expr {$cx - $half}] [expr {$cy + 1.695}] [expr {$cx + $half}] [expr {$cy + 3.8}]
+    set inner [expr {$length / 2.0 - 0.055}]
+    set outer [expr {$length / 2.0 + 2.05}]
+    rect metal1 [expr {$cx - $half}] [expr {$cy - $outer}] [expr {$cx + $half}] [expr {$cy - $inner}]
+    rect metal1 [expr {$cx - $half}] [expr {$cy + $inner}] [expr {$cx + $half}] [expr {$cy + $outer}]
 }
 
 # draw one half of stage 2 on side s (-1 p, 1 n)

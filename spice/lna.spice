@@ -34,7 +34,7 @@ xwindings in1p in1n g1p g1n s1p s1n d1p d1n in2p in2n g2p g2n s2p s2n d2p d2n ra
 * devices, the lines and this ring itself, since extracted nets are named only at the top level.
 .subckt lna_windings in1p in1n g1p g1n s1p s1n d1p d1n in2p in2n g2p g2n s2p s2n d2p d2n rail vss vss1
 + lg1=10.805n ls1=0.051393n lg2=2.7288n ls2=0.21056n
-.param lt1 = 6.79n lt2 = 7.82n
+.param lt1 = 5.7n lt2 = 7.82n
 .param k = 0.7
 
 * stage 1 transformers and tanks
