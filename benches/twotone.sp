@@ -1,4 +1,4 @@
-* LNA two-tone intermodulation at 2.445 and 2.455 GHz, in both modes and at two drives
+* LNA two-tone intermodulation at 2.44 and 2.46 GHz, in both modes and at two drives
 
 .include ../spice/lna.spice
 .include supply.spice
@@ -6,8 +6,8 @@
 * each tone pin_dbm available from the 2 x 50 ohm source, 2 ns to full amplitude
 .param pin_dbm = -30
 .param vtone = {sqrt(8 * 100 * 1e-3 * 10**(pin_dbm / 10))}
-bsrc_p src_p 0 v = {vtone / 2} * min(time / 2n, 1) * (sin(6.283185307179586 * 2.445e9 * time) + sin(6.283185307179586 * 2.455e9 * time))
-bsrc_n src_n 0 v = {-vtone / 2} * min(time / 2n, 1) * (sin(6.283185307179586 * 2.445e9 * time) + sin(6.283185307179586 * 2.455e9 * time))
+bsrc_p src_p 0 v = {vtone / 2} * min(time / 2n, 1) * (sin(6.283185307179586 * 2.44e9 * time) + sin(6.283185307179586 * 2.46e9 * time))
+bsrc_n src_n 0 v = {-vtone / 2} * min(time / 2n, 1) * (sin(6.283185307179586 * 2.44e9 * time) + sin(6.283185307179586 * 2.46e9 * time))
 rsrc_p src_p inp 50
 rsrc_n src_n inn 50
 xlna inp inn outp outn en lg vdd lvss lvss1 lna
@@ -22,7 +22,7 @@ optran 1 1 1 0 0 0
 op
 let idd_op_ma = -i(vsup) * 1000
 print idd_op_ma
-* The record after 20 ns spans 200 ns, a whole period of the 5 MHz grid of every tone. Each mode runs
+* The record after 10 ns spans 100 ns, a whole period of the 10 MHz grid of every tone. Each mode runs
 * at its own level, 2 x -30 dBm in high gain and 2 x -25 dBm in low gain, and again 5 dB lower for
 * the slope of its third-order products.
 set wr_singlescale
@@ -47,7 +47,7 @@ foreach run 1 2 3 4
     alterparam pin_dbm = -30
     reset
   end
-  tran 4p 220n 0 4p
+  tran 5p 110n 0 5p
   linearize
   let vout = v(outp) - v(outn)
   let vsource = v(src_p) - v(src_n)

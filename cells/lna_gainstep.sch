@@ -129,10 +129,10 @@ C {devices/lab_pin.sym} 320 -170 0 0 {name=l24 lab=vss}
 
 T {Tank-1 shunt} 0 40 0 0 0.2 0.2 {}
 T {coupling MIMs, 3 pF in 2 units of 30 x 24.84 um a side, as flat as the kit allows so that they fit below the interstage line: 22 ohm of reactance at 2.45 GHz against the shunt's 38 ohm; bottom plate on the switch side} 0 70 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 160 0 0 {name=C1 model=cap_mim_m3_1 W=30 L=24.84 MF=2 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 160 0 0 {name=C1 model=cap_mim_m3_1 W=30 L=21 MF=2 spiceprefix=X}
 C {devices/lab_pin.sym} 0 130 0 0 {name=l101 lab=d1p}
 C {devices/lab_pin.sym} 0 190 0 0 {name=l102 lab=xp}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 80 160 0 0 {name=C2 model=cap_mim_m3_1 W=30 L=24.84 MF=2 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 80 160 0 0 {name=C2 model=cap_mim_m3_1 W=30 L=21 MF=2 spiceprefix=X}
 C {devices/lab_pin.sym} 80 130 0 0 {name=l103 lab=d1n}
 C {devices/lab_pin.sym} 80 190 0 0 {name=l104 lab=xn}
 T {series resistors, four 5.73 x 0.51 um segments in parallel a side, 25 ohm at tt (the 0.5 um minimum reads back from GDS with a false resistor sliver in Magic's DRC): res_high_po like the stage-1 shunt, so the step moves less over the corners than with the switch alone} 240 70 0 0 0.15 0.15 {}

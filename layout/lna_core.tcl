@@ -388,13 +388,13 @@ proc join_plates {cx cy h} {
 proc tank_shunt {s} {
     set t [expr {$s < 0 ? "p" : "n"}]
     set flip [expr {$s < 0}]
-    set cy 74.4
+    set cy 76.32
 
     # coupling MIM, top plate tapped from the drain line above the device
     set cx [expr {$s * 84.56}]
-    device sky130_fd_pr__cap_mim_m3_1 step_c$t $cx $cy {w 30 l 24.84 nx 2} $flip
-    join_plates $cx $cy 25.24
-    rect metal4 [expr {$s * 36}] 64 [expr {$s * 52.8}] 68
+    device sky130_fd_pr__cap_mim_m3_1 step_c$t $cx $cy {w 30 l 21 nx 2} $flip
+    join_plates $cx $cy 21.4
+    rect metal4 [expr {$s * 36}] 67 [expr {$s * 52.8}] 71
 
     # The bottom plate's via strip lies between the two top plates, so join them on metal5.
     foreach x {80.8 87.0} {
@@ -414,6 +414,7 @@ proc tank_shunt {s} {
     foreach {y1 y2} {61.73 62.8 72.02 76.44 85.66 86.73} {
         rect metal3 [expr {$s * 116.8}] $y1 [expr {$s * 125.6}] $y2
     }
+    rect metal3 [expr {$s * 116.8}] 61.73 [expr {$s * 117.6}] 76.44
     foreach {y1 y2} {65.2 69.62 78.84 83.26} {
         rect metal3 [expr {$s * 120.6}] $y1 [expr {$s * 127}] $y2
     }

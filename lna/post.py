@@ -20,8 +20,8 @@ MIRROR_RATIO = {1: 8, 2: 6}
 OVERSHOOT_SEQUENCE = 2
 OVERSHOOT_LEVEL = 1.5
 MODE_PERIODS = 10
-MODE_FINAL = (1.0e-6, 1.3e-6)
-MODE_BEFORE = (-0.2e-6, -0.02e-6)
+MODE_FINAL = (0.9e-6, 1.15e-6)
+MODE_BEFORE = (-0.08e-6, -0.01e-6)
 MODE_BAND_DB = 0.5
 
 
@@ -205,7 +205,7 @@ def _intermodulation(folder, name, first, second, start):
     return available_dbm, fundamental - available_dbm, float(np.max(output_dbm[2:]))
 
 
-def twotone(folder, first=2.445e9, second=2.455e9, start=20e-9):
+def twotone(folder, first=2.44e9, second=2.46e9, start=10e-9):
     intercepts = {}
     for prefix, mode in (("", "high"), ("lg_", "lg")):
         drive, gain, product = _intermodulation(folder, f"twotone_{mode}.txt", first, second, start)

@@ -67,7 +67,7 @@ def write_run(run):
 
     # Add IM3 sidebands 40 dB below two tones of 20 mV with a voltage gain of 2
     time = np.arange(0, 120e-9, 10e-12)
-    first, second = 2.445e9, 2.455e9
+    first, second = 2.44e9, 2.46e9
     source = 0.02 * (np.sin(2 * np.pi * first * time) + np.sin(2 * np.pi * second * time))
     output = 2 * source + 0.0004 * (np.sin(2 * np.pi * (2 * first - second) * time) + np.sin(2 * np.pi * (2 * second - first) * time))
     write_columns(run / "twotone" / "tt" / "twotone_high.txt", "time", time, {"vout": output, "vsource": source})

@@ -47,8 +47,8 @@ def test_tone_gain_of_a_known_transducer_gain(tmp_path, capsys):
 
 def twotone_record(path, name, first_im3, second_im3, amplitude=0.02):
     # Tones of the given amplitude and IM3 sidebands at set levels below them, after a linear gain of 1
-    time = np.arange(0, 220e-9, 4e-12)
-    first, second = 2.445e9, 2.455e9
+    time = np.arange(0, 110e-9, 5e-12)
+    first, second = 2.44e9, 2.46e9
     source = amplitude * (np.sin(2 * np.pi * first * time) + np.sin(2 * np.pi * second * time))
     output = source.copy()
     output += amplitude * 10 ** (first_im3 / 20) * np.sin(2 * np.pi * (2 * first - second) * time)
