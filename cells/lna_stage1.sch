@@ -32,20 +32,20 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 80 -340 0 0 {name=C13 model=cap_mim_m3_1 W=12.
 C {devices/lab_pin.sym} 80 -370 0 0 {name=l47 lab=dn}
 C {devices/lab_pin.sym} 80 -310 0 0 {name=l48 lab=sn}
 
-T {drain shunt to the rail, two segments of 1.41 x 4.8 um in parallel a side (about 680 ohm): with the tank loss and the stage-2 input it sets the stage-1 load; the segments are longer than the unit so that stage 1 wins back the gain that the low-gain switch's off load on tank 1 costs} 400 200 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 400 300 0 0 {name=R1 W=1.41 L=4.8 model=res_high_po spiceprefix=X mult=1}
+T {drain shunt to the rail, two segments of 1.41 x 4.5 um in parallel a side (about 640 ohm): with the tank loss and the stage-2 input it sets the stage-1 load; the segments are longer than the unit so that stage 1 wins back the gain that the low-gain switch's off load on tank 1 costs} 400 200 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 400 300 0 0 {name=R1 W=1.41 L=4.5 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 400 270 0 0 {name=l100 lab=vdd}
 C {devices/lab_pin.sym} 400 330 0 0 {name=l101 lab=dp}
 C {devices/lab_pin.sym} 380 300 0 0 {name=l102 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 430 300 0 0 {name=R3 W=1.41 L=4.8 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 430 300 0 0 {name=R3 W=1.41 L=4.5 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 430 270 0 0 {name=l106 lab=vdd}
 C {devices/lab_pin.sym} 430 330 0 0 {name=l107 lab=dp}
 C {devices/lab_pin.sym} 410 300 0 0 {name=l108 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 540 300 0 0 {name=R2 W=1.41 L=4.8 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 540 300 0 0 {name=R2 W=1.41 L=4.5 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 540 270 0 0 {name=l103 lab=vdd}
 C {devices/lab_pin.sym} 540 330 0 0 {name=l104 lab=dn}
 C {devices/lab_pin.sym} 520 300 0 0 {name=l105 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 570 300 0 0 {name=R4 W=1.41 L=4.8 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 570 300 0 0 {name=R4 W=1.41 L=4.5 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 570 270 0 0 {name=l109 lab=vdd}
 C {devices/lab_pin.sym} 570 330 0 0 {name=l110 lab=dn}
 C {devices/lab_pin.sym} 550 300 0 0 {name=l111 lab=vss}

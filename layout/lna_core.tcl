@@ -277,7 +277,7 @@ proc stage1_side {s} {
     rect metal5 [expr {$s * 47}] 88 [expr {$s * 200}] 92
 
     # shunt to the tank rail, two segments
-    segments r1$t $out 74 2 0 4.8
+    segments r1$t $out 74 2 0 4.5
     via $out 71.25 1 4
     set ring [expr {$out + $s * 2.215}]
     wire metal1 0.3 $ring 35.5 $ring 74
