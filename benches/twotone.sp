@@ -47,7 +47,7 @@ foreach run 1 2 3 4
     alterparam pin_dbm = -30
     reset
   end
-  tran 5p 110n 0 5p
+  tran 8p 110n 0 8p
   linearize
   let vout = v(outp) - v(outn)
   let vsource = v(src_p) - v(src_n)

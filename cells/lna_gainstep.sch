@@ -128,7 +128,7 @@ C {devices/lab_pin.sym} 320 -200 0 1 {name=l23 lab=vss}
 C {devices/lab_pin.sym} 320 -170 0 0 {name=l24 lab=vss}
 
 T {Tank-1 shunt} 0 40 0 0 0.2 0.2 {}
-T {coupling MIMs, 3 pF in 2 units of 30 x 24.84 um a side, as flat as the kit allows so that they fit below the interstage line: 22 ohm of reactance at 2.45 GHz against the shunt's 38 ohm; bottom plate on the switch side} 0 70 0 0 0.15 0.15 {}
+T {coupling MIMs, 2.5 pF in 2 units of 30 x 21 um a side: 26 ohm of reactance at 2.45 GHz against the shunt's 38 ohm; short, so that the plate on the switch side keeps 5 um from the input DC block, whose pin it would otherwise couple back to the stage-1 drain; bottom plate on the switch side} 0 70 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 160 0 0 {name=C1 model=cap_mim_m3_1 W=30 L=21 MF=2 spiceprefix=X}
 C {devices/lab_pin.sym} 0 130 0 0 {name=l101 lab=d1p}
 C {devices/lab_pin.sym} 0 190 0 0 {name=l102 lab=xp}
@@ -214,7 +214,7 @@ C {sky130_fd_pr/res_high_po.sym} 300 400 0 0 {name=R10 W=0.69 L=41.3 model=res_h
 C {devices/lab_pin.sym} 300 370 0 0 {name=l140 lab=sw}
 C {devices/lab_pin.sym} 300 430 0 0 {name=l141 lab=swgn}
 C {devices/lab_pin.sym} 280 400 0 0 {name=l142 lab=vss}
-T {channel bleeds to vss, 20 kohm a side: 60 ns with the coupling MIMs} 400 300 0 0 0.15 0.15 {}
+T {channel bleeds to vss, 20 kohm a side: 50 ns with the coupling MIMs} 400 300 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po.sym} 400 400 0 0 {name=R11 W=0.69 L=41.3 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 400 370 0 0 {name=l143 lab=vss}
 C {devices/lab_pin.sym} 400 430 0 0 {name=l144 lab=yp}

@@ -485,3 +485,122 @@ sign-off corners: S21 stays between 11.76 and 12.27 dB at every crossing.
      - 1.42
      - 11.7
 
+
+Gain held at the corners
+------------------------
+
+The low-gain switch is drawn into the core, and in the high-gain mode its off switches, coupling
+MIMs and series resistors load tank 1 with about 0.1 pF a side. The corner budget's gain window,
+S21 of at least 10.5 dB and at most 13.5 dB over the band at every corner in the high-gain mode, is
+a project row pair (gain_held_low and gain_held_high). It is missed at ss_hot and ff_cold after
+three recorded attempts, and the two rows stand in ``signoff/pending`` with their best figures. The
+specification's own limits of 10 and 14 dB hold with about 0.22 dB to spare at each end.
+
+Every figure below is from ``signoff sim signoff/lna.toml sparam`` on the extracted core with the
+gate resistances, RF lines and ground bonds in place, S21 lowest and highest in band in dB.
+
+The first attempt steepens the bias's temperature slope. The reference's resistor goes from seven
+unit segments to six and each native follower's from three to two, so the stage currents keep their
+value at tt (2.10 and 1.70 mA) and rise 23 % to ss_hot and fall 21 % to ff_cold, against 18 % and
+15 % before. Five unit counts were tried before the switch was drawn:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Reference and followers (units)
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+   * - 7 and 3 (before)
+     - 12.16 to 12.33
+     - 11.27 to 11.67
+     - 10.14 to 10.52
+     - 13.77 to 13.86
+   * - 7 and 2
+     - 11.16 to 11.29
+     - 9.25 to 9.63
+     - 9.64 to 10.00
+     - 11.86 to 12.04
+   * - 5 and 1
+     - 10.86 to 10.98
+     - 7.97 to 8.34
+     - 9.89 to 10.26
+     - 9.43 to 9.82
+   * - 5 and 2
+     - 12.82 to 13.02
+     - 12.39 to 12.80
+     - 10.50 to 10.89
+     - 14.44 to 14.51
+   * - 6 and 2 (the design)
+     - 12.17 to 12.33
+     - 11.13 to 11.53
+     - 10.23 to 10.61
+     - 13.57 to 13.66
+   * - 6 and 3
+     - 12.68 to 12.87
+     - 12.20 to 12.62
+     - 10.45 to 10.84
+     - 14.38 to 14.44
+
+The steeper slope narrows the span from 3.72 to 3.43 dB. A steeper one still takes ss_cold, where
+the slow process and the cold work against each other, below the others, and the least headroom of
+the bias falls from 79 to 62 mV at ss_cold with the chosen counts.
+
+The second attempt asks how much any bias could give. With ideal current sources in place of the
+stage currents at ss_hot, 40 % and 60 % more stage-1 current give 10.48 and 10.54 dB, and the same on
+stage 2 gives 10.22 and 10.18 dB. Stage 2 runs at 0.38 V of overdrive at tt and 0.57 V at ss_hot, in
+velocity saturation, so its gm falls about 20 % at ss_hot at any current. A bias that held the gm of
+stage 1 exactly would therefore reach about 10.5 dB at ss_hot and no more, and a gm-defining loop on
+the RF finger was not built for that reason.
+
+The third attempt retunes the circuit around the drawn switch. Its off load first took the band
+down (tt 11.39 to 12.08 dB, ss_hot 8.88 to 9.91 dB). Tank 1 was moved from 6.79 to 5.3 nH, tank 2
+from 7.82 to 7.2 nH and each gate loop by 0.9 to 1 of its value, and the stage-1 shunt segments were
+lengthened from 3.5 to 4.8 um, which raises the stage-1 load by up to 27 % without a change of
+corner behaviour. Tank 2 and the stage-2 gate loop had no useful effect, and a shorter stage-1 gate
+loop lifted the upper band edge only at the cost of S11 at ff_cold (−7.98 dB at 0.92 of the loop).
+Some of the settings, with the shunt segments at 4.5 um unless stated. Every row but the last was run
+with the first coupling MIMs of the switch, 3 pF a side; the last has the final 2.5 pF ones, whose
+smaller load gave back about 0.1 dB:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - tt
+     - ss_hot
+     - ff_cold
+     - Span
+   * - Tank 1 6.79 nH, segments 3.5 um, switch drawn
+     - 11.39 to 12.08
+     - 8.88 to 9.91
+     - 13.17 to 13.57
+     - 4.69
+   * - Tank 1 6.0 nH, segments 3.5 um
+     - 11.60 to 11.88
+     - 9.45 to 10.05
+     - 13.15 to 13.22
+     - 3.77
+   * - Tank 1 5.7 nH, gate loop 1 at 0.98
+     - 12.21 to 12.30
+     - 10.19 to 10.50
+     - 13.49 to 13.72
+     - 3.53
+   * - Tank 1 5.7 nH, segments 4.8 um
+     - 12.29 to 12.38
+     - 10.24 to 10.58
+     - 13.62 to 13.82
+     - 3.58
+   * - Tank 1 5.7 nH (the design)
+     - 12.25 to 12.34
+     - 10.22 to 10.55
+     - 13.54 to 13.77
+     - 3.55
+
+The last row is the design. Closing the window needs about 0.55 dB less span. What is left of it is
+the transistor process of stage 2, which no bias of its current can hold, and the cap corner, which
+takes ss_hot's upper band edge 0.33 dB below its lower one. A stage 2 at a lower current density (a
+wider device at the same current, which also lowers its gate resistance's share) or a gain that is
+set by a ratio of like parts would be the next step; neither fits in the present core without a
+redraw of stage 2.

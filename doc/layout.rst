@@ -25,9 +25,11 @@ and stage 1's rail decoupling fill the sides of the lower bands. A ground spine 
 spine on metal4 run up both edges, and grounded metal4 shields lie across the core under and over
 the bias block, so that every path from the stage-2 drains to the stage-1 gates crosses ground.
 
-The gain step sits beside the input DC blocks. On each side its coupling MIM fills the band between
-the DC block and the interstage line, with its top plate tapped from the stage-1 drain line at y = 64
-to 68 µm by a metal4 bar 4 µm wide and about 16 µm long. The series resistors, the switch and its
+The gain step sits beside the input DC blocks. On each side its coupling MIM lies in the band between
+the DC block and the interstage line, 5.3 µm above the DC block, with its top plate tapped from the
+stage-1 drain line at y = 67 to 71 µm by a metal4 bar 4 µm wide and about 16 µm long. The gap keeps
+the MIM's switch-side plate at 0.86 fF from the input pin's plate; at 1.5 µm it was 2.35 fF, a path
+from the stage-1 drain back to the LNA input that moved the stage-1 null by one grid step. The series resistors, the switch and its
 feed and bleed stand in a column between the MIM and the rail decoupling, and the switch's sources
 land on the decoupling's grounded bottom plate, so the shunt's current returns where the tank's
 does. The input shunt switch sits at the outer corner of the DC block's bottom plate, the pad side,
@@ -54,10 +56,11 @@ Matching
 * The reference's 1:8 pair is nine equal units of 40/1 in a 3 x 3 grid, M1 in the centre.
 * The pfet mirror of the reference (M4 to M10) is one block of eight rows of 50 fingers, with the
   drains of the two large outputs interleaved finger by finger.
-* Every gain-setting resistor but the gain step's is the unit segment of res_high_po (1.41 x 3.5
-  um). The reference's segments, its sinks' and the bias tap's lie side by side in one row with a
-  grounded dummy at each end. The stage shunts and the stage-2 damping are rows of the same segment,
-  in the same orientation, beside their drains, to keep the tank wiring short.
+* Every gain-setting resistor but the gain step's and the stage-1 shunt's is the unit segment of
+  res_high_po (1.41 x 3.5 um). The reference's segments, its sinks' and the bias tap's lie side by
+  side in one row with a grounded dummy at each end. The stage-1 shunt is two segments of the same
+  width, 4.5 um long, and the stage-2 shunt and damping are rows of the unit segment, each beside its
+  drain and in the same orientation, to keep the tank wiring short.
 * Every MIM of a stage has its mirror image across the axis, with its bottom plate on the node that
   the schematic names second (the source for Cgs and Cds, the drain for the interstage MIM, the pad
   side for the input DC blocks).
