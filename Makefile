@@ -2,7 +2,7 @@
 
 CELLS := lna_stage1 lna_stage2 lna_coupling lna_bias lna_reference lna_gainstep lna_rf1 lna_rf2
 BODY := lna_stage1 lna_stage2 lna_coupling lna_bias lna_reference lna_gainstep
-BENCHES := sparam stages noise stability tone startup mismatch twotone null supply model
+BENCHES := sparam stages noise stability tone startup mismatch twotone modechange null supply model
 VENV := .venv
 PYTHON := $(VENV)/bin/python
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc

@@ -301,3 +301,53 @@ row says otherwise.
      - The startup bench prints the peak supply current and each stage's overshoot; ``make p1db``
        records the input P1dB at tt and ss_hot.
      - The datasheet; the input-compression note.
+
+Findings of the review beyond the specification
+-----------------------------------------------
+
+The low-gain mode and the gain held at the corners were reviewed together, because the mode's switch
+loads tank 1. Figures are from ``signoff sim signoff/lna.toml`` on the extracted core with the gate
+resistances, RF lines and ground bonds in place, at commit a0f1dd6 or later with the same design,
+unless a row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR24
+     - A shunt on tank 1 alone lifts the IIP3 only to stage 1's own intercept: a trial with 100 Ω
+       across the tank reached −0.9 dBm against −5.2 dBm in the high-gain mode, and a figure taken
+       near stage 1's compression is no intercept.
+     - serious
+     - A second switch from each input pin to vss (6 µm, about 130 Ω) lowers stage 1's drive in the
+       low-gain mode. Each mode's IIP3 is taken at a fixed level at least 10 dB under its P1dB
+       (2 × −30 dBm in high gain, 2 × −25 dBm in low gain) and again 5 dB lower, and the slope of
+       the third-order products is held within 3 ± 0.3 dB/dB.
+     - Rows iip3_slope, low_gain_iip3_slope and low_gain_iip3_rise of the twotone bench at tt; rows
+       s11 and low_gain_s11 at every corner.
+   * - DR25
+     - A switch at the tank's DC (0.6 to 0.76 V under vdd) has little drive, and a pfet big enough
+       for a few tens of ohms at ss_cold adds 0.13 to 0.35 pF to a tank of 0.62 pF; closing the gain
+       window before the switch is drawn would close it twice.
+     - serious
+     - Each side of tank 1 reaches its nfet switch (60 µm, 13 Ω at tt) through a 2.5 pF MIM and
+       25 Ω of res_high_po, and a 20 kΩ bleed holds the switch's channel at vss, so its gate at vdd
+       has full drive at every corner. The off switch is drawn into the core before tank 1 is
+       retuned (5.7 nH), and the two were closed together.
+     - Rows s21_low, s21_high, gain_held_low and gain_held_high at every corner with the switch
+       drawn; rows low_gain_settle and low_gain_supply_step of the modechange bench at tt.
+   * - DR26
+     - A step centred on the 15 dB floor falls under it at ss_hot, where the resistors are 14 %
+       high and the switch's on-resistance rises.
+     - moderate
+     - The shunt is mostly res_high_po, like the stage-1 shunt that sets the tank's load, so the two
+       move together with the resistor corner, and the switch is wide enough to be a third of the
+       shunt at tt. The step is 16.5 to 17.0 dB at tt, 15.85 dB at worst (ss_hot) and 18.24 dB at
+       most (ff_cold).
+     - Rows low_gain_step_min and low_gain_step_max at every corner; the planted fault
+       switch_gate_tied_off, which the step row catches.

@@ -39,6 +39,7 @@ RF currents at the RF drain voltage.
 | inp, inn | in | RF input, 50 Ω per side, DC-blocked on chip |
 | outp, outn | out | RF output into the mixer (100 Ω ‖ 30 fF per side), DC-blocked on chip |
 | en | in | 1.8 V CMOS enable, high for on; low turns the reference and mirrors off and pulls every RF gate to vss |
+| lg | in | 1.8 V CMOS mode select, high for the low-gain mode while en is high; with en low it changes nothing |
 | vdd | supply | 1.62 to 1.98 V |
 | vss | ground | return of the core, stage 2's source windings and the mixer's loads |
 | vss1 | ground | return of stage 1's source windings alone, bonded to the board apart from vss |
@@ -156,7 +157,7 @@ by side. That run gave the same table as the one quoted under Results.
 
 | Folder | Contents |
 |---|---|
-| `cells/` | the seven leaf cells as xschem schematics (lna_rf1 and lna_rf2, the RF devices; lna_stage1, lna_stage2, lna_coupling, lna_bias, lna_reference), drawn by hand |
+| `cells/` | the eight leaf cells as xschem schematics (lna_rf1 and lna_rf2, the RF devices; lna_stage1, lna_stage2, lna_coupling, lna_bias, lna_reference, lna_gainstep), drawn by hand |
 | `spice/` | `lna_body.spice` (the core without its RF devices) and `lna_core.spice` (the core as drawn), hand-written above the leaf cells; `lna_parasitics.spice` (gate resistances and RF lines); `lna_coils.spice`; and `lna.spice` (lna_die, the drawn cells joined through the parasitics, the lna subcircuit and `lna_windings`, everything around the core that is not drawn) |
 | `layout/` | `lna_core.tcl`, the Magic script that draws the core and its cells |
 | `benches/` | one ngspice deck for each bench, and the shared supply and probe fixtures |

@@ -17,6 +17,7 @@ resistance and inductance in place, and with both ground pins returned through b
 | inp, inn | in | RF input, 50 Ω per side, DC-blocked on chip |
 | outp, outn | out | RF output into the mixer (100 Ω ‖ 30 fF per side), DC-blocked on chip |
 | en | in | enable, high for on |
+| lg | in | mode select, high for the low-gain mode while en is high |
 | vdd, vss | supply | 1.62 to 1.98 V, ground |
 | vss1 | ground | return of stage 1's source windings, bonded apart from vss |
 
