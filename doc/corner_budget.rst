@@ -604,3 +604,137 @@ takes ss_hot's upper band edge 0.33 dB below its lower one. A stage 2 at a lower
 wider device at the same current, which also lowers its gate resistance's share) or a gain that is
 set by a ratio of like parts would be the next step; neither fits in the present core without a
 redraw of stage 2.
+
+Sensitivity of the final design
+-------------------------------
+
+Figures from ``make sensitivity`` at commit 8010a1b on the extracted core, with the low-gain switch
+drawn and off. Against tt: S21 12.29 dB at 2.4 GHz and 12.25 dB at 2.5 GHz, NF 3.00 dB, and a
+low-gain step of 16.52 to 17.01 dB. The last column is the step over the band, itself.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity alone
+     - S21 at 2.4 GHz (dB)
+     - S21 at 2.5 GHz (dB)
+     - NF (dB)
+     - Low-gain step (dB)
+   * - process ss
+     - −0.63
+     - −0.61
+     - +0.12
+     - 16.36 to 16.86
+   * - process ff
+     - +0.74
+     - +0.74
+     - −0.12
+     - 16.76 to 17.25
+   * - res high
+     - −0.05
+     - +0.03
+     - +0.05
+     - 16.53 to 17.06
+   * - res low
+     - −0.10
+     - −0.17
+     - −0.03
+     - 16.40 to 16.87
+   * - cap high
+     - −0.21
+     - −0.51
+     - +0.15
+     - 16.98 to 17.41
+   * - cap low
+     - −0.03
+     - +0.33
+     - −0.05
+     - 16.03 to 16.63
+   * - vdd 1.62 V
+     - −0.30
+     - −0.30
+     - +0.04
+     - 16.17 to 16.65
+   * - vdd 1.98 V
+     - +0.26
+     - +0.28
+     - −0.04
+     - 16.75 to 17.26
+   * - temp −40 C
+     - +0.20
+     - +0.22
+     - −0.49
+     - 17.35 to 17.89
+   * - temp 105 C
+     - −0.49
+     - −0.50
+     - +0.54
+     - 15.90 to 16.35
+
+Against the sensitivity with the gate resistances and lines above, the process line is 0.07 dB
+narrower at each end and the cold end of the temperature line is halved (+0.21 against +0.40 dB),
+while the hot end is unchanged (−0.50 against −0.54 dB): the steeper bias slope lifts the stage
+currents at 105 °C, and stage 2 turns little of it into gain. The step moves by less than 0.9 dB
+with any one quantity, most with the temperature, through the switch's on-resistance.
+
+Crossings of the final design
+-----------------------------
+
+``make crossings`` on the final design (commit 8010a1b, extracted core with the gate resistances,
+RF lines and ground bonds, the low-gain switch drawn) holds every limit of the specification at the
+four crossings, but two project targets are missed there and are listed here rather than mended:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - S21 (dB)
+     - S11 (dB)
+     - NF (dB)
+     - Step (dB)
+     - Least headroom (mV)
+     - Start-up (µs)
+     - Supply power (mW)
+   * - ff, 1.62 V, 105 C, passives low
+     - 12.15 to 12.34
+     - −10.38
+     - 3.34
+     - 14.67 to 15.15
+     - 62.4
+     - 1.49
+     - 21.9
+   * - tt, 1.8 V, 27 C, passives high
+     - 11.78 to 12.07
+     - −11.67
+     - 3.20
+     - 17.00 to 17.44
+     - 170.5
+     - 1.66
+     - 13.8
+   * - tt, 1.8 V, 27 C, passives low
+     - 12.20 to 12.42
+     - −10.33
+     - 2.91
+     - 15.92 to 16.46
+     - 201.9
+     - 1.40
+     - 19.2
+   * - ss, 1.98 V, −40 C, passives high
+     - 11.72 to 12.00
+     - −11.73
+     - 2.75
+     - 17.83 to 18.34
+     - 36.9
+     - 1.40
+     - 11.5
+
+* The low-gain step falls to 14.67 dB at 2.4 GHz fast, hot and at 1.62 V with the resistors low,
+  0.33 dB under the 15 dB floor of its row. There the switch's on-resistance is highest and the
+  stage-1 shunt, which sets the tank's load, is 15 % low, so the ratio of the load to the shunt
+  falls. A wider switch or a stronger input shunt would lift the step by about 0.5 dB at every
+  corner, within the 20 dB ceiling (18.34 dB at most here); it was not drawn in this revision.
+* The least headroom of the bias falls to 36.9 mV at slow transistors, −40 °C and 1.98 V with the
+  passives high, against the 50 mV rule (72.7 mV before the steeper bias slope). The device is M25,
+  the 10 µA load of the stage-2 replica loop, whose drain sits one follower Vsg under the stage-2
+  gate bias; the reference current, 24 % higher at tt with six units, raises its Vdsat. A wider
+  stage-2 gate follower (M27) would lift that node; it was not drawn in this revision.

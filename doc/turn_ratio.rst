@@ -122,3 +122,22 @@ The ``null`` testbench reads |Y12/Y21| of each stage at the design windings and 
 side (same invariant and steps as the sweep), on the extracted core. It prints ``null1_db`` and
 ``null1_margin_db``, and the same for stage 2. Its grid is stated in the testbench, and ``lna.null``
 fails when that grid is not centred on the windings of the ``lna`` subcircuit.
+
+Final design with the low-gain switch
+-------------------------------------
+
+``make turn-ratio`` was run again on the final design (commit 8010a1b plus the tool's own cell list,
+which gained lna_gainstep), with the low-gain switch drawn and off, the steeper bias slope, the 4.5 µm
+stage-1 shunt segments and tank 1 at 5.7 nH. On the extracted core both nulls stay at their design
+ratios, so the windings were not changed:
+
+========  ===================  ===================  =========================
+Stage     minimum (extracted)  design n             margin to the neighbours
+========  ===================  ===================  =========================
+1         −41.01 dB at 14.5    14.5                 +0.04 dB
+2         −42.61 dB at 3.6     3.6                  +0.01 dB
+========  ===================  ===================  =========================
+
+On the schematic, which has no extracted wiring, stage 1's minimum is −43.18 dB at 14.5 (+0.02 dB)
+and stage 2's lies between 2.6 and 3.1 (3.6 is 0.11 dB above its lower neighbour); the schematic's
+stage-2 null has sat half a step below the extracted one since the core was redrawn.

@@ -19,7 +19,7 @@ from lna import measure, null, post  # noqa: E402
 from tools.corners import TYPICAL, header  # noqa: E402
 
 FREQUENCY = 2.45e9
-CELLS = ["lna_stage1", "lna_stage2", "lna_coupling", "lna_bias", "lna_reference", "lna_rf1", "lna_rf2"]
+CELLS = ["lna_stage1", "lna_stage2", "lna_coupling", "lna_bias", "lna_reference", "lna_gainstep", "lna_rf1", "lna_rf2"]
 DRAWN = ["lna_body", "lna_rf1", "lna_rf2"]
 STEP = {1: 1.0, 2: 0.5}
 CDS = re.compile(r"(?m)^X\S+ d[pn] (?!vss |vdd )\S+ sky130_fd_pr__cap_mim_m3_1 .*$")

@@ -130,3 +130,19 @@ instability narrower than a grid step would be missed.
 The first sweep, on the core before the redraw (daa6083), gave 2.94 nH at tt and more than 4 nH at
 ff_cold. The redraw brought the ff_cold limit down to 1.98 nH; the cause within the redraw was not
 isolated.
+
+The sweep was run again on the final core, with the low-gain switch drawn and off, the steeper bias
+slope, the 4.5 µm stage-1 shunt segments and tank 1 at 5.7 nH (``make ground`` at commit 8010a1b):
+
+========= ================= ================== ===================
+Corner    largest stable    first unstable     where K falls
+========= ================= ================== ===================
+tt        3.03 nH           3.06 nH            2.82 GHz
+ff_cold   1.69 nH           1.70 nH            0.56 GHz
+========= ================= ================== ===================
+
+The ff_cold limit fell from 1.98 to 1.69 nH a bond, still 3.4 times the fixture's 0.5 nH and more
+than twice the 0.75 nH target; the stage-1 load is higher than before (longer shunt segments), which
+is the likeliest cause, but the change was not isolated. The sweep runs the high-gain mode only; in
+the low-gain mode the switches load both tanks' common mode as well, and its common-mode K at 0.5 nH
+is 19.7 or more at every corner (the stability bench).

@@ -32,9 +32,9 @@ terminals at its pins.
 
 Bond vss and vss1 to the board's ground separately, each through two 1 nH wires in parallel, and
 return the mixer's inputs to vss on the die. The common mode stays stable (K and mu at least 1 from
-0.1 to 10 GHz) with up to 2.97 nH a pin at tt and 1.98 nH at ff_cold, both pins scaled together
-(`make ground` at ff3e6f7, extracted core with its gate resistances and RF lines). Keep each pin's
-path at 1.9 nH or less.
+0.1 to 10 GHz) with up to 3.03 nH a pin at tt and 1.69 nH at ff_cold, both pins scaled together
+(`make ground` at 8010a1b, extracted core with its gate resistances and RF lines, high-gain mode).
+Keep each pin's path at 1.6 nH or less.
 
 ## Operating range
 
