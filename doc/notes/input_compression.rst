@@ -54,3 +54,11 @@ The fit window is long enough for these figures. The gain over the second half o
 from the first half by at most 0.014 dB up to -16 dBm at tt. Only well past the P1dB does the gain
 still rise across the window, by 0.055 dB at -10 dBm. After a run, the table and the printout of each
 point are in ``build/p1db/report.txt``.
+
+Final design
+------------
+
+``make p1db`` was run again on the final design (commit 8010a1b, extracted core with the low-gain
+switch drawn and off, high-gain mode): the input P1dB is −15.90 dBm at tt and −14.22 dBm at ss_hot,
+0.1 and 0.2 dB later than before. The two-tone rows take the high-gain intercept at 2 × −30 dBm,
+14 dB under the tt compression point.

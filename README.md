@@ -9,6 +9,12 @@ voltage-voltage transformer feedback sets the input match and keeps |Z12/Z21| of
 devices' gate resistances and the RF lines' resistance and inductance added from the drawn geometry
 and both ground pins returned through bond wires.
 
+A low-gain mode steps the gain down by 16 to 18 dB for a strong signal. With lg high, a switch on
+each side of tank 1 shunts the tank to vss through a MIM and 25 Ω of res_high_po, and a small switch
+on each input pin lowers stage 1's drive, so the intercept rises by more than the gain falls. Each
+stage is unilateral, so the input match holds in both modes, and neither shunt carries DC, so the
+bias does not move when the mode changes.
+
 ```
             Lg1:Ls1 (k = 0.7, n = 14.5) tank 1 to rail    Lg2:Ls2 (k = 0.7, n = 3.6)   tank 2 to rail
  inp,inn ─┤C_in├─ Lg1 ─┬─ M1 gate   M1 drain ─┤C_mid├─ Lg2 ─┬─ M2 gate   M2 drain ─┤C_out├─ outp,outn
@@ -20,9 +26,9 @@ and both ground pins returned through bond wires.
 ```
 
 The coils are lumped models (Q = 10 at 2.45 GHz, self-resonance at 15 GHz) outside the core: tank 1
-is 6.79 nH, tank 2 7.82 nH, and the gate loops Lg + Ls + 2M are 11.9 and 4.0 nH. The core holds the
-four RF transistors, every MIM, the bias with its rail follower and gate resistors, and the
-reference. It is drawn by one Magic script (400 × 360 µm), with each RF device in a cell of its own;
+is 5.7 nH, tank 2 7.82 nH, and the gate loops Lg + Ls + 2M are 11.9 and 4.0 nH. The core holds the
+four RF transistors, every MIM, the bias with its rail follower and gate resistors, the reference
+and the low-gain switches with their mode gate. It is drawn by one Magic script (400 × 360 µm), with each RF device in a cell of its own;
 the layout note gives its floorplan, matching and pin positions. Stage 1 sits on the bottom edge with
 its pins, and each half of stage 2 at its side of the core beside its windings' pins, so every line
 that carries a winding's or a tank's current is short and wide. `spice/lna_parasitics.spice` holds
