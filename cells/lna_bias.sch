@@ -476,7 +476,7 @@ C {devices/lab_pin.sym} 300 1330 0 0 {name=l52 lab=vss}
 T {7.2 pF in 4 units of 30 x 30 um, the loop's dominant pole} 320 1340 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 1250 0 0 {name=M27
 W=2
-L=1
+L=0.75
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -490,7 +490,7 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 620 1280 0 0 {name=l53 lab=vss}
 C {devices/lab_pin.sym} 620 1250 0 1 {name=l54 lab=bias2}
-T {Follower, fed by M10 of the reference. At 2/1 its Vsg sets z2 low enough that M22 keeps 0.34 V over Vdsat at ss_hot (0.10 V at 5/0.5 on the 7-unit reference), while M25 keeps 0.07 V at ss_cold} 640 1270 0 0 0.15 0.15 {}
+T {Follower, fed by M10 of the reference. At 2/0.75 its Vsg sets z2 high enough that M25 keeps its headroom at slow, cold corners up to 1.98 V (37 mV at 2/1 with the 6-unit reference), while M22 keeps its own at ss_hot (0.10 V at 5/0.5 on the 7-unit reference)} 640 1270 0 0 0.15 0.15 {}
 N -20 1200 -60 1200 {lab=bias2}
 N -60 1200 -60 1400 {lab=bias2}
 N -60 1400 700 1400 {lab=bias2}

@@ -225,9 +225,9 @@ C {devices/lab_pin.sym} 460 430 0 0 {name=l147 lab=yn}
 C {devices/lab_pin.sym} 440 400 0 0 {name=l148 lab=vss}
 
 T {Input shunt} 0 540 0 0 0.2 0.2 {}
-T {switches from each input pin to vss, 6 um in one finger, about 130 ohm at tt: 260 ohm across the pins cuts stage 1's drive in the low-gain mode; their DC is the pins' 0 V} 0 570 0 0 0.15 0.15 {}
+T {switches from each input pin to vss, 8 um in one finger, about 95 ohm at tt: 190 ohm across the pins cuts stage 1's drive in the low-gain mode and keeps the step over 15 dB fast, hot and at 1.62 V; their DC is the pins' 0 V} 0 570 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 660 0 0 {name=M9
-W=6
+W=8
 L=0.15
 nf=1
 mult=1
@@ -245,7 +245,7 @@ C {devices/lab_pin.sym} 20 630 0 0 {name=l150 lab=inp}
 C {devices/lab_pin.sym} 20 660 0 1 {name=l151 lab=vss}
 C {devices/lab_pin.sym} 20 690 0 0 {name=l152 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 120 660 0 0 {name=M10
-W=6
+W=8
 L=0.15
 nf=1
 mult=1

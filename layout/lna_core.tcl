@@ -470,8 +470,8 @@ proc input_shunt {s} {
     set t [expr {$s < 0 ? "p" : "n"}]
     set m in_m$t
     set xm [expr {$s * 122.5}]
-    set ym 7.0
-    device sky130_fd_pr__nfet_01v8 $m $xm $ym {w 6 l 0.15 nf 1 viagl 100 viagr 100}
+    set ym 8.0
+    device sky130_fd_pr__nfet_01v8 $m $xm $ym {w 8 l 0.15 nf 1 viagl 100 viagr 100}
     set drain [expr {$s > 0 ? 0 : 1}]
     set source [expr {1 - $drain}]
 
@@ -486,13 +486,13 @@ proc input_shunt {s} {
         set yg [gatebar $m 0 0 -1 -131.3 ""]
     }
     foreach x {120.1 120.7 121.3} {
-        foreach y {7.9 8.9} {via [expr {$s * $x}] $y 2 3}
+        foreach y {8.9 9.9} {via [expr {$s * $x}] $y 2 3}
     }
-    rect metal3 [expr {$s * 119.4}] 7.3 [expr {$s * 121.6}] 9.9
+    rect metal3 [expr {$s * 119.4}] 8.3 [expr {$s * 121.6}] 10.9
     foreach y {5.3 5.9} {via [expr {$s * 132.2}] $y 2 3}
     rect metal3 [expr {$s * 131.95}] 4.1 [expr {$s * 132.7}] 6.7
     via [expr {$s * 123.29}] 5.4 1 2
-    rect metal1 [expr {$xm - 0.2}] 10.16 [expr {$xm + 0.2}] 10.39
+    rect metal1 [expr {$xm - 0.2}] 12.16 [expr {$xm + 0.2}] 12.39
 
     # gate feed in the same column as the tank switch's, swip below and sw above
     set xf [expr {$s * 131.1}]
@@ -900,7 +900,7 @@ proc draw_bias {} {
     device $lvt bias_m13 89.26 71.0 {w 5 l 0.5 nf 1 viagt 100}
     device $lvt bias_m23 91.19 71.0 {w 5 l 0.5 nf 1}
     device $lvt bias_m22 94.92 71.0 {w 5 l 0.5 nf 1 viagt 100}
-    device $lvt bias_m27 98.9 71.0 {w 2 l 1 nf 1 viagt 100}
+    device $lvt bias_m27 98.9 71.0 {w 2 l 0.75 nf 1 viagt 100}
 
     # Tie the nfet gate bars to the nbias spine. The last finger of the two lower bank rows
     # has its gate on vss, so that it drops out as a dummy.
@@ -1210,11 +1210,11 @@ proc draw_bias {} {
     wire metal3 0.4 95.315 65.7 95.315 79.5
     via 95.315 77.27 2 3
     via 95.315 65.7 3 4
-    via 98.255 71.7 1 2
-    via 98.255 72.83 1 2
-    rect metal2 98.085 71.53 98.425 73.0
-    via 99.545 71.0 1 3
-    wire metal3 0.4 99.545 64 99.545 71.0
+    via 98.38 71.7 1 2
+    via 98.38 72.83 1 2
+    rect metal2 98.21 71.53 98.55 73.0
+    via 99.42 71.0 1 3
+    wire metal3 0.4 99.42 64 99.42 71.0
     via 98.9 72.32 1 3
     wire metal3 0.4 98.9 72.32 98.9 77.27
     via 98.9 77.27 2 3
