@@ -610,7 +610,9 @@ Sensitivity of the final design
 
 Figures from ``make sensitivity`` at commit 8010a1b on the extracted core, with the low-gain switch
 drawn and off. Against tt: S21 12.29 dB at 2.4 GHz and 12.25 dB at 2.5 GHz, NF 3.00 dB, and a
-low-gain step of 16.52 to 17.01 dB. The last column is the step over the band, itself.
+low-gain step of 16.52 to 17.01 dB. The last column is the step over the band, itself; it was run
+before the input shunt switches were widened from 6 to 8 µm, which lifted the step by about 0.45 dB
+at every corner and left S21 and NF in the high-gain mode unchanged to 0.01 dB.
 
 .. list-table::
    :header-rows: 1
@@ -680,9 +682,17 @@ with any one quantity, most with the temperature, through the switch's on-resist
 Crossings of the final design
 -----------------------------
 
-``make crossings`` on the final design (commit 8010a1b, extracted core with the gate resistances,
-RF lines and ground bonds, the low-gain switch drawn) holds every limit of the specification at the
-four crossings, but two project targets are missed there and are listed here rather than mended:
+``make crossings`` on the design as first closed (commit 8010a1b) held every limit of the
+specification at the four crossings but missed two project targets there. The low-gain step fell to
+14.67 dB at 2.4 GHz fast, hot and at 1.62 V with the resistors low, where the switches' on-resistance
+is highest and the stage-1 shunt that sets the tank's load is 15 % low. The least headroom of the
+bias fell to 36.9 mV at slow transistors, −40 °C and 1.98 V with the passives high, against the 50 mV
+rule (72.7 mV before the steeper bias slope), in M25, the 10 µA load of the stage-2 replica loop,
+whose drain sits one Vsg of the stage-2 gate follower (M27) under the gate bias.
+
+Both were mended. The input shunt switches were widened from 6 to 8 µm, which lifts the step by
+about 0.45 dB at every corner, and M27 was shortened from 1 to 0.75 µm, which lifts M25's drain.
+``make crossings`` at commit d04e4e2 then holds every limit and every project row:
 
 .. list-table::
    :header-rows: 1
@@ -697,44 +707,36 @@ four crossings, but two project targets are missed there and are listed here rat
      - Supply power (mW)
    * - ff, 1.62 V, 105 C, passives low
      - 12.15 to 12.34
-     - −10.38
+     - −10.36
      - 3.34
-     - 14.67 to 15.15
-     - 62.4
+     - 15.12 to 15.60
+     - 64.4
      - 1.49
      - 21.9
    * - tt, 1.8 V, 27 C, passives high
      - 11.78 to 12.07
-     - −11.67
+     - −11.69
      - 3.20
-     - 17.00 to 17.44
-     - 170.5
+     - 17.45 to 17.92
+     - 200.8
      - 1.66
      - 13.8
    * - tt, 1.8 V, 27 C, passives low
      - 12.20 to 12.42
-     - −10.33
+     - −10.31
      - 2.91
-     - 15.92 to 16.46
+     - 16.42 to 16.95
      - 201.9
      - 1.40
      - 19.2
    * - ss, 1.98 V, −40 C, passives high
-     - 11.72 to 12.00
-     - −11.73
+     - 11.72 to 11.99
+     - −11.76
      - 2.75
-     - 17.83 to 18.34
-     - 36.9
-     - 1.40
+     - 18.35 to 18.90
+     - 73.8
+     - 1.42
      - 11.5
 
-* The low-gain step falls to 14.67 dB at 2.4 GHz fast, hot and at 1.62 V with the resistors low,
-  0.33 dB under the 15 dB floor of its row. There the switch's on-resistance is highest and the
-  stage-1 shunt, which sets the tank's load, is 15 % low, so the ratio of the load to the shunt
-  falls. A wider switch or a stronger input shunt would lift the step by about 0.5 dB at every
-  corner, within the 20 dB ceiling (18.34 dB at most here); it was not drawn in this revision.
-* The least headroom of the bias falls to 36.9 mV at slow transistors, −40 °C and 1.98 V with the
-  passives high, against the 50 mV rule (72.7 mV before the steeper bias slope). The device is M25,
-  the 10 µA load of the stage-2 replica loop, whose drain sits one follower Vsg under the stage-2
-  gate bias; the reference current, 24 % higher at tt with six units, raises its Vdsat. A wider
-  stage-2 gate follower (M27) would lift that node; it was not drawn in this revision.
+The closest cases are the step at the fast, hot crossing (0.12 dB over its floor) and the headroom
+at the slow, cold one, now set by M15, the stage-1 loop's load, at 73.8 mV.

@@ -324,7 +324,7 @@ unless a row says otherwise.
        across the tank reached −0.9 dBm against −5.2 dBm in the high-gain mode, and a figure taken
        near stage 1's compression is no intercept.
      - serious
-     - A second switch from each input pin to vss (6 µm, about 130 Ω) lowers stage 1's drive in the
+     - A second switch from each input pin to vss (8 µm, about 95 Ω) lowers stage 1's drive in the
        low-gain mode. Each mode's IIP3 is taken at a fixed level at least 10 dB under its P1dB
        (2 × −30 dBm in high gain, 2 × −25 dBm in low gain) and again 5 dB lower, and the slope of
        the third-order products is held within 3 ± 0.3 dB/dB.

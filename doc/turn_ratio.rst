@@ -127,7 +127,7 @@ Final design with the low-gain switch
 -------------------------------------
 
 ``make turn-ratio`` was run again on the final design (commit 8010a1b plus the tool's own cell list,
-which gained lna_gainstep), with the low-gain switch drawn and off, the steeper bias slope, the 4.5 µm
+which gained lna_gainstep; the input shunt switches and the stage-2 gate follower were resized after it), with the low-gain switch drawn and off, the steeper bias slope, the 4.5 µm
 stage-1 shunt segments and tank 1 at 5.7 nH. On the extracted core both nulls stay at their design
 ratios, so the windings were not changed:
 
