@@ -612,7 +612,7 @@ Figures from ``make sensitivity`` at commit 8010a1b on the extracted core, with 
 drawn and off. Against tt: S21 12.29 dB at 2.4 GHz and 12.25 dB at 2.5 GHz, NF 3.00 dB, and a
 low-gain step of 16.52 to 17.01 dB. The last column is the step over the band, itself; it was run
 before the input shunt switches were widened from 6 to 8 µm, which lifted the step by about 0.45 dB
-at every corner and left S21 and NF in the high-gain mode unchanged to 0.01 dB.
+at every corner and moved S21 and S11 in the high-gain mode by at most 0.02 dB.
 
 .. list-table::
    :header-rows: 1

@@ -132,7 +132,7 @@ ff_cold. The redraw brought the ff_cold limit down to 1.98 nH; the cause within 
 isolated.
 
 The sweep was run again on the final core, with the low-gain switch drawn and off, the steeper bias
-slope, the 4.5 µm stage-1 shunt segments and tank 1 at 5.7 nH (``make ground`` at commit 8010a1b; the input shunt switches and the stage-2 gate follower were resized after it, which moves no high-gain figure by more than 0.01 dB):
+slope, the 4.5 µm stage-1 shunt segments and tank 1 at 5.7 nH (``make ground`` at commit 8010a1b; the input shunt switches and the stage-2 gate follower were resized after it, which moved S21 and S11 in the high-gain mode by at most 0.02 dB at the four corners, and the sweep was not repeated):
 
 ========= ================= ================== ===================
 Corner    largest stable    first unstable     where K falls
