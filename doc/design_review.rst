@@ -306,9 +306,9 @@ Findings of the review beyond the specification
 -----------------------------------------------
 
 The low-gain mode and the gain held at the corners were reviewed together, because the mode's switch
-loads tank 1. Figures are from ``signoff sim signoff/lna.toml`` on the extracted core with the gate
-resistances, RF lines and ground bonds in place, at commit a0f1dd6 or later with the same design,
-unless a row says otherwise.
+loads tank 1. Figures are from ``signoff run signoff/lna.toml`` in CI on a clean clone of commit
+dcd0c34 (2026-12-23), on the extracted core with the gate resistances, RF lines and ground bonds in
+place, unless a row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -327,7 +327,8 @@ unless a row says otherwise.
      - A second switch from each input pin to vss (8 µm, about 95 Ω) lowers stage 1's drive in the
        low-gain mode. Each mode's IIP3 is taken at a fixed level at least 10 dB under its P1dB
        (2 × −30 dBm in high gain, 2 × −25 dBm in low gain) and again 5 dB lower, and the slope of
-       the third-order products is held within 3 ± 0.3 dB/dB.
+       the third-order products is held within 3 ± 0.3 dB/dB. The low-gain IIP3 is +1.1 dBm against
+       −5.1 dBm, 6.2 dB higher, with slopes of 3.23 and 3.11 dB/dB.
      - Rows iip3_slope, low_gain_iip3_slope and low_gain_iip3_rise of the twotone bench at tt; rows
        s11 and low_gain_s11 at every corner.
    * - DR25
@@ -338,7 +339,10 @@ unless a row says otherwise.
      - Each side of tank 1 reaches its nfet switch (60 µm, 13 Ω at tt) through a 2.5 pF MIM and
        25 Ω of res_high_po, and a 20 kΩ bleed holds the switch's channel at vss, so its gate at vdd
        has full drive at every corner. The off switch is drawn into the core before tank 1 is
-       retuned (5.7 nH), and the two were closed together.
+       retuned (5.7 nH), and the two were closed together. S21 in the high-gain mode spans 10.22
+       (ss_hot) to 13.76 dB (ff_cold); the corner budget's window of 10.5 to 13.5 dB is missed
+       and stands in ``signoff/pending`` after three recorded attempts. The output settles within
+       5.1 ns of each edge of lg and the supply current moves by 0.19 µA.
      - Rows s21_low, s21_high, gain_held_low and gain_held_high at every corner with the switch
        drawn; rows low_gain_settle and low_gain_supply_step of the modechange bench at tt.
    * - DR26
@@ -347,7 +351,8 @@ unless a row says otherwise.
      - moderate
      - The shunt is mostly res_high_po, like the stage-1 shunt that sets the tank's load, so the two
        move together with the resistor corner, and the switch is wide enough to be a third of the
-       shunt at tt. The step is 16.5 to 17.0 dB at tt, 15.85 dB at worst (ss_hot) and 18.24 dB at
-       most (ff_cold).
+       shunt at tt, and the input switches add about 2 dB of step. The step is 16.99 to 17.49 dB at
+       tt, 16.18 dB at worst (ss_hot) and 19.12 dB at most (ff_cold), and ``make crossings`` gives
+       15.12 dB fast, hot and at 1.62 V with the resistors low.
      - Rows low_gain_step_min and low_gain_step_max at every corner; the planted fault
        switch_gate_tied_off, which the step row catches.

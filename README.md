@@ -55,59 +55,79 @@ RF currents at the RF drain voltage.
 Every figure below is from the extracted layout of the core (capacitance only, from Magic through
 signoff), with the gate resistances and RF lines of `spice/lna_parasitics.spice`, the coils and the
 30 fF loads of the pins that meet a coil in `spice/lna.spice`, and both ground pins returned through
-0.5 nH and 0.1 Ω. They come from `signoff run signoff/lna.toml` in CI on a clean clone of commit 8a0d2aa
-(2026-12-22), which met all 36 spec items and ended in `SIGNOFF PASS`; the datasheet's rows table
-(doc/datasheet/rows.md) holds every row at every corner from that run. The ground inductance row
-comes from `make ground` at ff3e6f7, whose design is the same. The worst corner is the one of the four
-sign-off corners (tt, ss_cold, ss_hot, ff_cold) that is furthest toward the limit.
+0.5 nH and 0.1 Ω. They come from `signoff run signoff/lna.toml` in CI on a clean clone of commit
+dcd0c34 (2026-12-23), which met 51 of its 53 spec items and ended in `SIGNOFF OPEN`: the two open
+items are the corner budget's gain window, listed in `signoff/pending`, and every row of the
+specification is met. The datasheet's rows table (doc/datasheet/rows.md) holds every row at every
+corner from that run. The ground inductance row comes from `make ground` at 8010a1b, whose design
+differs only in the input shunt switches' width and the stage-2 gate follower's length. The worst
+corner is the one of the four sign-off corners (tt, ss_cold, ss_hot, ff_cold) that is furthest
+toward the limit.
 
 | Figure | Limit | tt | Worst corner | Status |
 |---|---|---|---|---|
-| S21, 2.4 to 2.5 GHz (sparam) | 10 to 14 dB | 12.16 to 12.33 dB | 10.14 dB at ss_hot, 13.86 dB at ff_cold | met |
-| Tone gain, −40 dBm (tone) | 10 to 14 dB | 12.30 dB | 10.39 dB at ss_hot, 13.85 dB at ff_cold | met |
-| S11 (sparam) | −8 dB or lower | −13.2 dB | −11.4 dB at ff_cold | met |
-| S12 of the whole LNA (sparam) | −30 dB or lower (−40 dB stretch at tt) | −71.5 dB | −70.9 dB at ff_cold | met, stretch met |
-| S12 of stage 1 between its neighbours (stages) | −22 dB or lower | −42.0 dB | −40.7 dB at ff_cold | met |
+| S21, 2.4 to 2.5 GHz (sparam) | 10 to 14 dB | 12.25 to 12.34 dB | 10.22 dB at ss_hot, 13.76 dB at ff_cold | met |
+| S21 against the corner budget's window (sparam) | 10.5 to 13.5 dB (target) | 12.25 to 12.34 dB | 10.22 dB at ss_hot, 13.76 dB at ff_cold | missed, pending |
+| Tone gain, −40 dBm (tone) | 10 to 14 dB | 12.33 dB | 10.47 dB at ss_hot, 13.72 dB at ff_cold | met |
+| S11 (sparam) | −8 dB or lower | −12.5 dB | −10.3 dB at ff_cold | met |
+| S12 of the whole LNA (sparam) | −30 dB or lower (−40 dB stretch at tt) | −71.1 dB | −70.4 dB at ff_cold | met, stretch met |
+| S12 of stage 1 between its neighbours (stages) | −22 dB or lower | −41.5 dB | −40.3 dB at ff_cold | met |
 | S12 of stage 2 between its neighbours (stages) | −22 dB or lower | −41.4 dB | −40.6 dB at ss_hot | met |
-| Noise figure (noise) | 5 dB or lower (3.5 dB stretch at tt) | 3.01 dB | 4.06 dB at ss_hot | met, stretch met |
-| IIP3 of the model (model) | −12 dBm or higher | −4.7 dBm | −8.4 dBm at ss_cold | met |
-| Model gain against the transistors' S21 (model) | 0.5 dB or less | 0.05 dB | 0.06 dB at ff_cold | met |
-| Model null n against the transistor sweep (model) | one grid step | 0.22 and 0.06 steps | 0.31 and 0.11 steps | met |
-| IIP3 of the transistors, 2 × −30 dBm (twotone) | −12 dBm or higher | −5.2 dBm | tt only | met |
-| Power (startup) | 18 mW or lower at tt | 15.5 mW | | met |
-| Supply current with en low (startup) | 0.01 mA or lower | 0.29 µA | 0.45 µA at ss_hot | met |
-| Start-up time, worst of three sequences (startup) | 10 µs or lower | 1.59 µs | 1.76 µs at ss_hot | met |
-| Stage current against its replica, both sides (startup) | ±10 % | 0.3 % and 3.2 % | 4.5 % (stage 2) at ff_cold | met |
-| Least Vds − Vdsat of the bias (startup) | 50 mV or more | 219 mV | 79 mV at ss_cold | met |
-| Stage current from 1.62 to 1.98 V (supply) | ±5 % at tt | 0.15 % | tt only | met |
-| Design turn ratio at the null, each stage (null) | neighbours at least 0 dB above | +0.004 and +0.007 dB | tt only | met |
-| Rollett K and mu, differential, 0.1 to 10 GHz (stability) | 1 or higher | 86 and 1.0001 | 75 and 1.0001 at ff_cold; each stage 1.31 and 1.00004 | met |
-| Rollett K and mu, common mode, both ground pins through 0.5 nH (stability) | 1 or higher | 4.97 and 1.0006 | 3.45 and 1.0005 at ff_cold; each stage 1.36 and 1.00004 | met |
-| Largest ground inductance with the common mode stable (make ground) | 0.75 nH or more (target) | 2.97 nH | 1.98 nH at ff_cold | met |
-| Gain and phase imbalance, 30 mismatch samples (mismatch) | 0.5 dB and 5° | 0.13 dB and 0.41° | tt only | met |
+| Noise figure (noise) | 5 dB or lower (3.5 dB stretch and target at tt) | 3.00 dB | 4.02 dB at ss_hot | met, stretch met |
+| IIP3 of the model (model) | −12 dBm or higher | −4.7 dBm | −8.6 dBm at ss_cold | met |
+| Model gain against the transistors' S21 (model) | 0.5 dB or less | 0.13 dB | 0.14 dB at ff_cold | met |
+| Model null n against the transistor sweep (model) | one grid step | 0.52 and 0.06 steps | 0.65 and 0.10 steps at ss_hot | met |
+| IIP3 of the transistors, 2 × −30 dBm (twotone) | −12 dBm or higher | −5.1 dBm, IM3 slope 3.11 dB/dB | tt only | met |
+| Power (startup) | 18 mW or lower at tt | 16.0 mW | | met |
+| Supply current with en low and lg high (startup) | 0.01 mA or lower | 0.32 µA | 0.50 µA at ss_hot | met |
+| Start-up time, worst of three sequences (startup) | 10 µs or lower | 1.54 µs | 1.69 µs at ss_hot | met |
+| Stage current against its replica, both sides (startup) | ±10 % | 0.7 % and 3.1 % | 4.4 % (stage 2) at ff_cold | met |
+| Least Vds − Vdsat of the bias (startup) | 50 mV or more | 201 mV | 62 mV at ss_cold | met |
+| Stage current from 1.62 to 1.98 V (supply) | ±5 % at tt | 0.62 % | tt only | met |
+| Design turn ratio at the null, each stage (null) | neighbours at least 0 dB above | +0.038 and +0.008 dB | tt only | met |
+| Rollett K and mu, differential, 0.1 to 10 GHz (stability) | 1 or higher | 110 and 1.0001 | 97 and 1.0001 at ff_cold; each stage 1.32 and 1.00004 | met |
+| Rollett K and mu, common mode, both ground pins through 0.5 nH (stability) | 1 or higher | 4.83 and 1.0006 | 3.59 and 1.0005 at ff_cold; each stage 1.38 and 1.00004 | met |
+| Largest ground inductance with the common mode stable (make ground) | 0.75 nH or more (target) | 3.03 nH | 1.69 nH at ff_cold | met |
+| Gain and phase imbalance, 30 mismatch samples (mismatch) | 0.5 dB and 5° | 0.15 dB and 0.40° | tt only | met |
+
+The low-gain mode's rows, from the same run:
+
+| Figure | Limit | tt | Worst corner | Status |
+|---|---|---|---|---|
+| Step, S21 in high gain less S21 in low gain (sparam) | 15 to 20 dB | 16.99 to 17.49 dB | 16.18 dB at ss_hot, 19.12 dB at ff_cold | met |
+| S21 in the low-gain mode (sparam) | | −5.24 to −4.70 dB | −6.91 dB at ss_cold, −4.70 dB at tt | printed |
+| S11 and S22 (sparam) | −8 dB or lower | −13.2 and −20.0 dB | −10.5 and −14.7 dB at ff_cold | met |
+| Rollett K and mu, differential (stability) | 1 or higher | 6415 and 1.0001 | 3968 at ss_hot, 1.00009 at ff_cold | met |
+| Rollett K and mu, common mode (stability) | 1 or higher | 27.7 and 1.0007 | 18.9 and 1.0006 at ff_cold | met |
+| IIP3 of the transistors, 2 × −25 dBm (twotone) | 5 dB or more above high gain, slope 3 ± 0.3 dB/dB | +1.1 dBm, 6.2 dB above, slope 3.23 dB/dB | tt only | met |
+| Noise figure (noise) | | 11.9 dB | 13.1 dB at ss_hot | printed |
+| Output within 0.5 dB of its final value after each edge of lg, −40 dBm tone (modechange) | 1 µs or less | 5.1 ns | tt only | met |
+| Supply-current step at a change of mode (modechange) | 1 mA or less | 0.19 µA | tt only | met |
+| Model gain against the transistors' S21 (model) | 0.5 dB or less | 0.04 dB | tt only | met |
 
 The drawn core's own configuration, `signoff run signoff/lna_core.toml` in the same CI run, passes
 DRC in the kit's KLayout deck and in Magic's full rules and LVS on each of its four cells (the whole
 core, the body and the two device cells), extracts them, holds the whole LNA's S12 at every corner,
 catches both planted layout faults (a missing drain via, caught by LVS, and a narrowed stage-1 drain
-line, caught by the parasitic test), and ends in `SIGNOFF PASS`.
+line, caught by the parasitic test), and ends in `SIGNOFF PASS`. The three planted circuit faults of
+`signoff/lna.toml` (reversed transformer dots, a missing stage-1 shunt and the low-gain switches'
+gates tied off) are each caught by their row.
 
 The noise bench holds its source resistors at exactly 290 K at every corner and makes the mixer's
 100 Ω loads noiseless, because their noise belongs to the mixer's own noise figure. The least mu of
-every network sits at 0.1 GHz (1.00004 to 1.0007), where the DC-blocking MIMs leave the ports nearly
-lossless, so |S11| and |S22| come close to 1 and mu approaches 1 from above. From 1 to 10 GHz the
-least mu at tt is 1.018 for the whole LNA and 1.005 for the stages (the stability bench prints both,
-with the frequency of each minimum).
+every network sits at 0.1 GHz (1.00004 to 1.0008), where the DC-blocking MIMs leave the ports nearly
+lossless, so |S11| and |S22| come close to 1 and mu approaches 1 from above.
 
 Both ground pins reach the board through two 1 nH bonds each, and the mixer's loads return to vss
 after its bond. Stage 1's source windings have their own pin, vss1, because with one shared bond the
 common mode oscillated near 0.9 GHz. The ground return note gives the fixture, the cure and the sweep.
 
-The gate resistances and lines cost about 1 dB of S21 at tt, which a one-segment stage-2 shunt won
-back; the corners then span 10.14 to 13.86 dB, inside the limits but wider than the targets of 10.5
-and 13.5 dB that the corner budget sets, and both nulls are very flat, with their design ratios only
-a few thousandths of a dB under their neighbours. The corner budget records the slopes, the
-attempts and the cause.
+The corners span 10.22 to 13.76 dB of S21, inside the specification's limits with 0.22 dB to spare
+at each end but wider than the corner budget's window of 10.5 to 13.5 dB. A steeper temperature slope
+of the bias narrowed the span from 3.72 to 3.43 dB before the low-gain switch was drawn; the rest is
+the process of stage 2, which runs in velocity saturation, so that no bias of its current holds its
+gain. The corner budget records the three attempts and the cause, and the window stands in
+`signoff/pending`.
 
 ## Set-up
 
@@ -154,10 +174,11 @@ in `signoff/lna.toml`; `signoff/lna_core.limits.toml` is the locked part of the 
 
 CI runs `.ci/run`: it installs what it uses, netlists the schematics, draws the core, runs `make
 test`, runs `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`. On a
-clean clone of commit 8a0d2aa with an empty HOME and `../shared` beside it, it passed in 14.5
-minutes on this 8-core machine (215 tests passed, both configurations ended in `SIGNOFF PASS`, and nothing
-was pending), most of it the start-up transients of the extracted core at the four corners, run side
-by side. That run gave the same table as the one quoted under Results.
+clean clone of commit dcd0c34 with an empty HOME and `../shared` beside it, it passed in 19.0
+minutes on this 8-core machine (243 tests passed, `signoff/lna_core.toml` ended in `SIGNOFF PASS` and
+`signoff/lna.toml` in `SIGNOFF OPEN` with the two pending gain-window items), most of it the start-up
+transients of the extracted core at the four corners and the two-tone and mode-change transients at
+tt, run side by side.
 
 ## Layout of the project
 

@@ -46,29 +46,54 @@ ss_hot (1.62 V, 105 °C, passives high) and ff_cold (1.98 V, −40 °C, passives
 
 Every row at every corner, with its least, typical and greatest value, is in
 [the rows table](datasheet/rows.md), written by `make datasheet` from `signoff run signoff/lna.toml`
-in CI on a clean clone of commit 8a0d2aa (2026-12-22), which met every row. Rows marked "transistors" come from ngspice on
-the extracted core; rows marked "model" come from the model below, whose parameters are fitted from
-block simulations of the same extracted core at the same corner. signoff/pending lists no open row.
+in CI on a clean clone of commit dcd0c34 (2026-12-23). Every row of the specification is met there;
+the corner budget's gain window (S21 of 10.5 to 13.5 dB) is missed at ss_hot and ff_cold and stands
+in signoff/pending. Rows marked "transistors" come from ngspice on the extracted core; rows marked
+"model" come from the model below, whose parameters are fitted from block simulations of the same
+extracted core at the same corner.
 
-| Figure | tt | Least and greatest over the four corners |
-|---|---|---|
-| S21, 2.4 to 2.5 GHz | 12.16 to 12.33 dB | 10.14 dB (ss_hot), 13.86 dB (ff_cold) |
-| S11 | −13.2 dB | −11.4 dB (ff_cold) |
-| S12 of the whole LNA | −71.5 dB | −70.9 dB (ff_cold) |
-| Noise figure | 3.01 dB | 2.25 dB (ff_cold), 4.06 dB (ss_hot) |
-| IIP3 (model) | −4.7 dBm | −8.4 dBm (ss_cold) |
-| Input P1dB | −16.0 dBm | −14.4 dBm at ss_hot (ss_hot only run) |
-| Supply power | 15.5 mW | |
-| Start-up time from enable | 1.59 µs | 1.76 µs (ss_hot) |
+### High-gain mode (lg low)
+
+| Figure | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|
+| S21, 2.4 to 2.5 GHz | 12.25 to 12.34 dB | 11.18 to 11.49 dB | 10.22 to 10.55 dB | 13.54 to 13.76 dB |
+| S11 | −12.5 dB | −11.6 dB | −11.7 dB | −10.3 dB |
+| S22 | −20.3 dB | −27.9 dB | −25.9 dB | −14.9 dB |
+| S12 of the whole LNA | −71.1 dB | −71.8 dB | −71.0 dB | −70.4 dB |
+| Noise figure | 3.00 dB | 2.84 dB | 4.02 dB | 2.27 dB |
+| IIP3 (model) | −4.7 dBm | −8.6 dBm | −3.2 dBm | −8.0 dBm |
+| IIP3 (transistors, 2 × −30 dBm) | −5.1 dBm | | | |
+| Input P1dB (`make p1db` at 8010a1b) | −15.9 dBm | | −14.2 dBm | |
+| Supply current | 8.87 mA | 5.82 mA | 10.50 mA | 7.45 mA |
+| Start-up time from enable | 1.54 µs | 1.55 µs | 1.69 µs | 1.41 µs |
+
+### Low-gain mode (lg high)
+
+| Figure | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|
+| S21, 2.4 to 2.5 GHz | −5.24 to −4.70 dB | −6.91 to −6.11 dB | −6.32 to −5.63 dB | −5.36 to −5.03 dB |
+| Step from the high-gain S21 | 16.99 to 17.49 dB | 17.60 to 18.09 dB | 16.18 to 16.55 dB | 18.56 to 19.12 dB |
+| S11 | −13.2 dB | −11.9 dB | −14.6 dB | −10.5 dB |
+| S22 | −20.0 dB | −27.1 dB | −25.4 dB | −14.7 dB |
+| Noise figure | 11.9 dB | 12.3 dB | 13.1 dB | 11.5 dB |
+| IIP3 (model, switches taken as linear) | +2.3 dBm | +1.8 dBm | +2.7 dBm | +3.0 dBm |
+| IIP3 (transistors, 2 × −25 dBm) | +1.1 dBm | | | |
+
+The supply current is the same in both modes, because neither shunt carries DC. After each edge of
+lg, with a −40 dBm tone in, the output is within 0.5 dB of its final amplitude after 5.1 ns (one
+window of ten periods of the tone, the bench's resolution), and the supply current moves by 0.19 µA
+(modechange bench at tt). With en low, lg changes nothing: the mode gate holds both switches off,
+and the disabled current with lg high is 0.32 µA at tt.
 
 ![S-parameters at the four corners](datasheet/sparameters.png)
 ![Noise figure](datasheet/noise_figure.png)
 ![Stability](datasheet/stability.png)
 
-The S21 spread is the tightest margin: 10.14 dB at ss_hot and 13.86 dB at ff_cold against the 10 and
-14 dB limits. The two-tone bench drives 2 × −30 dBm, where the LNA is already slightly into
-compression, so its intercept (−5.2 dBm at tt) reads below the model's small-signal figure (see the
-note on IIP3 at the cold corners).
+The S21 spread is the tightest margin: 10.22 dB at ss_hot and 13.76 dB at ff_cold against the 10 and
+14 dB limits. The two-tone bench drives 2 × −30 dBm in the high-gain mode, 14 dB under the input
+P1dB, and again at 2 × −35 dBm; the third-order products rise 3.11 dB for each dB of drive there, so
+the figure is an intercept. In the low-gain mode it drives 2 × −25 and 2 × −30 dBm (slope
+3.23 dB/dB).
 
 ### Start-up transient
 
@@ -78,10 +103,10 @@ against its final value, with the time it spends above 1.5 times that value (sam
 
 | Corner | Peak supply current | Stage 1 peak, time above 1.5× | Stage 2 peak, time above 1.5× |
 |---|---|---|---|
-| tt | 26.1 mA (final 8.64 mA) | 3.22×, 0.64 µs | 3.15×, 0.66 µs |
-| ss_cold | 17.7 mA | 3.89×, 0.68 µs | 3.57×, 0.79 µs |
-| ss_hot | 17.4 mA | 1.90×, 0.43 µs | 1.75×, 0.70 µs |
-| ff_cold | 37.7 mA | 5.27×, 0.69 µs | 5.20×, 0.68 µs |
+| tt | 26.0 mA (final 8.87 mA) | 3.14×, 0.64 µs | 3.11×, 0.65 µs |
+| ss_cold | 17.9 mA | 4.03×, 0.65 µs | 3.67×, 0.72 µs |
+| ss_hot | 17.5 mA | 1.78×, 0.38 µs | 1.65×, 0.59 µs |
+| ff_cold | 37.5 mA | 5.54×, 0.70 µs | 5.49×, 0.68 µs |
 
 A duty-cycled radio should budget the supply for this peak and wait the start-up time before it
 uses the output.
@@ -89,7 +114,8 @@ uses the output.
 ### Input compression
 
 `make p1db` steps the tone bench's input power and finds the input 1 dB compression point at
-−16.0 dBm at tt and −14.4 dBm at ss_hot (commit c91e3c5, whose design is the same); the input
+−15.9 dBm at tt and −14.2 dBm at ss_hot in the high-gain mode (commit 8010a1b, whose design differs
+only in the input shunt switches' width and the stage-2 gate follower's length); the input
 compression note gives the gain at each power.
 
 ## Model
@@ -122,15 +148,21 @@ turn ratio over nine grid steps, and the noise of each stage from its own source
 ![Model and transistor S21](datasheet/model_gain.png)
 ![Two-tone intercept](datasheet/iip3.png)
 
-Model against transistors, extracted core, from the model bench of the same CI run of commit 8a0d2aa. The transistor null is the model bench's own sweep of each stage over nine grid
-steps; the null bench holds the design ratios (14.5 and 3.6) within one step at tt.
+Model against transistors, extracted core, from the model bench of the same CI run of commit
+dcd0c34. The transistor null is the model bench's own sweep of each stage over nine grid steps; the
+null bench holds the design ratios (14.5 and 3.6) within one step at tt.
 
-| Corner | S21 model / transistors | Null n, stage 1 model / transistors | stage 2 | NF (Friis) | IIP3 |
-|---|---|---|---|---|---|
-| tt | 12.35 / 12.30 dB | 13.81 / 14.03 | 3.37 / 3.40 | 2.96 dB | −4.7 dBm |
-| ss_cold | 11.59 / 11.54 dB | 15.79 / 16.07 | 3.99 / 4.05 | 2.74 dB | −8.4 dBm |
-| ss_hot | 10.43 / 10.40 dB | 15.86 / 16.17 | 3.96 / 4.02 | 3.97 dB | −3.3 dBm |
-| ff_cold | 13.92 / 13.86 dB | 12.44 / 12.69 | 2.93 / 2.98 | 2.23 dB | −7.3 dBm |
+| Corner | S21 model / transistors | Low-gain S21 model / transistors | Null n, stage 1 model / transistors | stage 2 | NF (Friis) | IIP3 |
+|---|---|---|---|---|---|---|
+| tt | 12.47 / 12.34 dB | −4.89 / −4.93 dB | 13.81 / 14.33 | 3.38 / 3.41 | 2.95 dB | −4.7 dBm |
+| ss_cold | 11.53 / 11.41 dB | −6.44 / −6.47 dB | 15.70 / 16.29 | 3.98 / 4.03 | 2.75 dB | −8.6 dBm |
+| ss_hot | 10.58 / 10.47 dB | −5.90 / −5.94 dB | 15.93 / 16.58 | 4.01 / 4.06 | 3.92 dB | −3.2 dBm |
+| ff_cold | 13.86 / 13.72 dB | −5.11 / −5.15 dB | 12.15 / 12.64 | 2.90 / 2.94 | 2.25 dB | −8.0 dBm |
+
+The model's stage-1 null lies half a step or more under the transistors' since the gain step was
+drawn: 0.86 fF between the gain step's coupling MIM and the input pin, and 0.46 fF from the stage-1
+drain line, couple the stage-1 drain back to the LNA input outside the stage's own pins, which the
+model does not take (the gain-step layout note).
 
 The model leaves out the tank rail's own impedance (it holds the rail at AC ground, worth about
 0.25 dB of IIP3 at ss_cold, on the core before the redraw) and any coupling between core pins of
@@ -142,7 +174,7 @@ IIP3 at ss_cold (−12.03 dBm) agreed with a 2 × −40 dBm two-tone transient (
 
 | Design | Process | Band | Gain | NF | IIP3 | Power |
 |---|---|---|---|---|---|---|
-| This IP, tt (extracted) | SKY130 | 2.4–2.5 GHz | 12.2 dB | 3.0 dB | −4.7 dBm (model) | 15.5 mW |
+| This IP, tt (extracted) | SKY130 | 2.4–2.5 GHz | 12.3 dB | 3.0 dB | −4.7 dBm (model) | 16.0 mW |
 | "Analysis and Design of a 60 GHz Wideband Voltage-Voltage Transformer Feedback LNA" (Sakian et al.) | 65 nm CMOS | 55–67 GHz | 10 dB | 3.8 dB | 4 to 5 dBm as the available text prints it | 35 mW |
 | "A 1-V transformer-feedback low-noise amplifier for 5-GHz wireless LAN in 0.18-µm CMOS" (Cassan and Long) | 0.18 µm CMOS | 5.75 GHz | 14.2 dB | 0.9 dB | 0.9 dBm | 16 mW at 1 V |
 

@@ -2,41 +2,58 @@
 
 | Row | Source | Least | tt | Greatest | Unit | Corners |
 |---|---|---|---|---|---|---|
-| function_tt | transistors, extracted core | 12.3 | 12.3 | 12.3 | dB | tt |
-| function | transistors, extracted core | 10.39 | 12.3 | 13.85 | dB | tt, ss_cold, ss_hot, ff_cold |
-| s21_low | transistors, extracted core | 10.14 | 12.16 | 13.77 | dB | tt, ss_cold, ss_hot, ff_cold |
-| s21_high | transistors, extracted core | 10.52 | 12.33 | 13.86 | dB | tt, ss_cold, ss_hot, ff_cold |
-| s12_stage1 | transistors, extracted core | -42.88 | -41.96 | -40.73 | dB | tt, ss_cold, ss_hot, ff_cold |
-| s12_stage2 | transistors, extracted core | -42.06 | -41.41 | -40.57 | dB | tt, ss_cold, ss_hot, ff_cold |
-| s12 | transistors, extracted core | -72.27 | -71.53 | -70.85 | dB | tt, ss_cold, ss_hot, ff_cold |
-| s11 | transistors, extracted core | -13.24 | -13.24 | -11.36 | dB | tt, ss_cold, ss_hot, ff_cold |
-| nf | transistors, extracted core | 2.25 | 3.013 | 4.059 | dB | tt, ss_cold, ss_hot, ff_cold |
-| iip3 | model, extracted core | -8.38 | -4.696 | -3.28 | dBm | tt, ss_cold, ss_hot, ff_cold |
-| power | transistors, extracted core | 15.55 | 15.55 | 15.55 | mW | tt |
-| stability_k | transistors, extracted core | 74.83 | 86.25 | 100.6 |  | tt, ss_cold, ss_hot, ff_cold |
+| function_tt | transistors, extracted core | 12.33 | 12.33 | 12.33 | dB | tt |
+| function | transistors, extracted core | 10.47 | 12.33 | 13.72 | dB | tt, ss_cold, ss_hot, ff_cold |
+| s21_low | transistors, extracted core | 10.22 | 12.25 | 13.54 | dB | tt, ss_cold, ss_hot, ff_cold |
+| s21_high | transistors, extracted core | 10.55 | 12.34 | 13.76 | dB | tt, ss_cold, ss_hot, ff_cold |
+| s12_stage1 | transistors, extracted core | -42.46 | -41.54 | -40.32 | dB | tt, ss_cold, ss_hot, ff_cold |
+| s12_stage2 | transistors, extracted core | -41.97 | -41.37 | -40.58 | dB | tt, ss_cold, ss_hot, ff_cold |
+| s12 | transistors, extracted core | -71.84 | -71.11 | -70.44 | dB | tt, ss_cold, ss_hot, ff_cold |
+| s11 | transistors, extracted core | -12.54 | -12.54 | -10.31 | dB | tt, ss_cold, ss_hot, ff_cold |
+| nf | transistors, extracted core | 2.266 | 2.999 | 4.021 | dB | tt, ss_cold, ss_hot, ff_cold |
+| iip3 | model, extracted core | -8.58 | -4.707 | -3.239 | dBm | tt, ss_cold, ss_hot, ff_cold |
+| power | transistors, extracted core | 15.97 | 15.97 | 15.97 | mW | tt |
+| stability_k | transistors, extracted core | 96.91 | 110.3 | 129.4 |  | tt, ss_cold, ss_hot, ff_cold |
 | stability_mu | transistors, extracted core | 1 | 1 | 1 |  | tt, ss_cold, ss_hot, ff_cold |
-| stage_stability_k | transistors, extracted core | 1.306 | 1.458 | 1.68 |  | tt, ss_cold, ss_hot, ff_cold |
+| stage_stability_k | transistors, extracted core | 1.32 | 1.488 | 1.737 |  | tt, ss_cold, ss_hot, ff_cold |
 | stage_stability_mu | transistors, extracted core | 1 | 1 | 1 |  | tt, ss_cold, ss_hot, ff_cold |
-| startup_time | transistors, extracted core | 1.45 | 1.589 | 1.757 | us | tt, ss_cold, ss_hot, ff_cold |
-| startup_current | transistors, extracted core | 5.86 | 8.639 | 9.832 | mA | tt, ss_cold, ss_hot, ff_cold |
-| imbalance_gain | transistors, extracted core | 0.0001523 |  | 0.1349 | dB | tt sample 1, tt sample 2, tt sample 3, tt sample 4, tt sample 5, tt sample 6, tt sample 7, tt sample 8, tt sample 9, tt sample 10, tt sample 11, tt sample 12, tt sample 13, tt sample 14, tt sample 15, tt sample 16, tt sample 17, tt sample 18, tt sample 19, tt sample 20, tt sample 21, tt sample 22, tt sample 23, tt sample 24, tt sample 25, tt sample 26, tt sample 27, tt sample 28, tt sample 29, tt sample 30 |
-| imbalance_phase | transistors, extracted core | 0.002368 |  | 0.4065 | deg | tt sample 1, tt sample 2, tt sample 3, tt sample 4, tt sample 5, tt sample 6, tt sample 7, tt sample 8, tt sample 9, tt sample 10, tt sample 11, tt sample 12, tt sample 13, tt sample 14, tt sample 15, tt sample 16, tt sample 17, tt sample 18, tt sample 19, tt sample 20, tt sample 21, tt sample 22, tt sample 23, tt sample 24, tt sample 25, tt sample 26, tt sample 27, tt sample 28, tt sample 29, tt sample 30 |
-| model_gain | model, extracted core | 0.03489 | 0.05114 | 0.06489 | dB | tt, ss_cold, ss_hot, ff_cold |
-| nf_tt | transistors, extracted core | 3.013 | 3.013 | 3.013 | dB | tt |
-| s12_tt | transistors, extracted core | -71.53 | -71.53 | -71.53 | dB | tt |
-| iip3_transistors | transistors, extracted core | -5.248 | -5.248 | -5.248 | dBm | tt |
-| cm_stability_k | transistors, extracted core | 3.447 | 4.966 | 5.951 |  | tt, ss_cold, ss_hot, ff_cold |
+| startup_time | transistors, extracted core | 1.414 | 1.536 | 1.689 | us | tt, ss_cold, ss_hot, ff_cold |
+| startup_current | transistors, extracted core | 5.823 | 8.874 | 10.5 | mA | tt, ss_cold, ss_hot, ff_cold |
+| imbalance_gain | transistors, extracted core | 0.002063 |  | 0.1492 | dB | tt sample 1, tt sample 2, tt sample 3, tt sample 4, tt sample 5, tt sample 6, tt sample 7, tt sample 8, tt sample 9, tt sample 10, tt sample 11, tt sample 12, tt sample 13, tt sample 14, tt sample 15, tt sample 16, tt sample 17, tt sample 18, tt sample 19, tt sample 20, tt sample 21, tt sample 22, tt sample 23, tt sample 24, tt sample 25, tt sample 26, tt sample 27, tt sample 28, tt sample 29, tt sample 30 |
+| imbalance_phase | transistors, extracted core | 0.002458 |  | 0.4011 | deg | tt sample 1, tt sample 2, tt sample 3, tt sample 4, tt sample 5, tt sample 6, tt sample 7, tt sample 8, tt sample 9, tt sample 10, tt sample 11, tt sample 12, tt sample 13, tt sample 14, tt sample 15, tt sample 16, tt sample 17, tt sample 18, tt sample 19, tt sample 20, tt sample 21, tt sample 22, tt sample 23, tt sample 24, tt sample 25, tt sample 26, tt sample 27, tt sample 28, tt sample 29, tt sample 30 |
+| model_gain | model, extracted core | 0.1162 | 0.1287 | 0.143 | dB | tt, ss_cold, ss_hot, ff_cold |
+| nf_tt | transistors, extracted core | 2.999 | 2.999 | 2.999 | dB | tt |
+| s12_tt | transistors, extracted core | -71.11 | -71.11 | -71.11 | dB | tt |
+| iip3_transistors | transistors, extracted core | -5.097 | -5.097 | -5.097 | dBm | tt |
+| cm_stability_k | transistors, extracted core | 3.593 | 4.834 | 5.708 |  | tt, ss_cold, ss_hot, ff_cold |
 | cm_stability_mu | transistors, extracted core | 1 | 1.001 | 1.001 |  | tt, ss_cold, ss_hot, ff_cold |
-| stage_cm_stability_k | transistors, extracted core | 1.356 | 1.543 | 1.806 |  | tt, ss_cold, ss_hot, ff_cold |
+| stage_cm_stability_k | transistors, extracted core | 1.379 | 1.583 | 1.876 |  | tt, ss_cold, ss_hot, ff_cold |
 | stage_cm_stability_mu | transistors, extracted core | 1 | 1 | 1 |  | tt, ss_cold, ss_hot, ff_cold |
-| startup_state | transistors, extracted core | 1.499e-07 | 7.773e-06 | 0.0001761 | % | tt, ss_cold, ss_hot, ff_cold |
-| stage1_current | transistors, extracted core | 0.3393 | 0.3393 | 1.664 | % | tt, ss_cold, ss_hot, ff_cold |
-| stage2_current | transistors, extracted core | 1.998 | 3.161 | 4.533 | % | tt, ss_cold, ss_hot, ff_cold |
-| disabled_current | transistors, extracted core | 2.349e-06 | 0.0002862 | 0.0004545 | mA | tt, ss_cold, ss_hot, ff_cold |
-| bias_headroom | transistors, extracted core | 78.62 | 219.3 | 219.3 | mV | tt, ss_cold, ss_hot, ff_cold |
-| supply_spread | transistors, extracted core | 0.1545 | 0.1545 | 0.1545 | % | tt |
-| null1_margin | transistors, extracted core | 0.004068 | 0.004068 | 0.004068 | dB | tt |
-| null2_margin | transistors, extracted core | 0.006732 | 0.006732 | 0.006732 | dB | tt |
-| model_u_invariance | model, extracted core | 2.22e-16 | 4.441e-16 | 4.441e-16 |  | tt, ss_cold, ss_hot, ff_cold |
-| model_null1 | model, extracted core | 0.2246 | 0.2246 | 0.3053 |  | tt, ss_cold, ss_hot, ff_cold |
-| model_null2 | model, extracted core | 0.05736 | 0.05736 | 0.1088 |  | tt, ss_cold, ss_hot, ff_cold |
+| startup_state | transistors, extracted core | 0.0002157 | 0.0003382 | 0.00054 | % | tt, ss_cold, ss_hot, ff_cold |
+| stage1_current | transistors, extracted core | 0.1093 | 0.7337 | 2.172 | % | tt, ss_cold, ss_hot, ff_cold |
+| stage2_current | transistors, extracted core | 1.877 | 3.065 | 4.443 | % | tt, ss_cold, ss_hot, ff_cold |
+| disabled_current | transistors, extracted core | 2.471e-06 | 0.0003159 | 0.0005029 | mA | tt, ss_cold, ss_hot, ff_cold |
+| bias_headroom | transistors, extracted core | 61.84 | 200.9 | 200.9 | mV | tt, ss_cold, ss_hot, ff_cold |
+| supply_spread | transistors, extracted core | 0.618 | 0.618 | 0.618 | % | tt |
+| null1_margin | transistors, extracted core | 0.0381 | 0.0381 | 0.0381 | dB | tt |
+| null2_margin | transistors, extracted core | 0.007779 | 0.007779 | 0.007779 | dB | tt |
+| model_u_invariance | model, extracted core | 0 | 2.22e-16 | 3.331e-16 |  | tt, ss_cold, ss_hot, ff_cold |
+| model_null1 | model, extracted core | 0.4874 | 0.5215 | 0.6526 |  | tt, ss_cold, ss_hot, ff_cold |
+| model_null2 | model, extracted core | 0.06364 | 0.06364 | 0.1035 |  | tt, ss_cold, ss_hot, ff_cold |
+| gain_held_low | transistors, extracted core | 10.22 | 12.25 | 13.54 | dB | tt, ss_cold, ss_hot, ff_cold |
+| gain_held_high | transistors, extracted core | 10.55 | 12.34 | 13.76 | dB | tt, ss_cold, ss_hot, ff_cold |
+| nf_held | transistors, extracted core | 2.999 | 2.999 | 2.999 | dB | tt |
+| low_gain_step_min | transistors, extracted core | 16.18 | 16.99 | 18.56 | dB | tt, ss_cold, ss_hot, ff_cold |
+| low_gain_step_max | transistors, extracted core | 16.55 | 17.49 | 19.12 | dB | tt, ss_cold, ss_hot, ff_cold |
+| low_gain_s11 | transistors, extracted core | -14.63 | -13.22 | -10.55 | dB | tt, ss_cold, ss_hot, ff_cold |
+| low_gain_s22 | transistors, extracted core | -27.12 | -19.96 | -14.68 | dB | tt, ss_cold, ss_hot, ff_cold |
+| low_gain_k | transistors, extracted core | 3968 | 6415 | 1.443e+04 |  | tt, ss_cold, ss_hot, ff_cold |
+| low_gain_mu | transistors, extracted core | 1 | 1 | 1 |  | tt, ss_cold, ss_hot, ff_cold |
+| low_gain_cm_k | transistors, extracted core | 18.94 | 27.74 | 41.02 |  | tt, ss_cold, ss_hot, ff_cold |
+| low_gain_cm_mu | transistors, extracted core | 1.001 | 1.001 | 1.001 |  | tt, ss_cold, ss_hot, ff_cold |
+| iip3_slope | transistors, extracted core | 3.113 | 3.113 | 3.113 | dB/dB | tt |
+| low_gain_iip3_slope | transistors, extracted core | 3.234 | 3.234 | 3.234 | dB/dB | tt |
+| low_gain_iip3_rise | transistors, extracted core | 6.214 | 6.214 | 6.214 | dB | tt |
+| low_gain_settle | transistors, extracted core | 5.082 | 5.082 | 5.082 | ns | tt |
+| low_gain_supply_step | transistors, extracted core | 0.0001909 | 0.0001909 | 0.0001909 | mA | tt |
+| low_gain_model_gain | transistors, extracted core | 0.0425 | 0.0425 | 0.0425 | dB | tt |
