@@ -127,20 +127,14 @@ def _lowest(name, frequency, values):
 
 
 def stability(folder):
-    network = measure.network_from_wrdata(folder / "stability.txt", PORT_Z0)
-    sdd, scc = measure.mixed_mode(network, POSITIVE, NEGATIVE)
-    _lowest("k_min", network.f, measure.rollett_k(sdd))
-    _lowest("mu_min", network.f, measure.mu_min(sdd))
-    _lowest("cm_k_min", network.f, measure.rollett_k(scc))
-    _lowest("cm_mu_min", network.f, measure.mu_min(scc))
-
-    # The whole LNA in the low-gain mode
-    network = measure.network_from_wrdata(folder / "stability_lg.txt", PORT_Z0)
-    sdd, scc = measure.mixed_mode(network, POSITIVE, NEGATIVE)
-    _lowest("lg_k_min", network.f, measure.rollett_k(sdd))
-    _lowest("lg_mu_min", network.f, measure.mu_min(sdd))
-    _lowest("lg_cm_k_min", network.f, measure.rollett_k(scc))
-    _lowest("lg_cm_mu_min", network.f, measure.mu_min(scc))
+    # The whole LNA in each mode
+    for prefix, record in (("", "stability.txt"), ("lg_", "stability_lg.txt")):
+        network = measure.network_from_wrdata(folder / record, PORT_Z0)
+        sdd, scc = measure.mixed_mode(network, POSITIVE, NEGATIVE)
+        _lowest(prefix + "k_min", network.f, measure.rollett_k(sdd))
+        _lowest(prefix + "mu_min", network.f, measure.mu_min(sdd))
+        _lowest(prefix + "cm_k_min", network.f, measure.rollett_k(scc))
+        _lowest(prefix + "cm_mu_min", network.f, measure.mu_min(scc))
 
     # Take each stage between the mode's reference impedances, the lower of both stages at each frequency
     for mode, prefix in (("d", "stage_"), ("c", "stage_cm_")):

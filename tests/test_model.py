@@ -374,28 +374,8 @@ def test_transfer_record_without_vds_fails(tmp_path):
         model.read_transfer(tmp_path, 2)
 
 
-def test_nodal_network_matches_the_cascade():
-    # A synthetic core whose blocks are plain capacitors gives one S21 both ways
-    omega = 2 * math.pi * FREQUENCY
-    ports = np.zeros((1, len(model.PINS), len(model.PINS)), dtype=complex)
-    index = {pin: number for number, pin in enumerate(model.PINS)}
-    for a, b, farad in (("in", "in1", 6e-12), ("d1", "in2", 0.5e-12), ("d2", "out", 0.45e-12)):
-        y = 1j * omega * farad
-        ports[0, index[a], index[a]] += y + 1j * omega * 20e-15
-        ports[0, index[b], index[b]] += y + 1j * omega * 10e-15
-        ports[0, index[a], index[b]] -= y
-        ports[0, index[b], index[a]] -= y
-    windings = {"lg1": 11.572e-9, "ls1": 0.042505e-9, "lg2": 2.8556e-9, "ls2": 0.16988e-9, "lt1": 7.05e-9, "lt2": 7.6e-9}
-    stages = {1: device(), 2: device(gm=5.4e-3, cgs=11e-15, cds=155e-15, gds=1.8e-3)}
-    built = model.Model(np.array([FREQUENCY]), ports, windings, 0.7, stages, {1: 0.0, 2: 0.0}, {}, {})
-    print(f"cascade {abs(built.s21(FREQUENCY)):.6f}, nodal {abs(built.network_s21()):.6f}")
-    assert built.network_s21() == pytest.approx(built.s21(FREQUENCY), rel=1e-9)
-
-
-# Low-gain mode
-
 def synthetic_model():
-    # The chain of the nodal test: plain capacitors for the core's blocks, two known devices
+    # Plain capacitors for the core's blocks, two known devices
     omega = 2 * math.pi * FREQUENCY
     ports = np.zeros((1, len(model.PINS), len(model.PINS)), dtype=complex)
     index = {pin: number for number, pin in enumerate(model.PINS)}
@@ -409,6 +389,15 @@ def synthetic_model():
     stages = {1: device(), 2: device(gm=5.4e-3, cgs=11e-15, cds=155e-15, gds=1.8e-3)}
     return model.Model(np.array([FREQUENCY]), ports, windings, 0.7, stages, {1: 0.0, 2: 0.0}, {}, {})
 
+
+def test_nodal_network_matches_the_cascade():
+    # A synthetic core whose blocks are plain capacitors gives one S21 both ways
+    built = synthetic_model()
+    print(f"cascade {abs(built.s21(FREQUENCY)):.6f}, nodal {abs(built.network_s21()):.6f}")
+    assert built.network_s21() == pytest.approx(built.s21(FREQUENCY), rel=1e-9)
+
+
+# Low-gain mode
 
 def with_shunts(built, **shunts):
     values = {pin: np.array([complex(shunts.get(pin, 0.0))]) for pin in model.LOW_GAIN_PINS}

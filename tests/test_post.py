@@ -285,11 +285,17 @@ def test_sparam_of_two_known_paths(tmp_path, capsys, swap):
     assert found["lg_s11_db"] == pytest.approx(20 * math.log10(0.25), abs=1e-4)
 
 
+def flat_paths(path):
+    # Write two equal flat paths at three in-band frequencies, and return them
+    frequency = np.array([2.4e9, 2.45e9, 2.5e9])
+    flat = two_port(np.full(3, 0.1), np.full(3, 0.01), np.full(3, 4.0), np.full(3, 0.1))
+    paths_record(path, frequency, flat, flat, 0.0)
+    return frequency, flat
+
+
 def test_sparam_step_takes_the_worst_frequency(tmp_path, capsys):
     # The low-gain S21 is 15 dB down at 2.4 GHz and 21 dB down elsewhere
-    frequency = np.array([2.4e9, 2.45e9, 2.5e9])
-    path = two_port(np.full(3, 0.1), np.full(3, 0.01), np.full(3, 4.0), np.full(3, 0.1))
-    paths_record(tmp_path, frequency, path, path, 0.0)
+    frequency, path = flat_paths(tmp_path)
     low = path.copy()
     low[:, 1, 0] = 4.0 * 10 ** (-np.array([15.0, 21.0, 21.0]) / 20)
     paths_record(tmp_path, frequency, low, low, 0.0, "sparam_lg.txt")
@@ -305,17 +311,13 @@ def test_missing_sparam_record_fails(tmp_path):
 
 
 def test_missing_low_gain_sparam_record_fails(tmp_path):
-    frequency = np.array([2.4e9, 2.45e9, 2.5e9])
-    path = two_port(np.full(3, 0.1), np.full(3, 0.01), np.full(3, 4.0), np.full(3, 0.1))
-    paths_record(tmp_path, frequency, path, path, 0.0)
+    flat_paths(tmp_path)
     with pytest.raises(FileNotFoundError):
         post.sparam(tmp_path)
 
 
 def test_low_gain_sparam_on_other_frequencies_fails(tmp_path):
-    frequency = np.array([2.4e9, 2.45e9, 2.5e9])
-    path = two_port(np.full(3, 0.1), np.full(3, 0.01), np.full(3, 4.0), np.full(3, 0.1))
-    paths_record(tmp_path, frequency, path, path, 0.0)
+    frequency, path = flat_paths(tmp_path)
     paths_record(tmp_path, frequency + 1e6, path, path, 0.0, "sparam_lg.txt")
     with pytest.raises(ValueError, match="different frequencies"):
         post.sparam(tmp_path)
