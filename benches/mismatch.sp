@@ -1,4 +1,4 @@
-* LNA output balance at 2.45 GHz
+* LNA output balance at 2.45 GHz, in both modes
 
 .include ../spice/lna.spice
 .include supply.spice
@@ -26,5 +26,14 @@ let voutn = v(outn)
 set wr_singlescale
 set wr_vecnames
 wrdata mismatch.txt voutp voutn
+
+* the low-gain mode, with the same mismatch draw
+alterparam lg_level = 1
+reset
+op
+ac lin 1 2.45e9 2.45e9
+let voutp = v(outp)
+let voutn = v(outn)
+wrdata mismatch_lg.txt voutp voutn
 .endc
 .end

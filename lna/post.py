@@ -76,10 +76,10 @@ def _mode(vectors, name, mode):
     return (positive - negative) / 2 if mode == "d" else positive + negative
 
 
-def stage_networks(folder, mode):
+def stage_networks(folder, mode, prefix=""):
     """The frequencies, and for each stage its Z with the impedances of its source and load neighbours."""
-    forward = measure.read_wrdata(folder / f"probed_{mode}_in.txt")
-    reverse = measure.read_wrdata(folder / f"probed_{mode}_out.txt")
+    forward = measure.read_wrdata(folder / f"probed_{prefix}{mode}_in.txt")
+    reverse = measure.read_wrdata(folder / f"probed_{prefix}{mode}_out.txt")
     frequency = forward["frequency"].real
     if not np.allclose(frequency, reverse["frequency"].real):
         raise ValueError(f"{folder}: the two excitations have different frequencies")
@@ -105,12 +105,13 @@ def _power_waves(impedance, source, load):
 
 
 def stages(folder):
-    frequency, networks = stage_networks(folder, "d")
-    for number, (impedance, source, load) in enumerate(networks, start=1):
-        s = _power_waves(impedance, source, load)
-        emit(f"stage{number}_gain_db", in_band(frequency, db(s[:, 1, 0]), "min"))
-        emit(f"stage{number}_s12_db", in_band(frequency, db(s[:, 0, 1]), "max"))
-        emit(f"stage{number}_z12_z21_db", in_band(frequency, db(impedance[:, 0, 1] / impedance[:, 1, 0]), "max"))
+    for prefix in ("", "lg_"):
+        frequency, networks = stage_networks(folder, "d", prefix)
+        for number, (impedance, source, load) in enumerate(networks, start=1):
+            s = _power_waves(impedance, source, load)
+            emit(f"{prefix}stage{number}_gain_db", in_band(frequency, db(s[:, 1, 0]), "min"))
+            emit(f"{prefix}stage{number}_s12_db", in_band(frequency, db(s[:, 0, 1]), "max"))
+            emit(f"{prefix}stage{number}_z12_z21_db", in_band(frequency, db(impedance[:, 0, 1] / impedance[:, 1, 0]), "max"))
 
 
 # Stability from 0.1 to 10 GHz
@@ -275,10 +276,11 @@ def modechange(folder, frequency=2.45e9):
 # Mismatch at 2.45 GHz
 
 def mismatch(folder):
-    vectors = measure.read_wrdata(folder / "mismatch.txt")
-    gain, phase = measure.imbalance(vectors["voutp"][0], vectors["voutn"][0])
-    emit("gain_imbalance_db", gain)
-    emit("phase_imbalance_deg", phase)
+    for prefix, record in (("", "mismatch.txt"), ("lg_", "mismatch_lg.txt")):
+        vectors = measure.read_wrdata(folder / record)
+        gain, phase = measure.imbalance(vectors["voutp"][0], vectors["voutn"][0])
+        emit(prefix + "gain_imbalance_db", gain)
+        emit(prefix + "phase_imbalance_deg", phase)
 
 
 # Start-up sequences

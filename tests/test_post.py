@@ -151,7 +151,7 @@ def test_missing_low_gain_noise_record_fails(tmp_path):
 
 # Stage two-ports from two excitations
 
-def chain_record(path, first, second, source, load, frequency, mode="d"):
+def chain_record(path, first, second, source, load, frequency, mode="d", prefix=""):
     # Solve the chain source, first, second, load for an input drive and an output drive
     def solve(drive_in, drive_out):
         ports = []
@@ -192,7 +192,7 @@ def chain_record(path, first, second, source, load, frequency, mode="d"):
             else:
                 vectors[f"v{number + 1}p"], vectors[f"v{number + 1}n"] = voltage, voltage
                 vectors[f"i{number + 1}p"], vectors[f"i{number + 1}n"] = current / 2, current / 2
-        write_columns(path / f"probed_{mode}_{side}.txt", "frequency", frequency, vectors)
+        write_columns(path / f"probed_{prefix}{mode}_{side}.txt", "frequency", frequency, vectors)
 
 
 def known_stages(frequency):
@@ -220,6 +220,12 @@ def test_stage_s12_is_the_reverse_power_wave(tmp_path, capsys):
     frequency = np.linspace(2.4e9, 2.5e9, 3)
     first, second = known_stages(frequency)
     chain_record(tmp_path, first, second, 100.0, 200.0, frequency)
+
+    # Low gain: stage 1 with a tenth of its forward transfer and twice its reverse
+    quiet = first.copy()
+    quiet[:, 1, 0] /= 10
+    quiet[:, 0, 1] *= 2
+    chain_record(tmp_path, quiet, second, 100.0, 200.0, frequency, prefix="lg_")
     post.stages(tmp_path)
     found = figures(capsys)
 
@@ -230,6 +236,17 @@ def test_stage_s12_is_the_reverse_power_wave(tmp_path, capsys):
     assert found["stage1_s12_db"] == pytest.approx(20 * math.log10(abs(expected[0, 1])), abs=1e-4)
     assert found["stage1_gain_db"] == pytest.approx(20 * math.log10(abs(expected[1, 0])), abs=1e-4)
     assert found["stage1_z12_z21_db"] == pytest.approx(20 * math.log10(abs(first[0, 0, 1] / first[0, 1, 0])), abs=1e-4)
+    expected = measure.power_wave_s(quiet[0], [100, entry])
+    assert found["lg_stage1_s12_db"] == pytest.approx(20 * math.log10(abs(expected[0, 1])), abs=1e-4)
+    assert found["lg_stage1_z12_z21_db"] == pytest.approx(20 * math.log10(abs(quiet[0, 0, 1] / quiet[0, 1, 0])), abs=1e-4)
+
+
+def test_stages_without_the_low_gain_records_fail(tmp_path):
+    frequency = np.linspace(2.4e9, 2.5e9, 3)
+    first, second = known_stages(frequency)
+    chain_record(tmp_path, first, second, 100.0, 200.0, frequency)
+    with pytest.raises(FileNotFoundError):
+        post.stages(tmp_path)
 
 
 # S-parameters of the whole LNA
@@ -337,16 +354,30 @@ def polar(magnitude, degrees):
 def test_mismatch_of_a_known_imbalance_in_either_order(tmp_path, capsys, positive, negative):
     write_columns(tmp_path / "mismatch.txt", "frequency", np.array([2.45e9]),
                   {"voutp": np.array([positive]), "voutn": np.array([negative])})
+
+    # Low gain: a tenth of the amplitude, and the negative side 2 degrees further round
+    turned = negative * np.exp(2j * math.pi / 180) / 10
+    write_columns(tmp_path / "mismatch_lg.txt", "frequency", np.array([2.45e9]),
+                  {"voutp": np.array([positive / 10]), "voutn": np.array([turned])})
     post.mismatch(tmp_path)
     found = figures(capsys)
     print("imbalance:", found)
     assert found["gain_imbalance_db"] == pytest.approx(20 * math.log10(1 / 0.9), abs=1e-5)
     assert found["phase_imbalance_deg"] == pytest.approx(4.0, abs=1e-5)
+    assert found["lg_gain_imbalance_db"] == pytest.approx(20 * math.log10(1 / 0.9), abs=1e-5)
+    assert found["lg_phase_imbalance_deg"] in (pytest.approx(2.0, abs=1e-5), pytest.approx(6.0, abs=1e-5))
 
 
 def test_mismatch_without_an_output_fails(tmp_path):
     write_columns(tmp_path / "mismatch.txt", "frequency", np.array([2.45e9]), {"voutp": np.array([1 + 0j])})
     with pytest.raises(KeyError):
+        post.mismatch(tmp_path)
+
+
+def test_mismatch_without_the_low_gain_record_fails(tmp_path):
+    write_columns(tmp_path / "mismatch.txt", "frequency", np.array([2.45e9]),
+                  {"voutp": np.array([1 + 0j]), "voutn": np.array([-1 + 0j])})
+    with pytest.raises(FileNotFoundError):
         post.mismatch(tmp_path)
 
 
