@@ -307,7 +307,7 @@ Findings of the review beyond the specification
 
 The low-gain mode and the gain held at the corners were reviewed together, because the mode's switch
 loads tank 1. Figures are from ``signoff run signoff/lna.toml`` in CI on a clean clone of commit
-dcd0c34 (2026-12-23), on the extracted core with the gate resistances, RF lines and ground bonds in
+f94f29d (2026-12-23), on the extracted core with the gate resistances, RF lines and ground bonds in
 place, unless a row says otherwise.
 
 .. list-table::

@@ -56,7 +56,7 @@ Every figure below is from the extracted layout of the core (capacitance only, f
 signoff), with the gate resistances and RF lines of `spice/lna_parasitics.spice`, the coils and the
 30 fF loads of the pins that meet a coil in `spice/lna.spice`, and both ground pins returned through
 0.5 nH and 0.1 Ω. They come from `signoff run signoff/lna.toml` in CI on a clean clone of commit
-dcd0c34 (2026-12-23), which met 51 of its 53 spec items and ended in `SIGNOFF OPEN`: the two open
+f94f29d (2026-12-23), which met 55 of its 57 spec items and ended in `SIGNOFF OPEN`: the two open
 items are the corner budget's gain window, listed in `signoff/pending`, and every row of the
 specification is met. The datasheet's rows table (doc/datasheet/rows.md) holds every row at every
 corner from that run. The ground inductance row comes from `make ground` at 8010a1b, whose design
@@ -104,6 +104,8 @@ The low-gain mode's rows, from the same run:
 | Output within 0.5 dB of its final value after each edge of lg, −40 dBm tone (modechange) | 1 µs or less | 5.1 ns | tt only | met |
 | Supply-current step at a change of mode (modechange) | 1 mA or less | 0.19 µA | tt only | met |
 | Model gain against the transistors' S21 (model) | 0.5 dB or less | 0.04 dB | tt only | met |
+| S12 of stage 1 and of stage 2 between their neighbours (stages) | −22 dB or lower | −58.9 and −49.3 dB | −58.8 dB at ss_hot, −48.1 dB at ss_hot | met |
+| Gain and phase imbalance, 30 mismatch samples (mismatch) | 0.5 dB and 5° | 0.13 dB and 0.76° | tt only | met |
 
 The drawn core's own configuration, `signoff run signoff/lna_core.toml` in the same CI run, passes
 DRC in the kit's KLayout deck and in Magic's full rules and LVS on each of its four cells (the whole
@@ -174,11 +176,13 @@ in `signoff/lna.toml`; `signoff/lna_core.limits.toml` is the locked part of the 
 
 CI runs `.ci/run`: it installs what it uses, netlists the schematics, draws the core, runs `make
 test`, runs `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`. On a
-clean clone of commit dcd0c34 with an empty HOME and `../shared` beside it, it passed in 19.0
-minutes on this 8-core machine (243 tests passed, `signoff/lna_core.toml` ended in `SIGNOFF PASS` and
+clean clone of commit f94f29d with an empty HOME and `../shared` beside it, it passed in 22.4
+minutes on this 8-core machine (245 tests passed, `signoff/lna_core.toml` ended in `SIGNOFF PASS` and
 `signoff/lna.toml` in `SIGNOFF OPEN` with the two pending gain-window items), most of it the start-up
 transients of the extracted core at the four corners and the two-tone and mode-change transients at
-tt, run side by side.
+tt, run side by side. That is over the 20 minutes aimed at: signoff started the start-up runs about
+three minutes into the sign-off, behind the tone and sparam runs, and each took about 12 minutes
+with seven other runs beside it.
 
 ## Layout of the project
 

@@ -46,7 +46,7 @@ ss_hot (1.62 V, 105 °C, passives high) and ff_cold (1.98 V, −40 °C, passives
 
 Every row at every corner, with its least, typical and greatest value, is in
 [the rows table](datasheet/rows.md), written by `make datasheet` from `signoff run signoff/lna.toml`
-in CI on a clean clone of commit dcd0c34 (2026-12-23). Every row of the specification is met there;
+in CI on a clean clone of commit f94f29d (2026-12-23). Every row of the specification is met there;
 the corner budget's gain window (S21 of 10.5 to 13.5 dB) is missed at ss_hot and ff_cold and stands
 in signoff/pending. Rows marked "transistors" come from ngspice on the extracted core; rows marked
 "model" come from the model below, whose parameters are fitted from block simulations of the same
@@ -78,6 +78,8 @@ extracted core at the same corner.
 | Noise figure | 11.9 dB | 12.3 dB | 13.1 dB | 11.5 dB |
 | IIP3 (model, switches taken as linear) | +2.3 dBm | +1.8 dBm | +2.7 dBm | +3.0 dBm |
 | IIP3 (transistors, 2 × −25 dBm) | +1.1 dBm | | | |
+| S12 of stage 1, stage 2 | −58.9, −49.3 dB | −60.6, −48.9 dB | −58.8, −48.1 dB | −59.4, −50.3 dB |
+| Gain and phase imbalance, 30 samples | 0.13 dB, 0.76° | | | |
 
 The supply current is the same in both modes, because neither shunt carries DC. After each edge of
 lg, with a −40 dBm tone in, the output is within 0.5 dB of its final amplitude after 5.1 ns (one
@@ -149,7 +151,7 @@ turn ratio over nine grid steps, and the noise of each stage from its own source
 ![Two-tone intercept](datasheet/iip3.png)
 
 Model against transistors, extracted core, from the model bench of the same CI run of commit
-dcd0c34. The transistor null is the model bench's own sweep of each stage over nine grid steps; the
+f94f29d. The transistor null is the model bench's own sweep of each stage over nine grid steps; the
 null bench holds the design ratios (14.5 and 3.6) within one step at tt.
 
 | Corner | S21 model / transistors | Low-gain S21 model / transistors | Null n, stage 1 model / transistors | stage 2 | NF (Friis) | IIP3 |

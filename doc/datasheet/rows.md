@@ -47,6 +47,10 @@
 | low_gain_step_max | transistors, extracted core | 16.55 | 17.49 | 19.12 | dB | tt, ss_cold, ss_hot, ff_cold |
 | low_gain_s11 | transistors, extracted core | -14.63 | -13.22 | -10.55 | dB | tt, ss_cold, ss_hot, ff_cold |
 | low_gain_s22 | transistors, extracted core | -27.12 | -19.96 | -14.68 | dB | tt, ss_cold, ss_hot, ff_cold |
+| low_gain_s12_stage1 | transistors, extracted core | -60.63 | -58.93 | -58.79 | dB | tt, ss_cold, ss_hot, ff_cold |
+| low_gain_s12_stage2 | transistors, extracted core | -50.26 | -49.26 | -48.1 | dB | tt, ss_cold, ss_hot, ff_cold |
+| low_gain_imbalance_gain | transistors, extracted core | 0.001009 |  | 0.1279 | dB | tt sample 1, tt sample 2, tt sample 3, tt sample 4, tt sample 5, tt sample 6, tt sample 7, tt sample 8, tt sample 9, tt sample 10, tt sample 11, tt sample 12, tt sample 13, tt sample 14, tt sample 15, tt sample 16, tt sample 17, tt sample 18, tt sample 19, tt sample 20, tt sample 21, tt sample 22, tt sample 23, tt sample 24, tt sample 25, tt sample 26, tt sample 27, tt sample 28, tt sample 29, tt sample 30 |
+| low_gain_imbalance_phase | transistors, extracted core | 0.01769 |  | 0.7622 | deg | tt sample 1, tt sample 2, tt sample 3, tt sample 4, tt sample 5, tt sample 6, tt sample 7, tt sample 8, tt sample 9, tt sample 10, tt sample 11, tt sample 12, tt sample 13, tt sample 14, tt sample 15, tt sample 16, tt sample 17, tt sample 18, tt sample 19, tt sample 20, tt sample 21, tt sample 22, tt sample 23, tt sample 24, tt sample 25, tt sample 26, tt sample 27, tt sample 28, tt sample 29, tt sample 30 |
 | low_gain_k | transistors, extracted core | 3968 | 6415 | 1.443e+04 |  | tt, ss_cold, ss_hot, ff_cold |
 | low_gain_mu | transistors, extracted core | 1 | 1 | 1 |  | tt, ss_cold, ss_hot, ff_cold |
 | low_gain_cm_k | transistors, extracted core | 18.94 | 27.74 | 41.02 |  | tt, ss_cold, ss_hot, ff_cold |
