@@ -9,7 +9,7 @@ voltage-voltage transformer feedback sets the input match and keeps |Z12/Z21| of
 devices' gate resistances and the RF lines' resistance and inductance added from the drawn geometry
 and both ground pins returned through bond wires.
 
-A low-gain mode steps the gain down by 16 to 18 dB for a strong signal. With lg high, a switch on
+A low-gain mode steps the gain down by 16 to 19 dB for a strong signal. With lg high, a switch on
 each side of tank 1 shunts the tank to vss through a MIM and 25 Ω of res_high_po, and a small switch
 on each input pin lowers stage 1's drive, so the intercept rises by more than the gain falls. Each
 stage is unilateral, so the input match holds in both modes, and neither shunt carries DC, so the
