@@ -11,11 +11,12 @@ bsrc_n src_n 0 v = {-vdiff / 2} * min(time / 1n, 1) * sin(6.283185307179586 * 2.
 rsrc_p src_p inp 50
 rsrc_n src_n inn 50
 
-* lg from its own 1 kohm driver, high at 0.1 us and low again at 1.3 us with 2 ns edges
-.param tlow = 0.1u
-.param thigh = 1.3u
+* lg from its own 1 kohm driver, starting at lg_first and toggled at 0.1 us with a 2 ns edge. The
+* rising and the falling edge are two runs of this deck (lg_first = 0 and 1), side by side.
+.param lg_first = 0
+.param ttoggle = 0.1u
 .param tedge = 2n
-vstep stepped 0 pwl(0 0 {tlow} 0 {tlow + tedge} {vdd} {thigh} {vdd} {thigh + tedge} 0)
+vstep stepped 0 pwl(0 {lg_first * vdd} {ttoggle} {lg_first * vdd} {ttoggle + tedge} {(1 - lg_first) * vdd})
 rstep stepped lg_step 1k
 xlna inp inn outp outn en lg_step vdd lvss lvss1 lna
 cmixer_p outp lvss 30f
@@ -30,7 +31,7 @@ op
 let idd_op_ma = -i(vsup) * 1000
 print idd_op_ma
 save outp outn src_p src_n lg_step vsup#branch
-tran 40p 2.5u 0 40p
+tran 40p 1.3u 0 40p
 linearize
 let vout = v(outp) - v(outn)
 let vsource = v(src_p) - v(src_n)

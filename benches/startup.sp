@@ -6,8 +6,8 @@
 .param tramp = 10u
 .param tfast = 1u
 .param ten2 = 3u
-.param toff3 = 2u
-.param ton3 = 8u
+.param toff3 = 0.5u
+.param ton3 = 6.5u
 .param tedge = 2n
 
 * Each copy returns vss and vss1 through the supply fixture's ground bonds, 0.5 nH and 0.1 ohm each,
@@ -219,8 +219,11 @@ print margin_bias_m27
 
 * Keep the solver's own time points, which are fine where the bond wire rings against the decoupling
 * (about 0.8 GHz) after each edge. Interpolating onto a 2 ns grid would alias that ring. A maximum step
-* of 0.1 ns moves the settle times by less than 2 ns, at 17 times the CPU time.
-tran 2n 25u 0 2n
+* of 0.1 ns moves the settle times by less than 2 ns, at 17 times the CPU time. The record ends 6.5 us
+* after the ramp of sequence 1 and 10 us after the last enable edge, each more than three times the
+* slowest settling met (1.7 us at ss_hot), and the final current is also held to the operating point.
+* Sequence 3 stays off for 6 us, so that its disabled current is read after the bias has discharged.
+tran 2n 16.5u 0 2n
 let idd1 = -i(vsup1)
 let idd2 = -i(vsup2)
 let idd3 = -i(vsup3)

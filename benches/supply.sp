@@ -51,19 +51,19 @@ rout3n outn3 lvss3 100
 
 .control
 * average each drain current over the last microsecond, long after every copy has settled
-tran 2n 15u 0 2n
-meas tran id1p_162 avg i(v.xlna1.xwindings.xl1p.v1) from=14u to=15u
-meas tran id1n_162 avg i(v.xlna1.xwindings.xl1n.v1) from=14u to=15u
-meas tran id2p_162 avg i(v.xlna1.xwindings.xl2p.v1) from=14u to=15u
-meas tran id2n_162 avg i(v.xlna1.xwindings.xl2n.v1) from=14u to=15u
-meas tran id1p_180 avg i(v.xlna2.xwindings.xl1p.v1) from=14u to=15u
-meas tran id1n_180 avg i(v.xlna2.xwindings.xl1n.v1) from=14u to=15u
-meas tran id2p_180 avg i(v.xlna2.xwindings.xl2p.v1) from=14u to=15u
-meas tran id2n_180 avg i(v.xlna2.xwindings.xl2n.v1) from=14u to=15u
-meas tran id1p_198 avg i(v.xlna3.xwindings.xl1p.v1) from=14u to=15u
-meas tran id1n_198 avg i(v.xlna3.xwindings.xl1n.v1) from=14u to=15u
-meas tran id2p_198 avg i(v.xlna3.xwindings.xl2p.v1) from=14u to=15u
-meas tran id2n_198 avg i(v.xlna3.xwindings.xl2n.v1) from=14u to=15u
+tran 2n 8u 0 2n
+meas tran id1p_162 avg i(v.xlna1.xwindings.xl1p.v1) from=7u to=8u
+meas tran id1n_162 avg i(v.xlna1.xwindings.xl1n.v1) from=7u to=8u
+meas tran id2p_162 avg i(v.xlna1.xwindings.xl2p.v1) from=7u to=8u
+meas tran id2n_162 avg i(v.xlna1.xwindings.xl2n.v1) from=7u to=8u
+meas tran id1p_180 avg i(v.xlna2.xwindings.xl1p.v1) from=7u to=8u
+meas tran id1n_180 avg i(v.xlna2.xwindings.xl1n.v1) from=7u to=8u
+meas tran id2p_180 avg i(v.xlna2.xwindings.xl2p.v1) from=7u to=8u
+meas tran id2n_180 avg i(v.xlna2.xwindings.xl2n.v1) from=7u to=8u
+meas tran id1p_198 avg i(v.xlna3.xwindings.xl1p.v1) from=7u to=8u
+meas tran id1n_198 avg i(v.xlna3.xwindings.xl1n.v1) from=7u to=8u
+meas tran id2p_198 avg i(v.xlna3.xwindings.xl2p.v1) from=7u to=8u
+meas tran id2n_198 avg i(v.xlna3.xwindings.xl2n.v1) from=7u to=8u
 
 * print each stage current in mA, the coil reading being negative
 let stage1p_162_ma = -id1p_162 * 1000

@@ -234,43 +234,42 @@ def _envelope(time, values, frequency, periods=MODE_PERIODS):
 
 
 def _toggle(time, mode):
-    """Times of the mode pin's rising and falling crossings of half its swing."""
+    """The mode pin's one crossing of half its swing: its time, and whether it rises."""
     level = 0.5 * (mode.max() + mode.min())
     high = mode > level
-    rises = np.nonzero(~high[:-1] & high[1:])[0]
-    falls = np.nonzero(high[:-1] & ~high[1:])[0]
-    if rises.size != 1 or falls.size != 1 or mode.max() - mode.min() < 1.0:
-        raise ValueError("the mode pin must rise once and fall once by at least 1 V")
-    return float(time[rises[0] + 1]), float(time[falls[0] + 1])
+    crossings = np.nonzero(high[:-1] != high[1:])[0]
+    if crossings.size != 1 or mode.max() - mode.min() < 1.0:
+        raise ValueError("the mode pin must cross once by at least 1 V")
+    return float(time[crossings[0] + 1]), bool(high[crossings[0] + 1])
 
 
 def modechange(folder, frequency=2.45e9):
+    """One edge of lg in each run: lg_first = 0 gives the rising edge, lg_first = 1 the falling one."""
     vectors = measure.read_wrdata(folder / "modechange.txt")
     time = vectors["time"].real
-    rise, fall = _toggle(time, vectors["mode"].real)
+    edge, rises = _toggle(time, vectors["mode"].real)
+    name = "rise" if rises else "fall"
     ends, amplitudes = _envelope(time, vectors["vout"].real, frequency)
     current = vectors["idd"].real
-    finals, settles, steps = {}, [], []
-    for name, edge, limit in (("rise", rise, fall), ("fall", fall, time[-1])):
-        if edge + MODE_FINAL[1] > limit or edge + MODE_BEFORE[0] < time[0]:
-            raise ValueError(f"the record leaves no final window after the {name} of the mode pin")
+    if edge + MODE_FINAL[1] > time[-1] or edge + MODE_BEFORE[0] < time[0]:
+        raise ValueError(f"the record leaves no final window after the {name} of the mode pin")
 
-        # Final amplitude, and the last window outside its band after the edge
-        final = (ends > edge + MODE_FINAL[0]) & (ends <= edge + MODE_FINAL[1])
-        finals[name] = float(np.mean(amplitudes[final]))
-        deviation = np.abs(db(amplitudes / finals[name]))
-        outside = np.nonzero((ends > edge) & (ends <= edge + MODE_FINAL[1]) & (deviation > MODE_BAND_DB))[0]
-        settle = float(ends[outside[-1]] - edge) if outside.size else 0.0
-        emit(f"{name}_settle_ns", settle * 1e9)
-        settles.append(settle)
+    # Final amplitude, and the last window outside its band after the edge
+    final = float(np.mean(amplitudes[(ends > edge + MODE_FINAL[0]) & (ends <= edge + MODE_FINAL[1])]))
+    deviation = np.abs(db(amplitudes / final))
+    outside = np.nonzero((ends > edge) & (ends <= edge + MODE_FINAL[1]) & (deviation > MODE_BAND_DB))[0]
+    settle = float(ends[outside[-1]] - edge) if outside.size else 0.0
+    emit(f"{name}_settle_ns", settle * 1e9)
+    emit("settle_ns", settle * 1e9)
 
-        # Supply current before the edge against its final value
-        before = _mean(time, current, edge + MODE_BEFORE[0], edge + MODE_BEFORE[1])
-        after = _mean(time, current, edge + MODE_FINAL[0], edge + MODE_FINAL[1])
-        steps.append(abs(after - before))
-    emit("settle_ns", max(settles) * 1e9)
-    emit("idd_step_ma", max(steps) * 1e3)
-    emit("step_db", float(db(finals["fall"] / finals["rise"])))
+    # Supply current before the edge against its final value
+    before = _mean(time, current, edge + MODE_BEFORE[0], edge + MODE_BEFORE[1])
+    after = _mean(time, current, edge + MODE_FINAL[0], edge + MODE_FINAL[1])
+    emit("idd_step_ma", abs(after - before) * 1e3)
+
+    # The step in gain, the high-gain amplitude over the low-gain one, the first from the windows before the edge
+    previous = float(np.mean(amplitudes[(ends > edge + MODE_BEFORE[0]) & (ends <= edge + MODE_BEFORE[1])]))
+    emit("step_db", float(db(final / previous)) * (-1 if rises else 1))
 
 
 # Mismatch at 2.45 GHz

@@ -762,37 +762,41 @@ def test_startup_overshoot_with_a_bad_token_fails(tmp_path):
 
 # Mode change with a tone in
 
-def modechange_record(path, rise_delay, fall_delay, currents=(8e-3, 8.3e-3, 7.9e-3), mode_falls=True):
-    # A tone that drops 20 dB a set delay after lg rises and returns a set delay after it falls
-    time = np.arange(0, 3.1e-6, 40e-12)
-    rise, fall = 0.3e-6, 1.7e-6
-    mode = np.where((time >= rise) & ((time < fall) | (not mode_falls)), 1.8, 0.0)
-    low = (time >= rise + rise_delay) & (time < fall + fall_delay)
-    amplitude = np.where(low, 0.01, 0.1)
-    current = np.where(time < rise, currents[0], np.where(time < fall, currents[1], currents[2]))
+def modechange_record(path, delay, rising=True, currents=(8e-3, 8.3e-3), toggles=1):
+    # A tone that drops 20 dB (or rises 20 dB) a set delay after lg rises (or falls)
+    time = np.arange(0, 1.3e-6, 40e-12)
+    edge = 0.1e-6
+    mode = np.where(time >= edge, 1.8, 0.0)
+    if toggles == 2:
+        mode = np.where(time >= 0.6e-6, 0.0, mode)
+    if not rising:
+        mode = 1.8 - mode
+    late = time >= edge + delay
+    amplitude = np.where(late == rising, 0.01, 0.1)
+    current = np.where(time < edge, currents[0], currents[1])
     output = amplitude * np.sin(2 * np.pi * 2.45e9 * time + 0.3)
     source = 0.01 * np.sin(2 * np.pi * 2.45e9 * time)
     write_columns(path / "modechange.txt", "time", time, {"vout": output, "vsource": source, "idd": current, "mode": mode})
 
 
-@pytest.mark.parametrize("rise_delay, fall_delay", [(200e-9, 50e-9), (50e-9, 200e-9)])
-def test_mode_change_takes_the_later_edge(tmp_path, capsys, rise_delay, fall_delay):
-    modechange_record(tmp_path, rise_delay, fall_delay)
+@pytest.mark.parametrize("delay, rising", [(200e-9, True), (50e-9, False)])
+def test_mode_change_reads_its_edge(tmp_path, capsys, delay, rising):
+    modechange_record(tmp_path, delay, rising)
     post.modechange(tmp_path)
     found = figures(capsys)
     print("mode change:", found)
 
     # Settling is read in windows of ten periods, 4.08 ns
-    assert found["rise_settle_ns"] == pytest.approx(rise_delay * 1e9, abs=4.2)
-    assert found["fall_settle_ns"] == pytest.approx(fall_delay * 1e9, abs=4.2)
-    assert found["settle_ns"] == pytest.approx(200.0, abs=4.2)
-    assert found["idd_step_ma"] == pytest.approx(0.4, abs=1e-6)
+    name = "rise" if rising else "fall"
+    assert found[f"{name}_settle_ns"] == pytest.approx(delay * 1e9, abs=4.2)
+    assert found["settle_ns"] == pytest.approx(delay * 1e9, abs=4.2)
+    assert found["idd_step_ma"] == pytest.approx(0.3, abs=1e-6)
     assert found["step_db"] == pytest.approx(20.0, abs=0.01)
 
 
-def test_mode_change_without_a_falling_edge_fails(tmp_path):
-    modechange_record(tmp_path, 100e-9, 100e-9, mode_falls=False)
-    with pytest.raises(ValueError, match="rise once and fall once"):
+def test_mode_change_with_two_edges_fails(tmp_path):
+    modechange_record(tmp_path, 100e-9, toggles=2)
+    with pytest.raises(ValueError, match="cross once"):
         post.modechange(tmp_path)
 
 

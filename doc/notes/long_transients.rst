@@ -13,3 +13,16 @@ against 5 ps. The mode change now toggles lg at 0.1 and 1.3 µs and ends at 2.5 
 which still leaves 1.15 µs after each edge: the final amplitude is the mean from 0.9 to 1.15 µs, so
 a settling slower than the 1 µs row would still show as a window outside the 0.5 dB band. On the
 extracted core the two benches took about 12 and 11 minutes with seven other runs on the machine.
+
+A later CI run of the whole project took 22.4 minutes, over its 20-minute aim, with the start-up
+transients at the four corners and the mode change as the last runs to finish. Three changes bring
+the sign-off's longest runs down without changing what they show:
+
+- The mode change runs each edge of lg as a run of its own (lg_first = 0 for the rising edge, 1 for
+  the falling one), 1.3 µs long with the same final window, so the two edges run side by side. At tt
+  on the extracted core both gave 5.08 ns of settling, as the single run did.
+- The start-up record ends at 16.5 µs instead of 25 µs. Sequence 3 turns off at 0.5 µs and on again
+  at 6.5 µs, so it still stays off for 6 µs before its disabled current is read. At tt every start-up
+  figure came out as before.
+- The supply bench ends at 8 µs instead of 15 µs and averages the drain currents from 7 to 8 µs, more
+  than 4 µs after the slowest copy has settled. At tt the spread came out as before, 0.618 %.
