@@ -26,3 +26,7 @@ the sign-off's longest runs down without changing what they show:
   figure came out as before.
 - The supply bench ends at 8 µs instead of 15 µs and averages the drain currents from 7 to 8 µs, more
   than 4 µs after the slowest copy has settled. At tt the spread came out as before, 0.618 %.
+
+On a clean clone of the commit with these changes, CI passed in 17.3 minutes, with the spec group of
+the LNA's sign-off in 11.6 minutes. The two edges of the mode change took 5.3 and 5.6 minutes side
+by side, and the longest run was then the two-tone bench at 8.3 minutes.

@@ -176,13 +176,12 @@ in `signoff/lna.toml`; `signoff/lna_core.limits.toml` is the locked part of the 
 
 CI runs `.ci/run`: it installs what it uses, netlists the schematics, draws the core, runs `make
 test`, runs `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`. On a
-clean clone of commit f94f29d with an empty HOME and `../shared` beside it, it passed in 22.4
-minutes on this 8-core machine (245 tests passed, `signoff/lna_core.toml` ended in `SIGNOFF PASS` and
-`signoff/lna.toml` in `SIGNOFF OPEN` with the two pending gain-window items), most of it the start-up
-transients of the extracted core at the four corners and the two-tone and mode-change transients at
-tt, run side by side. That is over the 20 minutes aimed at: signoff started the start-up runs about
-three minutes into the sign-off, behind the tone and sparam runs, and each took about 12 minutes
-with seven other runs beside it.
+clean clone of commit 342c4d7 with an empty HOME and `../shared` beside it, it passed in 17.3
+minutes on this 8-core machine (245 tests passed, `signoff/lna.toml` ended in `SIGNOFF OPEN` with the
+two pending gain-window items, its spec group in 11.6 minutes and its three faults in 3.0, and
+`signoff/lna_core.toml` in `SIGNOFF PASS`). The last runs to finish are the two-tone transients at
+tt (8.3 minutes) and the start-up transients of the extracted core at the four corners (7.1 to 7.9
+minutes each), with seven other runs beside them.
 
 ## Layout of the project
 
