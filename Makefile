@@ -9,7 +9,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all setup netlist layout layout-png sim test signoff turn-ratio sensitivity crossings ground datasheet clean p1db $(addprefix sim-,$(BENCHES))
+.PHONY: all setup netlist layout layout-png sim test signoff turn-ratio sensitivity crossings ground coils datasheet clean p1db $(addprefix sim-,$(BENCHES))
 
 all: sim
 
@@ -78,6 +78,10 @@ crossings: setup netlist layout
 # Largest ground inductance that keeps the common mode stable, at tt and ff_cold on the extracted core
 ground: setup netlist layout
 	$(PYTHON) tools/ground.py
+
+# Window of Q and inductance that the coils must hold, at ss_hot and ff_cold on the extracted core
+coils: setup netlist layout
+	$(PYTHON) tools/coils.py
 
 # Whole sign-off
 signoff: setup netlist layout

@@ -29,6 +29,20 @@ xwindings in1p in1n g1p g1n s1p s1n d1p d1n in2p in2n g2p g2n s2p s2n d2p d2n ra
 + lg1={lg1} ls1={ls1} lg2={lg2} ls2={ls2}
 .ends lna
 
+* Q at 2.45 GHz and inductance scale of the windings, for every coil at once and for each coil
+* alone. The two windings of a transformer move together and keep their k. A testbench or a sweep
+* moves the coils by replacing these lines, or with alterparam and reset.
+.param coil_q = 10
+.param coil_scale = 1
+.param tank1_q = {coil_q}
+.param tank1_scale = {coil_scale}
+.param tank2_q = {coil_q}
+.param tank2_scale = {coil_scale}
+.param transformer1_q = {coil_q}
+.param transformer1_scale = {coil_scale}
+.param transformer2_q = {coil_q}
+.param transformer2_scale = {coil_scale}
+
 * Everything around the core that is not drawn: the transformers, the tanks and the wiring of the
 * pins that meet a coil. A testbench that must reach the body's inner nets places the body, the
 * devices, the lines and this ring itself, since extracted nets are named only at the top level.
@@ -38,16 +52,16 @@ xwindings in1p in1n g1p g1n s1p s1n d1p d1n in2p in2n g2p g2n s2p s2n d2p d2n ra
 .param k = 0.7
 
 * stage 1 transformers and tanks
-xt1p in1p g1p s1p vss1 lna_transformer lg={lg1} ls={ls1} k={k}
-xt1n in1n g1n s1n vss1 lna_transformer lg={lg1} ls={ls1} k={k}
-xl1p d1p rail lna_coil l={lt1}
-xl1n d1n rail lna_coil l={lt1}
+xt1p in1p g1p s1p vss1 lna_transformer lg={lg1*transformer1_scale} ls={ls1*transformer1_scale} k={k} q={transformer1_q}
+xt1n in1n g1n s1n vss1 lna_transformer lg={lg1*transformer1_scale} ls={ls1*transformer1_scale} k={k} q={transformer1_q}
+xl1p d1p rail lna_coil l={lt1*tank1_scale} q={tank1_q}
+xl1n d1n rail lna_coil l={lt1*tank1_scale} q={tank1_q}
 
 * stage 2 transformers and tanks
-xt2p in2p g2p s2p vss lna_transformer lg={lg2} ls={ls2} k={k}
-xt2n in2n g2n s2n vss lna_transformer lg={lg2} ls={ls2} k={k}
-xl2p d2p rail lna_coil l={lt2}
-xl2n d2n rail lna_coil l={lt2}
+xt2p in2p g2p s2p vss lna_transformer lg={lg2*transformer2_scale} ls={ls2*transformer2_scale} k={k} q={transformer2_q}
+xt2n in2n g2n s2n vss lna_transformer lg={lg2*transformer2_scale} ls={ls2*transformer2_scale} k={k} q={transformer2_q}
+xl2p d2p rail lna_coil l={lt2*tank2_scale} q={tank2_q}
+xl2n d2n rail lna_coil l={lt2*tank2_scale} q={tank2_q}
 
 * wire loads of the core pins that meet a coil
 cw1 in1p vss 30f

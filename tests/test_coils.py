@@ -14,6 +14,7 @@ from lna import measure
 ROOT = Path(__file__).resolve().parent.parent
 COILS = ROOT / "spice" / "lna_coils.spice"
 FREQUENCY = 2.45e9
+DEFAULT_Q = 10.0
 
 
 def design_values():
@@ -48,26 +49,36 @@ def test_quality_of_a_known_series_rl(tmp_path):
     assert quality(z[0]) == pytest.approx(10.0, abs=1e-3)
 
 
+def set_quality(target):
+    # Leave q at the subcircuit's default for the design value
+    return "" if target is None else f" q={target}"
+
+
+@pytest.mark.parametrize("target", [None, 8, 12])
 @pytest.mark.parametrize("name", ["lt1", "lt2"])
-def test_tank_quality(tmp_path, name):
+def test_tank_quality(tmp_path, name, target):
     inductance = design_values()[name]
-    lines = [f".include {COILS}", f"x1 a 0 lna_coil l={inductance}"]
+    lines = [f".include {COILS}", f"x1 a 0 lna_coil l={inductance}{set_quality(target)}"]
     z = impedance(tmp_path, lines, [FREQUENCY, FREQUENCY])
-    print(f"{name} = {inductance * 1e9:.3g} nH: Q = {quality(z[0]):.3f}")
-    assert 9.5 <= quality(z[0]) <= 10.5
+    expected = DEFAULT_Q if target is None else target
+    print(f"{name} = {inductance * 1e9:.3g} nH, q {target or 'default'}: Q = {quality(z[0]):.3f}")
+    assert expected - 0.5 <= quality(z[0]) <= expected + 0.5
 
 
+@pytest.mark.parametrize("target", [None, 8, 12])
 @pytest.mark.parametrize("stage", ["1", "2"])
 @pytest.mark.parametrize("winding", ["gate", "source"])
-def test_transformer_winding_quality(tmp_path, stage, winding):
+def test_transformer_winding_quality(tmp_path, stage, winding, target):
     values = design_values()
     gate, source = values["lg" + stage], values["ls" + stage]
     # Drive one winding with the other open
     nodes = "a 0 b c" if winding == "gate" else "b c a 0"
-    lines = [f".include {COILS}", f"x1 {nodes} lna_transformer lg={gate} ls={source} k={values['k']}", "rb b 0 1e9", "rc c 0 1e9"]
+    instance = f"x1 {nodes} lna_transformer lg={gate} ls={source} k={values['k']}{set_quality(target)}"
+    lines = [f".include {COILS}", instance, "rb b 0 1e9", "rc c 0 1e9"]
     z = impedance(tmp_path, lines, [FREQUENCY, FREQUENCY])
-    print(f"stage {stage} {winding} winding: Q = {quality(z[0]):.3f}")
-    assert 9.5 <= quality(z[0]) <= 10.5
+    expected = DEFAULT_Q if target is None else target
+    print(f"stage {stage} {winding} winding, q {target or 'default'}: Q = {quality(z[0]):.3f}")
+    assert expected - 0.5 <= quality(z[0]) <= expected + 0.5
 
 
 def test_tank_quality_peaks_near_the_band(tmp_path):

@@ -67,11 +67,16 @@ def header(corner):
     return "\n".join(lines) + "\n"
 
 
-def prepare(bench, config):
+def prepare(bench, config, out=None):
     """Run the bench once at tt through signoff and return its folder and the deck's body."""
-    done = subprocess.run(["signoff", "sim", config, bench, "--corner", "tt"], cwd=ROOT, capture_output=True, text=True)
-    name = re.search(r'(?m)^name\s*=\s*"([^"]+)"', (ROOT / config).read_text())
-    folder = ROOT / "build" / "signoff" / f"{name[1] if name else Path(config).stem}.sim.{bench}"
+    command = ["signoff", "sim", config, bench, "--corner", "tt"]
+    if out is None:
+        name = re.search(r'(?m)^name\s*=\s*"([^"]+)"', (ROOT / config).read_text())
+        folder = ROOT / "build" / "signoff" / f"{name[1] if name else Path(config).stem}.sim.{bench}"
+    else:
+        folder = Path(out)
+        command += ["--out", str(folder)]
+    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     run = folder / "spec" / bench / "tt"
     if done.returncode != 0 or not (run / "run.sp").exists():
         raise RuntimeError(f"signoff sim {bench} failed:\n{done.stdout}\n{done.stderr}")
