@@ -59,10 +59,15 @@ def header(corner):
               f".include {continuous}/parameters_cap_{corner['cap']}.spice"]
     lines += [f".include {continuous}/models_{kind}.spice" for kind in
               ("global", "fet", "bjt", "diodes", "resistors", "capacitors")]
+    # The kit's lumped resistor and MIM files come for both typical or both moved, as the sign-off
+    # corners set them; a quantity moved alone keeps the typical file.
+    lumped = "res_typical__cap_typical"
+    if "nom" not in (corner["res"], corner["cap"]):
+        lumped = f"res_{corner['res']}__cap_{corner['cap']}"
     lines += [f".include {KIT}/corners/{corner['process']}.spice",
               f".include {KIT}/corners/{corner['process']}/specialized_cells.spice",
-              f".include {KIT}/rescap/res_typical__cap_typical.spice",
-              f".include {KIT}/rescap/res_typical__cap_typical__lin.spice",
+              f".include {KIT}/rescap/{lumped}.spice",
+              f".include {KIT}/rescap/{lumped}__lin.spice",
               ".option seed=1", f".temp {corner['temp']}", f".param vdd={corner['vdd']}"]
     return "\n".join(lines) + "\n"
 

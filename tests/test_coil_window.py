@@ -1,0 +1,190 @@
+"""Tests of the coil window sweep on synthetic records."""
+
+import math
+
+import pytest
+
+from tools import coils
+
+CASES = "tests/cases/coils_project.toml"
+NOMINAL_FIGURES = {
+    "sparam.s21_low_db": 12.0, "sparam.s21_high_db": 12.4, "sparam.s11_db": -12.0,
+    "sparam.lg_step_low_db": 17.0, "sparam.lg_step_high_db": 17.5, "sparam.lg_s11_db": -13.0,
+    "noise.nf_db": 3.0, "stability.stage_k_min": 1.4,
+}
+SYNTHETIC_GROUPS = {"specification": ("s21_low", "nf", "stage_k"), "low gain": ("low_gain_s11",),
+                    "project": ("gain_held_low",)}
+
+
+@pytest.fixture
+def rows(monkeypatch):
+    monkeypatch.setattr(coils, "GROUPS", SYNTHETIC_GROUPS)
+    return coils.select_rows(coils.spec_entries(CASES), coils.CORNERS)
+
+
+def sweep_results(changes):
+    # Hold every move at the nominal figures except those named in changes
+    results = {point: dict(NOMINAL_FIGURES) for point in coils.moves(coils.CORNERS)}
+    for point, figures in changes.items():
+        results[point] = dict(NOMINAL_FIGURES, **figures)
+    return results
+
+
+# Figures printed by lna.post
+
+def test_figures_are_parsed_with_their_bench():
+    found = coils.parse_figures("sparam", "s21_low_db = 12.2518\n\ns11_db = -12.5368\n")
+    print("parsed:", found)
+    assert found == {"sparam.s21_low_db": 12.2518, "sparam.s11_db": -12.5368}
+
+
+@pytest.mark.parametrize("text", ["s21_low_db = 12.25\nleast headroom: m3\n", "", "s21_low_db 12.25\n"])
+def test_unparsed_or_empty_output_fails(text):
+    print("output:", repr(text))
+    with pytest.raises(ValueError):
+        coils.parse_figures("sparam", text)
+
+
+# Rows and their bounds
+
+def test_bounds_come_from_both_files(rows):
+    found = {row.name: (row.group, row.figure, row.low, row.high) for row in rows}
+    print("rows:", found)
+    assert found["s21_low"] == ("specification", "sparam.s21_low_db", 10, None)
+    assert found["nf"] == ("specification", "noise.nf_db", None, 5)
+    assert found["low_gain_s11"] == ("low gain", "sparam.lg_s11_db", None, -8)
+    assert found["gain_held_low"] == ("project", "sparam.s21_low_db", 10.5, None)
+
+
+def test_the_project_rows_name_real_rows():
+    rows = coils.select_rows(coils.spec_entries("signoff/lna.toml"), coils.CORNERS)
+    groups = {group: len([row for row in rows if row.group == group]) for group in coils.GROUPS}
+    print("rows in each group:", groups)
+    assert groups == {group: len(names) for group, names in coils.GROUPS.items()}
+
+
+def test_a_row_that_no_group_names_fails(monkeypatch):
+    monkeypatch.setattr(coils, "GROUPS", {"specification": ("s21_low", "nf"), "project": ("gain_held_low",)})
+    with pytest.raises(ValueError, match="no group names: low_gain_s11, stage_k"):
+        coils.select_rows(coils.spec_entries(CASES), coils.CORNERS)
+    print("unnamed small-signal rows are refused")
+
+
+@pytest.mark.parametrize("name", ["missing_row", "power"])
+def test_a_row_absent_or_not_at_the_corners_fails(monkeypatch, name):
+    monkeypatch.setattr(coils, "GROUPS", dict(SYNTHETIC_GROUPS, extra=(name,)))
+    with pytest.raises(ValueError):
+        coils.select_rows(coils.spec_entries(CASES), coils.CORNERS)
+    print(f"row {name} is refused")
+
+
+def test_breaches_judge_each_bound(rows):
+    figures = dict(NOMINAL_FIGURES, **{"sparam.s21_low_db": 10.3, "noise.nf_db": math.nan})
+    broken = {row.name: value for row, value in coils.breaches(rows, figures)}
+    print("broken:", broken)
+    assert set(broken) == {"gain_held_low", "nf"}
+    with pytest.raises(ValueError, match="no figure"):
+        coils.breaches(rows, {"sparam.s21_low_db": 12.0})
+
+
+# Decks
+
+def test_a_move_replaces_only_its_own_lines():
+    body = "\n".join([".param coil_q = 10", ".param coil_scale = 1", ".param tank1_q = {coil_q}",
+                      ".param tank1_scale = {coil_scale}", ""])
+    moved = coils.move_coils(body, coils.parameters(coils.Point("ss_hot", "tank1", 12.0, 0.95)))
+    print(moved)
+    assert ".param tank1_q = 12\n" in moved and ".param tank1_scale = 0.95\n" in moved
+    assert ".param coil_q = 10\n" in moved
+    assert coils.parameters(coils.Point("ss_hot", "all", 10.0, 1.05)) == {"coil_scale": 1.05}
+    with pytest.raises(ValueError):
+        coils.move_coils(body, {"tank2_q": 8.0})
+
+
+def test_moves_cover_every_coil_and_step():
+    points = coils.moves(coils.CORNERS)
+    print(f"{len(points)} single moves")
+    assert len(points) == len(coils.CORNERS) * (1 + len(coils.COILS) * 4)
+    assert coils.Point("ff_cold", "transformer2", 10.0, 0.95) in points
+
+
+# The window
+
+def test_window_is_the_full_step_when_every_move_holds(rows):
+    found = coils.edges(rows, sweep_results({}))
+    print("edges:", found)
+    assert found == {("q", -1): 8.0, ("q", 1): 12.0, ("scale", -1): 0.95, ("scale", 1): 1.05}
+    assert "from 8 to 12" in coils.window_words(found) and "-5 % to +5 %" in coils.window_words(found)
+
+
+def test_a_breaking_move_bounds_its_side_and_is_bisected(rows):
+    breaking = coils.Point("ff_cold", "all", 12.0, 1.0)
+    results = sweep_results({breaking: {"noise.nf_db": 5.2}})
+    found = coils.edges(rows, results)
+    print("edges:", found)
+    assert found["q", 1] == 10.0 and found["q", -1] == 8.0
+
+    # The bisection runs the coil that broke at both corners
+    points = coils.bisection_points(rows, results, coils.CORNERS)
+    print("bisection:", points)
+    assert points == [coils.Point(corner, "all", 11.0, 1.0) for corner in coils.CORNERS]
+    results.update({point: dict(NOMINAL_FIGURES) for point in points})
+    assert coils.edges(rows, results)["q", 1] == 11.0
+    assert coils.bisection_points(rows, results, coils.CORNERS)[0].q == 11.5
+
+
+def test_a_single_coil_alone_bounds_the_window(rows):
+    results = sweep_results({coils.Point("ss_hot", "tank2", 10.0, 0.95): {"sparam.lg_s11_db": -7.5}})
+    found = coils.edges(rows, results)
+    print("edges:", found)
+    assert found["scale", -1] == 1.0 and found["scale", 1] == 1.05
+
+
+def test_project_rows_do_not_bound_the_window(rows):
+    results = sweep_results({coils.Point("ss_hot", "all", 8.0, 1.0): {"sparam.s21_low_db": 10.2}})
+    found = coils.edges(rows, results)
+    text, _, failed = coils.report(rows, results, coils.CORNERS)
+    print(text)
+    assert found["q", -1] == 8.0 and not failed
+    assert "gain_held_low 10.2 dB" in text
+
+
+def test_window_corners_and_their_failure(rows):
+    found = {("q", -1): 8.0, ("q", 1): 11.5, ("scale", -1): 0.95, ("scale", 1): 1.0}
+    points = coils.window_corners(found, coils.CORNERS)
+    print("window corners:", points)
+    assert set(points) == {coils.Point(corner, "all", q, 0.95) for corner in coils.CORNERS for q in (8.0, 11.5)}
+    results = sweep_results({points[0]: {"stability.stage_k_min": 0.97}})
+    text, _, failed = coils.report(rows, results, coils.CORNERS)
+    assert failed == [points[0]]
+    assert "Window corners that break: all coils, Q 8 and L -5 % at ss_hot." in text
+
+
+# Tables and the record
+
+def test_table_names_each_broken_row_with_its_figure(rows):
+    results = sweep_results({coils.Point("ff_cold", "tank1", 10.0, 1.05): {"sparam.lg_s11_db": -7.25}})
+    text = coils.table(rows, results, "ff_cold")
+    print(text)
+    assert text.count("   * - ") == 1 + 1 + len(coils.COILS) * 4
+    line = text.index("tank 1, L +5 %")
+    assert "low_gain_s11 -7.25 dB" in text[line:line + 400]
+    assert "   * - nominal" in text.split("tank 1")[0]
+
+
+def test_record_round_trip(rows, tmp_path):
+    results = sweep_results({coils.Point("ss_hot", "all", 8.0, 1.0): {"noise.nf_db": 3.4}})
+    coils.save(tmp_path / "record.json", {"commit": "0000000"}, rows, results)
+    run, loaded_rows, loaded = coils.load(tmp_path / "record.json")
+    print("loaded", len(loaded), "points")
+    assert run == {"commit": "0000000"} and loaded_rows == rows and loaded == results
+
+
+def test_corner_header_takes_the_corner_lumped_files():
+    settings = coils.ground.corner_settings("signoff/lna.toml", ["tt", "ss_hot", "ff_cold"])
+    found = {name: [line.rsplit("/", 1)[1] for line in coils.corners.header(corner).splitlines() if "/rescap/" in line]
+             for name, corner in settings.items()}
+    print("lumped files:", found)
+    assert found["tt"] == ["res_typical__cap_typical.spice", "res_typical__cap_typical__lin.spice"]
+    assert found["ss_hot"] == ["res_high__cap_high.spice", "res_high__cap_high__lin.spice"]
+    assert found["ff_cold"] == ["res_low__cap_low.spice", "res_low__cap_low__lin.spice"]
