@@ -143,28 +143,44 @@ def test_a_single_coil_alone_bounds_the_window(rows):
 def test_project_rows_do_not_bound_the_window(rows):
     results = sweep_results({coils.Point("ss_hot", "all", 8.0, 1.0): {"sparam.s21_low_db": 10.2}})
     found = coils.edges(rows, results)
-    text, _, failed = coils.report(rows, results, coils.CORNERS)
+    text, _, _ = coils.report(rows, results, coils.CORNERS)
     print(text)
-    assert found["q", -1] == 8.0 and not failed
+    assert found["q", -1] == 8.0
     assert "gain_held_low 10.2 dB" in text
 
 
-def test_window_corners_and_their_failure(rows):
-    found = {("q", -1): 8.0, ("q", 1): 11.5, ("scale", -1): 0.95, ("scale", 1): 1.0}
-    points = coils.window_corners(found, coils.CORNERS)
-    print("window corners:", points)
-    assert set(points) == {coils.Point(corner, "all", q, 0.95) for corner in coils.CORNERS for q in (8.0, 11.5)}
-    results = sweep_results({points[0]: {"stability.stage_k_min": 0.97}})
-    text, _, failed = coils.report(rows, results, coils.CORNERS)
-    assert failed == [points[0]]
-    assert "Window corners that break: all coils, Q 8 and L -5 % at ss_hot." in text
+def test_window_is_drawn_in_until_its_corners_hold(rows):
+    found = {("q", -1): 9.0, ("q", 1): 11.0, ("scale", -1): 0.98, ("scale", 1): 1.0}
+    full = coils.box_points(found, 1.0, coils.CORNERS)
+    print("window corners:", full)
+    assert set(full) == {coils.Point(corner, "all", q, 0.98) for corner in coils.CORNERS for q in (9.0, 11.0)}
+    assert coils.box(found, 0.5) == {("q", -1): 9.5, ("q", 1): 10.5, ("scale", -1): 0.99, ("scale", 1): 1.0}
+
+    # The full window breaks at one corner and the half one holds
+    results = sweep_results({full[1]: {"stability.stage_k_min": 0.97}})
+    results.update({point: dict(NOMINAL_FIGURES) for point in full[:1] + full[2:]})
+    assert coils.window_scale(rows, results, found, coils.CORNERS) == 0.0
+    results.update({point: dict(NOMINAL_FIGURES) for point in coils.box_points(found, 0.5, coils.CORNERS)})
+    assert coils.box_holds(rows, results, found, 1.0, coils.CORNERS) is False
+    assert coils.box_holds(rows, results, found, 0.75, coils.CORNERS) is None
+    assert coils.window_scale(rows, results, found, coils.CORNERS) == 0.5
+
+
+def test_window_words_state_both_quantities_and_the_empty_window():
+    edge = {("q", -1): 9.5, ("q", 1): 10.25, ("scale", -1): 0.9875, ("scale", 1): 1.0125}
+    words = coils.window_words(edge)
+    print(words)
+    assert words == "Q at 2.45 GHz from 9.5 to 10.25, inductance from -1.25 % to +1.25 % of nominal"
+    nominal = {("q", -1): 10.0, ("q", 1): 10.0, ("scale", -1): 1.0, ("scale", 1): 1.0}
+    assert coils.window_words(nominal).startswith("none")
 
 
 # Tables and the record
 
 def test_table_names_each_broken_row_with_its_figure(rows):
     results = sweep_results({coils.Point("ff_cold", "tank1", 10.0, 1.05): {"sparam.lg_s11_db": -7.25}})
-    text = coils.table(rows, results, "ff_cold")
+    points = [point for point in results if point.corner == "ff_cold"]
+    text = coils.table(rows, points, results)
     print(text)
     assert text.count("   * - ") == 1 + 1 + len(coils.COILS) * 4
     line = text.index("tank 1, L +5 %")

@@ -8,6 +8,7 @@ import hashlib
 import json
 import math
 import re
+import shutil
 import subprocess
 import sys
 import tomllib
@@ -231,11 +232,35 @@ def bisection_points(rows, results, corner_names):
     return points
 
 
-def window_corners(found, corner_names):
-    """All coils together at each corner of the window, both quantities at their edges."""
-    return [Point(corner, "all", found["q", low], found["scale", high])
-            for corner in corner_names for low in (-1, 1) for high in (-1, 1)
-            if found["q", low] != NOMINAL["q"] and found["scale", high] != NOMINAL["scale"]]
+def box(found, scale):
+    """The window's edges drawn toward nominal by a common factor."""
+    return {(quantity, side): round(NOMINAL[quantity] + scale * (edge - NOMINAL[quantity]), 6)
+            for (quantity, side), edge in found.items()}
+
+
+def box_points(found, scale, corner_names):
+    """All coils together at each corner of the window, Q and inductance both at an edge."""
+    edge = box(found, scale)
+    return [Point(corner, "all", edge["q", q_side], edge["scale", scale_side])
+            for corner in corner_names for q_side in (-1, 1) for scale_side in (-1, 1)
+            if edge["q", q_side] != NOMINAL["q"] and edge["scale", scale_side] != NOMINAL["scale"]]
+
+
+def box_holds(rows, results, found, scale, corner_names):
+    """Whether every corner of the drawn-in window holds, or None when one was not run."""
+    points = box_points(found, scale, corner_names)
+    if any(point not in results for point in points):
+        return None
+    return all(holds(rows, results[point]) for point in points)
+
+
+def window_scale(rows, results, found, corner_names, depth=8):
+    """The largest factor, of those the search can reach, at which every corner of the window holds."""
+    candidates = sorted({index / 2**depth for index in range(2**depth + 1)}, reverse=True)
+    for scale in candidates:
+        if box_holds(rows, results, found, scale, corner_names):
+            return scale
+    return 0.0
 
 
 # Record and tables
@@ -260,13 +285,13 @@ def broken_words(broken, group):
     return ", ".join(words) if words else "none"
 
 
-def table(rows, results, corner):
-    """An RST list-table of every point at one corner."""
+def table(rows, points, results):
+    """An RST list-table of the given points."""
     lines = [".. list-table::", "   :header-rows: 1", ""]
     header = ["Move", "S21 (dB)", "S11 (dB)", "NF (dB)", "Step (dB)", "Stage K",
               "Rows broken", "Low-gain rows broken", "Project rows missed"]
     body = []
-    for point in sorted((point for point in results if point.corner == corner), key=order):
+    for point in sorted(points, key=order):
         figures = results[point]
         broken = breaches(rows, figures)
         body.append([describe(point), span(figures, "sparam.s21_low_db", "sparam.s21_high_db"),
@@ -288,24 +313,31 @@ def order(point):
     return (rank, coil, point.q, point.scale)
 
 
-def window_words(found):
-    q_low, q_high = found["q", -1], found["q", 1]
-    scale_low, scale_high = found["scale", -1], found["scale", 1]
-    return (f"Q at 2.45 GHz from {q_low:g} to {q_high:g}, inductance from "
+def window_words(edge):
+    q_low, q_high = edge["q", -1], edge["q", 1]
+    scale_low, scale_high = edge["scale", -1], edge["scale", 1]
+    if q_low == q_high == NOMINAL["q"] and scale_low == scale_high == NOMINAL["scale"]:
+        return "none, only the nominal coils hold every row"
+    return (f"Q at 2.45 GHz from {q_low:.4g} to {q_high:.4g}, inductance from "
             f"{(scale_low - 1) * 100:+.3g} % to {(scale_high - 1) * 100:+.3g} % of nominal")
 
 
 def report(rows, results, corner_names):
+    """The tables of each corner, the edges of each quantity alone and the window."""
     found = edges(rows, results)
+    scale = window_scale(rows, results, found, corner_names)
+    single = set(moves(corner_names))
     parts = []
     for corner in corner_names:
-        parts += [corner, "-" * len(corner), "", table(rows, results, corner)]
-    parts.append(f"Window at {' and '.join(corner_names)}: {window_words(found)}.")
-    combined = [point for point in results if quantity_of(point) is None and parameters(point)]
-    failed = [point for point in combined if not holds(rows, results[point])]
-    if failed:
-        parts.append("Window corners that break: " + "; ".join(f"{describe(point)} at {point.corner}" for point in failed) + ".")
-    return "\n".join(parts) + "\n", found, failed
+        here = [point for point in results if point.corner == corner]
+        parts += [f"{corner}, the moves", "", table(rows, [point for point in here if point in single], results)]
+        search = [point for point in here if point not in single]
+        if search:
+            parts += [f"{corner}, the search for the edges", "", table(rows, search, results)]
+    parts.append(f"Each quantity alone, the other nominal: {window_words(found)}.")
+    parts.append(f"Window at {' and '.join(corner_names)}, both quantities anywhere inside it "
+                 f"(drawn in by {scale:g}): {window_words(box(found, scale))}.")
+    return "\n".join(parts) + "\n", found, scale
 
 
 def save(path, run, rows, results):
@@ -348,10 +380,13 @@ def check_nominal(config, results, corner_names, out):
     """Run sparam through signoff at each corner and hold the sweep's nominal figures to it."""
     for corner in corner_names:
         folder = out / "signoff" / corner
+        shutil.rmtree(folder, ignore_errors=True)
         done = subprocess.run(["signoff", "sim", config, "sparam", "--corner", corner, "--out", str(folder)],
                               cwd=ROOT, capture_output=True, text=True)
+
+        # signoff sim exits 1 when a row is missed, as gain_held_low is at ss_hot; a crash writes no table
         table_file = folder / "spec" / "values.csv"
-        if done.returncode != 0 or not table_file.exists():
+        if done.returncode not in (0, 1) or not table_file.exists() or f"sparam {corner}:" not in done.stdout:
             raise RuntimeError(f"signoff sim sparam at {corner} failed:\n{done.stdout}\n{done.stderr}")
         entries = spec_entries(config)
         figures = results[Point(corner, "all", NOMINAL["q"], NOMINAL["scale"])]
@@ -404,7 +439,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--config", default="signoff/lna.toml")
     parser.add_argument("--jobs", type=int, default=3, help="ngspice runs at once, one thread each")
-    parser.add_argument("--steps", type=int, default=3, help="bisection steps on each side that breaks")
+    parser.add_argument("--steps", type=int, default=4, help="bisection steps on each side that breaks")
     parser.add_argument("--report", type=Path, help="write the tables again from a record, without simulating")
     args = parser.parse_args()
     out = ROOT / "build" / "coils"
@@ -412,9 +447,9 @@ def main():
     # Tables again from a saved record
     if args.report:
         run, rows, results = load(args.report)
-        text, _, failed = report(rows, results, CORNERS)
+        text, _, _ = report(rows, results, CORNERS)
         print(text)
-        return 1 if failed else 0
+        return 0
 
     rows = select_rows(spec_entries(args.config), CORNERS)
     print(f"judging {len(rows)} rows at {', '.join(CORNERS)}", flush=True)
@@ -446,16 +481,27 @@ def main():
         sweep.evaluate(rows, points)
         save(out / "record.json", run, rows, sweep.results)
 
-    # Both quantities at the window's edges together
+    # Draw both edges in together until every corner of the window holds
+    found = edges(rows, sweep.results)
+    low, high = 0.0, 1.0
     print("window corners, all coils together", flush=True)
-    sweep.evaluate(rows, window_corners(edges(rows, sweep.results), CORNERS))
+    sweep.evaluate(rows, box_points(found, high, CORNERS))
+    if not box_holds(rows, sweep.results, found, high, CORNERS):
+        for _ in range(args.steps):
+            middle = (low + high) / 2
+            print(f"window corners drawn in by {middle:g}", flush=True)
+            sweep.evaluate(rows, box_points(found, middle, CORNERS))
+            if box_holds(rows, sweep.results, found, middle, CORNERS):
+                low = middle
+            else:
+                high = middle
     save(out / "record.json", run, rows, sweep.results)
 
-    text, found, failed = report(rows, sweep.results, CORNERS)
+    text, _, _ = report(rows, sweep.results, CORNERS)
     (out / "report.rst").write_text(text)
     print(text)
     print(f"record in {out / 'record.json'}, tables in {out / 'report.rst'}", flush=True)
-    return 1 if failed else 0
+    return 0
 
 
 if __name__ == "__main__":
