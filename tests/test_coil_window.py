@@ -175,6 +175,28 @@ def test_window_words_state_both_quantities_and_the_empty_window():
     assert coils.window_words(nominal).startswith("none")
 
 
+def test_coils_moving_apart_sum_each_coil_toward_its_bound(rows):
+    results = sweep_results({
+        coils.Point("ss_hot", "tank1", 8.0, 1.0): {"sparam.s21_low_db": 9.8},
+        coils.Point("ss_hot", "tank1", 12.0, 1.0): {"sparam.s21_low_db": 12.8},
+        coils.Point("ss_hot", "transformer1", 10.0, 1.05): {"sparam.s21_low_db": 11.0},
+        coils.Point("ss_hot", "transformer1", 10.0, 0.95): {"sparam.s21_low_db": 12.3},
+    })
+    found = {("q", -1): 9.0, ("q", 1): 11.0, ("scale", -1): 0.95, ("scale", 1): 1.05}
+
+    # Tank 1 at Q 9 costs half its Q 8 step and the transformer its whole +5 % step
+    estimate = {row.name: (value, outside) for row, value, outside in coils.apart(rows, results, found, "ss_hot")}
+    print("estimate:", estimate)
+    assert estimate["s21_low"][0] == pytest.approx(12.0 - 1.1 - 1.0) and estimate["s21_low"][1]
+    assert estimate["nf"] == (3.0, False)
+    assert "gain_held_low" not in estimate
+
+    # The estimate holds once the window is drawn in to 2 / 2.1 of its size
+    scale = coils.apart_scale(rows, results, found, coils.CORNERS)
+    print("drawn in by", scale)
+    assert 2 / 2.1 - 1 / 256 <= scale <= 2 / 2.1
+
+
 # Tables and the record
 
 def test_table_names_each_broken_row_with_its_figure(rows):

@@ -256,10 +256,48 @@ def box_holds(rows, results, found, scale, corner_names):
 
 def window_scale(rows, results, found, corner_names, depth=8):
     """The largest factor, of those the search can reach, at which every corner of the window holds."""
-    candidates = sorted({index / 2**depth for index in range(2**depth + 1)}, reverse=True)
-    for scale in candidates:
-        if box_holds(rows, results, found, scale, corner_names):
-            return scale
+    for index in range(2**depth, -1, -1):
+        if box_holds(rows, results, found, index / 2**depth, corner_names):
+            return index / 2**depth
+    return 0.0
+
+
+def apart(rows, results, edge, corner):
+    """Each row's figure with the coils moving apart inside the window, summed from each coil alone.
+
+    Each coil takes the side of Q and of inductance that moves the figure toward its bound, scaled
+    linearly from its own full step; a coil whose steps both help stays at nominal.
+    """
+    nominal = results[Point(corner, "all", NOMINAL["q"], NOMINAL["scale"])]
+    found = []
+    for row in rows:
+        if row.group not in WINDOW_GROUPS:
+            continue
+        for sense, bound in ((-1, row.low), (1, row.high)):
+            if bound is None:
+                continue
+            total = 0.0
+            for coil in COILS:
+                if coil == "all":
+                    continue
+                for quantity, steps in STEPS.items():
+                    worst = 0.0
+                    for side, step in zip((-1, 1), steps):
+                        point = Point(corner, coil, **dict(NOMINAL, **{quantity: step}))
+                        fraction = (edge[quantity, side] - NOMINAL[quantity]) / (step - NOMINAL[quantity])
+                        worst = max(worst, (results[point][row.figure] - nominal[row.figure]) * fraction * sense)
+                    total += worst * sense
+            estimate = nominal[row.figure] + total
+            found.append((row, estimate, (estimate - bound) * sense > 0))
+    return found
+
+
+def apart_scale(rows, results, found, corner_names, depth=8):
+    """The largest factor at which the estimate for coils moving apart holds every row at every corner."""
+    for index in range(2**depth, -1, -1):
+        edge = box(found, index / 2**depth)
+        if not any(outside for corner in corner_names for _, _, outside in apart(rows, results, edge, corner)):
+            return index / 2**depth
     return 0.0
 
 
@@ -268,9 +306,9 @@ def window_scale(rows, results, found, corner_names, depth=8):
 def describe(point):
     words = []
     if point.q != NOMINAL["q"]:
-        words.append(f"Q {point.q:g}")
+        words.append(f"Q {point.q:.4g}")
     if point.scale != NOMINAL["scale"]:
-        words.append(f"L {(point.scale - 1) * 100:+.3g} %")
+        words.append(f"L {(point.scale - 1) * 100:+.4g} %")
     if not words:
         return "nominal"
     return f"{COILS[point.coil]}, {' and '.join(words)}"
@@ -319,7 +357,7 @@ def window_words(edge):
     if q_low == q_high == NOMINAL["q"] and scale_low == scale_high == NOMINAL["scale"]:
         return "none, only the nominal coils hold every row"
     return (f"Q at 2.45 GHz from {q_low:.4g} to {q_high:.4g}, inductance from "
-            f"{(scale_low - 1) * 100:+.3g} % to {(scale_high - 1) * 100:+.3g} % of nominal")
+            f"{(scale_low - 1) * 100:+.4g} % to {(scale_high - 1) * 100:+.4g} % of nominal")
 
 
 def report(rows, results, corner_names):
@@ -335,8 +373,17 @@ def report(rows, results, corner_names):
         if search:
             parts += [f"{corner}, the search for the edges", "", table(rows, search, results)]
     parts.append(f"Each quantity alone, the other nominal: {window_words(found)}.")
-    parts.append(f"Window at {' and '.join(corner_names)}, both quantities anywhere inside it "
-                 f"(drawn in by {scale:g}): {window_words(box(found, scale))}.")
+    edge = box(found, scale)
+    parts.append(f"Window at {' and '.join(corner_names)}, all coils together anywhere inside it "
+                 f"(drawn in by {scale:g}): {window_words(edge)}.")
+    for corner in corner_names:
+        broken = [f"{row.name} {value:.4g}{' ' + row.unit if row.unit else ''}"
+                  for row, value, outside in apart(rows, results, edge, corner) if outside]
+        parts.append(f"Coils moving apart inside the window at {corner}, estimated from each coil alone: "
+                     f"{', '.join(broken) if broken else 'every row holds'}.")
+    narrower = apart_scale(rows, results, found, corner_names)
+    parts.append(f"Estimated window for coils moving apart (drawn in by {narrower:g}): "
+                 f"{window_words(box(found, narrower))}.")
     return "\n".join(parts) + "\n", found, scale
 
 
@@ -370,8 +417,8 @@ def describe_run(source):
     if not extracted:
         raise ValueError(f"{source / 'cells.spice'}: no extracted cells named")
     date = subprocess.run(["date"], capture_output=True, text=True, check=True).stdout.strip()
-    changed = git("status", "--porcelain", "--untracked-files=no")
-    return {"commit": git("rev-parse", "--short", "HEAD"), "clean": not changed, "date": date,
+    changed = [line[3:] for line in git("status", "--porcelain", "--untracked-files=no").splitlines()]
+    return {"commit": git("rev-parse", "--short", "HEAD"), "changed": changed, "date": date,
             "cells": [f"{name} ({tool})" for name, tool in extracted],
             "cells_sha256": hashlib.sha256(cells.encode()).hexdigest()[:16]}
 

@@ -154,13 +154,14 @@ lna_rf1.gds and lna_rf2.gds), and `make layout-png` renders `doc/layout.png` fro
 `signoff extract signoff/lna.toml lna_body lna_rf1 lna_rf2` runs LVS in seconds and writes the
 extracted netlists that the benches simulate to `build/extracted/`.
 
-Five longer runs are make targets whose results are recorded in doc/: `make turn-ratio` sweeps the
+Six longer runs are make targets whose results are recorded in doc/: `make turn-ratio` sweeps the
 turn ratio of each stage on transistors, on the schematic and on the extracted core, `make
 sensitivity` moves one corner quantity at a time from tt, `make crossings` runs the sparam, noise
 and startup benches at the corner crossings that the sign-off corners leave out, `make ground`
 scales both ground bonds together at tt and ff_cold to find the largest inductance that keeps the
-common mode stable, and `make p1db` steps the tone bench's input power at tt and ss_hot to find the
-input 1 dB compression point.
+common mode stable, `make p1db` steps the tone bench's input power at tt and ss_hot to find the
+input 1 dB compression point, and `make coils` moves the Q and inductance of the coils, all together
+and each alone, at ss_hot and ff_cold to find the window that the coils must hold (doc/coils.rst).
 
 ## Sign-off
 
@@ -193,5 +194,5 @@ minutes each), with seven other runs beside them.
 | `benches/` | one ngspice deck for each bench, and the shared supply and probe fixtures |
 | `lna/` | `lna.measure` (S-parameters, power waves, K, mu, NF, imbalance), `lna.post`, which turns each bench's output into its figures, `lna.null`, the figures of the null bench, and `lna.model`, the model and its bench |
 | `tests/` | pytest tests, with their inputs in `tests/cases/` and the planted faults in `tests/faults/`; `test_parasitics.py` measures the gate resistances and lines in the GDS |
-| `tools/` | the turn-ratio sweep (`make turn-ratio`), the sensitivity and crossing runs (`make sensitivity`, `make crossings`), the ground-inductance sweep (`make ground`), the compression sweep (`make p1db`), the layout picture (`make layout-png`) and the datasheet plots (`make datasheet`) |
+| `tools/` | the turn-ratio sweep (`make turn-ratio`), the sensitivity and crossing runs (`make sensitivity`, `make crossings`), the ground-inductance sweep (`make ground`), the coil window (`make coils`), the compression sweep (`make p1db`), the layout picture (`make layout-png`) and the datasheet plots (`make datasheet`) |
 | `doc/` | the datasheet with its plots, the design review, the layout note and picture, the turn-ratio record, the corner budget and a note for each design failure |
