@@ -146,7 +146,7 @@ def test_project_rows_do_not_bound_the_window(rows):
     text, _, _ = coils.report(rows, results, coils.CORNERS)
     print(text)
     assert found["q", -1] == 8.0
-    assert "gain_held_low 10.2 dB" in text
+    assert "gain_held_low 10.200 dB" in text
 
 
 def test_window_is_drawn_in_until_its_corners_hold(rows):
@@ -204,10 +204,12 @@ def test_table_names_each_broken_row_with_its_figure(rows):
     points = [point for point in results if point.corner == "ff_cold"]
     text = coils.table(rows, points, results)
     print(text)
-    assert text.count("   * - ") == 1 + 1 + len(coils.COILS) * 4
-    line = text.index("tank 1, L +5 %")
-    assert "low_gain_s11 -7.25 dB" in text[line:line + 400]
-    assert "   * - nominal" in text.split("tank 1")[0]
+    lines = text.splitlines()
+    assert lines[0].startswith("====") and lines[2] == lines[0] and lines[-1] == lines[0]
+    assert len(lines) == 4 + 1 + len(coils.COILS) * 4
+    assert lines[3].startswith("nominal ")
+    moved = next(line for line in lines if line.startswith("tank 1, L +5 %"))
+    assert "low_gain_s11 -7.250 dB" in moved
 
 
 def test_record_round_trip(rows, tmp_path):

@@ -306,9 +306,9 @@ def apart_scale(rows, results, found, corner_names, depth=8):
 def describe(point):
     words = []
     if point.q != NOMINAL["q"]:
-        words.append(f"Q {point.q:.4g}")
+        words.append(f"Q {point.q:.5g}")
     if point.scale != NOMINAL["scale"]:
-        words.append(f"L {(point.scale - 1) * 100:+.4g} %")
+        words.append(f"L {(point.scale - 1) * 100:+.5g} %")
     if not words:
         return "nominal"
     return f"{COILS[point.coil]}, {' and '.join(words)}"
@@ -318,30 +318,35 @@ def span(figures, low, high, digits=2):
     return f"{figures[low]:.{digits}f} to {figures[high]:.{digits}f}"
 
 
+def figure_words(row, value):
+    # Three decimals for dB, so that a figure just past its bound does not print as the bound
+    return f"{row.name} {value:.3f} {row.unit}" if row.unit == "dB" else f"{row.name} {value:.5g}"
+
+
 def broken_words(broken, group):
-    words = [f"{row.name} {value:.4g}{' ' + row.unit if row.unit else ''}" for row, value in broken if row.group == group]
+    words = [figure_words(row, value) for row, value in broken if row.group == group]
     return ", ".join(words) if words else "none"
 
 
 def table(rows, points, results):
-    """An RST list-table of the given points."""
-    lines = [".. list-table::", "   :header-rows: 1", ""]
-    header = ["Move", "S21 (dB)", "S11 (dB)", "NF (dB)", "Step (dB)", "Stage K",
-              "Rows broken", "Low-gain rows broken", "Project rows missed"]
+    """An RST simple table of the given points."""
+    header = ["Move", "S21 (dB)", "S11 (dB)", "NF (dB)", "Step (dB)", "Stage K", "Rows broken", "Project rows missed"]
     body = []
     for point in sorted(points, key=order):
         figures = results[point]
         broken = breaches(rows, figures)
+        words = [broken_words(broken, group) for group in WINDOW_GROUPS]
         body.append([describe(point), span(figures, "sparam.s21_low_db", "sparam.s21_high_db"),
                      f"{figures['sparam.s11_db']:.2f}", f"{figures['noise.nf_db']:.2f}",
                      span(figures, "sparam.lg_step_low_db", "sparam.lg_step_high_db"),
                      f"{figures['stability.stage_k_min']:.3f}",
-                     broken_words(broken, "specification"), broken_words(broken, "low gain"),
+                     ", ".join(word for word in words if word != "none") or "none",
                      broken_words(broken, "project")])
-    for cells in [header] + body:
-        lines.append(f"   * - {cells[0]}")
-        lines += [f"     - {cell}" for cell in cells[1:]]
-    return "\n".join(lines) + "\n"
+    widths = [max(len(cells[index]) for cells in [header] + body) for index in range(len(header))]
+    rule = "  ".join("=" * width for width in widths)
+    lines = [rule, header, rule, *body, rule]
+    return "\n".join(line if isinstance(line, str) else
+                     "  ".join(cell.ljust(width) for cell, width in zip(line, widths)).rstrip() for line in lines) + "\n"
 
 
 def order(point):
@@ -377,8 +382,7 @@ def report(rows, results, corner_names):
     parts.append(f"Window at {' and '.join(corner_names)}, all coils together anywhere inside it "
                  f"(drawn in by {scale:g}): {window_words(edge)}.")
     for corner in corner_names:
-        broken = [f"{row.name} {value:.4g}{' ' + row.unit if row.unit else ''}"
-                  for row, value, outside in apart(rows, results, edge, corner) if outside]
+        broken = [figure_words(row, value) for row, value, outside in apart(rows, results, edge, corner) if outside]
         parts.append(f"Coils moving apart inside the window at {corner}, estimated from each coil alone: "
                      f"{', '.join(broken) if broken else 'every row holds'}.")
     narrower = apart_scale(rows, results, found, corner_names)
