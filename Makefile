@@ -11,7 +11,10 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 
 .PHONY: all setup netlist layout layout-png sim test signoff turn-ratio sensitivity crossings ground datasheet clean p1db $(addprefix sim-,$(BENCHES))
 
-all: sim
+# Run the benches side by side, one ngspice process a core
+JOBS ?= $(shell nproc)
+all:
+	$(MAKE) -j$(JOBS) sim
 
 # Python environment
 setup: $(VENV)/.done
@@ -50,10 +53,12 @@ build/layout/%.gds: layout/lna_core.tcl
 layout-png: build/layout/lna_core.gds
 	$(PYTHON_EXE) tools/layout_png.py $< doc/layout.png
 
-# Every bench at the typical corner
+# Every bench at the typical corner, each in a folder of its own so that they can run side by side
 sim: setup netlist layout $(addprefix sim-,$(BENCHES))
 $(addprefix sim-,$(BENCHES)): sim-%: setup netlist layout
-	signoff sim signoff/lna.toml $* --corner tt
+	@rm -rf build/sim/$* && mkdir -p build/sim
+	signoff sim signoff/lna.toml $* --corner tt --out build/sim/$* > build/sim/$*.log 2>&1 || { tail -30 build/sim/$*.log; exit 1; }
+	@grep -E '^(row|Not a sign-off)' build/sim/$*.log
 
 # Tests of the measurement code, the bench figures and the coil models
 test: setup netlist layout

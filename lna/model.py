@@ -34,7 +34,6 @@ SELF_RESONANCE = 15e9
 SWEEP_POINTS = 9
 DESIGN_POINT = 4
 STEP = {1: 1.0, 2: 0.5}
-TIMEOUT = 1200
 DECKS = ("model_blocks.sp", "model_lna.sp", "model_sweep.sp", "model_noise1.sp", "model_noise2.sp")
 
 # Pins that the low-gain mode shunts, and how far it may move the rest
@@ -817,7 +816,7 @@ def simulate(folder, deck, outputs):
     for name in outputs:
         (folder / name).unlink(missing_ok=True)
     print(f"model: running {deck}", flush=True)
-    done = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True, timeout=TIMEOUT)
+    done = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True)
     log = done.stdout + done.stderr
     (folder / f"{Path(deck).stem}.log").write_text(log)
     errors = [line for line in log.splitlines() if re.match(r"\s*(error|fatal)", line, re.IGNORECASE)]
@@ -991,7 +990,7 @@ def main(argv):
     try:
         model = Model.from_records(folder) if len(argv) == 2 else run(folder)
         figures(folder, model)
-    except (OSError, ValueError, RuntimeError, subprocess.TimeoutExpired) as error:
+    except (OSError, ValueError, RuntimeError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
     return 0

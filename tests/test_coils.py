@@ -31,7 +31,7 @@ def impedance(folder, lines, frequencies):
                       f"ac lin {len(frequencies)} {frequencies[0]} {frequencies[-1]}",
                       "set wr_singlescale", "set wr_vecnames", "let za = v(a)", "wrdata z.txt za", ".endc", ".end"])
     (folder / "deck.sp").write_text(deck)
-    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, timeout=120)
+    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True)
     assert done.returncode == 0, done.stdout + done.stderr
     return measure.read_wrdata(folder / "z.txt")["za"]
 

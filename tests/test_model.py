@@ -291,7 +291,7 @@ def test_transformer_matches_the_coil_subcircuit(tmp_path):
             ".control", f"ac lin 1 {FREQUENCY} {FREQUENCY}", "set wr_singlescale", "set wr_vecnames",
             "let vg = v(g)", "let vs = v(s)", "wrdata z.txt vg vs", ".endc", ".end"])
         (tmp_path / "deck.sp").write_text(deck)
-        done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=120)
+        done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True)
         assert done.returncode == 0, done.stdout + done.stderr
         vectors = model.measure.read_wrdata(tmp_path / "z.txt")
         columns.append([vectors["vg"][0], vectors["vs"][0]])

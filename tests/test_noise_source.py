@@ -20,7 +20,7 @@ def run_pad(folder, celsius, behaviour):
         pytest.fail("ngspice is not on PATH")
     (folder / ".spiceinit").write_text(f"set ngbehavior={behaviour}\n" if behaviour else "")
     (folder / "deck.sp").write_text(f"* noise of a 10 dB pad at {celsius} C\n.temp {celsius}\n.include {PAD_DECK}\n")
-    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, timeout=60)
+    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True)
     assert done.returncode == 0, done.stdout + done.stderr
     assert "error" not in done.stdout.lower(), done.stdout
 

@@ -90,7 +90,7 @@ def simulate(bench, label, corner, source, init, body, out):
     (folder / "run.sp").write_text(f"* {bench} at {label}\n" + header(corner) + body)
     environment = dict(os.environ, SPICE_USERINIT_DIR=str(init))
     done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
-                          env=environment, timeout=1800)
+                          env=environment)
     log = done.stdout + done.stderr
     (folder / "run.log").write_text(log)
     if done.returncode != 0 or re.search(r"(?m)^\s*Error", log):

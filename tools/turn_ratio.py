@@ -88,7 +88,7 @@ def run_point(folder, stage, ratio, loop, coupling, with_cds, extracted):
     (folder / "deck.sp").write_text(deck)
 
     # Simulate, and fail on any error
-    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, timeout=600)
+    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True)
     log = done.stdout + done.stderr
     (folder / "run.log").write_text(log)
     if done.returncode != 0 or re.search(r"(?mi)^\s*error", log):
