@@ -49,6 +49,14 @@ build/layout/%.gds: layout/lna_core.tcl
 	@! grep "problems occurred" build/layout/$*.log
 	@tail -1 build/layout/$*.log
 
+# Abstract of the core for placement, read back from its GDS
+layout: build/layout/lna_core.lef
+build/layout/lna_core.lef: build/layout/lna_core.gds tools/lef.tcl spice/lna_core.spice
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) tools/lef.tcl </dev/null >build/layout/lna_core_lef.log 2>&1 || { tail -20 build/layout/lna_core_lef.log; exit 1; }
+	@test -s $@
+	@tail -1 build/layout/lna_core_lef.log
+
 # Picture of the drawn core for the documents
 layout-png: build/layout/lna_core.gds
 	$(PYTHON_EXE) tools/layout_png.py $< doc/layout.png
