@@ -9,7 +9,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all setup netlist layout layout-png sim test signoff turn-ratio sensitivity crossings ground datasheet clean p1db $(addprefix sim-,$(BENCHES))
+.PHONY: all setup netlist layout layout-png sim test signoff turn-ratio sensitivity crossings ground datasheet clean p1db touchstone $(addprefix sim-,$(BENCHES))
 
 # Run the benches side by side, one ngspice process a core
 JOBS ?= $(shell nproc)
@@ -107,3 +107,16 @@ clean:
 # Input 1 dB compression point at tt and ss_hot on the extracted core, run once
 p1db: setup netlist layout
 	$(PYTHON) tools/p1db.py
+
+# Four-port S-parameters of the whole LNA at each corner and mode, from the stability bench, with the
+# four corners run side by side
+CORNERS := tt ss_cold ss_hot ff_cold
+TOUCHSTONE_JOBS := 4
+TOUCHSTONE := $(foreach corner,$(CORNERS),build/touchstone/lna_$(corner)_high_gain.s4p build/touchstone/lna_$(corner)_low_gain.s4p)
+touchstone: setup netlist layout
+	$(MAKE) -j $(TOUCHSTONE_JOBS) $(TOUCHSTONE)
+build/touchstone/lna_%_high_gain.s4p build/touchstone/lna_%_low_gain.s4p: $(LAYOUTS) $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS))) $(wildcard spice/*.spice benches/*.spice) benches/stability.sp signoff/lna.toml tools/touchstone.py lna/measure.py
+	@mkdir -p build/touchstone
+	rm -rf build/touchstone/run_$*
+	signoff sim signoff/lna.toml stability --corner $* --out build/touchstone/run_$* >build/touchstone/run_$*.log 2>&1 || { tail -20 build/touchstone/run_$*.log; exit 1; }
+	$(PYTHON) tools/touchstone.py build/touchstone/run_$* build/touchstone --bench stability --corner $*

@@ -225,6 +225,38 @@ def power_wave_s(z, z_ref):
     return s[0] if single else s
 
 
+def renormalise(s, z_from, z_to):
+    """S (F, N, N) against real references z_from (N), renormalised to real references z_to (N)."""
+    s = np.asarray(s, dtype=complex)
+    if s.ndim != 3 or s.shape[1] != s.shape[2]:
+        raise ValueError(f"s must have shape (F, N, N), got {s.shape}")
+    ports = s.shape[1]
+
+    # Check the references
+    references = []
+    for label, values in (("z_from", z_from), ("z_to", z_to)):
+        values = np.asarray(values, dtype=float).ravel()
+        if values.shape != (ports,):
+            raise ValueError(f"{label} must hold {ports} impedances, got shape {values.shape}")
+        if not np.all(np.isfinite(values)) or np.any(values <= 0):
+            raise ValueError(f"{label} must be positive: {values.tolist()}")
+        references.append(values)
+    old, new = references
+
+    # Each port's wave transform: a' = t (a - r b), b' = t (b - r a)
+    reflection = np.diag((new - old) / (new + old))
+    scale = (old + new) / (2 * np.sqrt(old * new))
+
+    # S' = T (S - R) (I - R S)^-1 T^-1, solved as (I - R S)^T X^T = (S - R)^T
+    numerator = s - reflection
+    denominator = np.eye(ports) - reflection @ s
+    try:
+        product = np.swapaxes(np.linalg.solve(np.swapaxes(denominator, 1, 2), np.swapaxes(numerator, 1, 2)), 1, 2)
+    except np.linalg.LinAlgError:
+        raise ValueError("I - R S is singular") from None
+    return product * scale[:, np.newaxis] / scale[np.newaxis, :]
+
+
 def z_from_two_excitations(v_a, i_a, v_b, i_b):
     """Two-port Z (F, 2, 2) = V I^-1 from port voltages and currents of excitations a and b."""
     quantities = []

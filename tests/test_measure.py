@@ -432,6 +432,40 @@ def test_power_wave_rejects_non_positive_reference():
         measure.power_wave_s(np.eye(2) * 50, [50.0, 0.0])
 
 
+# renormalise
+
+
+def test_renormalise_matches_z_of_the_network():
+    # Build a random four-port impedance matrix and its S at the bench's references
+    generator = np.random.default_rng(7)
+    z = 30 * (generator.normal(size=(3, 4, 4)) + 1j * generator.normal(size=(3, 4, 4))) + 80 * np.eye(4)
+    bench, flat = [50.0, 50.0, 100.0, 100.0], [50.0] * 4
+
+    # Renormalise both ways and compare with S built from Z at each reference
+    s = measure.power_wave_s(z, bench)
+    np.testing.assert_allclose(measure.renormalise(s, bench, flat), measure.power_wave_s(z, flat), atol=1e-12)
+    np.testing.assert_allclose(measure.renormalise(measure.renormalise(s, bench, flat), flat, bench), s, atol=1e-12)
+
+
+def test_renormalise_one_port_values():
+    # Check a 100 ohm load, 1/3 against 50 ohm, reflects nothing against 100 ohm
+    s = measure.renormalise(np.full((1, 1, 1), 1 / 3), [50.0], [100.0])
+    assert abs(s[0, 0, 0]) < 1e-12
+
+
+def test_renormalise_keeps_an_open_port():
+    # An open reflects fully at any reference, where the Z route would be singular
+    s = measure.renormalise(np.ones((1, 1, 1)), [50.0], [100.0])
+    assert s[0, 0, 0] == pytest.approx(1.0, abs=1e-12)
+
+
+def test_renormalise_rejects_bad_references():
+    with pytest.raises(ValueError, match="positive"):
+        measure.renormalise(np.zeros((1, 2, 2)), [50.0, 0.0], [50.0, 50.0])
+    with pytest.raises(ValueError, match="2 impedances"):
+        measure.renormalise(np.zeros((1, 2, 2)), [50.0], [50.0, 50.0])
+
+
 # z_from_two_excitations
 
 
