@@ -143,7 +143,7 @@ On a fresh machine two commands do all the set-up:
 
 ```
 make         # builds the Python environment, netlists the schematics, draws the core and runs every bench at tt
-make test    # runs the tests of the measurement code, the bench figures, the coil models and the parasitic values against the GDS
+make test    # runs the tests of the measurement code, the bench figures, the coil models, the parasitic values against the GDS, the symbols and the Touchstone files
 ```
 
 `make sim-BENCH` runs one bench at tt, for example `make sim-sparam`. To run one bench at one corner,
@@ -161,6 +161,52 @@ and startup benches at the corner crossings that the sign-off corners leave out,
 scales both ground bonds together at tt and ff_cold to find the largest inductance that keeps the
 common mode stable, and `make p1db` steps the tone bench's input power at tt and ss_hot to find the
 input 1 dB compression point.
+
+## Views for integration
+
+`make layout` also writes `build/layout/lna_core.lef`, the core's abstract, which Magic's `lef write`
+reads back from `lna_core.gds` (`tools/lef.tcl`). It is a CLASS BLOCK of 400 × 360 µm with the 25
+pins of the `lna_core` subcircuit in their order. Each pin is written only where it is labelled, on
+one metal, and every other shape of li1, met1 to met5 and the wells is an obstruction.
+`signoff/lna_core.toml` lists it as the core's LEF, so that the lef check compares it with the GDS.
+
+| Pin | Metal | Edge |
+|---|---|---|
+| inp, inn | met3 | bottom |
+| in1p, in1n, s1p, s1n | met4 | bottom |
+| g1p, g1n | met3 | bottom |
+| d1p, d1n | met5 | bottom |
+| in2p, in2n, g2p, g2n, s2p, s2n, rail, vdd | met5 | left and right |
+| d2p, d2n, outp, outn | met4 | top |
+| vss | met3 | left and right, the full height |
+| en, lg | met2 | right |
+
+`cells/lna.sym` and `cells/lna_core.sym` are xschem symbols of the two subcircuits. A placed symbol
+is netlisted as an instance of the hand-written subcircuit, with its pins in the order of the
+`.subckt` line, and the netlist includes `spice/lna.spice` or `spice/lna_core.spice` by its absolute
+path, found from where the symbol was loaded. Those files place the leaf cells by name, so a
+simulation of either symbol must also include the leaf cells' netlists (from `make netlist` or an
+extraction), and `spice/lna_body.spice` for the core. `tests/test_symbols.py` netlists a schematic
+of each symbol from `tests/cases/` and checks the instance line and the include.
+
+`make touchstone` writes the whole LNA's four-port S-parameters from 0.1 to 10 GHz (40 points a
+decade) at each of the four corners and in each mode into `build/touchstone/`, as
+`lna_CORNER_high_gain.s4p` and `lna_CORNER_low_gain.s4p`. They come from the stability bench on the
+extracted core, run once a corner with `signoff sim` with the four corners side by side
+(`TOUCHSTONE_JOBS`, 4 by default), and `tools/touchstone.py` converts them. The ports are inp, inn,
+outp and outn in that order. The bench drives the inputs from 50 Ω and loads each output with the
+mixer's 100 Ω and 30 fF. A Touchstone 1 file carries one reference, so each file is renormalised to
+50 Ω on all four ports (`# GHz S RI R 50`), with the 30 fF left inside the network. To see the
+outputs as the mixer does, renormalise ports 3 and 4 back to 100 Ω. The header of each file names the
+bench, the corner and its conditions, the mode, the commit, the extracted core and the
+renormalisation. With two jobs the eight files took 65 s on this machine.
+
+The grid has no point at 2.45 GHz. For the band itself, convert a run of the sparam bench (2 to 3 GHz,
+101 points) with `tools/touchstone.py RUN OUT --bench sparam --corner C`. `tests/test_touchstone.py`
+does this at tt in about 16 s. It reads the file back with a reader and algebra of its own, rebuilds
+Sdd21 and Sdd11 at the bench's references and compares them with the bench's record within 0.02 dB
+and 0.2°. Two planted cases in `tests/cases/`, a header that claims 100 Ω and exchanged output ports,
+must fail that comparison.
 
 ## Sign-off
 
@@ -187,11 +233,11 @@ minutes each), with seven other runs beside them.
 
 | Folder | Contents |
 |---|---|
-| `cells/` | the eight leaf cells as xschem schematics (lna_rf1 and lna_rf2, the RF devices; lna_stage1, lna_stage2, lna_coupling, lna_bias, lna_reference, lna_gainstep), drawn by hand |
+| `cells/` | the eight leaf cells as xschem schematics (lna_rf1 and lna_rf2, the RF devices; lna_stage1, lna_stage2, lna_coupling, lna_bias, lna_reference, lna_gainstep), drawn by hand, and the symbols of lna and lna_core |
 | `spice/` | `lna_body.spice` (the core without its RF devices) and `lna_core.spice` (the core as drawn), hand-written above the leaf cells; `lna_parasitics.spice` (gate resistances and RF lines); `lna_coils.spice`; and `lna.spice` (lna_die, the drawn cells joined through the parasitics, the lna subcircuit and `lna_windings`, everything around the core that is not drawn) |
 | `layout/` | `lna_core.tcl`, the Magic script that draws the core and its cells |
 | `benches/` | one ngspice deck for each bench, and the shared supply and probe fixtures |
 | `lna/` | `lna.measure` (S-parameters, power waves, K, mu, NF, imbalance), `lna.post`, which turns each bench's output into its figures, `lna.null`, the figures of the null bench, and `lna.model`, the model and its bench |
 | `tests/` | pytest tests, with their inputs in `tests/cases/` and the planted faults in `tests/faults/`; `test_parasitics.py` measures the gate resistances and lines in the GDS |
-| `tools/` | the turn-ratio sweep (`make turn-ratio`), the sensitivity and crossing runs (`make sensitivity`, `make crossings`), the ground-inductance sweep (`make ground`), the compression sweep (`make p1db`), the layout picture (`make layout-png`) and the datasheet plots (`make datasheet`) |
+| `tools/` | the turn-ratio sweep (`make turn-ratio`), the sensitivity and crossing runs (`make sensitivity`, `make crossings`), the ground-inductance sweep (`make ground`), the compression sweep (`make p1db`), the layout picture (`make layout-png`), the datasheet plots (`make datasheet`), the core's LEF (`lef.tcl`, in `make layout`) and the Touchstone converter (`make touchstone`) |
 | `doc/` | the datasheet with its plots, the design review, the layout note and picture, the turn-ratio record, the corner budget and a note for each design failure |
