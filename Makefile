@@ -111,10 +111,9 @@ p1db: setup netlist layout
 # Four-port S-parameters of the whole LNA at each corner and mode, from the stability bench, with the
 # four corners run side by side
 CORNERS := tt ss_cold ss_hot ff_cold
-TOUCHSTONE_JOBS := 4
 TOUCHSTONE := $(foreach corner,$(CORNERS),build/touchstone/lna_$(corner)_high_gain.s4p build/touchstone/lna_$(corner)_low_gain.s4p)
 touchstone: setup netlist layout
-	$(MAKE) -j $(TOUCHSTONE_JOBS) $(TOUCHSTONE)
+	$(MAKE) -j$(JOBS) $(TOUCHSTONE)
 build/touchstone/lna_%_high_gain.s4p build/touchstone/lna_%_low_gain.s4p: $(LAYOUTS) $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS))) $(wildcard spice/*.spice benches/*.spice) benches/stability.sp signoff/lna.toml tools/touchstone.py lna/measure.py
 	@mkdir -p build/touchstone
 	rm -rf build/touchstone/run_$*

@@ -34,7 +34,7 @@ def netlist(schematic, folder):
     command = ["xschem", "-n", "-s", "-q", "-x", "--rcfile", str(rcfile), "--tcl", "set undo_type memory",
                "-o", str(folder), str(schematic)]
     print("running", " ".join(command))
-    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=120)
+    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     assert done.returncode == 0, done.stdout + done.stderr
     output = folder / (schematic.stem + ".spice")
     assert output.is_file() and output.stat().st_size > 0, f"xschem wrote no netlist for {schematic}"

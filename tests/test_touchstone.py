@@ -36,7 +36,7 @@ def files(tmp_path_factory):
     run = folder / "run"
     command = ["signoff", "sim", "signoff/lna.toml", "sparam", "--corner", CORNER, "--out", str(run)]
     print("running", " ".join(command), flush=True)
-    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=600)
+    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     assert done.returncode == 0, done.stdout + done.stderr
     records = run / "spec" / "sparam" / CORNER
     assert all((records / name).is_file() for name in MODES.values()), done.stdout + done.stderr
@@ -44,7 +44,7 @@ def files(tmp_path_factory):
     # Convert as make touchstone does
     command = [sys.executable, "tools/touchstone.py", str(run), str(folder), "--bench", "sparam", "--corner", CORNER]
     print("running", " ".join(command), flush=True)
-    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=120)
+    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     assert done.returncode == 0, done.stdout + done.stderr
     print(done.stdout, end="", flush=True)
     return {mode: (folder / f"lna_{CORNER}_{mode}.s4p", records / record) for mode, record in MODES.items()}

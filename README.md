@@ -192,14 +192,14 @@ of each symbol from `tests/cases/` and checks the instance line and the include.
 `make touchstone` writes the whole LNA's four-port S-parameters from 0.1 to 10 GHz (40 points a
 decade) at each of the four corners and in each mode into `build/touchstone/`, as
 `lna_CORNER_high_gain.s4p` and `lna_CORNER_low_gain.s4p`. They come from the stability bench on the
-extracted core, run once a corner with `signoff sim` with the four corners side by side
-(`TOUCHSTONE_JOBS`, 4 by default), and `tools/touchstone.py` converts them. The ports are inp, inn,
-outp and outn in that order. The bench drives the inputs from 50 Ω and loads each output with the
-mixer's 100 Ω and 30 fF. A Touchstone 1 file carries one reference, so each file is renormalised to
-50 Ω on all four ports (`# GHz S RI R 50`), with the 30 fF left inside the network. To see the
-outputs as the mixer does, renormalise ports 3 and 4 back to 100 Ω. The header of each file names the
-bench, the corner and its conditions, the mode, the commit, the extracted core and the
-renormalisation. With two jobs the eight files took 65 s on this machine.
+extracted core, run once a corner with `signoff sim` with the four corners side by side (up to
+`JOBS` at once, the machine's cores by default), and `tools/touchstone.py` converts them. The ports
+are inp, inn, outp and outn in that order. The bench drives the inputs from 50 Ω and loads each
+output with the mixer's 100 Ω and 30 fF. A Touchstone 1 file carries one reference, so each file is
+renormalised to 50 Ω on all four ports (`# GHz S RI R 50`), with the 30 fF left inside the network.
+To see the outputs as the mixer does, renormalise ports 3 and 4 back to 100 Ω. The header of each
+file names the bench, the corner and its conditions, the mode, the commit, the extracted core and
+the renormalisation. With two jobs the eight files took about 70 s on this machine.
 
 The grid has no point at 2.45 GHz. For the band itself, convert a run of the sparam bench (2 to 3 GHz,
 101 points) with `tools/touchstone.py RUN OUT --bench sparam --corner C`. `tests/test_touchstone.py`
