@@ -35,16 +35,17 @@ build/netlist/lna_body.spice: $(addprefix build/netlist/,$(addsuffix .spice,$(BO
 build/netlist/lna_core.spice: $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS))) spice/lna_body.spice spice/lna_core.spice
 	$(JOIN)
 
-# The drawn core and its cells, written as GDS by Magic
-LAYOUTS := $(addprefix build/layout/,lna_core.gds lna_body.gds lna_rf1.gds lna_rf2.gds)
+# The drawn core and its cells, each written as GDS by its own Magic script
+LAYOUTS := $(addprefix build/layout/,lna_rf1.gds lna_rf2.gds lna_body.gds lna_core.gds)
 layout: $(LAYOUTS)
-build/layout/%.gds: layout/lna_core.tcl
+build/layout/%.gds: layout/%.tcl layout/common.tcl
 	@mkdir -p build/layout
 	rm -f $@
-	LAYOUT_CELL=$* magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null >build/layout/$*.log 2>&1 || { tail -20 build/layout/$*.log; exit 1; }
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null >build/layout/$*.log 2>&1 || { tail -20 build/layout/$*.log; exit 1; }
 	@test -s $@ || { grep -i -B2 -A2 error build/layout/$*.log; exit 1; }
 	@! grep "problems occurred" build/layout/$*.log
 	@tail -1 build/layout/$*.log
+build/layout/lna_core.gds: build/layout/lna_body.gds build/layout/lna_rf1.gds build/layout/lna_rf2.gds
 
 # Picture of the drawn core for the documents
 layout-png: build/layout/lna_core.gds

@@ -1,10 +1,12 @@
 Layout of the core
 ==================
 
-The core, lna_core, is drawn by ``layout/lna_core.tcl``, one Magic script that places the kit's
-device generators and paints every wire itself. Each RF device is a cell of its own (lna_rf1 for
-stage 1, lna_rf2 for stage 2), and everything else is the cell lna_body; lna_core places the body and
-the four devices. ``make layout`` runs the script once for each of the four cells and writes
+The core, lna_core, is drawn by Magic scripts that place the kit's device generators and paint every
+wire themselves, one script for each cell in ``layout/``. Each RF device is a cell of its own
+(lna_rf1 for stage 1, lna_rf2 for stage 2), and everything else is the cell lna_body. The core's own
+script, ``layout/lna_core.tcl``, places the body and the four devices, reading their three cells
+back from their GDS and copying them to its output unchanged. The helpers that the scripts share are
+in ``layout/common.tcl``. ``make layout`` runs each script once and writes
 ``build/layout/CELL.gds``, which is never committed. The core is 400 um wide and 360 um tall
 (0.144 mm²), symmetric about the vertical axis x = 0, with the p side of both stages at negative x.
 The coils are not drawn: they are the lumped models of ``spice/lna_coils.spice`` and

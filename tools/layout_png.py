@@ -5,7 +5,7 @@ import sys
 import klayout.db as db
 import klayout.lay as lay
 
-# block names and their centres in um, as the layout script places them
+# block names and their centres in um, as the layout scripts place them
 BLOCKS = (
     ("STAGE 1", 0, 12),
     ("INPUT DC BLOCKS", -90, 66),

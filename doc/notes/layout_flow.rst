@@ -14,5 +14,6 @@ leaves no layout and the target fails.
 When the RF devices became cells of their own, the script wrote four GDS files in one Magic run, the
 two device cells, the body and the core. LVS of the core then found every poly resistor as
 res_generic_po again, while the body, written just before it, was right. A second ``gds write`` of a
-cell in the same run drops the implant as the DRC style does, and the core holds the body. ``make
-layout`` now runs the script once for each cell, with ``LAYOUT_CELL`` naming the one that it writes.
+cell in the same run drops the implant as the DRC style does, and the core holds the body. Each cell
+is now drawn and written once by a script of its own, and the core's script reads the other three
+back from their GDS as read-only cells, so that Magic copies them to the core's GDS unchanged.

@@ -28,7 +28,7 @@ bias does not move when the mode changes.
 The coils are lumped models (Q = 10 at 2.45 GHz, self-resonance at 15 GHz) outside the core: tank 1
 is 5.7 nH, tank 2 7.82 nH, and the gate loops Lg + Ls + 2M are 11.9 and 4.0 nH. The core holds the
 four RF transistors, every MIM, the bias with its rail follower and gate resistors, the reference
-and the low-gain switches with their mode gate. It is drawn by one Magic script (400 × 360 µm), with each RF device in a cell of its own;
+and the low-gain switches with their mode gate. It is drawn by a Magic script for each of its cells (400 × 360 µm), with each RF device in a cell of its own;
 the layout note gives its floorplan, matching and pin positions. Stage 1 sits on the bottom edge with
 its pins, and each half of stage 2 at its side of the core beside its windings' pins, so every line
 that carries a winding's or a tank's current is short and wide. `spice/lna_parasitics.spice` holds
@@ -189,7 +189,7 @@ minutes each), with seven other runs beside them.
 |---|---|
 | `cells/` | the eight leaf cells as xschem schematics (lna_rf1 and lna_rf2, the RF devices; lna_stage1, lna_stage2, lna_coupling, lna_bias, lna_reference, lna_gainstep), drawn by hand |
 | `spice/` | `lna_body.spice` (the core without its RF devices) and `lna_core.spice` (the core as drawn), hand-written above the leaf cells; `lna_parasitics.spice` (gate resistances and RF lines); `lna_coils.spice`; and `lna.spice` (lna_die, the drawn cells joined through the parasitics, the lna subcircuit and `lna_windings`, everything around the core that is not drawn) |
-| `layout/` | `lna_core.tcl`, the Magic script that draws the core and its cells |
+| `layout/` | the Magic script of each drawn cell (`lna_rf1.tcl`, `lna_rf2.tcl`, `lna_body.tcl` and `lna_core.tcl`, which places the other three) and `common.tcl`, the helpers they share |
 | `benches/` | one ngspice deck for each bench, and the shared supply and probe fixtures |
 | `lna/` | `lna.measure` (S-parameters, power waves, K, mu, NF, imbalance), `lna.post`, which turns each bench's output into its figures, `lna.null`, the figures of the null bench, and `lna.model`, the model and its bench |
 | `tests/` | pytest tests, with their inputs in `tests/cases/` and the planted faults in `tests/faults/`; `test_parasitics.py` measures the gate resistances and lines in the GDS |
