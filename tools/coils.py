@@ -135,7 +135,7 @@ def parse_figures(bench, text):
 
 def post(bench, folder):
     done = subprocess.run([sys.executable, "-m", "lna.post", bench, str(folder)], cwd=ROOT,
-                          capture_output=True, text=True, timeout=600)
+                          capture_output=True, text=True)
     if done.returncode != 0:
         raise RuntimeError(f"lna.post {bench} failed in {folder}:\n{done.stderr}")
     return parse_figures(bench, done.stdout)
@@ -473,7 +473,7 @@ class Sweep:
                 point = jobs[job]
                 try:
                     figures = job.result()
-                except (RuntimeError, ValueError, subprocess.TimeoutExpired) as error:
+                except (RuntimeError, ValueError) as error:
                     failures.append(f"{point.label()}: {error}")
                     print(f"  FAILED {point.label()}: {error}", flush=True)
                     continue
