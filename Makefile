@@ -95,7 +95,7 @@ ground: setup netlist layout
 
 # Window of Q and inductance that the coils must hold, at ss_hot and ff_cold on the extracted core
 coils: setup netlist layout
-	$(PYTHON) tools/coils.py
+	$(PYTHON) tools/coils.py --jobs $(JOBS)
 
 # Whole sign-off
 signoff: setup netlist layout
