@@ -197,6 +197,40 @@ def test_coils_moving_apart_sum_each_coil_toward_its_bound(rows):
     assert 2 / 2.1 - 1 / 256 <= scale <= 2 / 2.1
 
 
+def test_coils_moving_apart_are_simulated_at_the_estimate_worst_combination(rows):
+    results = sweep_results({
+        coils.Point("ss_hot", "tank1", 8.0, 1.0): {"sparam.s21_low_db": 10.1},
+        coils.Point("ss_hot", "tank1", 12.0, 1.0): {"sparam.s21_low_db": 12.8},
+        coils.Point("ss_hot", "transformer1", 10.0, 1.05): {"sparam.s21_low_db": 11.0},
+    })
+
+    # Each move alone holds, so the window is the full step on each side
+    found = coils.edges(rows, results)
+    assert found == {("q", -1): 8.0, ("q", 1): 12.0, ("scale", -1): 0.95, ("scale", 1): 1.05}
+
+    # Only s21_low moves, and only at ss_hot: tank 1 at the low Q edge and the transformer at +5 %
+    points = coils.apart_points(rows, results, found, coils.CORNERS)
+    print("combinations:", points)
+    worst = coils.Combination("ss_hot", (("tank1_q", 8.0), ("transformer1_scale", 1.05)))
+    assert points == {worst: ["s21_low"]}
+    assert coils.parameters(worst) == {"tank1_q": 8.0, "transformer1_scale": 1.05}
+    assert coils.describe(worst) == "tank 1 Q 8; stage-1 transformer L +5 %"
+
+    # Not run yet, then run and broken, then drawn in to where its combination holds
+    assert coils.apart_holds(rows, results, found, 1.0, coils.CORNERS) is None
+    results[worst] = dict(NOMINAL_FIGURES, **{"sparam.s21_low_db": 9.95})
+    assert coils.apart_holds(rows, results, found, 1.0, coils.CORNERS) is False
+    half = coils.apart_points(rows, results, coils.box(found, 0.5), coils.CORNERS)
+    print("at half the window:", half)
+    assert list(half) == [coils.Combination("ss_hot", (("tank1_q", 9.0), ("transformer1_scale", 1.025)))]
+    results[list(half)[0]] = dict(NOMINAL_FIGURES, **{"sparam.s21_low_db": 10.9})
+    assert coils.apart_window_scale(rows, results, found, coils.CORNERS) == 0.5
+    text, _, _ = coils.report(rows, results, coils.CORNERS)
+    print(text)
+    assert "toward s21_low" in text and "s21_low 9.950 dB" in text
+    assert "every combination simulated at both corners (drawn in by 0.5): Q at 2.45 GHz from 9 to 11" in text
+
+
 # Tables and the record
 
 def test_table_names_each_broken_row_with_its_figure(rows):
@@ -214,6 +248,7 @@ def test_table_names_each_broken_row_with_its_figure(rows):
 
 def test_record_round_trip(rows, tmp_path):
     results = sweep_results({coils.Point("ss_hot", "all", 8.0, 1.0): {"noise.nf_db": 3.4}})
+    results[coils.Combination("ff_cold", (("tank2_q", 9.5), ("transformer2_scale", 0.98)))] = dict(NOMINAL_FIGURES)
     coils.save(tmp_path / "record.json", {"commit": "0000000"}, rows, results)
     run, loaded_rows, loaded = coils.load(tmp_path / "record.json")
     print("loaded", len(loaded), "points")

@@ -62,6 +62,17 @@ class Point:
         return f"{self.corner}_{self.coil}_q{self.q:g}_s{self.scale:g}"
 
 
+@dataclasses.dataclass(frozen=True, order=True)
+class Combination:
+    """The coils moving apart: each named coil parameter at its own value, the rest nominal."""
+    corner: str
+    moved: tuple
+
+    def label(self):
+        digest = hashlib.sha256(repr(self.moved).encode()).hexdigest()[:10]
+        return f"{self.corner}_apart_{digest}"
+
+
 # Rows from the configuration and its locked limits
 
 def spec_entries(config):
@@ -145,6 +156,8 @@ def post(bench, folder):
 
 def parameters(point):
     """The .param lines of lna.spice that a point replaces."""
+    if isinstance(point, Combination):
+        return dict(point.moved)
     prefix = "coil" if point.coil == "all" else point.coil
     moved = {}
     if point.q != NOMINAL["q"]:
@@ -179,6 +192,8 @@ def moves(corner_names):
 
 def quantity_of(point):
     """Which quantity a single move changes, or None for the nominal point and combined moves."""
+    if not isinstance(point, Point):
+        return None
     changed = [name for name in NOMINAL if getattr(point, name) != NOMINAL[name]]
     return changed[0] if len(changed) == 1 else None
 
@@ -262,33 +277,60 @@ def window_scale(rows, results, found, corner_names, depth=8):
     return 0.0
 
 
-def apart(rows, results, edge, corner):
-    """Each row's figure with the coils moving apart inside the window, summed from each coil alone.
+def coil_sides(results, edge, corner, figure, sense):
+    """Each coil's move of a figure toward one bound, and the edge value that makes it.
 
     Each coil takes the side of Q and of inductance that moves the figure toward its bound, scaled
-    linearly from its own full step; a coil whose steps both help stays at nominal.
+    linearly from its own full step; a coil whose steps both help stays at nominal (value None).
     """
+    nominal = results[Point(corner, "all", NOMINAL["q"], NOMINAL["scale"])]
+    sides = {}
+    for coil in COILS:
+        if coil == "all":
+            continue
+        for quantity, steps in STEPS.items():
+            worst, value = 0.0, None
+            for side, step in zip((-1, 1), steps):
+                point = Point(corner, coil, **dict(NOMINAL, **{quantity: step}))
+                fraction = (edge[quantity, side] - NOMINAL[quantity]) / (step - NOMINAL[quantity])
+                move = (results[point][figure] - nominal[figure]) * fraction * sense
+                if move > worst:
+                    worst, value = move, edge[quantity, side]
+            sides[coil, quantity] = (worst * sense, value)
+    return sides
+
+
+def bounds(row):
+    return [(sense, bound) for sense, bound in ((-1, row.low), (1, row.high)) if bound is not None]
+
+
+def apart(rows, results, edge, corner):
+    """Each row's figure with the coils moving apart inside the window, summed from each coil alone."""
     nominal = results[Point(corner, "all", NOMINAL["q"], NOMINAL["scale"])]
     found = []
     for row in rows:
         if row.group not in WINDOW_GROUPS:
             continue
-        for sense, bound in ((-1, row.low), (1, row.high)):
-            if bound is None:
-                continue
-            total = 0.0
-            for coil in COILS:
-                if coil == "all":
-                    continue
-                for quantity, steps in STEPS.items():
-                    worst = 0.0
-                    for side, step in zip((-1, 1), steps):
-                        point = Point(corner, coil, **dict(NOMINAL, **{quantity: step}))
-                        fraction = (edge[quantity, side] - NOMINAL[quantity]) / (step - NOMINAL[quantity])
-                        worst = max(worst, (results[point][row.figure] - nominal[row.figure]) * fraction * sense)
-                    total += worst * sense
-            estimate = nominal[row.figure] + total
+        for sense, bound in bounds(row):
+            sides = coil_sides(results, edge, corner, row.figure, sense)
+            estimate = nominal[row.figure] + sum(change for change, _ in sides.values())
             found.append((row, estimate, (estimate - bound) * sense > 0))
+    return found
+
+
+def apart_points(rows, results, edge, corner_names):
+    """The combinations that the estimate takes as worst for each row and bound, with their rows."""
+    found = {}
+    for corner in corner_names:
+        for row in rows:
+            if row.group not in WINDOW_GROUPS:
+                continue
+            for sense, _ in bounds(row):
+                sides = coil_sides(results, edge, corner, row.figure, sense)
+                moved = tuple(sorted((f"{coil}_{quantity}", value)
+                                     for (coil, quantity), (_, value) in sides.items() if value is not None))
+                if moved:
+                    found.setdefault(Combination(corner, moved), []).append(row.name)
     return found
 
 
@@ -301,9 +343,45 @@ def apart_scale(rows, results, found, corner_names, depth=8):
     return 0.0
 
 
+def apart_holds(rows, results, found, scale, corner_names):
+    """Whether every combination for coils moving apart in the drawn-in window holds, or None when one was not run."""
+    points = apart_points(rows, results, box(found, scale), corner_names)
+    if any(point not in results for point in points):
+        return None
+    return all(holds(rows, results[point]) for point in points)
+
+
+def apart_window_scale(rows, results, found, corner_names, depth=8):
+    """The largest factor at which the simulated combinations for coils moving apart all hold, or None."""
+    for index in range(2**depth, -1, -1):
+        if apart_holds(rows, results, found, index / 2**depth, corner_names):
+            return index / 2**depth
+    return None
+
+
+def apart_names(rows, results, found, corner_names, depth=8):
+    """For each simulated combination, the rows whose bound it was built toward."""
+    names = {}
+    for index in range(2**depth + 1):
+        for point, built in apart_points(rows, results, box(found, index / 2**depth), corner_names).items():
+            if point in results:
+                names[point] = f"window x {index / 2**depth:g}, toward {', '.join(built)}"
+    return names
+
+
 # Record and tables
 
 def describe(point):
+    if isinstance(point, Combination):
+        words = []
+        for coil in COILS:
+            moved = dict(point.moved)
+            parts = [f"Q {moved[coil + '_q']:.5g}"] if coil + "_q" in moved else []
+            if coil + "_scale" in moved:
+                parts.append(f"L {(moved[coil + '_scale'] - 1) * 100:+.4g} %")
+            if parts:
+                words.append(f"{COILS[coil]} {' '.join(parts)}")
+        return "; ".join(words)
     words = []
     if point.q != NOMINAL["q"]:
         words.append(f"Q {point.q:.5g}")
@@ -328,15 +406,15 @@ def broken_words(broken, group):
     return ", ".join(words) if words else "none"
 
 
-def table(rows, points, results):
-    """An RST simple table of the given points."""
+def table(rows, points, results, key=None, names=None):
+    """An RST simple table of the given points, each named by describe or by names."""
     header = ["Move", "S21 (dB)", "S11 (dB)", "NF (dB)", "Step (dB)", "Stage K", "Rows broken", "Project rows missed"]
     body = []
-    for point in sorted(points, key=order):
+    for point in sorted(points, key=key or order):
         figures = results[point]
         broken = breaches(rows, figures)
         words = [broken_words(broken, group) for group in WINDOW_GROUPS]
-        body.append([describe(point), span(figures, "sparam.s21_low_db", "sparam.s21_high_db"),
+        body.append([names[point] if names else describe(point), span(figures, "sparam.s21_low_db", "sparam.s21_high_db"),
                      f"{figures['sparam.s11_db']:.2f}", f"{figures['noise.nf_db']:.2f}",
                      span(figures, "sparam.lg_step_low_db", "sparam.lg_step_high_db"),
                      f"{figures['stability.stage_k_min']:.3f}",
@@ -374,9 +452,16 @@ def report(rows, results, corner_names):
     for corner in corner_names:
         here = [point for point in results if point.corner == corner]
         parts += [f"{corner}, the moves", "", table(rows, [point for point in here if point in single], results)]
-        search = [point for point in here if point not in single]
+        search = [point for point in here if isinstance(point, Point) and point not in single]
         if search:
             parts += [f"{corner}, the search for the edges", "", table(rows, search, results)]
+        combined = [point for point in here if isinstance(point, Combination)]
+        if combined:
+            names = apart_names(rows, results, found, corner_names)
+            names.update({point: "off the search grid" for point in combined if point not in names})
+            parts += [f"{corner}, the coils moving apart, each coil at the edge that moves the named rows "
+                      f"toward their bounds", "", table(rows, combined, results, key=names.get, names=names),
+                      *[f"- {names[point]}: {describe(point)}" for point in sorted(combined, key=names.get)], ""]
     parts.append(f"Each quantity alone, the other nominal: {window_words(found)}.")
     edge = box(found, scale)
     parts.append(f"Window at {' and '.join(corner_names)}, all coils together anywhere inside it "
@@ -388,12 +473,20 @@ def report(rows, results, corner_names):
     narrower = apart_scale(rows, results, found, corner_names)
     parts.append(f"Estimated window for coils moving apart (drawn in by {narrower:g}): "
                  f"{window_words(box(found, narrower))}.")
+    simulated = apart_window_scale(rows, results, found, corner_names)
+    if simulated is None:
+        parts.append("Window for coils moving apart, simulated: not found; no drawn-in window whose "
+                     "combinations were all run holds every row.")
+    else:
+        parts.append(f"Window for coils moving apart, every combination simulated at both corners "
+                     f"(drawn in by {simulated:g}): {window_words(box(found, simulated))}.")
     return "\n".join(parts) + "\n", found, scale
 
 
 def save(path, run, rows, results):
     record = {"run": run, "rows": [dataclasses.asdict(row) for row in rows],
-              "points": [dict(dataclasses.asdict(point), figures=figures) for point, figures in sorted(results.items())]}
+              "points": [dict(dataclasses.asdict(point), figures=figures)
+                         for point, figures in sorted(results.items(), key=lambda item: repr(item[0]))]}
     path.write_text(json.dumps(record, indent=1) + "\n")
 
 
@@ -402,7 +495,10 @@ def load(path):
     results = {}
     for entry in record["points"]:
         figures = entry.pop("figures")
-        results[Point(**entry)] = figures
+        if "moved" in entry:
+            results[Combination(entry["corner"], tuple(tuple(pair) for pair in entry["moved"]))] = figures
+        else:
+            results[Point(**entry)] = figures
     return record["run"], [Row(**row) for row in record["rows"]], results
 
 
@@ -543,6 +639,25 @@ def main():
             print(f"window corners drawn in by {middle:g}", flush=True)
             sweep.evaluate(rows, box_points(found, middle, CORNERS))
             if box_holds(rows, sweep.results, found, middle, CORNERS):
+                low = middle
+            else:
+                high = middle
+    save(out / "record.json", run, rows, sweep.results)
+
+    # Coils moving apart: simulate the estimate's worst combinations, drawing in until they hold
+    high = apart_scale(rows, sweep.results, found, CORNERS)
+    low = 0.0
+    print(f"coils moving apart, drawn in by {high:g}", flush=True)
+    sweep.evaluate(rows, list(apart_points(rows, sweep.results, box(found, high), CORNERS)))
+    if not apart_holds(rows, sweep.results, found, high, CORNERS):
+        for _ in range(args.steps):
+            # On the grid of 1/256 that the report searches
+            middle = math.floor((low + high) / 2 * 256) / 256
+            if middle <= low:
+                break
+            print(f"coils moving apart, drawn in by {middle:g}", flush=True)
+            sweep.evaluate(rows, list(apart_points(rows, sweep.results, box(found, middle), CORNERS)))
+            if apart_holds(rows, sweep.results, found, middle, CORNERS):
                 low = middle
             else:
                 high = middle
