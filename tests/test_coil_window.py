@@ -228,7 +228,7 @@ def test_coils_moving_apart_are_simulated_at_the_estimate_worst_combination(rows
     text, _, _ = coils.report(rows, results, coils.CORNERS)
     print(text)
     assert "toward s21_low" in text and "s21_low 9.950 dB" in text
-    assert "every combination simulated at both corners (drawn in by 0.5): Q at 2.45 GHz from 9 to 11" in text
+    assert "worst combination for each row and bound simulated at both corners (drawn in by 0.5): Q at 2.45 GHz from 9 to 11" in text
 
 
 # Tables and the record

@@ -478,7 +478,8 @@ def report(rows, results, corner_names):
         parts.append("Window for coils moving apart, simulated: not found; no drawn-in window whose "
                      "combinations were all run holds every row.")
     else:
-        parts.append(f"Window for coils moving apart, every combination simulated at both corners "
+        parts.append(f"Window for coils moving apart, the estimate's worst combination for each row and bound "
+                     f"simulated at both corners "
                      f"(drawn in by {simulated:g}): {window_words(box(found, simulated))}.")
     return "\n".join(parts) + "\n", found, scale
 

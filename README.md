@@ -160,8 +160,9 @@ sensitivity` moves one corner quantity at a time from tt, `make crossings` runs 
 and startup benches at the corner crossings that the sign-off corners leave out, `make ground`
 scales both ground bonds together at tt and ff_cold to find the largest inductance that keeps the
 common mode stable, `make p1db` steps the tone bench's input power at tt and ss_hot to find the
-input 1 dB compression point, and `make coils` moves the Q and inductance of the coils, all together
-and each alone, at ss_hot and ff_cold to find the window that the coils must hold (doc/coils.rst).
+input 1 dB compression point, and `make coils` moves the Q and inductance of the coils, all together,
+each alone and apart, at ss_hot and ff_cold to find the window that the coils must hold (31 minutes
+with seven jobs), recorded in the document Coil window.
 
 ## Views for integration
 
@@ -241,4 +242,4 @@ minutes each), with seven other runs beside them.
 | `lna/` | `lna.measure` (S-parameters, power waves, K, mu, NF, imbalance), `lna.post`, which turns each bench's output into its figures, `lna.null`, the figures of the null bench, and `lna.model`, the model and its bench |
 | `tests/` | pytest tests, with their inputs in `tests/cases/` and the planted faults in `tests/faults/`; `test_parasitics.py` measures the gate resistances and lines in the GDS |
 | `tools/` | the turn-ratio sweep (`make turn-ratio`), the sensitivity and crossing runs (`make sensitivity`, `make crossings`), the ground-inductance sweep (`make ground`), the coil window (`make coils`), the compression sweep (`make p1db`), the layout picture (`make layout-png`), the datasheet plots (`make datasheet`), the core's LEF (`lef.tcl`, in `make layout`) and the Touchstone converter (`make touchstone`) |
-| `doc/` | the datasheet with its plots, the design review, the layout note and picture, the turn-ratio record, the corner budget and a note for each design failure |
+| `doc/` | the datasheet with its plots, the design review, the layout note and picture, the turn-ratio record, the corner budget, the coil window and a note for each design failure |
