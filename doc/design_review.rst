@@ -356,3 +356,46 @@ place, unless a row says otherwise.
        15.12 dB fast, hot and at 1.62 V with the resistors low.
      - Rows low_gain_step_min and low_gain_step_max at every corner; the planted fault
        switch_gate_tied_off, which the step row catches.
+
+Findings of the review of the views
+-----------------------------------
+
+The views that an integrator takes (the coils' window, the Touchstone files, the LEF and the
+symbols) were reviewed with the layout split into one script a cell.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR27
+     - A coil sweep at one gain corner, one coil at a time, misses the case that breaks. Coils made
+       in one process move together, so Q = 12 on every coil lifts the gain where ff_cold is already
+       highest, and Q = 8 on both tanks lowers it where ss_hot is lowest.
+     - moderate
+     - ``make coils`` moves all coils together to Q = 8 and 12 and to ±5 % of inductance, then each
+       coil alone, at ss_hot and ff_cold in both modes on the extracted core; it closes in on each
+       side that breaks, draws the window in until its corners hold with all coils together, and
+       simulates the coils moving apart at the combination that the sum of the single moves takes as
+       worst for each row. Q = 12 on every coil breaks s21_high at ff_cold (14.56 dB) and Q = 8 breaks
+       s21_low at ss_hot (9.03 dB). The datasheet states only the window in which every row of the
+       specification and every low-gain row holds at both corners: Q 9.87 to 10.18 and −1.46 to
+       +1.35 % of inductance for each coil on its own (run at dd1f22d).
+     - ``make coils`` and its record, the coil window note.
+   * - DR28
+     - The bench's ports are 50, 50, 100 and 100 Ω, and a Touchstone 1 file carries one reference. A
+       reader takes ports 3 and 4 at the header's R, so a 100 Ω output would read as a poor S33 and
+       about 0.5 dB less gain. A test that reads only files from ``make touchstone`` finds none in a
+       clean clone.
+     - moderate
+     - Every file is renormalised to 50 Ω on all four ports, with the mixer's 30 fF inside the
+       network, and its header and the datasheet say so. The test runs the sparam bench at tt
+       itself, writes the file with the converter, renormalises it back with its own algebra and
+       compares Sdd21 and Sdd11 in both modes with the bench's record: the good file agrees within
+       2e-12 dB. A header that claims 100 Ω is off by 3.24 dB and 174.5°, and exchanged output pins
+       by 180°, so both planted cases fail it.
+     - ``tests/test_touchstone.py`` with its two planted cases in ``tests/cases/``.

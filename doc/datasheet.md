@@ -28,13 +28,19 @@ the g2 and s2 pins (y = 253 and 289 µm), and the tank-2 coils and the mixer at 
 layout note gives every pin's position. The coil models include no leads, so keep each coil's
 terminals at its pins.
 
-## Integration
+## Integration limits
 
 Bond vss and vss1 to the board's ground separately, each through two 1 nH wires in parallel, and
-return the mixer's inputs to vss on the die. The common mode stays stable (K and mu at least 1 from
-0.1 to 10 GHz) with up to 3.03 nH a pin at tt and 1.69 nH at ff_cold, both pins scaled together
-(`make ground` at 8010a1b, extracted core with its gate resistances and RF lines, high-gain mode).
-Keep each pin's path at 1.6 nH or less.
+return the mixer's inputs to vss on the die. The coils and bonds outside the core must stay inside
+the limits below, which hold every row of the specification and every low-gain row at the corners
+named.
+
+| Limit | Value | Where it comes from |
+|---|---|---|
+| Ground inductance, each of vss and vss1 | 1.6 nH or less | the common mode stays stable (K and mu at least 1 from 0.1 to 10 GHz) up to 3.03 nH a pin at tt and 1.69 nH at ff_cold, both pins scaled together (`make ground` at 8010a1b, extracted core, high-gain mode) |
+| Coils: every transformer winding and tank coil | Q 9.87 to 10.18 at 2.45 GHz and −1.46 to +1.35 % of the nominal inductance, each coil on its own; with all coils moving together, Q 9.79 to 10.28 and −2.29 to +2.11 % | `make coils` at dd1f22d, extracted core at ss_hot and ff_cold, both modes; the gain rows bound it (the document Coil window) |
+| Supply current at enable | 37.5 mA peak at ff_cold (26.0 mA at tt) for up to 0.7 µs | startup bench in the CI run named under Results; the start-up transient below gives each corner |
+| Source and load | 50 Ω each input pin, 100 Ω ‖ 30 fF each output pin to vss | every bench |
 
 ## Operating range
 
@@ -171,6 +177,24 @@ The model leaves out the tank rail's own impedance (it holds the rail at AC grou
 different blocks, and it takes the low-gain switches as linear shunts, so their own distortion is
 not in the low-gain IIP3. On the core before the redraw and before the stage-1 shunt change of f0e69af, its
 IIP3 at ss_cold (−12.03 dBm) agreed with a 2 × −40 dBm two-tone transient (−12.09 dBm).
+
+## Views
+
+| View | Files | Made by | Notes |
+|---|---|---|---|
+| Schematics | `cells/*.sch`, eight leaf cells | drawn in xschem; `make netlist` writes `build/netlist/` | the RF devices, both stages, coupling, bias, reference and the gain step |
+| Symbols | `cells/lna.sym`, `cells/lna_core.sym` | drawn in xschem | netlist to the hand-written subcircuits below, pins in their order; include the leaf cells' netlists too |
+| SPICE | `spice/lna.spice` (lna, lna_die, lna_windings), `spice/lna_core.spice`, `spice/lna_body.spice`, `spice/lna_coils.spice`, `spice/lna_parasitics.spice` | hand-written | `lna` is the whole LNA with its coils; `lna_core` is the drawn core |
+| Layout | `build/layout/lna_core.gds` with lna_body, lna_rf1 and lna_rf2 | `make layout`, one Magic script a cell in `layout/` | 400 × 360 µm, DRC and LVS clean in `signoff run signoff/lna_core.toml` |
+| Extracted netlists | `build/extracted/lna_body.spice`, `lna_rf1.spice`, `lna_rf2.spice` | `signoff extract signoff/lna.toml lna_body lna_rf1 lna_rf2` | capacitance only; the gate resistances and RF lines are in `spice/lna_parasitics.spice` |
+| LEF | `build/layout/lna_core.lef` | `make layout` (`tools/lef.tcl`) | CLASS BLOCK 400 × 360 µm, 25 pins each on one metal, the rest as OBS; judged by signoff's lef check |
+| Touchstone | `build/touchstone/lna_CORNER_MODE.s4p`, eight files | `make touchstone` | stability bench on the extracted core, 0.1 to 10 GHz, ports inp, inn, outp, outn, renormalised to 50 Ω on all four ports with the mixer's 30 fF inside |
+| Model | `lna/model.py` | the model bench at every corner | parameters fitted from block simulations of the extracted core at the same corner |
+
+The Touchstone files carry one reference, 50 Ω, on every port, while the LNA is specified into the
+mixer's 100 Ω. Renormalise ports 3 and 4 to 100 Ω before you read gain or output match from them:
+read at 50 Ω, the output ports show a different S22 and less gain than the mixer sees. The grid of
+40 points a decade has no point at 2.45 GHz, so take in-band figures from the tables above.
 
 ## Comparison with published transformer-feedback LNAs
 
