@@ -146,6 +146,13 @@ make         # builds the Python environment, netlists the schematics, draws the
 make test    # runs the tests of the measurement code, the bench figures, the coil models, the parasitic values against the GDS, the symbols and the Touchstone files
 ```
 
+`make` runs the twelve benches at tt side by side, as many at once as the machine has cores (`make
+JOBS=4` for fewer), each with one ngspice thread, its run folder in `build/sim/BENCH` and its log
+in `build/sim/BENCH.log`, and prints every row it judged. On a clean clone of commit 246cc86 with an
+empty HOME on this 8-core machine, `make` took 14 min 8 s and `make test` 60 s (292 tests passed).
+The last bench to finish is the two-tone bench, whose four transients (two drive levels in each mode)
+run one after another in one ngspice process; the other benches had ended after 11.2 minutes.
+
 `make sim-BENCH` runs one bench at tt, for example `make sim-sparam`. To run one bench at one corner,
 call `signoff sim signoff/lna.toml BENCH --corner ss_hot` with `.venv/bin` on your `PATH`.
 
