@@ -261,20 +261,29 @@ def box_points(found, scale, corner_names):
             if edge["q", q_side] != NOMINAL["q"] and edge["scale", scale_side] != NOMINAL["scale"]]
 
 
-def box_holds(rows, results, found, scale, corner_names):
-    """Whether every corner of the drawn-in window holds, or None when one was not run."""
-    points = box_points(found, scale, corner_names)
+def all_hold(rows, results, points):
+    """Whether every point holds, or None when one was not run."""
     if any(point not in results for point in points):
         return None
     return all(holds(rows, results[point]) for point in points)
 
 
-def window_scale(rows, results, found, corner_names, depth=8):
-    """The largest factor, of those the search can reach, at which every corner of the window holds."""
+def largest_scale(holds_at, depth=8):
+    """The largest factor on the grid of 1/2**depth at which holds_at(factor) is true, or None."""
     for index in range(2**depth, -1, -1):
-        if box_holds(rows, results, found, index / 2**depth, corner_names):
+        if holds_at(index / 2**depth):
             return index / 2**depth
-    return 0.0
+    return None
+
+
+def box_holds(rows, results, found, scale, corner_names):
+    """Whether every corner of the drawn-in window holds, or None when one was not run."""
+    return all_hold(rows, results, box_points(found, scale, corner_names))
+
+
+def window_scale(rows, results, found, corner_names):
+    """The largest factor, of those the search can reach, at which every corner of the window holds."""
+    return largest_scale(lambda scale: box_holds(rows, results, found, scale, corner_names)) or 0.0
 
 
 def coil_sides(results, edge, corner, figure, sense):
@@ -334,29 +343,22 @@ def apart_points(rows, results, edge, corner_names):
     return found
 
 
-def apart_scale(rows, results, found, corner_names, depth=8):
+def apart_scale(rows, results, found, corner_names):
     """The largest factor at which the estimate for coils moving apart holds every row at every corner."""
-    for index in range(2**depth, -1, -1):
-        edge = box(found, index / 2**depth)
-        if not any(outside for corner in corner_names for _, _, outside in apart(rows, results, edge, corner)):
-            return index / 2**depth
-    return 0.0
+    def estimate_holds(scale):
+        return not any(outside for corner in corner_names
+                       for _, _, outside in apart(rows, results, box(found, scale), corner))
+    return largest_scale(estimate_holds) or 0.0
 
 
 def apart_holds(rows, results, found, scale, corner_names):
     """Whether every combination for coils moving apart in the drawn-in window holds, or None when one was not run."""
-    points = apart_points(rows, results, box(found, scale), corner_names)
-    if any(point not in results for point in points):
-        return None
-    return all(holds(rows, results[point]) for point in points)
+    return all_hold(rows, results, apart_points(rows, results, box(found, scale), corner_names))
 
 
-def apart_window_scale(rows, results, found, corner_names, depth=8):
+def apart_window_scale(rows, results, found, corner_names):
     """The largest factor at which the simulated combinations for coils moving apart all hold, or None."""
-    for index in range(2**depth, -1, -1):
-        if apart_holds(rows, results, found, index / 2**depth, corner_names):
-            return index / 2**depth
-    return None
+    return largest_scale(lambda scale: apart_holds(rows, results, found, scale, corner_names))
 
 
 def apart_names(rows, results, found, corner_names, depth=8):
