@@ -26,7 +26,10 @@ bias does not move when the mode changes.
 ```
 
 The coils are lumped models (Q = 10 at 2.45 GHz, self-resonance at 15 GHz) outside the core: tank 1
-is 5.7 nH, tank 2 7.82 nH, and the gate loops Lg + Ls + 2M are 11.9 and 4.0 nH. The core holds the
+is 5.7 nH, tank 2 7.82 nH, and the gate loops Lg + Ls + 2M are 11.9 and 4.0 nH. Every coil must hold
+Q 9.87 to 10.18 and its inductance within −1.46 to +1.35 % (`make coils` at dd1f22d, the datasheet's integration
+limits): the corners leave the gain rows 0.22 and 0.24 dB of room, and S21 moves about 0.5 dB for each unit
+of Q on all coils. The core holds the
 four RF transistors, every MIM, the bias with its rail follower and gate resistors, the reference
 and the low-gain switches with their mode gate. It is drawn by a Magic script for each of its cells (400 × 360 µm), with each RF device in a cell of its own;
 the layout note gives its floorplan, matching and pin positions. Stage 1 sits on the bottom edge with
@@ -56,7 +59,7 @@ Every figure below is from the extracted layout of the core (capacitance only, f
 signoff), with the gate resistances and RF lines of `spice/lna_parasitics.spice`, the coils and the
 30 fF loads of the pins that meet a coil in `spice/lna.spice`, and both ground pins returned through
 0.5 nH and 0.1 Ω. They come from `signoff run signoff/lna.toml` in CI on a clean clone of commit
-f94f29d (2026-12-23), which met 55 of its 57 spec items and ended in `SIGNOFF OPEN`: the two open
+78d2239 (2026-12-23), which met 55 of its 57 spec items and ended in `SIGNOFF OPEN`: the two open
 items are the corner budget's gain window, listed in `signoff/pending`, and every row of the
 specification is met. The datasheet's rows table (doc/datasheet/rows.md) holds every row at every
 corner from that run. The ground inductance row comes from `make ground` at 8010a1b, whose design
@@ -231,12 +234,19 @@ in `signoff/lna.toml`; `signoff/lna_core.limits.toml` is the locked part of the 
 
 CI runs `.ci/run`: it installs what it uses, netlists the schematics, draws the core, runs `make
 test`, runs `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`. On a
-clean clone of commit 342c4d7 with an empty HOME and `../shared` beside it, it passed in 17.3
-minutes on this 8-core machine (245 tests passed, `signoff/lna.toml` ended in `SIGNOFF OPEN` with the
-two pending gain-window items, its spec group in 11.6 minutes and its three faults in 3.0, and
-`signoff/lna_core.toml` in `SIGNOFF PASS`). The last runs to finish are the two-tone transients at
-tt (8.3 minutes) and the start-up transients of the extracted core at the four corners (7.1 to 7.9
-minutes each), with seven other runs beside them.
+clean clone of commit 78d2239 with an empty HOME and `../shared` beside it, it passed in 30.0
+minutes on this 8-core machine (292 tests passed in 65 s, `signoff/lna.toml` ended in `SIGNOFF OPEN`
+with the two pending gain-window items, its spec group in 20.9 minutes and its three faults in 5.3,
+and `signoff/lna_core.toml` in `SIGNOFF PASS` in under 3 minutes). The last runs to finish are the
+two-tone transients at tt (15.0 minutes, started after the 30 mismatch samples at 5.6 minutes) and
+the start-up transients of the extracted core at the four corners (12.6 to 14.8 minutes each). The
+same runs took 8.3 and 7.1 to 7.9 minutes in the CI run of commit 342c4d7 on 2026-12-23, which
+passed in 17.3 minutes; since then CI has gained 47 tests (the symbols, the Touchstone files and
+the coil window) and the LEF check of 7 s; no bench has changed, and the coils' new Q and scale
+parameters leave each element's value as it was. On this machine the tone bench at tt, run at
+342c4d7 and at 78d2239 side by side, gave byte-identical records in 211 and 260 s: a run does the
+same work as before, and the difference is the machine's speed, which varied by a fifth even
+between those two runs.
 
 ## Layout of the project
 

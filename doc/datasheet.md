@@ -52,7 +52,7 @@ ss_hot (1.62 V, 105 °C, passives high) and ff_cold (1.98 V, −40 °C, passives
 
 Every row at every corner, with its least, typical and greatest value, is in
 [the rows table](datasheet/rows.md), written by `make datasheet` from `signoff run signoff/lna.toml`
-in CI on a clean clone of commit f94f29d (2026-12-23). Every row of the specification is met there;
+in CI on a clean clone of commit 78d2239 (2026-12-23). Every row of the specification is met there;
 the corner budget's gain window (S21 of 10.5 to 13.5 dB) is missed at ss_hot and ff_cold and stands
 in signoff/pending. Rows marked "transistors" come from ngspice on the extracted core; rows marked
 "model" come from the model below, whose parameters are fitted from block simulations of the same
@@ -66,6 +66,8 @@ extracted core at the same corner.
 | S11 | −12.5 dB | −11.6 dB | −11.7 dB | −10.3 dB |
 | S22 | −20.3 dB | −27.9 dB | −25.9 dB | −14.9 dB |
 | S12 of the whole LNA | −71.1 dB | −71.8 dB | −71.0 dB | −70.4 dB |
+| K, mu differential, least from 0.1 to 10 GHz | 110, 1.0001 | 121, 1.0002 | 129, 1.0002 | 96.9, 1.0001 |
+| K, mu common mode, least from 0.1 to 10 GHz | 4.83, 1.0006 | 5.71, 1.0007 | 4.84, 1.0007 | 3.59, 1.0005 |
 | Noise figure | 3.00 dB | 2.84 dB | 4.02 dB | 2.27 dB |
 | IIP3 (model) | −4.7 dBm | −8.6 dBm | −3.2 dBm | −8.0 dBm |
 | IIP3 (transistors, 2 × −30 dBm) | −5.1 dBm | | | |
@@ -85,6 +87,8 @@ extracted core at the same corner.
 | IIP3 (model, switches taken as linear) | +2.3 dBm | +1.8 dBm | +2.7 dBm | +3.0 dBm |
 | IIP3 (transistors, 2 × −25 dBm) | +1.1 dBm | | | |
 | S12 of stage 1, stage 2 | −58.9, −49.3 dB | −60.6, −48.9 dB | −58.8, −48.1 dB | −59.4, −50.3 dB |
+| K, mu differential, least from 0.1 to 10 GHz | 6415, 1.0001 | 6292, 1.0002 | 3968, 1.0002 | 14431, 1.0001 |
+| K, mu common mode, least from 0.1 to 10 GHz | 27.7, 1.0007 | 34.0, 1.0008 | 41.0, 1.0008 | 18.9, 1.0006 |
 | Gain and phase imbalance, 30 samples | 0.13 dB, 0.76° | | | |
 
 The supply current is the same in both modes, because neither shunt carries DC. After each edge of
@@ -157,7 +161,7 @@ turn ratio over nine grid steps, and the noise of each stage from its own source
 ![Two-tone intercept](datasheet/iip3.png)
 
 Model against transistors, extracted core, from the model bench of the same CI run of commit
-f94f29d. The transistor null is the model bench's own sweep of each stage over nine grid steps; the
+78d2239. The transistor null is the model bench's own sweep of each stage over nine grid steps; the
 null bench holds the design ratios (14.5 and 3.6) within one step at tt.
 
 | Corner | S21 model / transistors | Low-gain S21 model / transistors | Null n, stage 1 model / transistors | stage 2 | NF (Friis) | IIP3 |

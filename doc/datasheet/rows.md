@@ -17,7 +17,7 @@
 | stability_mu | transistors, extracted core | 1 | 1 | 1 |  | tt, ss_cold, ss_hot, ff_cold |
 | stage_stability_k | transistors, extracted core | 1.32 | 1.488 | 1.737 |  | tt, ss_cold, ss_hot, ff_cold |
 | stage_stability_mu | transistors, extracted core | 1 | 1 | 1 |  | tt, ss_cold, ss_hot, ff_cold |
-| startup_time | transistors, extracted core | 1.414 | 1.536 | 1.689 | us | tt, ss_cold, ss_hot, ff_cold |
+| startup_time | transistors, extracted core | 1.412 | 1.536 | 1.688 | us | tt, ss_cold, ss_hot, ff_cold |
 | startup_current | transistors, extracted core | 5.823 | 8.874 | 10.5 | mA | tt, ss_cold, ss_hot, ff_cold |
 | imbalance_gain | transistors, extracted core | 0.002063 |  | 0.1492 | dB | tt sample 1, tt sample 2, tt sample 3, tt sample 4, tt sample 5, tt sample 6, tt sample 7, tt sample 8, tt sample 9, tt sample 10, tt sample 11, tt sample 12, tt sample 13, tt sample 14, tt sample 15, tt sample 16, tt sample 17, tt sample 18, tt sample 19, tt sample 20, tt sample 21, tt sample 22, tt sample 23, tt sample 24, tt sample 25, tt sample 26, tt sample 27, tt sample 28, tt sample 29, tt sample 30 |
 | imbalance_phase | transistors, extracted core | 0.002458 |  | 0.4011 | deg | tt sample 1, tt sample 2, tt sample 3, tt sample 4, tt sample 5, tt sample 6, tt sample 7, tt sample 8, tt sample 9, tt sample 10, tt sample 11, tt sample 12, tt sample 13, tt sample 14, tt sample 15, tt sample 16, tt sample 17, tt sample 18, tt sample 19, tt sample 20, tt sample 21, tt sample 22, tt sample 23, tt sample 24, tt sample 25, tt sample 26, tt sample 27, tt sample 28, tt sample 29, tt sample 30 |
@@ -32,7 +32,7 @@
 | startup_state | transistors, extracted core | 0.0002157 | 0.0003382 | 0.00054 | % | tt, ss_cold, ss_hot, ff_cold |
 | stage1_current | transistors, extracted core | 0.1093 | 0.7337 | 2.172 | % | tt, ss_cold, ss_hot, ff_cold |
 | stage2_current | transistors, extracted core | 1.877 | 3.065 | 4.443 | % | tt, ss_cold, ss_hot, ff_cold |
-| disabled_current | transistors, extracted core | 2.471e-06 | 0.0003159 | 0.0005029 | mA | tt, ss_cold, ss_hot, ff_cold |
+| disabled_current | transistors, extracted core | 2.463e-06 | 0.0003159 | 0.000503 | mA | tt, ss_cold, ss_hot, ff_cold |
 | bias_headroom | transistors, extracted core | 61.84 | 200.9 | 200.9 | mV | tt, ss_cold, ss_hot, ff_cold |
 | supply_spread | transistors, extracted core | 0.618 | 0.618 | 0.618 | % | tt |
 | null1_margin | transistors, extracted core | 0.0381 | 0.0381 | 0.0381 | dB | tt |
@@ -58,6 +58,6 @@
 | iip3_slope | transistors, extracted core | 3.113 | 3.113 | 3.113 | dB/dB | tt |
 | low_gain_iip3_slope | transistors, extracted core | 3.234 | 3.234 | 3.234 | dB/dB | tt |
 | low_gain_iip3_rise | transistors, extracted core | 6.214 | 6.214 | 6.214 | dB | tt |
-| low_gain_settle | transistors, extracted core | 5.082 | 5.082 | 5.082 | ns | tt |
-| low_gain_supply_step | transistors, extracted core | 0.0001909 | 0.0001909 | 0.0001909 | mA | tt |
+| low_gain_settle | transistors, extracted core | 5.082 |  | 5.082 | ns | tt lg_first=0, tt lg_first=1 |
+| low_gain_supply_step | transistors, extracted core | 7.188e-05 |  | 0.0001909 | mA | tt lg_first=0, tt lg_first=1 |
 | low_gain_model_gain | transistors, extracted core | 0.0425 | 0.0425 | 0.0425 | dB | tt |
