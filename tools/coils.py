@@ -528,6 +528,7 @@ def describe_run(source):
 
 def check_nominal(config, results, corner_names, out):
     """Run sparam through signoff at each corner and hold the sweep's nominal figures to it."""
+    entries = spec_entries(config)
     for corner in corner_names:
         folder = out / "signoff" / corner
         shutil.rmtree(folder, ignore_errors=True)
@@ -538,7 +539,6 @@ def check_nominal(config, results, corner_names, out):
         table_file = folder / "spec" / "values.csv"
         if done.returncode not in (0, 1) or not table_file.exists() or f"sparam {corner}:" not in done.stdout:
             raise RuntimeError(f"signoff sim sparam at {corner} failed:\n{done.stdout}\n{done.stderr}")
-        entries = spec_entries(config)
         figures = results[Point(corner, "all", NOMINAL["q"], NOMINAL["scale"])]
         with table_file.open() as handle:
             for line in csv.DictReader(handle):
