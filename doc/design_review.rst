@@ -261,8 +261,8 @@ row says otherwise.
      - Every bench of the whole LNA returns vss through 0.5 nH and 0.1 Ω. Stage 1's source windings
        return to a pin of their own, vss1, with its own bond, so the common-mode current of stage 2
        and the tanks no longer flows under stage 1's sources.
-     - Project rows cm_stability_k and cm_stability_mu at every corner (least K 3.45 and mu 1.0005, at ff_cold); ``make ground``: the
-       common mode stays stable up to 1.98 nH per bond (ff_cold), 4 times the fixture's.
+     - Project rows cm_stability_k and cm_stability_mu at every corner (least K 3.45 and mu 1.0005, at
+       ff_cold), with vdd through 1 nH; the ground inductance limit is DR29's.
    * - DR18
      - Resistances written as fixed values at 27 °C would miss the metal's +27 % at 105 °C and −23 %
        at −40 °C.
@@ -399,3 +399,9 @@ symbols) were reviewed with the layout split into one script a cell.
        2e-12 dB. A header that claims 100 Ω is off by 3.24 dB and 174.5°, and exchanged output pins
        by 180°, so both planted cases fail it.
      - ``tests/test_touchstone.py`` with its two planted cases in ``tests/cases/``.
+   * - DR29
+     - The datasheet's 1.6 nH ground limit came from an earlier core's sweep with its 1 nH vdd
+       bond unnamed; ff_cold fails there, and 0.75 nH fails with stiff vdd.
+     - moderate
+     - 0.5 nH a pin, mutual included; vdd feed named.
+     - The datasheet.

@@ -20,6 +20,7 @@ Element            From              To         Value
 ================== ================= ========== =====================
 lgnd, rgnd         lvss (pin vss)    node 0     ground_bond, 0.1 Ω
 lgnd1, rgnd1       lvss1 (pin vss1)  node 0     ground_bond, 0.1 Ω
+lsup, rsup         vdd (pin)         supply     1 nH, 0.1 Ω
 mixer capacitors   outp, outn        lvss       30 fF
 mixer resistors    outp, outn        lvss       100 Ω (ports 3 and 4)
 sources            inp, inn          node 0     50 Ω (ports 1 and 2)
@@ -141,8 +142,11 @@ tt        3.03 nH           3.06 nH            2.82 GHz
 ff_cold   1.69 nH           1.70 nH            0.56 GHz
 ========= ================= ================== ===================
 
-The ff_cold limit fell from 1.98 to 1.69 nH a bond, still 3.4 times the fixture's 0.5 nH and more
-than twice the 0.75 nH target; the stage-1 load is higher than before (longer shunt segments), which
-is the likeliest cause, but the change was not isolated. The sweep runs the high-gain mode only; in
-the low-gain mode the switches load both tanks' common mode as well, and its common-mode K at 0.5 nH
-is 19.7 or more at every corner (the stability bench).
+The ff_cold limit fell from 1.98 to 1.69 nH a bond; the stage-1 load is higher than before (longer
+shunt segments), which is the likeliest cause, but the change was not isolated. Every sweep here fed
+vdd through the benches' 1 nH and ran on a core changed since, so none is the current core's margin:
+the datasheet's limit is the fixture's 0.5 nH a pin, and with vdd from a stiff source the common
+mode fails K and mu of at least 1 at 0.75 nH a pin, short of the 0.75 nH target (a run of the whole
+extracted LNA that no make target repeats). The sweep runs the high-gain mode only; in the low-gain
+mode the switches load both tanks' common mode as well, and its common-mode K at 0.5 nH is 19.7 or
+more at every corner (the stability bench).

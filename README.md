@@ -57,15 +57,17 @@ RF currents at the RF drain voltage.
 
 Every figure below is from the extracted layout of the core (capacitance only, from Magic through
 signoff), with the gate resistances and RF lines of `spice/lna_parasitics.spice`, the coils and the
-30 fF loads of the pins that meet a coil in `spice/lna.spice`, and both ground pins returned through
-0.5 nH and 0.1 Ω. They come from `signoff run signoff/lna.toml` in CI on a clean clone of commit
-78d2239 (2026-12-23), which met 55 of its 57 spec items and ended in `SIGNOFF OPEN`: the two open
-items are the corner budget's gain window, listed in `signoff/pending`, and every row of the
-specification is met. The datasheet's rows table (doc/datasheet/rows.md) holds every row at every
-corner from that run. The ground inductance row comes from `make ground` at 8010a1b, whose design
-differs only in the input shunt switches' width and the stage-2 gate follower's length. The worst
-corner is the one of the four sign-off corners (tt, ss_cold, ss_hot, ff_cold) that is furthest
-toward the limit.
+30 fF loads of the pins that meet a coil in `spice/lna.spice`, both ground pins returned through
+0.5 nH and 0.1 Ω, and vdd fed through 1 nH and 0.1 Ω. They come from `signoff run signoff/lna.toml`
+in CI on a clean clone of commit 78d2239 (2026-12-23), which met 55 of its 57 spec items and ended in
+`SIGNOFF OPEN`: the two open items are the corner budget's gain window, listed in `signoff/pending`
+with the ground inductance target below, and every row of the specification is met. The datasheet's
+rows table (doc/datasheet/rows.md) holds every row at every corner from that run. The ground
+inductance row quotes no sweep: `make ground` last ran at 8010a1b, on a core changed since, and only
+with vdd through 1 nH, so its figures are withdrawn; with vdd from a stiff source the common mode
+fails K and mu of at least 1 at 0.75 nH a pin, in a run of the whole extracted LNA that no make
+target repeats. The worst corner is the one of the four sign-off corners (tt, ss_cold, ss_hot,
+ff_cold) that is furthest toward the limit.
 
 | Figure | Limit | tt | Worst corner | Status |
 |---|---|---|---|---|
@@ -89,8 +91,8 @@ toward the limit.
 | Stage current from 1.62 to 1.98 V (supply) | ±5 % at tt | 0.62 % | tt only | met |
 | Design turn ratio at the null, each stage (null) | neighbours at least 0 dB above | +0.038 and +0.008 dB | tt only | met |
 | Rollett K and mu, differential, 0.1 to 10 GHz (stability) | 1 or higher | 110 and 1.0001 | 97 and 1.0001 at ff_cold; each stage 1.32 and 1.00004 | met |
-| Rollett K and mu, common mode, both ground pins through 0.5 nH (stability) | 1 or higher | 4.83 and 1.0006 | 3.59 and 1.0005 at ff_cold; each stage 1.38 and 1.00004 | met |
-| Largest ground inductance with the common mode stable (make ground) | 0.75 nH or more (target) | 3.03 nH | 1.69 nH at ff_cold | met |
+| Rollett K and mu, common mode, both ground pins through 0.5 nH and vdd through 1 nH (stability) | 1 or higher | 4.83 and 1.0006 | 3.59 and 1.0005 at ff_cold; each stage 1.38 and 1.00004 | met |
+| Largest ground inductance with the common mode stable (make ground) | 0.75 nH or more (target) | not swept on the current core | fails at 0.75 nH a pin with vdd from a stiff source | missed, pending |
 | Gain and phase imbalance, 30 mismatch samples (mismatch) | 0.5 dB and 5° | 0.15 dB and 0.40° | tt only | met |
 
 The low-gain mode's rows, from the same run:
@@ -123,7 +125,8 @@ The noise bench holds its source resistors at exactly 290 K at every corner and 
 every network sits at 0.1 GHz (1.00004 to 1.0008), where the DC-blocking MIMs leave the ports nearly
 lossless, so |S11| and |S22| come close to 1 and mu approaches 1 from above.
 
-Both ground pins reach the board through two 1 nH bonds each, and the mixer's loads return to vss
+Both ground pins reach the board through two 1 nH bonds each, 0.5 nH a pin, which the datasheet
+states as the limit with the wires' mutual inductance included, and the mixer's loads return to vss
 after its bond. Stage 1's source windings have their own pin, vss1, because with one shared bond the
 common mode oscillated near 0.9 GHz. The ground return note gives the fixture, the cure and the sweep.
 
@@ -168,11 +171,11 @@ Six longer runs are make targets whose results are recorded in doc/: `make turn-
 turn ratio of each stage on transistors, on the schematic and on the extracted core, `make
 sensitivity` moves one corner quantity at a time from tt, `make crossings` runs the sparam, noise
 and startup benches at the corner crossings that the sign-off corners leave out, `make ground`
-scales both ground bonds together at tt and ff_cold to find the largest inductance that keeps the
-common mode stable, `make p1db` steps the tone bench's input power at tt and ss_hot to find the
-input 1 dB compression point, and `make coils` moves the Q and inductance of the coils, all together,
-each alone and apart, at ss_hot and ff_cold to find the window that the coils must hold (31 minutes
-with seven jobs), recorded in the document Coil window.
+scales both ground bonds together at tt and ff_cold, with vdd through 1 nH, to find the largest
+inductance that keeps the common mode stable, `make p1db` steps the tone bench's input power at tt
+and ss_hot to find the input 1 dB compression point, and `make coils` moves the Q and inductance
+of the coils, all together, each alone and apart, at ss_hot and ff_cold to find the window that the
+coils must hold (31 minutes with seven jobs), recorded in the document Coil window.
 
 ## Views for integration
 

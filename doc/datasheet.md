@@ -6,7 +6,7 @@ cascode: the gate and source windings of each stage are coupled (k = 0.7) with t
 nulls Z12 of the embedded stage, and a drain-source MIM in each stage makes that null reachable.
 The transformers, tanks and chokes sit outside the drawn core (400 × 360 µm) as Q = 10 models. Every
 figure below is from the extracted core with its RF devices' gate resistances and its RF lines'
-resistance and inductance in place, and with both ground pins returned through bond wires.
+resistance and inductance in place, with both ground pins returned and vdd fed through bond wires.
 
 ![Layout of the core](layout.png)
 
@@ -31,15 +31,17 @@ terminals at its pins.
 ## Integration limits
 
 Bond vss and vss1 to the board's ground separately, each through two 1 nH wires in parallel, and
-return the mixer's inputs to vss on the die. The coils and bonds outside the core must stay inside
-the limits below, which hold every row of the specification and every low-gain row at the corners
-named.
+return the mixer's inputs to vss on the die. Each pin's inductance, the mutual inductance of its two
+wires included, must stay within 0.5 nH: two wires that couple, as adjacent bonds do, come to more
+than half of one wire's inductance. The coils and bonds outside the core must stay inside the limits
+below, which hold every row of the specification and every low-gain row at the corners named.
 
 | Limit | Value | Where it comes from |
 |---|---|---|
-| Ground inductance, each of vss and vss1 | 1.6 nH or less | the common mode stays stable (K and mu at least 1 from 0.1 to 10 GHz) up to 3.03 nH a pin at tt and 1.69 nH at ff_cold, both pins scaled together (`make ground` at 8010a1b, extracted core, high-gain mode) |
+| Ground inductance, each of vss and vss1 | 0.5 nH or less a pin, counting the mutual inductance of its wires, with vdd fed through 1 nH and 0.1 Ω as in every bench | every bench returns each pin through 0.5 nH and 0.1 Ω, where the common-mode K and mu are at least 1 from 0.1 to 10 GHz at the four corners in both modes (the mode tables below). More does not hold: at 1.6 nH a pin the common mode fails K and mu of at least 1 at ff_cold, and with vdd from a stiff source it fails at 0.75 nH a pin. Both cases were found in runs of the whole extracted LNA that no make target of this project repeats, and no sweep of the current core gives a larger limit |
 | Coils: every transformer winding and tank coil | Q 9.87 to 10.18 at 2.45 GHz and −1.46 to +1.35 % of the nominal inductance, each coil on its own; with all coils moving together, Q 9.79 to 10.28 and −2.29 to +2.11 % | `make coils` at dd1f22d, extracted core at ss_hot and ff_cold, both modes; the gain rows bound it (the document Coil window) |
 | Supply current at enable | 37.5 mA peak at ff_cold (26.0 mA at tt) for up to 0.7 µs | startup bench in the CI run named under Results; the start-up transient below gives each corner |
+| Supply feed | vdd through 1 nH and 0.1 Ω | every bench of the whole LNA; the ground inductance limit and the common-mode K and mu hold with it |
 | Source and load | 50 Ω each input pin, 100 Ω ‖ 30 fF each output pin to vss | every bench |
 
 ## Operating range
@@ -67,7 +69,7 @@ extracted core at the same corner.
 | S22 | −20.3 dB | −27.9 dB | −25.9 dB | −14.9 dB |
 | S12 of the whole LNA | −71.1 dB | −71.8 dB | −71.0 dB | −70.4 dB |
 | K, mu differential, least from 0.1 to 10 GHz | 110, 1.0001 | 121, 1.0002 | 129, 1.0002 | 96.9, 1.0001 |
-| K, mu common mode, least from 0.1 to 10 GHz | 4.83, 1.0006 | 5.71, 1.0007 | 4.84, 1.0007 | 3.59, 1.0005 |
+| K, mu common mode, least from 0.1 to 10 GHz, ground pins through 0.5 nH and vdd through 1 nH | 4.83, 1.0006 | 5.71, 1.0007 | 4.84, 1.0007 | 3.59, 1.0005 |
 | Noise figure | 3.00 dB | 2.84 dB | 4.02 dB | 2.27 dB |
 | IIP3 (model) | −4.7 dBm | −8.6 dBm | −3.2 dBm | −8.0 dBm |
 | IIP3 (transistors, 2 × −30 dBm) | −5.1 dBm | | | |
@@ -88,7 +90,7 @@ extracted core at the same corner.
 | IIP3 (transistors, 2 × −25 dBm) | +1.1 dBm | | | |
 | S12 of stage 1, stage 2 | −58.9, −49.3 dB | −60.6, −48.9 dB | −58.8, −48.1 dB | −59.4, −50.3 dB |
 | K, mu differential, least from 0.1 to 10 GHz | 6415, 1.0001 | 6292, 1.0002 | 3968, 1.0002 | 14431, 1.0001 |
-| K, mu common mode, least from 0.1 to 10 GHz | 27.7, 1.0007 | 34.0, 1.0008 | 41.0, 1.0008 | 18.9, 1.0006 |
+| K, mu common mode, least from 0.1 to 10 GHz, ground pins through 0.5 nH and vdd through 1 nH | 27.7, 1.0007 | 34.0, 1.0008 | 41.0, 1.0008 | 18.9, 1.0006 |
 | Gain and phase imbalance, 30 samples | 0.13 dB, 0.76° | | | |
 
 The supply current is the same in both modes, because neither shunt carries DC. After each edge of
